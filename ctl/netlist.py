@@ -1,0 +1,91 @@
+import re
+from dataclasses import dataclass
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+
+class NetlistError(ValueError):
+    """A netlist line that the layout can't take."""
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    ng: int
+
+    @property
+    def device(self):
+        return MODELS[self.model]
+
+
+def to_um(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise NetlistError(f"size {text!r} is not a number with a SPICE scale")
+    return round(float(match.group(1)) * SCALE[match.group(2)] / 1e-6, 4)
+
+
+def joined_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line comes first")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subcircuit(text, name):
+    """Ports and transistors of subcircuit name."""
+    ports, devices, inside, found = None, {}, False, False
+    for line in joined_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == name
+            if inside:
+                found = True
+                ports = words[2:]
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword.startswith("x"):
+            device = read_device(words)
+            devices[device.name] = device
+        elif not keyword.startswith("."):
+            raise NetlistError(f"{name}: line {line!r} is no transistor")
+    if not found:
+        raise NetlistError(f"no subcircuit {name}")
+    return ports, devices
+
+
+def read_device(words):
+    parameters = dict(word.split("=", 1) for word in words if "=" in word)
+    plain = [word for word in words if "=" not in word]
+    if len(plain) != 6 or plain[5] not in MODELS:
+        raise NetlistError(f"line {' '.join(words)!r} is no sg13_hv transistor with four nets")
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise NetlistError(f"{plain[0]} has no {key}")
+    if parameters.get("m", "1") != "1":
+        raise NetlistError(f"{plain[0]} has m={parameters['m']}: draw the devices one by one")
+    ng = parameters.get("ng", "1")
+    if not ng.isdigit():
+        raise NetlistError(f"{plain[0]} has ng={ng}")
+    return Device(plain[0][1:], plain[5], *plain[1:5], to_um(parameters["w"]), to_um(parameters["l"]), int(ng))
