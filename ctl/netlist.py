@@ -27,7 +27,7 @@ class Device:
 
 
 def to_um(text):
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    match = re.fullmatch(r"((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
     if not match:
         raise NetlistError(f"size {text!r} is not a number with a SPICE scale")
     return round(float(match.group(1)) * SCALE[match.group(2)] / 1e-6, 4)

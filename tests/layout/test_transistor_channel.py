@@ -1,0 +1,53 @@
+import pytest
+
+from molcap import LayoutError, channel
+from molcap.transistor import Terminal, place, transistor
+from conftest import region, texts
+
+
+def test_transistor_terminals(layout):
+    block = transistor(layout, "m", "nmosHV", 4.0, 0.5, 2, "D", "G", "S", "top")
+    assert [t.net for t in sorted(block.terminals, key=lambda t: t.x)] == ["S", "D", "G", "S"]
+    assert all(t.side == "top" for t in block.terminals)
+    gate = [t for t in block.terminals if t.net == "G"][0]
+    assert gate.y > 2.0
+
+
+def test_pmos_gate_below(layout):
+    block = transistor(layout, "m", "pmosHV", 1.0, 0.5, 1, "D", "G", "S", "bottom")
+    gate = [t for t in block.terminals if t.net == "G"][0]
+    assert gate.y < 0
+
+
+def test_channel_wires_an_inverter(layout):
+    top = layout.create_cell("inverter")
+    n = transistor(layout, "n", "nmosHV", 1.0, 0.5, 1, "Y", "A", "VSS", "top")
+    p = transistor(layout, "p", "pmosHV", 2.0, 0.5, 1, "Y", "A", "VDD", "bottom")
+    below = place(top, n, 0.0, 0.0)
+    above = place(top, p, 0.0, 8.0)
+    tracks = channel.route(top, below, above, 2.0, ["VSS", "A", "Y", "VDD"], ports=["A", "Y"])
+    assert tracks["A"] < tracks["Y"]
+    assert texts(top, "Metal3") == ["A", "Y"]
+    # three cuts at the tracks and three in the stacks up from the pmos
+    assert region(top, "Via2").count() == 6
+    assert region(top, "Via3").count() == 6
+
+
+def test_channel_refuses_close_wires(layout):
+    top = layout.create_cell("top")
+    below = [Terminal("A", 0.0, 0.0, "top"), Terminal("B", 0.4, 0.0, "top")]
+    with pytest.raises(LayoutError, match="closer than"):
+        channel.route(top, below, [], 1.0, ["A", "B"])
+
+
+def test_channel_refuses_a_net_without_a_track(layout):
+    top = layout.create_cell("top")
+    with pytest.raises(LayoutError, match="lacks B"):
+        channel.route(top, [Terminal("A", 0.0, 0.0, "top"), Terminal("B", 1.0, 0.0, "top")], [], 1.0, ["A"])
+
+
+def test_free_places_keep_clear():
+    taken = [Terminal("A", 1.0, 0.0, "top"), Terminal("B", 2.0, 0.0, "top")]
+    places = channel.free_places(taken, 0.0, 4.0, 3)
+    assert len(places) == 3
+    assert all(abs(x - t.x) >= channel.pitch() for x in places for t in taken)
