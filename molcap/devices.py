@@ -39,8 +39,13 @@ def pcell(layout, device, parameters, kit=KIT):
     declaration = library.layout().pcell_id(device)
     if declaration is None:
         raise LayoutError(f"{LIBRARY} has no PCell {device}")
-    values = {name: str(value) for name, value in parameters.items()}
-    return layout.cell(layout.add_pcell_variant(library, declaration, values))
+    values = {name: value if isinstance(value, int) else str(value) for name, value in parameters.items()}
+    cell = layout.cell(layout.add_pcell_variant(library, declaration, values))
+    # KLayout reports a PCell's exception and goes on with an empty cell, so refuse that here
+    if cell.bbox().empty():
+        layout.delete_cell(cell.cell_index())
+        raise LayoutError(f"{device} drew nothing for {values}")
+    return cell
 
 
 def check_mos(w, l, ng):
@@ -65,7 +70,7 @@ def mos(layout, device, w, l, ng=1, kit=KIT):
     if device not in MOS:
         raise LayoutError(f"unknown transistor {device!r}: use {' or '.join(MOS)}")
     check_mos(w, l, ng)
-    return pcell(layout, device, {"w": _um(w), "l": _um(l), "ng": ng}, kit)
+    return pcell(layout, device, {"w": _um(w), "l": _um(l), "ng": str(ng)}, kit)
 
 
 def nmos(layout, w, l, ng=1, kit=KIT):

@@ -54,8 +54,9 @@ def guard_ring(cell, region, kind="ptap", width=None):
 
     gap = rule("Cnt_b")
     middle = width / 2
-    contact_row(cell, outer[0], outer[2], y1 - middle, True)
-    contact_row(cell, outer[0], outer[2], y2 + middle, True)
+    inset = max(rule("Cnt_c"), rule("Cnt_g2"))
+    contact_row(cell, outer[0] + inset, outer[2] - inset, y1 - middle, True)
+    contact_row(cell, outer[0] + inset, outer[2] - inset, y2 + middle, True)
     contact_row(cell, y1 + gap, y2 - gap, x1 - middle, False)
     contact_row(cell, y1 + gap, y2 - gap, x2 + middle, False)
 
