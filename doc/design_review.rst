@@ -1,0 +1,64 @@
+Design review findings
+======================
+
+The plan's review gave eight findings, R1 to R8, and a second review of the plan gave two cases, S1 and S2. This table gives each failing case in brief, its severity, what the project does about it, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Feedback terms read with Dj instead of 1 - Dj make every lower bit copy the MSB, so only codes 0 and 31 appear.
+     - high
+     - Feedback terms use 1 - Dj. A Cj bottom plate stays at VDD until row j decides and falls only when Dj = 0, driven from the ZERO rail of the bit latch.
+     - Tests of ctl/weights.py and ctl/model.py against an ideal quantizer, and the code bench, in the next part (weights, model and slices). Listed as unbuilt:ctl_adc5:weights and unbuilt:ctl_adc5:model.
+   * - R2
+     - With CD copied from CT, the planted CT(4) = 15 fault moves V(N) with it and DNL stays under 0.5 LSB, so the fault is not caught.
+     - high
+     - CD is computed from the balance CA + sum Cj - CT, so the fault moves the MSB transition by 1 LSB and code 15 goes missing.
+     - Balance tests for N = 4, 5, 6 and the model losing code 15, in the next part; the [[fault]] entry ct_short_msb failing spec:dnl once ctl_adc5 exists (unbuilt:ctl_adc5:fault_ct_short_msb).
+   * - R3
+     - About 2,900 conversions of the extracted converter do not fit a 60-minute CI run if each runs whole and serially.
+     - high
+     - Conversions end at DONE, linearity runs bisect in parallel one-thread processes seeded by the model, the code bench chains a sample's conversions, and solver options are chosen by measurement.
+     - doc/ci_budget.rst, with the seconds per run of the extracted comparator at each corner with and without KLU, and the time of each CI part. Slice and converter figures follow with those cells.
+   * - R4
+     - Unmet rows listed under a project key leave signoff at FAIL, so nothing can land until every bench exists.
+     - high
+     - Unmet rows stand in signoff/pending as ctl_adc5:spec:ROW. Parts that signoff does not judge yet stand as unbuilt:CELL:ITEM.
+     - .ci/run, whose signoff run ends OPEN with the list printed.
+   * - R5
+     - A conversion of 110 ns at ss, 125 C, 2.7 V passes the 200 ns row but ends after CLK rises, so the register keeps the previous code.
+     - medium
+     - Design target of 80 ns from CLK fall to DONE at ss, 125 C, 2.7 V. The comparator's decision time is measured against its 10 ns share.
+     - Timing bench at every corner and both supplies, failing when DONE has not risen before CLK rises, with ctl_timing and ctl_adc5 (ctl_adc5:spec:t_conv in signoff/pending).
+   * - R6
+     - DONE one gate after comparator 0 reaches the register before D0, so odd codes read as even ones; a valid signal from complementary latch outputs is asserted in reset too.
+     - medium
+     - VALID comes from the StrongARM outputs, which are both high in reset, through the metastability filter of ctl_comparator. DONE is taken from bit latch 0's rails with a delay.
+     - The comparator's metastability bench shows VALID low in reset and asserted only on a decision. The code bench and the D0 check at ff_cold come with ctl_adc5 (unbuilt:ctl_adc5:d0_before_done).
+   * - R7
+     - Counting a sample as missing a code whenever a code centre reads a neighbour fails about 3 % of good samples.
+     - low
+     - A code missed at its centre is searched at its quarter points and by bisection of its transitions before it counts as missing.
+     - A test of the code-bench post script on tabulated codes, with the code bench (ctl_adc5:spec:missing_codes in signoff/pending).
+   * - R8
+     - The cmim PCell's 1.26 um of TopMetal1 breaks TM1.a, and a 3.60 um pitch breaks M5.b.
+     - medium
+     - TopMetal1 straps of at least 1.64 um over every column of units and a pitch of 3.64 um or more.
+     - signoff drc of pr_cap_array and of every slice, in the next part (unbuilt:molcap:cap_array).
+   * - S1
+     - The register captures D[4:0] on the same DONE edge that the user is told to clock with, so D still shows the previous code when DONE rises.
+     - medium
+     - ctl_timing clocks its register with an internal strobe and delays the DONE pin past the register's slowest clock-to-output time at the rated load, as the page ctl_timing requires in its section Output register and DONE. The timing bench fails unless D[4:0] has settled when DONE rises.
+     - Timing bench case of ctl_timing and ctl_adc5 (unbuilt:ctl_timing:code_before_done).
+   * - S2
+     - A gate that asserts VALID when either comparator output is low does so while both outputs linger near mid-supply with microvolt overdrive, and the ripple goes on with an undecided upper bit, giving codes wrong by 8 LSB.
+     - high
+     - VALID, ONE and ZERO of ctl_comparator come from a metastability filter that responds only once OUTP and OUTN differ by more than a PMOS threshold.
+     - The comparator's metastability bench (rows metastability_split and metastability_decision). Timing-bench cases with microvolt overdrive at each row's threshold come with ctl_adc5 (unbuilt:ctl_adc5:metastable_rows).

@@ -1,0 +1,32 @@
+# Molcap
+
+Molcap is a Python library of layout primitives for the IHP SG13G2 process with its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim), and a 5-bit capacitive-threshold-logic ripple-flash ADC built with it. The primitives draw through the kit's SG13_dev PCells from klayout.db under `klayout -zz -r`.
+
+## Design
+
+The converter decides one bit per row. Each row compares the input, sampled on a binary-weighted array of MIM units, with a fixed threshold array in a clocked StrongARM comparator, and the rows below take the decided bits back through their feedback capacitors. The architecture and the row equations are in the project plan (Architecture, sections Converter and Layout primitives).
+
+| part | contents | state |
+|---|---|---|
+| molcap | devices, route, guard_ring, transistor, diff_pair, channel | built |
+| ctl_comparator | StrongARM latch with isolation devices, PMOS precharge, metastability filter, ONE, ZERO and VALID outputs | built, laid out |
+| ctl_slice0 to ctl_slice4, ctl_timing, ctl_adc5 | rows, timing and the whole converter | not built, see signoff/pending |
+
+The comparator's circuit and ports are described in doc/comparator.rst. The findings of the plan's review and the project's answers are in doc/design_review.rst, and the simulation cost in doc/ci_budget.rst.
+
+## Setting up and building
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, xschem, ngspice, Magic and Netgen on the PATH, and the sign-off command `signoff`. `signoff` is a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+    make          # netlists from xschem, layouts from klayout -zz -r, then signoff run on every configuration
+    make test     # pytest on the scripts, and pytest under klayout -zz -r on the layout generators
+
+`make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone.
+
+## Continuous integration
+
+.ci/run installs what it uses (make, bc and time from Debian, pytest from PyPI for both Pythons), builds every netlist and layout from source, runs `signoff run signoff/ctl_adc5.toml` whole, prints signoff/pending and runs `make test`. It fails when signoff fails. Its time figures assume 8 cores, and the plan holds the whole run to 60 minutes there and to 200 CPU-minutes.
+
+## Open items
+
+signoff/pending lists every specification row not met yet, under ctl_adc5:spec:ROW, and every cell, view, fault or variant of the plan not built yet, under unbuilt:CELL:ITEM. No release is cut while it holds a row. The plan names CACE for the datasheet; the datasheet is not built yet and stands in the list.
