@@ -1,7 +1,9 @@
+import klayout.db as db
+
+from ctl.netlist import Device
 from molcap import channel
 from molcap.diff_pair import diff_pair
 from molcap.guard_ring import guard_ring
-from molcap.route import box
 from molcap.tech import LayoutError, layer
 from molcap.transistor import Terminal, place, transistor
 
@@ -9,115 +11,136 @@ NAME = "ctl_comparator"
 PORTS = ["INP", "INN", "STROBE", "OUTP", "OUTN", "ONE", "ZERO", "VALID", "VDD", "VSS"]
 PAIR = ("M1", "M2")
 PAIR_PATTERN = "AABBBBAA"
-NMOS_ROW = ["MI1", "MN1", "MT", "MN2", "MI2", "MF2", "MF4", "MB1N", "MB2N", "MB3N", "MB4N", "MV1N", "MV2N"]
-PMOS_ROW = ["MR3", "MR1", "MP1", "MP2", "MR2", "MR4", "MF1", "MF3", "MB1P", "MB2P", "MB3P", "MB4P", "MV1P", "MV2P"]
-TRACKS = [
-    "VSS", "TAIL", "INP", "INN", "DINP", "DINN", "RINP", "RINN", "NV", "STROBE",
-    "OUTN", "OUTP", "FONE", "FZERO", "ONEB", "ZEROB", "ONE", "ZERO", "VALID", "VDD",
+TAIL_DUMMY = "MT_DUMMY"
+
+# partners stand at mirror places, listed from the axis outward
+NMOS_LEFT = ["MI1", "MN1", "MF2", "MB1N", "MB2N", "MV1N", "MT"]
+NMOS_RIGHT = ["MI2", "MN2", "MF4", "MB3N", "MB4N", "MV2N", TAIL_DUMMY]
+PMOS_LEFT = ["MP1", "MR1", "MR3", "MF1", "MB1P", "MB2P", "MV1P"]
+PMOS_RIGHT = ["MP2", "MR2", "MR4", "MF3", "MB3P", "MB4P", "MV2P"]
+
+# quiet supply tracks stand between the tracks of nets that must load alike
+ROWS = [
+    "VSS", "TAIL", ("DINP", "DINN"), ("INP", "INN"), "VSS.1", ("RINP", "RINN"), "STROBE", "VDD.1",
+    "OUTN", "VSS.2", "OUTP", "VDD.2", ("FONE", "FZERO"), ("ONEB", "ZEROB"), ("ONE", "ZERO"), "NV", "VALID", "VDD",
 ]
+GROUND_TRACKS = ["VSS", "VSS.1", "VSS.2"]
+SUPPLY_TRACKS = ["VDD", "VDD.1", "VDD.2"]
+
 DEVICE_GAP = 0.5
 RING_CLEARANCE = 0.3
+RING_GAP = 0.6
 CHANNEL_CLEARANCE = 0.3
-RING_TIES = 3
+PTAP_WIDTH = 0.5
+NTAP_WIDTH = 1.0
 
 
-def row(layout, parent, devices, names, side, x, y):
+def check(ports, devices):
+    if ports != PORTS:
+        raise LayoutError(f"{NAME} ports are {ports}, the layout draws {PORTS}")
+    expected = set(PAIR) | set(NMOS_LEFT + NMOS_RIGHT + PMOS_LEFT + PMOS_RIGHT) - {TAIL_DUMMY}
+    if set(devices) != expected:
+        raise LayoutError(f"{NAME} devices differ from the layout's: {sorted(set(devices) ^ expected)}")
+    for left, right in zip(NMOS_LEFT + PMOS_LEFT + [PAIR[0]], NMOS_RIGHT + PMOS_RIGHT + [PAIR[1]]):
+        a, b = devices[left], devices.get(right, devices[left])
+        if (a.model, a.w, a.l, a.ng) != (b.model, b.w, b.l, b.ng):
+            raise LayoutError(f"{NAME}: {left} and {right} stand at mirror places but differ in size")
+    pair = devices[PAIR[0]]
+    if 2 * pair.ng != len(PAIR_PATTERN):
+        raise LayoutError(f"{NAME}: {pair.ng} fingers a side don't fit the pattern {PAIR_PATTERN}")
+
+
+def half_row(layout, parent, devices, names, side, start, y, mirror):
+    """Devices from start outward to the left, or mirrored to the right."""
     terminals = []
+    edge = start
     for name in names:
         device = devices[name]
         block = transistor(layout, f"{NAME}_{name}", device.device, device.w, device.l, device.ng,
                            device.drain, device.gate, device.source, side)
-        left, bottom, right, _ = block.bbox()
-        terminals += place(parent, block, x - left, y)
-        x += right - left + DEVICE_GAP
+        left, _, right, _ = block.bbox()
+        dx = edge - right
+        terminals += place(parent, block, -dx if mirror else dx, y, mirror)
+        edge -= right - left + DEVICE_GAP
     return terminals
 
 
-def extent(cell, instances_from):
-    import klayout.db as db
-
+def extent(cell, first):
     area = db.DBox()
-    for instance in list(cell.each_inst())[instances_from:]:
+    for instance in list(cell.each_inst())[first:]:
         area += instance.dbbox()
     return area.left, area.bottom, area.right, area.top
 
 
-def ringed(parent, first_instance, kind, width=None):
-    x1, y1, x2, y2 = extent(parent, first_instance)
-    cover(parent, first_instance, "ThickGateOx")
-    region = (x1 - RING_CLEARANCE, y1 - RING_CLEARANCE, x2 + RING_CLEARANCE, y2 + RING_CLEARANCE)
-    return region, guard_ring(parent, region, kind, width)
-
-
-def ring_ties(terminals, region, outer, net, side):
-    if side == "top":
-        y = (region[3] + outer[3]) / 2
-    else:
-        y = (region[1] + outer[1]) / 2
-    places = channel.free_places(terminals, outer[0] + 0.5, outer[2] - 0.5, RING_TIES * 50)
-    chosen = places[:: max(1, len(places) // RING_TIES)][:RING_TIES]
-    return [Terminal(net, x, round(y, 3), side) for x in chosen]
-
-
-def build(layout, ports, devices):
-    if ports != PORTS:
-        raise LayoutError(f"{NAME} ports are {ports}, the layout draws {PORTS}")
-    expected = set(PAIR) | set(NMOS_ROW) | set(PMOS_ROW)
-    if set(devices) != expected:
-        raise LayoutError(f"{NAME} devices differ from the layout's: {sorted(set(devices) ^ expected)}")
-    a, b = devices[PAIR[0]], devices[PAIR[1]]
-    if (a.w, a.l, a.ng, a.source, a.bulk) != (b.w, b.l, b.ng, b.source, b.bulk):
-        raise LayoutError(f"{NAME}: the input pair's devices differ")
-    if 2 * a.ng != len(PAIR_PATTERN):
-        raise LayoutError(f"{NAME}: {a.ng} fingers a side don't fit the pattern {PAIR_PATTERN}")
-
-    top = layout.create_cell(NAME)
-
-    # input pair in its own ring
-    nets = {"DA": a.drain, "DB": b.drain, "GA": a.gate, "GB": b.gate, "S": a.source}
-    pair = diff_pair(layout, f"{NAME}_pair", a.w / a.ng, a.l, PAIR_PATTERN, nets)
-    below = place(top, pair, -pair.bbox()[0], 0.0)
-    pair_region, pair_outer = ringed(top, 0, "ptap")
-    below += ring_ties(below, pair_region, pair_outer, "VSS", "top")
-
-    # latch and logic nmos
-    start = len(list(top.each_inst()))
-    x = pair_outer[2] + RING_CLEARANCE + 0.5 + 1.0
-    nmos = row(layout, top, devices, NMOS_ROW, "top", x, 0.0)
-    region, outer = ringed(top, start, "ptap")
-    below += nmos + ring_ties(nmos, region, outer, "VSS", "top")
-
-    # channel and pmos in one well
-    bottom = max(pair_outer[3], outer[3]) + CHANNEL_CLEARANCE
-    channel_top = bottom + channel.height(TRACKS)
-    start = len(list(top.each_inst()))
-    pmos = row(layout, top, devices, PMOS_ROW, "bottom", 0.0, 0.0)
-    x1, y1, _, _ = extent(top, start)
-    shift_y = channel_top + CHANNEL_CLEARANCE + 1.0 + RING_CLEARANCE - y1
-    for instance in list(top.each_inst())[start:]:
-        instance.transform(db_trans(0.0, shift_y))
-    pmos = [t.moved(0.0, shift_y) for t in pmos]
-    region, outer = ringed(top, start, "ntap")
-    above = pmos + ring_ties(pmos, region, outer, "VDD", "bottom")
-
-    channel.route(top, below, above, bottom, TRACKS, ports=PORTS)
-    return top
-
-
-def cover(parent, first_instance, name):
+def cover(parent, first, name):
     """One rectangle of a layer over all that the instances draw of it, so that close shapes merge."""
-    import klayout.db as db
-
     index = layer(parent.layout(), name)
     area = db.Box()
-    for instance in list(parent.each_inst())[first_instance:]:
+    for instance in list(parent.each_inst())[first:]:
         area += instance.cell.bbox_per_layer(index).transformed(instance.trans)
     if area.empty():
         raise LayoutError(f"no {name} to cover")
     parent.shapes(index).insert(area)
 
 
-def db_trans(dx, dy):
-    import klayout.db as db
+def ringed(parent, first, kind, width):
+    x1, y1, x2, y2 = extent(parent, first)
+    cover(parent, first, "ThickGateOx")
+    region = (x1 - RING_CLEARANCE, y1 - RING_CLEARANCE, x2 + RING_CLEARANCE, y2 + RING_CLEARANCE)
+    return region, guard_ring(parent, region, kind, width)
 
-    return db.DTrans(dx, dy)
+
+def ring_ties(terminals, region, outer, nets, side, mirrored=True):
+    """Ties from a ring's side to the supply tracks, at places that are free on both halves."""
+    y = (region[3] + outer[3]) / 2 if side == "top" else (region[1] + outer[1]) / 2
+    taken = terminals + [Terminal(t.net, -t.x, t.y, t.side) for t in terminals]
+    end = min(outer[2] - 0.5, -channel.pitch()) if mirrored else outer[2] - 0.5
+    places = channel.free_places(taken, outer[0] + 0.5, end, 100)
+    if len(places) < len(nets):
+        raise LayoutError(f"{NAME}: no room for {len(nets)} ties on a ring side")
+    chosen = [places[round(i * (len(places) - 1) / max(1, len(nets) - 1))] for i in range(len(nets))]
+    ties = [Terminal(net, x, round(y, 3), side) for net, x in zip(nets, chosen)]
+    return ties + [Terminal(t.net, -t.x, t.y, side) for t in ties]
+
+
+def build(layout, ports, devices):
+    check(ports, devices)
+    devices = dict(devices)
+    tail = devices["MT"]
+    devices[TAIL_DUMMY] = Device(TAIL_DUMMY, tail.model, "VSS", "VSS", "VSS", "VSS", tail.w, tail.l, tail.ng)
+    top = layout.create_cell(NAME)
+
+    # input pair on the axis in its own ring
+    a, b = devices[PAIR[0]], devices[PAIR[1]]
+    nets = {"DA": a.drain, "DB": b.drain, "GA": a.gate, "GB": b.gate, "S": a.source}
+    pair = diff_pair(layout, f"{NAME}_pair", a.w / a.ng, a.l, PAIR_PATTERN, nets)
+    x1, _, x2, _ = pair.bbox()
+    below = place(top, pair, -(x1 + x2) / 2, 0.0)
+    pair_region, pair_outer = ringed(top, 0, "ptap", PTAP_WIDTH)
+    below += ring_ties(below, pair_region, pair_outer, ["VSS"], "top")
+
+    # latch and logic nmos, mirrored, each half in its own ring
+    start = pair_outer[0] - RING_GAP - PTAP_WIDTH - RING_CLEARANCE
+    first = len(list(top.each_inst()))
+    left = half_row(layout, top, devices, NMOS_LEFT, "top", start, 0.0, False)
+    left_region, left_outer = ringed(top, first, "ptap", PTAP_WIDTH)
+    first = len(list(top.each_inst()))
+    right = half_row(layout, top, devices, NMOS_RIGHT, "top", start, 0.0, True)
+    ringed(top, first, "ptap", PTAP_WIDTH)
+    below += left + right + ring_ties(left + right, left_region, left_outer, GROUND_TRACKS, "top")
+
+    # channel, then the pmos in one well above it
+    bottom = max(pair_outer[3], left_outer[3]) + CHANNEL_CLEARANCE
+    floor = bottom + channel.height(ROWS) + CHANNEL_CLEARANCE + NTAP_WIDTH + RING_CLEARANCE
+    first = len(list(top.each_inst()))
+    above = half_row(layout, top, devices, PMOS_LEFT, "bottom", -DEVICE_GAP / 2, 0.0, False)
+    above += half_row(layout, top, devices, PMOS_RIGHT, "bottom", -DEVICE_GAP / 2, 0.0, True)
+    lift = floor - extent(top, first)[1]
+    for instance in list(top.each_inst())[first:]:
+        instance.transform(db.DTrans(0.0, lift))
+    above = [t.moved(0.0, lift) for t in above]
+    region, outer = ringed(top, first, "ntap", NTAP_WIDTH)
+    above += ring_ties(above, region, outer, SUPPLY_TRACKS, "bottom")
+
+    channel.route(top, below, above, bottom, ROWS, 0.0, PORTS, full=("VSS", "VDD"))
+    return top

@@ -10,9 +10,14 @@ def pitch():
     return round(rule("Mn_a") + rule("Mn_b") + 0.03, 3)
 
 
-def height(nets):
-    """Height of a channel for these nets, one track each, with a track's margin on both sides."""
-    return round((len(nets) + 1) * pitch(), 3)
+def height(rows):
+    """Height of a channel with these rows of tracks, with a track's margin on both sides."""
+    return round((len(rows) + 1) * pitch(), 3)
+
+
+def base(net):
+    """The net that a track belongs to: VSS.1 is a second track of VSS."""
+    return net.split(".")[0]
 
 
 def check_spacing(terminals, where):
@@ -40,20 +45,61 @@ def free_places(terminals, start, end, count, clearance=None):
     return places
 
 
-def route(cell, below, above, bottom, order, ports=()):
-    """Join terminals below and above a channel whose lowest edge is at bottom, one track per net.
+def segments(rows, terminals, axis, full=()):
+    """The extent of every track, mirrored about axis so that both halves of a row load alike.
 
-    Wires from below run in Metal2, wires from above in Metal4, tracks in Metal3.
-    Returns the y of each net's track.
+    Tracks of the nets in full run the whole width of the channel.
     """
+    reach = rule("Vn_a") / 2 + rule("Vn_c1")
+    widest = max(max(axis - t.x, t.x - axis) for t in terminals) + reach
+    found = {}
+    for row in rows:
+        nets = [row] if isinstance(row, str) else list(row)
+        spans = []
+        for net in nets:
+            xs = [t.x for t in terminals if t.net == net]
+            if not xs:
+                raise LayoutError(f"net {net} has a track but no terminal")
+            spans.append((min(xs) - reach, max(xs) + reach))
+        if len(nets) == 1:
+            (left, right), = spans
+            half = widest if base(nets[0]) in full else max(axis - left, right - axis)
+            found[nets[0]] = (axis - half, axis + half)
+            continue
+        (left_start, left_end), (right_start, right_end) = spans
+        if left_end > axis or right_start < axis:
+            raise LayoutError(f"row {nets[0]} | {nets[1]}: {nets[0]} must lie left of x={axis} and {nets[1]} right of it")
+        start = min(left_start, 2 * axis - right_end)
+        end = max(left_end, 2 * axis - right_start)
+        if 2 * (axis - end) < rule("Mn_b") - 1e-9:
+            raise LayoutError(f"row {nets[0]} | {nets[1]}: the two tracks meet at the axis")
+        found[nets[0]] = (start, end)
+        found[nets[1]] = (2 * axis - end, 2 * axis - start)
+    return found
+
+
+def route(cell, below, above, bottom, rows, axis=0.0, ports=(), full=()):
+    """Join terminals below and above a channel whose lowest edge is at bottom.
+
+    Each row holds one net's track, or two nets' tracks, left and right of axis. Wires from below
+    run in Metal2, wires from above in Metal4, tracks in Metal3, and the tracks of the nets in full
+    run the whole width. Returns the y of each net's track.
+    """
+    order = [net for row in rows for net in ([row] if isinstance(row, str) else row)]
+    if len(set(order)) != len(order):
+        raise LayoutError("a net has two rows: name a second track NET.1")
     nets = {t.net for t in below} | {t.net for t in above}
     missing = nets - set(order)
     if missing:
-        raise LayoutError(f"channel order lacks {', '.join(sorted(missing))}")
+        raise LayoutError(f"channel rows lack {', '.join(sorted(missing))}")
     check_spacing(below, "wires from below")
     check_spacing(above, "wires from above")
     step = pitch()
-    tracks = {net: round(bottom + (index + 1) * step, 3) for index, net in enumerate(order)}
+    tracks = {}
+    for index, row in enumerate(rows):
+        for net in [row] if isinstance(row, str) else row:
+            tracks[net] = round(bottom + (index + 1) * step, 3)
+    extents = segments(rows, below + above, axis, full)
     half = rule("Mn_a") / 2
     reach = rule("Vn_a") / 2 + rule("Vn_c1")
     cut = rule("Vn_a") / 2
@@ -74,13 +120,9 @@ def route(cell, below, above, bottom, order, ports=()):
         box(cell, "Via3", terminal.x - cut, y - cut, terminal.x + cut, y + cut)
 
     for net in order:
-        xs = [t.x for t in below + above if t.net == net]
-        if not xs:
-            raise LayoutError(f"net {net} has a track but no terminal")
-        left, right = min(xs) - reach, max(xs) + reach
-        if net in ports:
-            right = max(right, left + 1.0)
+        left, right = extents[net]
         box(cell, TRACK_METAL, left, tracks[net] - half, right, tracks[net] + half)
         if net in ports:
-            pin(cell, TRACK_METAL, left, tracks[net] - half, left + 1.0, tracks[net] + half, net)
+            width = min(1.0, right - left)
+            pin(cell, TRACK_METAL, left, tracks[net] - half, left + width, tracks[net] + half, base(net))
     return tracks

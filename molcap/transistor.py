@@ -48,11 +48,16 @@ def bar_height():
     return rule("Cnt_a") + 2 * rule("Cnt_d")
 
 
-def gate_bar(cell, fingers, members, side, width, contact_finger):
-    """Join the member fingers by a poly bar beyond the side of the active area, with one contact."""
+def gate_bar(cell, fingers, members, side, width, contact_finger, span=None):
+    """Join the member fingers by a poly bar beyond the side of the active area, with one contact.
+
+    The bar runs over the fingers of span, which defaults to the members, so that two bars of a
+    pair can be drawn alike.
+    """
     if not members:
         raise LayoutError("a gate bar needs at least one finger")
     chosen = [fingers[index] for index in members]
+    extent = [fingers[index] for index in (span or members)]
     height = bar_height()
     if side == "top":
         bottom = width + bar_offset()
@@ -66,7 +71,7 @@ def gate_bar(cell, fingers, members, side, width, contact_finger):
             box(cell, "GatPoly", x1, top, x2, 0.0)
     else:
         raise LayoutError(f"side {side!r} is top or bottom")
-    box(cell, "GatPoly", min(f[0] for f in chosen), bottom, max(f[2] for f in chosen), top)
+    box(cell, "GatPoly", min(f[0] for f in extent), bottom, max(f[2] for f in extent), top)
 
     x1, _, x2, _ = fingers[contact_finger]
     x = round((x1 + x2) / 2, 3)
@@ -81,6 +86,7 @@ def contact_pad(cell, x, y):
     pad = max(rule("M1_d") ** 0.5, rule("Cnt_a") + 2 * rule("M1_c1")) + 0.01
     pad = round(pad, 2)
     box(cell, "Metal1", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    return pad
 
 
 def transistor(layout, name, device, w, l, ng, drain, gate, source, side="top", kit=devices.KIT):
@@ -125,9 +131,12 @@ def cover_bar(cell, core, name, side, width, margin):
         box(cell, name, x1, min(y1, -reach), x2, y2)
 
 
-def place(parent, block, dx, dy):
-    """Insert a block into parent at (dx, dy) um and return its terminals there."""
+def place(parent, block, dx, dy, mirror=False):
+    """Insert a block into parent at (dx, dy) um, mirrored in x if asked, and return its terminals there."""
     import klayout.db as db
 
-    parent.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(to_dbu(dx), to_dbu(dy))))
+    rotation = db.Trans.M90 if mirror else db.Trans.R0
+    parent.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(rotation, to_dbu(dx), to_dbu(dy))))
+    if mirror:
+        return [Terminal(t.net, round(dx - t.x, 3), round(t.y + dy, 3), t.side) for t in block.terminals]
     return [terminal.moved(dx, dy) for terminal in block.terminals]
