@@ -19,10 +19,11 @@ NMOS_RIGHT = ["MI2", "MN2", "MF4", "MB3N", "MB4N", "MV2N", TAIL_DUMMY]
 PMOS_LEFT = ["MP1", "MR1", "MR3", "MF1", "MB1P", "MB2P", "MV1P"]
 PMOS_RIGHT = ["MP2", "MR2", "MR4", "MF3", "MB3P", "MB4P", "MV2P"]
 
-# quiet supply tracks stand between the tracks of nets that must load alike
+# quiet supply tracks stand between the tracks of nets that must load alike, and no wire of a
+# switching net ends between the OUTN and OUTP tracks, where it would run beside one of them only
 ROWS = [
-    "VSS", "TAIL", ("DINP", "DINN"), ("INP", "INN"), "VSS.1", ("RINP", "RINN"), "STROBE", "VDD.1",
-    "OUTN", "VSS.2", "OUTP", "VDD.2", ("FONE", "FZERO"), ("ONEB", "ZEROB"), ("ONE", "ZERO"), "NV", "VALID", "VDD",
+    "VSS", "TAIL", ("DINP", "DINN"), ("INP", "INN"), "VSS.1", ("RINP", "RINN"), "VDD.1", "OUTN", "VSS.2",
+    "OUTP", "VDD.2", "STROBE", ("FONE", "FZERO"), ("ONEB", "ZEROB"), ("ONE", "ZERO"), "NV", "VALID", "VDD",
 ]
 GROUND_TRACKS = ["VSS", "VSS.1", "VSS.2"]
 SUPPLY_TRACKS = ["VDD", "VDD.1", "VDD.2"]
