@@ -42,7 +42,7 @@ def test_channel_refuses_close_wires(layout):
 
 def test_channel_refuses_a_net_without_a_track(layout):
     top = layout.create_cell("top")
-    with pytest.raises(LayoutError, match="lacks B"):
+    with pytest.raises(LayoutError, match="rows lack B"):
         channel.route(top, [Terminal("A", 0.0, 0.0, "top"), Terminal("B", 1.0, 0.0, "top")], [], 1.0, ["A"])
 
 
@@ -51,3 +51,36 @@ def test_free_places_keep_clear():
     places = channel.free_places(taken, 0.0, 4.0, 3)
     assert len(places) == 3
     assert all(abs(x - t.x) >= channel.pitch() for x in places for t in taken)
+
+
+def test_split_rows_mirror_about_the_axis():
+    terminals = [
+        Terminal("P", -3.0, 0.0, "top"), Terminal("P", -1.0, 0.0, "top"),
+        Terminal("N", 2.0, 0.0, "top"), Terminal("C", 4.0, 0.0, "top"), Terminal("VSS", -0.5, 0.0, "top"),
+    ]
+    found = channel.segments([("P", "N"), "C", "VSS"], terminals, 0.0, full=("VSS",))
+    assert found["P"] == pytest.approx((-3.145, -0.855))
+    assert found["N"] == pytest.approx((0.855, 3.145))
+    assert found["C"] == pytest.approx((-4.145, 4.145))
+    assert found["VSS"] == pytest.approx((-4.145, 4.145))
+
+
+def test_split_row_refuses_a_net_on_the_wrong_side():
+    terminals = [Terminal("P", 1.0, 0.0, "top"), Terminal("N", 2.0, 0.0, "top")]
+    with pytest.raises(LayoutError, match="must lie left"):
+        channel.segments([("P", "N")], terminals, 0.0)
+
+
+def test_split_row_refuses_tracks_meeting_at_the_axis():
+    terminals = [Terminal("P", -0.2, 0.0, "top"), Terminal("N", 0.5, 0.0, "top")]
+    with pytest.raises(LayoutError, match="meet at the axis"):
+        channel.segments([("P", "N")], terminals, 0.0)
+
+
+def test_second_track_of_a_net_is_labelled_as_the_net(layout):
+    top = layout.create_cell("top")
+    below = [Terminal("VSS", 0.0, 0.0, "top"), Terminal("VSS.1", 1.0, 0.0, "top")]
+    channel.route(top, below, [], 1.0, ["VSS", "VSS.1"], ports=["VSS"])
+    assert texts(top, "Metal3") == ["VSS"]
+    with pytest.raises(LayoutError, match="two rows"):
+        channel.route(top, below, [], 1.0, ["VSS", "VSS"])
