@@ -53,8 +53,9 @@ def run_once(folder, deck, limit):
     return wall, cpu, result.stdout + result.stderr
 
 
-def measure(config, bench, corner, solvers, repeat, output, limit):
-    simulated = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], capture_output=True, text=True)
+def measure(config, bench, corner, solvers, repeat, output, limit, schematic=False):
+    command = ["signoff", "sim", config, bench, "--corner", corner] + (["--schematic"] if schematic else [])
+    simulated = subprocess.run(command, capture_output=True, text=True)
     if simulated.returncode != 0:
         raise CostError(f"signoff sim {bench} at {corner} failed:\n{simulated.stdout}{simulated.stderr}")
     name = Path(config).stem
@@ -89,13 +90,16 @@ def main(arguments):
     parser.add_argument("--repeat", type=int, default=3)
     parser.add_argument("--output", default="build/solver_cost")
     parser.add_argument("--limit", type=float, default=600)
+    parser.add_argument("--schematic", action="store_true", help="the schematic's netlist, not the extracted one")
     options = parser.parse_args(arguments)
     if options.repeat < 1:
         parser.error("--repeat must be 1 or more")
     print("| corner | solver | analyses | wall s | cpu s |")
     print("|---|---|---|---|---|")
     for corner in options.corners:
-        for row in measure(options.config, options.bench, corner, list(SOLVERS), options.repeat, options.output, options.limit):
+        rows = measure(options.config, options.bench, corner, list(SOLVERS), options.repeat, options.output, options.limit,
+                       options.schematic)
+        for row in rows:
             print("| {} | {} | {} | {:.2f} | {:.2f} |".format(*row))
     return 0
 
