@@ -59,7 +59,8 @@ def kick(wave, sense, path):
     start = max(index for index in range(rise) if strobe[index] <= 0.01 * vdd)
     end = next((index for index in range(rise, len(strobe)) if strobe[index] < 0.5 * vdd), len(strobe))
 
-    winner, loser = SENSES[sense], SENSES["minus" if sense == "plus" else "plus"]
+    winner = SENSES[sense]
+    loser = "zero" if winner == "one" else "one"
     if wave[f"v({winner})"][end - 1] < 0.8 * vdd or wave[f"v({loser})"][end - 1] > 0.2 * vdd:
         raise BenchError(f"{path}: the comparator did not raise {winner.upper()} alone by the end of the strobe")
 
