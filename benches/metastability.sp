@@ -1,14 +1,13 @@
-ctl_comparator metastability filter at microvolt overdrive
+ctl_comparator metastability filter at microvolt overdrive about its own trip point
 
-.param small=1u
-.param medium=10u
 .param large=1m
+.param candidate=0
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vstrobe STROBE 0 PULSE(0 {vdd} 10n 50p 50p 9.95n 20n)
+Vstrobe STROBE 0 PULSE(0 {vdd} 2n 50p 50p 9.95n 15n)
 Vcm CM 0 {vdd/2}
-Vdifference DIFFERENCE 0 PWL(0 {-large} 28n {-large} 28.1n {small} 48n {small} 48.1n {-small} 68n {-small} 68.1n {medium} 88n {medium} 88.1n {-medium} 108n {-medium} 108.1n {large})
+Vdifference DIFFERENCE 0 PWL(0 {-large} 13n {-large} 13.1n {candidate})
 Einp INP CM DIFFERENCE 0 0.5
 Einn INN CM DIFFERENCE 0 -0.5
 Xdut INP INN STROBE OUTP OUTN ONE ZERO VALID VDD VSS ctl_comparator
@@ -23,12 +22,27 @@ Cvalid VALID 0 10f
 
 .control
 set num_threads=1
-tran 5p 130n
 
-let supply = v(vdd)[0]
-let half = supply / 2
-let split = abs(v(outp) - v(outn)) / supply
-let lower = (v(outp) + v(outn)) / 2 - abs(v(outp) - v(outn)) / 2
+* Every run is a ZERO decision at -1 mV followed by the strobe under test, so each case sees
+* the same history. The trip point is found by bisection on that second strobe, and the cases
+* sit at 1 uV, 10 uV and 1 mV either side of it, because the extracted layout's own offset of
+* a few mV would turn a microvolt input about VDD/2 into a millivolt one.
+let supply = 0
+let half = 0
+let low = -10m
+let high = 10m
+let steps = 20
+let case_count = 8
+let offsets = vector(case_count)
+let offsets[0] = low
+let offsets[1] = high
+let offsets[2] = 1u
+let offsets[3] = -1u
+let offsets[4] = 10u
+let offsets[5] = -10u
+let offsets[6] = 1m
+let offsets[7] = -1m
+let trip = 0
 let split_at_valid = 1
 let split_at_either_low = 0
 let decisions_right = 1
@@ -36,91 +50,151 @@ let delay_1uv_ns = 0
 let delay_10uv_ns = 0
 let delay_1mv_ns = 0
 
-* one case per strobe, the sense alternates
-let case = 0
-while case < 6
-  let start = 10n + 20n * case
-  let stop = start + 9.9n
-  let input = 0
-  let strobe_rise = -1
-  let valid_rise = -1
-  let lower_fall = -1
-  let split_at_rise = -1
-  let split_at_low = -1
-  let one_end = -1
-  let zero_end = -1
-  meas tran input find v(difference) at=$&start
-  meas tran strobe_rise when v(strobe)=$&half rise=1 from=$&start to=$&stop
-  meas tran valid_rise when v(valid)=$&half rise=1 from=$&start to=$&stop
-  meas tran lower_fall when lower=$&half fall=1 from=$&start to=$&stop
-  if abs(input) < 1n or strobe_rise < start or valid_rise < start or lower_fall < start
-    echo error: case $&case has no input or strobe or VALID or falling output
-    quit 1
-  end
-  meas tran split_at_rise find split at=$&valid_rise
-  meas tran split_at_low find split at=$&lower_fall
-  if split_at_rise < 0 or split_at_low < 0
-    echo error: no split read in case $&case
-    quit 1
-  end
-  meas tran one_end find v(one) at=$&stop
-  meas tran zero_end find v(zero) at=$&stop
-
-  * figures of the case
-  if split_at_rise < split_at_valid
-    let split_at_valid = split_at_rise
-  end
-  if split_at_low > split_at_either_low
-    let split_at_either_low = split_at_low
-  end
-  let delay = (valid_rise - strobe_rise) * 1e9
-  if abs(input) < 2u and delay > delay_1uv_ns
-    let delay_1uv_ns = delay
-  end
-  if abs(input) > 2u and abs(input) < 20u and delay > delay_10uv_ns
-    let delay_10uv_ns = delay
-  end
-  if abs(input) > 20u and delay > delay_1mv_ns
-    let delay_1mv_ns = delay
-  end
-
-  * decision at the end of the strobe
-  if input > 0
-    if one_end < half or zero_end > half
-      let decisions_right = 0
-    end
+let run = 0
+while run < steps + case_count - 2
+  * the search's two ends, then the bisection, then the cases
+  if run < 2
+    let input = offsets[run]
   else
-    if zero_end < half or one_end > half
-      let decisions_right = 0
+    if run < steps
+      let input = (low + high) / 2
+    else
+      let input = trip + offsets[run - steps + 2]
     end
   end
-  echo case $&case input $&input V delay $&delay ns split $&split_at_rise ONE $&one_end V ZERO $&zero_end V
-  let case = case + 1
-end
+  alterparam candidate = $&input
+  reset
+  tran 5p 27.5n
+  set sim = $curplot
 
-* reset state before every strobe
-let case = 0
-while case < 7
-  let before = 9.9n + 20n * case
-  let outp_reset = -1
-  let outn_reset = -1
-  let one_reset = supply
-  let zero_reset = supply
-  let valid_reset = supply
-  meas tran outp_reset find v(outp) at=$&before
-  meas tran outn_reset find v(outn) at=$&before
-  meas tran one_reset find v(one) at=$&before
-  meas tran zero_reset find v(zero) at=$&before
-  meas tran valid_reset find v(valid) at=$&before
-  if outp_reset < 0.9 * supply or outn_reset < 0.9 * supply
+  let supply = v(vdd)[0]
+  let half = supply / 2
+  let split = abs(v(outp) - v(outn)) / supply
+  let lower = (v(outp) + v(outn)) / 2 - abs(v(outp) - v(outn)) / 2
+  let rails = v(one) + v(zero) + v(valid)
+  meas tran strobe_rise when v(strobe)=$&half rise=2
+  meas tran one_end find v(one) at=26.9n
+  meas tran zero_end find v(zero) at=26.9n
+  meas tran valid_end find v(valid) at=26.9n
+  meas tran lower_end find lower at=26.9n
+  meas tran outp_first find v(outp) at=1.9n
+  meas tran outn_first find v(outn) at=1.9n
+  meas tran rails_first find rails at=1.9n
+  meas tran outp_second find v(outp) at=16.9n
+  meas tran outn_second find v(outn) at=16.9n
+  meas tran rails_second find rails at=16.9n
+
+  * crossings only where the run shows them, as a measure that finds none voids the run
+  let valid_rise = -1
+  let split_at_rise = -1
+  let lower_fall = -1
+  let split_at_low = -1
+  if valid_end > half
+    meas tran valid_rise when v(valid)=$&half rise=2
+    meas tran split_at_rise find split at=$&valid_rise
+  end
+  if lower_end < half
+    meas tran lower_fall when lower=$&half fall=2
+    meas tran split_at_low find split at=$&lower_fall
+  end
+
+  * keep the run's figures in the constant plot and drop the run
+  setplot const
+  foreach name supply strobe_rise valid_rise lower_fall split_at_rise split_at_low one_end zero_end valid_end outp_first outn_first rails_first outp_second outn_second rails_second
+    let $name = {$sim}.$name
+  end
+  destroy $sim
+  let half = supply / 2
+  if strobe_rise < 17n
+    echo error: run $&run at $&input V has no strobe under test
+    quit 1
+  end
+
+  * reset state before both strobes
+  if outp_first < 0.9 * supply or outn_first < 0.9 * supply or outp_second < 0.9 * supply or outn_second < 0.9 * supply
     let decisions_right = 0
   end
-  if one_reset > 0.1 * supply or zero_reset > 0.1 * supply or valid_reset > 0.1 * supply
+  if rails_first > 0.1 * supply or rails_second > 0.1 * supply
     let decisions_right = 0
   end
-  let case = case + 1
+
+  * decision at the end of the strobe under test
+  let decision = 0
+  if one_end > half and zero_end < half
+    let decision = 1
+  end
+  if zero_end > half and one_end < half
+    let decision = -1
+  end
+  * An undecided strobe in the bisection lies within far less than a microvolt of the trip
+  * point, so the search ends there. Anywhere else it fails the run.
+  if decision = 0
+    if run >= 2 and run < steps
+      let trip = input
+      let low = input
+      let high = input
+      let run = steps - 1
+    else
+      echo error: run $&run at $&input V ends with ONE at $&one_end V and ZERO at $&zero_end V
+      quit 1
+    end
+  end
+
+  if run = 0 and decision = 1
+    echo error: ONE at $&low V, the trip point lies below the search
+    quit 1
+  end
+  if run = 1 and decision = -1
+    echo error: ZERO at $&high V, the trip point lies above the search
+    quit 1
+  end
+  if run >= 2 and run < steps and decision <> 0
+    if decision = 1
+      let high = input
+    else
+      let low = input
+    end
+    let trip = (low + high) / 2
+  end
+
+  * figures of the cases
+  if run >= steps
+    if valid_rise < 17n or lower_fall < 17n
+      echo error: VALID or an output did not move at $&input V
+      quit 1
+    end
+    let overdrive = input - trip
+    if overdrive > 0 and decision = -1
+      let decisions_right = 0
+    end
+    if overdrive < 0 and decision = 1
+      let decisions_right = 0
+    end
+    if split_at_rise < split_at_valid
+      let split_at_valid = split_at_rise
+    end
+    if split_at_low > split_at_either_low
+      let split_at_either_low = split_at_low
+    end
+    let delay = (valid_rise - strobe_rise) * 1e9
+    if abs(overdrive) < 2u and delay > delay_1uv_ns
+      let delay_1uv_ns = delay
+    end
+    if abs(overdrive) > 2u and abs(overdrive) < 20u and delay > delay_10uv_ns
+      let delay_10uv_ns = delay
+    end
+    if abs(overdrive) > 20u and delay > delay_1mv_ns
+      let delay_1mv_ns = delay
+    end
+    echo case overdrive $&overdrive V delay $&delay ns split $&split_at_rise decision $&decision
+  end
+  let run = run + 1
 end
 
+let trip_mv = trip * 1000
+let resolution_uv = (high - low) * 1e6
+echo trip_mv = $&trip_mv
+echo resolution_uv = $&resolution_uv
 echo split_at_valid = $&split_at_valid
 echo split_at_either_low = $&split_at_either_low
 echo delay_1uv_ns = $&delay_1uv_ns
