@@ -66,13 +66,18 @@ while run < steps + case_count - 2
   reset
   tran 5p 27.5n
   set sim = $curplot
+  let finish = time[length(time) - 1]
+  if finish < 27.4n
+    echo error: run $&run at $&input V stopped at $&finish s
+    quit 1
+  end
 
   let supply = v(vdd)[0]
   let half = supply / 2
   let split = abs(v(outp) - v(outn)) / supply
   let lower = (v(outp) + v(outn)) / 2 - abs(v(outp) - v(outn)) / 2
   let rails = v(one) + v(zero) + v(valid)
-  meas tran strobe_rise when v(strobe)=$&half rise=2
+  meas tran strobe_rise when v(strobe)=$&half td=16n rise=1
   meas tran one_end find v(one) at=26.9n
   meas tran zero_end find v(zero) at=26.9n
   meas tran valid_end find v(valid) at=26.9n
@@ -90,11 +95,11 @@ while run < steps + case_count - 2
   let lower_fall = -1
   let split_at_low = -1
   if valid_end > half
-    meas tran valid_rise when v(valid)=$&half rise=2
+    meas tran valid_rise when v(valid)=$&half td=17n rise=1
     meas tran split_at_rise find split at=$&valid_rise
   end
   if lower_end < half
-    meas tran lower_fall when lower=$&half fall=2
+    meas tran lower_fall when lower=$&half td=17n fall=1
     meas tran split_at_low find split at=$&lower_fall
   end
 
