@@ -61,4 +61,4 @@ The plan's review gave eight findings, R1 to R8, and a second review of the plan
      - A gate that asserts VALID when either comparator output is low does so while both outputs linger near mid-supply with microvolt overdrive, and the ripple goes on with an undecided upper bit, giving codes wrong by 8 LSB.
      - high
      - VALID, ONE and ZERO of ctl_comparator come from a metastability filter that responds only once OUTP and OUTN differ by more than a PMOS threshold.
-     - The comparator's metastability bench (rows metastability_split and metastability_decision). Timing-bench cases with microvolt overdrive at each row's threshold come with ctl_adc5 (unbuilt:ctl_adc5:metastable_rows).
+     - The comparator's metastability bench (rows split_at_valid and decisions_right, with the microvolt cases placed about the comparator's own trip point). Timing-bench cases with microvolt overdrive at each row's threshold come with ctl_adc5 (unbuilt:ctl_adc5:metastable_rows).
