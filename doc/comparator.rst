@@ -62,19 +62,19 @@ Circuit
    * - M1, M2
      - input pair
      - DINP, INP, TAIL and DINN, INN, TAIL
-     - 8 um / 1 um, 4
+     - 16 um / 1 um, 4
    * - MI1, MI2
      - isolation
      - RINP, STROBE, DINP and RINN, STROBE, DINN
-     - 4 um / 0.5 um, 2
+     - 16 um / 1 um, 4
    * - MN1, MN2
      - cross-coupled NMOS
      - OUTN, OUTP, RINP and OUTP, OUTN, RINN
-     - 2 um / 0.5 um, 1
+     - 4 um / 1 um, 1
    * - MP1, MP2
      - cross-coupled PMOS
      - OUTN, OUTP, VDD and OUTP, OUTN, VDD
-     - 2 um / 0.5 um, 1
+     - 4 um / 0.75 um, 1
    * - MR1, MR2
      - precharge of OUTN and OUTP
      - OUTN, STROBE, VDD and OUTP, STROBE, VDD
@@ -105,6 +105,8 @@ Circuit
      - 0.5 um / 0.5 um, 1
 
 Every NMOS body is on VSS and every PMOS body on VDD.
+
+The sizes of the input pair, the isolation devices and the latch trade the offset against the decision time and the kickback, as the page Hand calculations describes in its section Sizing.
 
 Normal operation
 ----------------
@@ -170,59 +172,126 @@ The figures below come from the schematic netlist. The rows at 2.7 V and 3.6 V w
      - decisions_right
    * - tt, 27 C
      - 2.7 V
-     - 0.938
-     - 0.0095
-     - 1.77
-     - 1.59
-     - 1.25
+     - 0.911
+     - 0.0133
+     - 3.08
+     - 2.73
+     - 2.02
      - 1
    * - tt, 27 C
      - 3.3 V
-     - 0.933
-     - 0.0055
-     - 1.43
-     - 1.29
-     - 0.99
+     - 0.903
+     - 0.0115
+     - 2.35
+     - 2.09
+     - 1.56
      - 1
    * - tt, 27 C
      - 3.6 V
-     - 0.931
-     - 0.0043
-     - 1.33
-     - 1.19
-     - 0.92
+     - 0.899
+     - 0.0109
+     - 2.13
+     - 1.90
+     - 1.42
      - 1
    * - ss, 125 C
      - 2.7 V
-     - 0.935
-     - 0.0134
-     - 2.54
-     - 2.28
-     - 1.78
+     - 0.907
+     - 0.0180
+     - 4.33
+     - 3.82
+     - 2.83
      - 1
    * - ss, 125 C
      - 3.6 V
-     - 0.924
-     - 0.0066
-     - 1.89
-     - 1.70
-     - 1.31
+     - 0.893
+     - 0.0148
+     - 3.06
+     - 2.72
+     - 2.03
      - 1
    * - ff, -40 C
      - 2.7 V
-     - 0.939
+     - 0.912
      - 0.0112
-     - 1.31
-     - 1.17
-     - 0.99
+     - 2.31
+     - 2.04
+     - 1.51
      - 1
    * - ff, -40 C
      - 3.6 V
-     - 0.934
-     - 0.0064
-     - 1.01
-     - 0.90
-     - 0.73
+     - 0.901
+     - 0.0093
+     - 1.59
+     - 1.41
+     - 1.06
      - 1
 
-VALID rises only once the outputs differ by more than 92 % of VDD, while a detector of either output low would assert with a difference of at most 1.4 % of VDD, and of less than 1e-5 of VDD in the 1 uV cases (the values printed for each case as split_at_low). The slowest decision, 2.54 ns at ss, 125 C, 2.7 V with 1 uV, is a quarter of the 10 ns that the conversion budget allows for each decision at 1/64 LSB.
+VALID rises only once the outputs differ by more than 89 % of VDD, while a detector of either output low would assert with a difference of at most 1.8 % of VDD, and of less than 3e-5 of VDD in the 1 uV cases (the values printed for each case as split_at_low). The slowest decision, 4.33 ns at ss, 125 C, 2.7 V with 1 uV, is less than half of the 10 ns that the conversion budget allows for each decision at 1/64 LSB.
+
+Extracted figures
+-----------------
+
+The figures below come from the extracted layout, made by ``signoff sim -j 3 signoff/ctl_adc5.toml metastability``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD
+     - split_at_valid
+     - split_at_either_low
+     - delay_1uv_ns
+     - delay_10uv_ns
+     - delay_1mv_ns
+     - decisions_right
+   * - tt, 27 C
+     - 2.7 V
+     - 0.944
+     - 0.0139
+     - 5.38
+     - 4.78
+     - 3.58
+     - 1
+   * - tt, 27 C
+     - 3.6 V
+     - 0.937
+     - 0.0101
+     - 3.72
+     - 3.32
+     - 2.53
+     - 1
+   * - ss, 125 C
+     - 2.7 V
+     - 0.943
+     - 0.0164
+     - 7.68
+     - 6.84
+     - 5.12
+     - 1
+   * - ss, 125 C
+     - 3.6 V
+     - 0.934
+     - 0.0120
+     - 5.43
+     - 4.85
+     - 3.68
+     - 1
+   * - ff, -40 C
+     - 2.7 V
+     - 0.943
+     - 0.0128
+     - 3.95
+     - 3.51
+     - 2.63
+     - 1
+   * - ff, -40 C
+     - 3.6 V
+     - 0.937
+     - 0.0094
+     - 2.72
+     - 2.43
+     - 1.85
+     - 1
+
+The extracted layout decides 1.7 to 1.8 times as slowly as the schematic. Its slowest decision, 7.68 ns at ss, 125 C, 2.7 V with 1 uV, is within the 10 ns that the conversion budget allows.

@@ -1,7 +1,7 @@
 Hand calculations
 =================
 
-This page compares the offset and kickback figures of ctl_comparator with estimates made by hand from the kit's device parameters. The simulated figures come from the schematic netlist of ctl_comparator, whose core has the sizes below, and each names the command that made it.
+This page compares the offset and kickback figures of ctl_comparator with estimates made by hand from the kit's device parameters. The simulated figures come from the schematic netlist of ctl_comparator, whose core has the sizes below, unless they name the extracted layout, and each names the command that made it.
 
 .. list-table::
    :header-rows: 1
@@ -14,13 +14,16 @@ This page compares the offset and kickback figures of ctl_comparator with estima
      - 4 um / 0.5 um, 2 fingers
    * - M1, M2
      - input pair, gates INP and INN, drains DINP and DINN
-     - 8 um / 1 um, 4 fingers
+     - 16 um / 1 um, 4 fingers
    * - MI1, MI2
      - isolation, gate STROBE, between DINP, DINN and the regeneration nodes RINP, RINN
-     - 4 um / 0.5 um, 2 fingers
-   * - MN1, MN2, MP1, MP2
-     - cross-coupled latch
-     - 2 um / 0.5 um
+     - 16 um / 1 um, 4 fingers
+   * - MN1, MN2
+     - cross-coupled latch, NMOS
+     - 4 um / 1 um
+   * - MP1, MP2
+     - cross-coupled latch, PMOS
+     - 4 um / 0.75 um
    * - MR1 to MR4
      - precharge of OUTN, OUTP, RINP and RINN
      - 1 um / 0.5 um
@@ -31,7 +34,7 @@ Comparator offset
 Kit mismatch parameters
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The kit's hv MOS corner library (cornerMOShv.lib) loads its mismatch parameters in the section mos_tt_mismatch and in the other sections whose names end in _mismatch. The values are set in sg13g2_moshv_mismatch.lib, which these sections include, and the subcircuit sg13_hv_nmos draws its threshold shift delvto with a standard deviation of sg13g2_hv_nmos_delvto_mm / sqrt(m W L), with W and L in um. The parameters of the hv NMOS are these.
+The kit's hv MOS corner library (cornerMOShv.lib) loads its mismatch parameters in the section mos_tt_mismatch and in the other sections whose names end in _mismatch. The values are set in sg13g2_moshv_mismatch.lib, which these sections include, and the subcircuit sg13_hv_nmos draws its threshold shift delvto with a standard deviation of sg13g2_hv_nmos_delvto_mm / sqrt(m W L), with W and L in um. The parameters of the hv NMOS, and the threshold coefficient of the hv PMOS, are these.
 
 .. list-table::
    :header-rows: 1
@@ -48,13 +51,16 @@ The kit's hv MOS corner library (cornerMOShv.lib) loads its mismatch parameters 
    * - sg13g2_hv_nmos_dl_mm, sg13g2_hv_nmos_dw_mm
      - 3 nm
      - length and width, absolute and not scaled with area
+   * - sg13g2_hv_pmos_delvto_mm
+     - 0.0045
+     - threshold coefficient A_VT of the hv PMOS, 4.5 mV um
 
 Pelgrom estimate of the input pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each input device has sigma(VT) = 7 mV um / sqrt(8 um x 1 um) = 2.47 mV, so the pair has sigma(dVT) = sqrt(2) x 2.47 mV = 3.50 mV.
+Each input device has sigma(VT) = 7 mV um / sqrt(16 um x 1 um) = 1.75 mV, so the pair has sigma(dVT) = sqrt(2) x 1.75 mV = 2.47 mV.
 
-The current factor of each device varies by 0.18 % from the mobility term, 0.30 % from 3 nm on the 1 um length and 0.04 % from 3 nm on the 8 um width, 0.35 % together, so the pair has sigma(dbeta/beta) = 0.50 %. It is referred to the input as Vov/2 x dbeta/beta. At the start of the integration the tail node rises to 0.19 V at 2.7 V and 0.33 V at 3.6 V and VT is 0.65 V, so the overdrive at a common mode of VDD/2 is 0.5 V and 0.82 V. That adds 1.24 mV and 2.03 mV.
+The current factor of each device varies by 0.13 % from the mobility term, 0.30 % from 3 nm on the 1 um length and 0.02 % from 3 nm on the 16 um width, 0.33 % together, so the pair has sigma(dbeta/beta) = 0.46 %. It is referred to the input as Vov/2 x dbeta/beta. At the start of the integration the tail node rises to 0.23 V at 2.7 V and 0.41 V at 3.6 V and VT is 0.65 V, so the overdrive at a common mode of VDD/2 is 0.47 V and 0.74 V. That adds 1.08 mV and 1.70 mV. The tail voltages are the peak of V(TAIL) while STROBE rises, in a transient of the schematic netlist at tt with both inputs at VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -64,20 +70,20 @@ The current factor of each device varies by 0.18 % from the mobility term, 0.30 
      - current-factor term
      - input pair, hand
    * - 2.7 V
-     - 3.50 mV
-     - 1.24 mV
-     - 3.71 mV
+     - 2.47 mV
+     - 1.08 mV
+     - 2.70 mV
    * - 3.6 V
-     - 3.50 mV
-     - 2.03 mV
-     - 4.05 mV
+     - 2.47 mV
+     - 1.70 mV
+     - 3.00 mV
 
 Simulated offset
 ~~~~~~~~~~~~~~~~
 
 The comparator_offset bench finds the offset of one mismatch sample by bisection on the differential input at a common mode of VDD/2. Each step is one STROBE cycle, and the search runs from -40 mV to +40 mV until the bracket is 0.05 mV wide or narrower, which takes 13 steps. The row comparator_offset takes the sigma over 40 fixed-seed samples, which fixes a sigma to about 11 %.
 
-To compare with the hand estimate, the same command was run on copies of the schematic netlist in which every device outside one group carries mm_ok=0, the kit's instance switch that removes its mismatch. The 40 samples are the same draws in every run.
+To compare with the hand estimate, the same command was run on copies of the schematic netlist in which every device outside one group carries mm_ok=0, the kit's instance switch that removes its mismatch. Which value a device draws depends on which other devices draw, so each of these runs has draws of its own.
 
 .. list-table::
    :header-rows: 1
@@ -86,29 +92,123 @@ To compare with the hand estimate, the same command was run on copies of the sch
      - sigma at 2.7 V
      - sigma at 3.6 V
    * - input pair M1, M2
-     - 2.84 mV
-     - 3.20 mV
+     - 1.98 mV
+     - 2.18 mV
    * - latch MN1, MN2, MP1, MP2
-     - 3.63 mV
-     - 6.50 mV
+     - 1.77 mV
+     - 2.64 mV
+   * - latch NMOS MN1, MN2
+     - 1.65 mV
+     - 2.35 mV
+   * - latch PMOS MP1, MP2
+     - 0.35 mV
+     - 0.76 mV
    * - isolation MI1, MI2
-     - 1.03 mV
-     - 2.61 mV
+     - 0.71 mV
+     - 1.14 mV
    * - precharge MR1 to MR4
-     - 0.56 mV
-     - 1.12 mV
+     - 0.27 mV
+     - 0.48 mV
    * - metastability filter and buffers
-     - 0.64 mV
-     - 1.37 mV
-   * - all devices
+     - 0.27 mV
+     - 0.49 mV
+
+Command: ``signoff sim signoff/ctl_adc5.toml comparator_offset --schematic --samples 40 -j 3``, at tt. The groups add in quadrature to 3.67 mV at 3.6 V, against 3.77 mV with all devices drawing (last row of the table in section Sizing).
+
+The input pair alone reads 27 % below the hand estimate at both supplies. The difference lies in the 40 seeds, not in the bench. The threshold shifts that these seeds draw for M1 and M2 in these runs, read as @n.xdut.xm1.nsg13_hv_nmos[delvto] from an operating point of each sample's run deck, have a difference of sigma 1.82 mV, because over these 40 seeds the two draws correlate with r = 0.48. Over the seeds 1 to 200 the same difference has sigma 2.36 mV and r = 0.14. The drawn current factors have sigma(dbeta/beta) = 0.39 %. With the drawn values of each sample in place of the population values, the hand estimate is 1.98 mV at 2.7 V and 2.25 mV at 3.6 V, within 4 % of the simulation. A fit of the 40 offsets against the drawn dVT and dbeta/beta has a slope on dVT of 1.01 at 2.7 V and 1.02 at 3.6 V, and its slope on dbeta/beta gives an overdrive of 0.44 V and 0.65 V, against 0.47 V and 0.74 V by hand.
+
+In the row's own runs, with every device drawing, the same seeds give M1 and M2 a threshold difference of sigma 2.60 mV with r = -0.09, close to the population value of 2.47 mV, so the row's figure does not understate the pair.
+
+The latch still sets the largest share at 3.6 V, and within it the NMOS devices MN1 and MN2, whose threshold coefficient is half as large again as that of the PMOS devices.
+
+Sizing
+~~~~~~
+
+As first drawn, with the pair at 8 um / 1 um, the isolation devices at 4 um / 0.5 um and the latch at 2 um / 0.5 um, the comparator missed the comparator_offset row at 3.6 V. The latch and the isolation devices set its offset there, because the pair's overdrive rises with the common mode and the gain of the integration phase falls.
+
+A larger pair alone makes the offset worse. With M1 and M2 at 16 um / 1 um and every other device as first drawn, the sigma at 2.7 V was 8.42 mV, and at 3.6 V 10 of the 40 samples had an offset beyond the 40 mV of the search. The gain of the integration phase collapses. With mismatch on MI1 and MI2 alone the sigma at 3.6 V is 13.3 mV, against 2.61 mV as first drawn, and with mismatch on the latch alone 4 of the 40 samples lie beyond the search. The isolation devices have to grow with the pair.
+
+A longer latch lowers the offset and slows the decision. A short PMOS latch speeds the decision and raises the kickback. A smaller tail lowers the pair's overdrive and the offset, and also raises the kickback. The table gives the attempts, with sizes as W / L and fingers where there is more than one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizes
+     - M1, M2
+     - MI1, MI2
+     - MN1, MN2
+     - MP1, MP2
+     - MT
+     - sigma at 2.7 V
+     - sigma at 3.6 V
+     - decision time
+     - kick_lsb
+   * - first drawn
+     - 8 / 1, 4
+     - 4 / 0.5, 2
+     - 2 / 0.5
+     - 2 / 0.5
+     - 4 / 0.5, 2
      - 4.94 mV
      - 8.23 mV
+     - 2.28 ns
+     - 0.131
+   * - A
+     - 16 / 1, 4
+     - 8 / 1, 2
+     - 4 / 1
+     - 4 / 1
+     - 2 / 0.5
+     - 3.03 mV
+     - 4.06 mV
+     - 4.83 ns
+     - 0.154
+   * - B
+     - 16 / 1, 4
+     - 16 / 1, 4
+     - 4 / 1
+     - 4 / 1
+     - 2 / 0.5
+     - 2.88 mV
+     - 3.35 mV
+     - 4.87 ns
+     - 0.164
+   * - C
+     - 16 / 1, 4
+     - 16 / 1, 4
+     - 4 / 1
+     - 4 / 0.5
+     - 2 / 0.5
+     - 2.92 mV
+     - 3.57 mV
+     - 3.38 ns
+     - 0.237
+   * - D
+     - 16 / 1, 4
+     - 16 / 1, 4
+     - 4 / 1
+     - 4 / 0.5
+     - 4 / 0.5, 2
+     - 3.06 mV
+     - 3.93 mV
+     - 3.10 ns
+     - 0.210
+   * - as drawn
+     - 16 / 1, 4
+     - 16 / 1, 4
+     - 4 / 1
+     - 4 / 0.75
+     - 4 / 0.5, 2
+     - 3.03 mV
+     - 3.77 mV
+     - 3.82 ns
+     - 0.172
 
-Command: ``signoff sim signoff/ctl_adc5.toml comparator_offset --schematic --samples 40``, at tt.
+The sigmas come from ``signoff sim signoff/ctl_adc5.toml comparator_offset --schematic --samples 40 -j 3`` and kick_lsb, the worst of the three corners, from ``signoff sim signoff/ctl_adc5.toml kickback --schematic``, each on the schematic netlist with the row's sizes. The decision time is the longer of the two senses from STROBE to VALID, both through VDD/2, at ss, 125 C, 2.7 V, in a deck of the metastability bench's form: a decision of the opposite sense at 1 mV, then the input 10 uV past the trip point that a bisection finds after that decision, with 10 fF on ONE, ZERO and VALID.
 
-The input pair alone reads 23 % and 21 % below the hand estimate. The difference lies in the 40 seeds, not in the bench. The threshold shifts that these seeds draw for M1 and M2, read as @n.xdut.xm1.nsg13_hv_nmos[delvto] from an operating point of each sample's run deck, have a difference of sigma 2.57 mV, because over these 40 seeds the two draws correlate with r = 0.48. Over the seeds 1 to 200 the same difference has sigma 3.33 mV and r = 0.14. The drawn current factors have sigma(dbeta/beta) = 0.45 %. With the drawn values in place of the population values the hand estimate is 2.81 mV at 2.7 V and 3.16 mV at 3.6 V, within 1 % of the simulation. A fit of the 40 offsets against the drawn dVT and dbeta/beta has a slope on dVT of 1.01 at 2.7 V and 1.04 at 3.6 V, and its slope on dbeta/beta gives an overdrive of 0.52 V and 0.80 V, close to the hand values.
+Attempts A and B left less than 0.2 ns of the 5 ns allowed for the decision at ss, 125 C, 2.7 V, and attempt C came within 0.02 LSB of the kickback row. The sizes as drawn are those of D with the PMOS latch at 0.75 um, between the lengths of D and B. They keep the sigma at 3.6 V 1.2 mV under 5 mV and the decision time 1.2 ns under 5 ns.
 
-The comparator as drawn misses the comparator_offset row at 3.6 V and uses most of it at 2.7 V. The latch and the isolation devices, not the input pair, set the offset. Their share grows with the supply because the pair's overdrive rises with the common mode and the gain of the integration phase falls. The 40 seeds also draw the pair's threshold term about a quarter below its population value, so the row's margin has to allow for that.
+The extracted layout (``signoff sim signoff/ctl_adc5.toml comparator_offset --samples 40 -j 3``) gives a sigma of 3.61 mV at 2.7 V and 4.08 mV at 3.6 V, about means of -0.68 mV and -1.08 mV. The layout of the first sizes gave 4.31 mV and 5.80 mV by the same command. The extracted netlist has one device for each finger, each with a draw of its own, so its 40 samples are other draws than the schematic's.
 
 Kickback
 --------
@@ -127,40 +227,40 @@ The kickback bench drives each input from the row-0 capacitance, 62 units of 7.6
      - kick_lsb
    * - tt
      - 3.3 V
-     - 6.65 mV
-     - 0.125
+     - 8.40 mV
+     - 0.158
    * - ss_hot
      - 2.7 V
-     - 5.71 mV
-     - 0.131
+     - 7.13 mV
+     - 0.164
    * - ff_cold
      - 3.6 V
-     - 7.12 mV
-     - 0.123
+     - 10.01 mV
+     - 0.172
    * - tt
      - 2.7 V
-     - 5.72 mV
-     - 0.131
+     - 7.15 mV
+     - 0.164
    * - tt
      - 3.6 V
-     - 7.07 mV
-     - 0.122
+     - 9.02 mV
+     - 0.155
 
-Commands: ``signoff sim signoff/ctl_adc5.toml kickback --schematic`` for the three corners, and ``signoff sim signoff/ctl_adc5.toml kickback --schematic --corner tt --at vdd=2.7,3.6`` for the two supplies at tt. The extracted layout at tt (``signoff sim signoff/ctl_adc5.toml kickback --corner tt``) gives 0.129.
+Commands: ``signoff sim signoff/ctl_adc5.toml kickback --schematic`` for the three corners, and ``signoff sim signoff/ctl_adc5.toml kickback --schematic --corner tt --at vdd=2.7,3.6`` for the two supplies at tt. The extracted layout (``signoff sim signoff/ctl_adc5.toml kickback``) gives 0.157 at tt, 0.164 at ss_hot and 0.192 at ff_cold.
 
-On the schematic the two senses differ by less than 0.01 %, as a circuit without mismatch should, and on the extracted layout by 0.7 %. The change is back within 0.03 mV of its start 1.5 ns after STROBE rises, because both drains of the input pair end at VSS while STROBE is high.
+On the schematic the two senses differ by less than 0.01 %, as a circuit without mismatch should. On the extracted layout they differ by 0.1 % at tt and by 25 % at ff_cold, where the plus sense moves the inputs by 11.18 mV and the minus sense by 8.93 mV. The layout of the first sizes showed the same at ff_cold, 8.01 mV against 6.52 mV. The change is back within 0.03 mV of its start 2.6 ns after STROBE rises, because both drains of the input pair end at VSS while STROBE is high.
 
 Sense of the kick
 ~~~~~~~~~~~~~~~~~
 
-The kick has the sense of the input. With INP above INN, V(INP) - V(INN) grows by 6.65 mV at tt, and with INP below INN it falls by the same amount. When OUTN falls, MN1, whose gate OUTP is still high, empties OUTN into RINP and through MI1 into DINP faster than M1 can sink the charge, so DINP rises. On the other side MN2 turns off as OUTN falls, and DINN goes on discharging to VSS. DINP - DINN therefore steps positive and pulls INP up through the gate-drain capacitance of M1.
+The kick has the sense of the input. With INP above INN, V(INP) - V(INN) grows by 8.40 mV at tt, and with INP below INN it falls by the same amount. When OUTN falls, MN1, whose gate OUTP is still high, empties OUTN into RINP and through MI1 into DINP faster than M1 can sink the charge, so DINP rises. On the other side MN2 turns off as OUTN falls, and DINN goes on discharging to VSS. DINP - DINN therefore steps positive and pulls INP up through the gate-drain capacitance of M1.
 
 Hand estimate
 ~~~~~~~~~~~~~
 
-At the peak, 0.58 ns after STROBE starts to rise at tt and 3.3 V, DINP - DINN = 0.201 V and RINP - RINN = 0.284 V, with DINP at 0.286 V, DINN at 0.085 V and the tail node at 0.082 V. The isolation devices conduct while STROBE is high and pass 71 % of the difference of the regeneration nodes to the drains. When STROBE rises they also join both drains to the precharged regeneration nodes, and the drains jump by about 1.2 V on both sides alike. With the rise of the tail node this appears at the inputs as a common-mode step of 31 mV, which the bench does not count.
+At the peak, 1.12 ns after STROBE starts to rise at tt and 3.3 V, DINP - DINN = 0.132 V and RINP - RINN = 0.187 V, with DINP at 0.246 V, DINN at 0.114 V and the tail node at 0.112 V. The isolation devices conduct while STROBE is high and pass 70 % of the difference of the regeneration nodes to the drains. When STROBE rises they also join both drains to the precharged regeneration nodes, and the drains jump by about 1.5 V on both sides alike. With the rise of the tail node this appears at the inputs as a common-mode step of 72 mV, which the bench does not count.
 
-M1 and M2 are in triode at that moment, with Vgs - VT of about 0.93 V against drain-source voltages of 0.2 V and 0.003 V. Their gate-drain capacitance is therefore the overlap plus about half of the channel.
+M1 and M2 are in triode at that moment, with Vgs - VT of about 0.90 V against drain-source voltages of 0.13 V and 0.002 V. Their gate-drain capacitance is therefore the overlap plus about half of the channel.
 
 .. list-table::
    :header-rows: 1
@@ -170,17 +270,17 @@ M1 and M2 are in triode at that moment, with Vgs - VT of about 0.93 V against dr
      - value for M1
    * - overlap, W eps_ox LOV / TOXOVO
      - LOV 63.9 nm, TOXOVO 7.43 nm
-     - 2.4 fF
+     - 4.8 fF
    * - half the channel, W L eps_ox / (2 TOXO)
      - TOXO 7.43 nm
-     - 18.6 fF
+     - 37.2 fF
    * - gate-drain capacitance
      -
-     - 21.0 fF
+     - 42.0 fF
    * - input node, row capacitance plus the gate of M1
-     - 474 fF + 42 fF
-     - 516 fF
+     - 474 fF + 84 fF
+     - 558 fF
 
-The charge coupled to INP is 21.0 fF x 0.201 V = 4.2 fC, and the change of V(INP) - V(INN) is 4.2 fC / 516 fF = 8.2 mV, against 6.65 mV simulated, a ratio of 1.23. Most of the difference is the inversion capacitance, which the model puts 15 % below the oxide capacitance (an operating point of M1 at this bias gives cgg = 31.7 fF against W L eps_ox / TOXO = 37.2 fF). Taking that into account gives 7.1 mV. A factor of 2 in either direction, or the opposite sense, would stand out. With M1 in saturation only the overlap would couple, and the estimate would be 0.93 mV, a seventh of the simulation, so the channel of the triode input device carries the kick.
+The charge coupled to INP is 42.0 fF x 0.132 V = 5.5 fC, and the change of V(INP) - V(INN) is 5.5 fC / 558 fF = 9.9 mV, against 8.40 mV simulated, a ratio of 1.18. Most of the difference is the inversion capacitance, which the model puts 15 % below the oxide capacitance (an operating point of M1 at this bias gives cgg = 63.4 fF against W L eps_ox / TOXO = 74.4 fF). Taking that into account gives 8.6 mV. A factor of 2 in either direction, or the opposite sense, would stand out. With M1 in saturation only the overlap would couple, and the estimate would be 1.1 mV, an eighth of the simulation, so the channel of the triode input device carries the kick.
 
 The drain and regeneration voltages come from the tt run of the kickback bench with v(xdut.dinp), v(xdut.dinn), v(xdut.rinp), v(xdut.rinn) and v(xdut.tail) added to its wrdata line.

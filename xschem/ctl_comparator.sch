@@ -177,7 +177,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 460 0 0 {name=M1
 l=1u
-w=8u
+w=16u
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -185,55 +185,55 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 460 0 1 {name=M2
 l=1u
-w=8u
+w=16u
 ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 330 0 0 {name=MI1
-l=0.5u
-w=4u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 330 0 1 {name=MI2
-l=0.5u
-w=4u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 200 0 1 {name=MN1
-l=0.5u
-w=2u
+l=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 200 0 0 {name=MN2
-l=0.5u
-w=2u
+l=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 0 0 1 {name=MP1
-l=0.5u
-w=2u
+l=0.75u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 0 0 0 {name=MP2
-l=0.5u
-w=2u
+l=0.75u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
