@@ -136,7 +136,7 @@ Without top_is_subckt, xschem comments out the .subckt and .ends lines of the to
 Verification
 ------------
 
-The metastability testbench drives INP and INN around VDD/2 with a differential input of -1 mV, +1 uV, -1 uV, +10 uV, -10 uV and +1 mV, one case per strobe, so that every case after the first follows a decision of the opposite sense. Each strobe lasts 10 ns and the rails ONE, ZERO and VALID carry 10 fF each. It prints these figures.
+The metastability testbench first finds the comparator's own trip point, the differential input at a common mode of VDD/2 where the decision changes sense, by bisection from -10 mV to +10 mV to 0.08 uV. It then places six cases at 1 uV, 10 uV and 1 mV either side of that point. The trip point is taken first because the extracted layout has a systematic offset of 2 to 4 mV, which would turn a microvolt input about VDD/2 into a millivolt one. Every run is a ZERO decision at -1 mV followed by the strobe under test, so each case sees the same history. Each strobe lasts 10 ns, the reset between them 5 ns, and the rails ONE, ZERO and VALID carry 10 fF each. A bisection step that is still undecided at the end of its strobe lies within far less than a microvolt of the trip point and ends the search there. It prints these figures.
 
 .. list-table::
    :header-rows: 1
@@ -147,12 +147,14 @@ The metastability testbench drives INP and INN around VDD/2 with a differential 
      - smallest abs(V(OUTP) - V(OUTN)) / VDD at the moment VALID rises through VDD/2
    * - split_at_either_low
      - largest abs(V(OUTP) - V(OUTN)) / VDD at the moment the lower output falls through VDD/2, where a detector of either output low would assert
+   * - trip_mv
+     - the trip point that the cases are placed about
    * - delay_1uv_ns, delay_10uv_ns, delay_1mv_ns
      - longest time from STROBE to VALID, both through VDD/2, at each input size
    * - decisions_right
-     - 1 when every case decided right, OUTP and OUTN were high and ONE, ZERO and VALID low before every strobe
+     - 1 when every case decided the sense of its input about the trip point, and OUTP and OUTN were high and ONE, ZERO and VALID low before every strobe
 
-The specification rows split_at_valid and decisions_right judge the first and the last figure at both supplies of every corner.
+The specification rows split_at_valid and decisions_right judge the first and the last figure at both supplies of every corner. The operating point at the start of each run converges only through ngspice's transient fallback, which signoff notes, because DINP and DINN float while STROBE is low. The first strobe settles them before the strobe under test.
 
 Pre-layout figures
 ------------------
