@@ -1,0 +1,124 @@
+CI budget
+=========
+
+The plan holds CI to 60 minutes on 8 cores and to 200 CPU-minutes in all (Design review of the architecture, finding R3). This page records what simulation costs so far and projects the whole plan from it. Every figure names the run that made it. All runs were made on one machine with 8 cores, one thread per ngspice process.
+
+Seconds per ngspice run of the comparator
+-----------------------------------------
+
+One run is the kickback deck of ctl_comparator: two transients of 10 ns with the inputs floating on the row-0 capacitance. ngspice 45 uses KLU by default, and ``.options sparse`` selects Sparse 1.3 instead. The figures are medians of five runs, wall time and CPU time of the ngspice process, which agree within 1 % for these one-thread runs and so check each other.
+
+Run: ``python3 benches/solver_cost.py signoff/ctl_adc5.toml kickback tt ss_hot ff_cold --repeat 5`` for the extracted netlist, and the same with ``--schematic --output build/solver_cost_schematic`` for the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - extracted, KLU
+     - extracted, Sparse
+     - schematic, KLU
+     - schematic, Sparse
+   * - tt, 3.3 V, 27 C
+     - 1.28 s
+     - 1.27 s
+     - 0.85 s
+     - 0.83 s
+   * - ss, 2.7 V, 125 C
+     - 1.34 s
+     - 1.37 s
+     - 0.87 s
+     - 0.86 s
+   * - ff, 3.6 V, -40 C
+     - 1.25 s
+     - 1.29 s
+     - 0.85 s
+     - 0.82 s
+
+At the comparator's size the two solvers differ by no more than 3 %, so the benches keep the default. Extraction makes a run 1.5 times as long. The choice of solver is measured again on the slice and on the converter, where the matrices are larger.
+
+Seconds per run of each comparator bench
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - seconds per run
+     - run that made the figure
+   * - comparator_offset, 13 transients of 8 ns
+     - 80 (40 samples at 2.7 V and 3.6 V)
+     - 4.8 s
+     - ``signoff sim signoff/ctl_adc5.toml comparator_offset --samples 2 --at vdd=2.7,3.6 -j 1``, 19.1 s for 4 runs
+   * - metastability, 26 transients of 27.5 ns
+     - 6 (3 corners at 2.7 V and 3.6 V)
+     - 93 s at ss, 125 C, 2.7 V, the slowest
+     - ``signoff sim signoff/ctl_adc5.toml metastability --corner ss_hot --at vdd=2.7 -j 1``
+   * - kickback, 2 transients of 10 ns
+     - 3
+     - 1.3 s
+     - the solver table above
+
+Parts of this CI run
+--------------------
+
+Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at commit "Time the install step of CI". The times are those that .ci/run prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - wall
+     - CPU
+     - plan's budget on 8 cores
+   * - install (Debian packages and pytest)
+     - 4.3 s
+     - 4.2 s
+     - 3 min with layouts and netlists
+   * - netlist and layout of ctl_comparator
+     - 2.5 s
+     - 2.4 s
+     -
+   * - signoff run signoff/ctl_adc5.toml, drc, lvs, pex and the comparator benches
+     - 144.6 s
+     - 899.5 s
+     - 8 min for drc, lvs, pex, part of 6 min for the benches
+   * - make test
+     - 16.2 s
+     - 16.2 s
+     - 3 min
+   * - whole run
+     - 2 min 48 s
+     - 15.4 min
+     - 60 min, 200 CPU-minutes
+
+The install step is short because the Debian packages were already present on this machine. The signoff part uses 6.2 of the 8 cores on average.
+
+Projection of the whole plan
+----------------------------
+
+The converter's benches need about 2,900 conversions (Design review of the architecture, finding R3). A pre-layout netlist of the converter's size took 5.7 s per 200 ns conversion at ss, 125 C, 2.7 V (the same finding). Extraction multiplied the comparator's run time by 1.5 (the solver table above), and a conversion that ends at DONE still simulates its 100 ns track phase and up to 80 ns of conversion, about 0.9 of the clock period. Taken together this gives about 7.7 s per extracted conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - CPU-minutes
+     - minutes on 8 cores
+   * - comparator, as measured in this run
+     - 15
+     - 2.5
+   * - slices, drc, lvs, pex and the offset bench of ctl_slice0 (80 runs), estimated at four times the comparator
+     - 60
+     - 8
+   * - converter conversions, 2,900 at 7.7 s
+     - 372
+     - 47
+   * - faults, primitives configuration, pytest, install
+     - 30
+     - 12
+   * - total
+     - 477
+     - 70
+
+The projection exceeds both bounds, 200 CPU-minutes and 60 minutes on 8 cores, by a factor of about 2.4 in CPU time. The conversions dominate. The figure per extracted conversion is an estimate from a pre-layout run and one extraction factor. It is replaced by a measurement of the extracted slice in the next part and of the converter after that, and the benches or the partition of the design change before the converter's benches enter CI. The levers that the plan names are ending a linearity run when its deciding row has decided, which cuts most of a conversion's simulated time, chaining the code bench's conversions at the fastest clock that the corner allows, and running each row's bisections on the slice alone where the upper rows' decisions can be held fixed.
