@@ -12,7 +12,7 @@ The converter decides one bit per row. Each row compares the input, sampled on a
 | ctl_comparator | StrongARM latch with isolation devices, PMOS precharge, metastability filter, ONE, ZERO and VALID outputs | built, laid out |
 | ctl_slice0 to ctl_slice4, ctl_timing, ctl_adc5 | rows, timing and the whole converter | not built, see signoff/pending |
 
-The documents in doc/ are ctl_comparator (the comparator's circuit, ports and figures), Hand calculations (offset and kickback against estimates), Design review findings (the plan's review and the project's answers), CI budget (simulation cost and projection) and ctl_timing (rules for the cell not built yet).
+The documents in doc/ are molcap (the generators and their limits), ctl_comparator (the comparator's circuit, ports and figures), Hand calculations (offset and kickback against estimates), Design review findings (the plan's review and the project's answers), CI budget (simulation cost and projection) and ctl_timing (rules for the cell not built yet).
 
 ## Setting up and building
 
