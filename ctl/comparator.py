@@ -91,12 +91,11 @@ def ringed(parent, first, kind, width):
     return region, guard_ring(parent, region, kind, width)
 
 
-def ring_ties(terminals, region, outer, nets, side, mirrored=True):
+def ring_ties(terminals, region, outer, nets, side):
     """Ties from a ring's side to the supply tracks, at places that are free on both halves."""
     y = (region[3] + outer[3]) / 2 if side == "top" else (region[1] + outer[1]) / 2
     taken = terminals + [Terminal(t.net, -t.x, t.y, t.side) for t in terminals]
-    end = min(outer[2] - 0.5, -channel.pitch()) if mirrored else outer[2] - 0.5
-    places = channel.free_places(taken, outer[0] + 0.5, end, 100)
+    places = channel.free_places(taken, outer[0] + 0.5, min(outer[2] - 0.5, -channel.pitch()), 100)
     if len(places) < len(nets):
         raise LayoutError(f"{NAME}: no room for {len(nets)} ties on a ring side")
     chosen = [places[round(i * (len(places) - 1) / max(1, len(nets) - 1))] for i in range(len(nets))]

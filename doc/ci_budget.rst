@@ -114,11 +114,11 @@ The converter's benches need about 2,900 conversions (Design review of the archi
    * - converter conversions, 2,900 at 7.7 s
      - 372
      - 47
-   * - faults, primitives configuration, pytest, install
-     - 30
-     - 12
+   * - faults, primitives configuration, pytest and install, at the plan's budget of 18 minutes on 8 cores, with the faults and the primitives on all 8 cores
+     - 102
+     - 18
    * - total
-     - 477
-     - 70
+     - 549
+     - 76
 
-The projection exceeds both bounds, 200 CPU-minutes and 60 minutes on 8 cores, by a factor of about 2.4 in CPU time. The conversions dominate. The figure per extracted conversion is an estimate from a pre-layout run and one extraction factor. It is replaced by a measurement of the extracted slice in the next part and of the converter after that, and the benches or the partition of the design change before the converter's benches enter CI. The levers that the plan names are ending a linearity run when its deciding row has decided, which cuts most of a conversion's simulated time, chaining the code bench's conversions at the fastest clock that the corner allows, and running each row's bisections on the slice alone where the upper rows' decisions can be held fixed.
+The projection exceeds both bounds, 200 CPU-minutes and 60 minutes on 8 cores, by a factor of about 2.7 in CPU time. The conversions dominate. The figure per extracted conversion is an estimate from a pre-layout run and one extraction factor. It is replaced by a measurement of the extracted slice in the next part and of the converter after that, and the benches or the partition of the design change before the converter's benches enter CI. The levers that the plan names are ending a linearity run when its deciding row has decided, which cuts most of a conversion's simulated time, and chaining the code bench's conversions at the fastest clock that the corner allows. A further lever, not in the plan, is running a row's bisections on its slice alone with the upper rows' decisions held fixed.

@@ -27,9 +27,6 @@ class Block:
         extent = self.cell.dbbox()
         return extent.left, extent.bottom, extent.right, extent.top
 
-    def nets(self):
-        return sorted({terminal.net for terminal in self.terminals})
-
 
 def shapes_um(cell, name):
     import klayout.db as db
