@@ -1,0 +1,37 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -80 120 -80 {}
+L 4 120 -80 120 80 {}
+L 4 120 80 -120 80 {}
+L 4 -120 80 -120 -80 {}
+L 7 -140 -40 -120 -40 {}
+L 7 -140 0 -120 0 {}
+L 7 -140 40 -120 40 {}
+L 7 120 -20 140 -20 {}
+L 7 120 20 140 20 {}
+L 7 0 -100 0 -80 {}
+L 7 0 80 0 100 {}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=SET_ONE dir=in sim_pinnumber=1}
+B 5 -142.5 -2.5 -137.5 2.5 {name=SET_ZERO dir=in sim_pinnumber=2}
+B 5 -142.5 37.5 -137.5 42.5 {name=CLEAR dir=in sim_pinnumber=3}
+B 5 137.5 -22.5 142.5 -17.5 {name=ONE dir=out sim_pinnumber=4}
+B 5 137.5 17.5 142.5 22.5 {name=ZERO dir=out sim_pinnumber=5}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout sim_pinnumber=6}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout sim_pinnumber=7}
+T {@symname} 0 -20 0 0 0.3 0.3 {hcenter=true}
+T {@name} 125 -100 0 0 0.2 0.2 {}
+T {SET_ONE} -115 -47 0 0 0.2 0.2 {}
+T {SET_ZERO} -115 -7 0 0 0.2 0.2 {}
+T {CLEAR} -115 33 0 0 0.2 0.2 {}
+T {ONE} 115 -27 0 1 0.2 0.2 {}
+T {ZERO} 115 13 0 1 0.2 0.2 {}
+T {VDD} 5 -75 0 0 0.2 0.2 {}
+T {VSS} 5 60 0 0 0.2 0.2 {}
