@@ -6,11 +6,12 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
-SCHEMATICS := ctl_comparator
-LAYOUTS := ctl_comparator
+SCHEMATICS := ctl_comparator ctl_sampler ctl_top_reset ctl_bit_driver ctl_bit_latch
+SLICES := ctl_slice0 ctl_slice1 ctl_slice2 ctl_slice3 ctl_slice4
+LAYOUTS := ctl_comparator $(SLICES)
 CONFIGURATIONS := signoff/ctl_adc5.toml
 
-NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice) $(SLICES:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
 .PHONY: all netlist layout signoff test test-python test-layout clean
@@ -25,6 +26,14 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
 	test -s $@
+
+# the rows are typed out again from ctl/weights.py, so that a patched weight reaches every view
+build/generated/stamp: spice/rows.py ctl/weights.py molcap/cap_array.py
+	python3 spice/rows.py build/generated
+	touch $@
+
+build/netlist/ctl_slice%.spice: build/generated/stamp $(SCHEMATICS:%=build/netlist/%.spice)
+	cat build/generated/ctl_slice$*.spice build/generated/ctl_row$*.spice $(SCHEMATICS:%=build/netlist/%.spice) > $@
 
 build/gds/%.gds: build/netlist/%.spice $(wildcard ctl/*.py molcap/*.py)
 	CELLS=$* klayout -zz -r ctl/build_layout.py

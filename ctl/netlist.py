@@ -89,3 +89,44 @@ def read_device(words):
     if not ng.isdigit():
         raise NetlistError(f"{plain[0]} has ng={ng}")
     return Device(plain[0][1:], plain[5], *plain[1:5], to_um(parameters["w"]), to_um(parameters["l"]), int(ng))
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    nets: list
+    parameters: dict
+
+
+def read_instances(text, name):
+    """Ports and subcircuit instances of subcircuit name, for cells built of other cells."""
+    ports, instances, inside, found = None, {}, False, False
+    for line in joined_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == name
+            if inside:
+                found = True
+                ports = words[2:]
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if not keyword.startswith("x"):
+            raise NetlistError(f"{name}: line {line!r} is no subcircuit instance")
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        if len(plain) < 3:
+            raise NetlistError(f"{name}: line {line!r} has no nets")
+        if parameters.get("m", "1") != "1":
+            raise NetlistError(f"{plain[0]} has m={parameters['m']}: repeat the instance")
+        if plain[0] in instances:
+            raise NetlistError(f"{name}: {plain[0]} appears twice")
+        instances[plain[0]] = Instance(plain[0], plain[-1], plain[1:-1], parameters)
+    if not found:
+        raise NetlistError(f"no subcircuit {name}")
+    return ports, instances

@@ -1,9 +1,29 @@
+from dataclasses import dataclass, field
+
 from molcap.route import box, pin, via_stack
 from molcap.tech import LayoutError, rule
 
 TRACK_METAL = "Metal3"
 STUB_BELOW = "Metal2"
 STUB_ABOVE = "Metal4"
+DROP_METAL = "Metal5"
+
+
+@dataclass
+class Channel:
+    """Where a routed channel put each net's track, and the wires that enter it."""
+
+    tracks: dict
+    extents: dict
+    below: list = field(default_factory=list)
+    above: list = field(default_factory=list)
+    drops: list = field(default_factory=list)
+
+    def free_places(self, net, count, clearance=None):
+        """Places on net's track where a drop can land clear of every wire from above."""
+        left, right = self.extents[net]
+        reach = rule("Vn_a") / 2 + rule("Vn_c1")
+        return free_places(self.above + self.drops, left + reach, right - reach, count, clearance)
 
 
 def pitch():
@@ -78,28 +98,45 @@ def segments(rows, terminals, axis, full=()):
     return found
 
 
-def route(cell, below, above, bottom, rows, axis=0.0, ports=(), full=()):
+def land(cell, x, y):
+    """Vias from a Metal3 track at (x, y) up to a Metal5 drop, on a narrow Metal4 pad."""
+    cut = rule("Vn_a") / 2
+    half = rule("Mn_a") / 2
+    tall = max(rule("Vn_a") + 2 * rule("Vn_c1"), rule("Mn_d") / rule("Mn_a")) / 2
+    box(cell, "Via3", x - cut, y - cut, x + cut, y + cut)
+    box(cell, STUB_ABOVE, x - half, y - tall, x + half, y + tall)
+    box(cell, "Via4", x - cut, y - cut, x + cut, y + cut)
+
+
+def drop(cell, x, low, high):
+    """A Metal5 wire from low up to high at x, long enough past both ends to enclose a via."""
+    half = rule("Mn_a") / 2
+    reach = rule("Vn_a") / 2 + rule("Vn_c1")
+    box(cell, DROP_METAL, x - half, low - reach, x + half, high + reach)
+
+
+def route(cell, below, above, bottom, rows, axis=0.0, ports=(), full=(), drops=()):
     """Join terminals below and above a channel whose lowest edge is at bottom.
 
     Each row holds one net's track, or two nets' tracks, left and right of axis. Wires from below
     run in Metal2, wires from above in Metal4, tracks in Metal3, and the tracks of the nets in full
-    run the whole width. Returns the y of each net's track.
+    run the whole width. A drop is a Metal5 wire from its terminal's y down to its net's track.
     """
     order = [net for row in rows for net in ([row] if isinstance(row, str) else row)]
     if len(set(order)) != len(order):
         raise LayoutError("a net has two rows: name a second track NET.1")
-    nets = {t.net for t in below} | {t.net for t in above}
+    nets = {t.net for t in below} | {t.net for t in above} | {t.net for t in drops}
     missing = nets - set(order)
     if missing:
         raise LayoutError(f"channel rows lack {', '.join(sorted(missing))}")
     check_spacing(below, "wires from below")
-    check_spacing(above, "wires from above")
+    check_spacing(list(above) + list(drops), "wires from above and drops")
     step = pitch()
     tracks = {}
     for index, row in enumerate(rows):
         for net in [row] if isinstance(row, str) else row:
             tracks[net] = round(bottom + (index + 1) * step, 3)
-    extents = segments(rows, below + above, axis, full)
+    extents = segments(rows, list(below) + list(above) + list(drops), axis, full)
     half = rule("Mn_a") / 2
     reach = rule("Vn_a") / 2 + rule("Vn_c1")
     cut = rule("Vn_a") / 2
@@ -119,10 +156,17 @@ def route(cell, below, above, bottom, rows, axis=0.0, ports=(), full=()):
         box(cell, STUB_ABOVE, terminal.x - half, y - reach, terminal.x + half, terminal.y)
         box(cell, "Via3", terminal.x - cut, y - cut, terminal.x + cut, y + cut)
 
+    for terminal in drops:
+        y = tracks[terminal.net]
+        if y > terminal.y:
+            raise LayoutError(f"drop of {terminal.net} at y={terminal.y} starts below its track")
+        land(cell, terminal.x, y)
+        drop(cell, terminal.x, y, terminal.y)
+
     for net in order:
         left, right = extents[net]
         box(cell, TRACK_METAL, left, tracks[net] - half, right, tracks[net] + half)
         if net in ports:
             width = min(1.0, right - left)
             pin(cell, TRACK_METAL, left, tracks[net] - half, left + width, tracks[net] + half, base(net))
-    return tracks
+    return Channel(tracks, extents, list(below), list(above), list(drops))

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ctl.netlist import NetlistError, read_subcircuit, to_um
+from ctl.netlist import NetlistError, read_instances, read_subcircuit, to_um
 
 CASE = (Path(__file__).parent / "cases" / "netlist_two_devices.spice").read_text()
 
@@ -51,3 +51,22 @@ def test_bad_lines_refused(line, says):
 def test_leading_continuation_refused():
     with pytest.raises(NetlistError, match="continuation"):
         read_subcircuit("+ w=1u\n.subckt c A\n.ends\n", "c")
+
+
+def test_reads_instances_of_cells():
+    text = ".subckt top A B VSS\nXone A B VSS part\nXtwo B A VSS part\nXC1 A VSS cap_cmim w=2.2e-6 l=2.2e-6\n.ends\n"
+    ports, instances = read_instances(text, "top")
+    assert ports == ["A", "B", "VSS"]
+    assert instances["Xtwo"].cell == "part" and instances["Xtwo"].nets == ["B", "A", "VSS"]
+    assert instances["XC1"].parameters == {"w": "2.2e-6", "l": "2.2e-6"}
+
+
+@pytest.mark.parametrize("line", ["Xone A B VSS part m=2", "R1 A B 1k", "Xone part"])
+def test_instances_refused(line):
+    with pytest.raises(NetlistError):
+        read_instances(f".subckt top A B VSS\n{line}\n.ends\n", "top")
+
+
+def test_instance_named_twice_refused():
+    with pytest.raises(NetlistError):
+        read_instances(".subckt top A B\nXone A B part\nXone B A part\n.ends\n", "top")

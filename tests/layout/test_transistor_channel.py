@@ -25,8 +25,8 @@ def test_channel_wires_an_inverter(layout):
     p = transistor(layout, "p", "pmosHV", 2.0, 0.5, 1, "Y", "A", "VDD", "bottom")
     below = place(top, n, 0.0, 0.0)
     above = place(top, p, 0.0, 8.0)
-    tracks = channel.route(top, below, above, 2.0, ["VSS", "A", "Y", "VDD"], ports=["A", "Y"])
-    assert tracks["A"] < tracks["Y"]
+    routed = channel.route(top, below, above, 2.0, ["VSS", "A", "Y", "VDD"], ports=["A", "Y"])
+    assert routed.tracks["A"] < routed.tracks["Y"]
     assert texts(top, "Metal3") == ["A", "Y"]
     # three cuts at the tracks and three in the stacks up from the pmos
     assert region(top, "Via2").count() == 6
@@ -84,3 +84,26 @@ def test_second_track_of_a_net_is_labelled_as_the_net(layout):
     assert texts(top, "Metal3") == ["VSS"]
     with pytest.raises(LayoutError, match="two rows"):
         channel.route(top, below, [], 1.0, ["VSS", "VSS"])
+
+
+def test_drop_lands_on_its_track(layout):
+    top = layout.create_cell("top")
+    below = [Terminal("A", 0.0, 0.0, "top")]
+    routed = channel.route(top, below, [], 1.0, ["A", "B"], drops=[Terminal("A", 2.0, 6.0, "top"), Terminal("B", 3.0, 6.0, "top")])
+    assert region(top, "Via4").count() == 2
+    assert region(top, "Metal5").count() == 2
+    assert routed.extents["A"][1] > 2.0
+    assert routed.free_places("A", 5)
+
+
+def test_drop_beside_a_wire_from_above_refused(layout):
+    top = layout.create_cell("top")
+    above = [Terminal("A", 0.0, 5.0, "bottom")]
+    with pytest.raises(LayoutError, match="closer than"):
+        channel.route(top, [], above, 1.0, ["A", "B"], drops=[Terminal("B", 0.4, 6.0, "top")])
+
+
+def test_drop_from_below_its_track_refused(layout):
+    top = layout.create_cell("top")
+    with pytest.raises(LayoutError, match="starts below"):
+        channel.route(top, [Terminal("A", 0.0, 0.0, "top")], [], 1.0, ["A"], drops=[Terminal("A", 2.0, 0.5, "top")])
