@@ -5,22 +5,26 @@ from pathlib import Path
 ROOT = Path(os.environ.get("MOLCAP_ROOT", Path.cwd())).resolve()
 sys.path.insert(0, str(ROOT))
 
-from ctl import comparator, netlist  # noqa: E402
+from ctl import comparator, netlist, slice  # noqa: E402
 from molcap import tech  # noqa: E402
 
-BUILDERS = {comparator.NAME: comparator.build}
+
+def builder(name):
+    if name == comparator.NAME:
+        return lambda layout, text: comparator.build(layout, *netlist.read_subcircuit(text, name))
+    if slice.matches(name):
+        return lambda layout, text: slice.build(layout, text, name)
+    raise SystemExit(f"no layout generator for {name}")
 
 
 def main(names, netlists, output):
     output.mkdir(parents=True, exist_ok=True)
     for name in names:
-        if name not in BUILDERS:
-            raise SystemExit(f"no layout generator for {name}")
-        ports, devices = netlist.read_subcircuit((netlists / f"{name}.spice").read_text(), name)
+        build = builder(name)
         layout = tech.new_layout()
-        cell = BUILDERS[name](layout, ports, devices)
+        cell = build(layout, (netlists / f"{name}.spice").read_text())
         layout.write(str(output / f"{name}.gds"))
         print(f"{name}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
 
 
-main(os.environ.get("CELLS", " ".join(BUILDERS)).split(), ROOT / "build" / "netlist", ROOT / "build" / "gds")
+main(os.environ["CELLS"].split(), ROOT / "build" / "netlist", ROOT / "build" / "gds")

@@ -104,6 +104,11 @@ def ring_ties(terminals, region, outer, nets, side):
 
 
 def build(layout, ports, devices):
+    return draw(layout, ports, devices)[0]
+
+
+def draw(layout, ports, devices):
+    """The comparator cell and its routed channel, whose tracks a parent can reach with drops."""
     check(ports, devices)
     devices = dict(devices)
     tail = devices["MT"]
@@ -142,5 +147,5 @@ def build(layout, ports, devices):
     region, outer = ringed(top, first, "ntap", NTAP_WIDTH)
     above += ring_ties(above, region, outer, SUPPLY_TRACKS, "bottom")
 
-    channel.route(top, below, above, bottom, ROWS, 0.0, PORTS, full=("VSS", "VDD"))
-    return top
+    routed = channel.route(top, below, above, bottom, ROWS, 0.0, PORTS, full=("VSS", "VDD"))
+    return top, routed

@@ -176,7 +176,7 @@ def cap_array(layout, name, weights, nets, top, dummy="VSS", rows=None, pitch=No
 
     Group g's bottom plates (Metal5) join on Metal4 tracks and a Metal3 trunk left of the ring,
     named nets[g]. Inner dummies and the ring take their bottom plates to the dummy net, and the
-    ring its top plates too. The active top plates share TopMetal1 straps over every column, which
+    ring its top plates too. A group may name the dummy net, and then shares its trunk. The active top plates share TopMetal1 straps over every column, which
     leave the array on TopMetal2 over the ring and come down to a Metal5 pad below its bottom
     right corner.
     """
@@ -186,7 +186,7 @@ def cap_array(layout, name, weights, nets, top, dummy="VSS", rows=None, pitch=No
     weights = check_weights(weights)
     if len(nets) != len(weights):
         raise LayoutError(f"{len(weights)} weights need {len(weights)} nets, not {len(nets)}")
-    if len(set(nets)) != len(nets) or top in nets:
+    if len(set(nets)) != len(nets) or top in nets or top == dummy:
         raise LayoutError("every group needs a net of its own, apart from the top plate")
     pitch = least_pitch(unit) if pitch is None else pitch
     if pitch < least_pitch(unit) - 1e-9:
@@ -250,39 +250,37 @@ def cap_array(layout, name, weights, nets, top, dummy="VSS", rows=None, pitch=No
     cut = rule("Vn_a") / 2
     wire = rule("Mn_a") / 2
     reach = cut + rule("Vn_c1")
-    trunk_x = {}
-    order = list(range(len(nets))) + [DUMMY]
-    for index, group in enumerate(order):
-        trunk_x[group] = round(-plate - TRUNK_GAP - index * TRUNK_PITCH, 3)
-    trunk_span = {group: [] for group in order}
+    order = list(dict.fromkeys(list(nets) + [dummy]))
+    trunk_x = {net: round(-plate - TRUNK_GAP - index * TRUNK_PITCH, 3) for index, net in enumerate(order)}
+    trunk_span = {net: [] for net in order}
     for r in range(rows_):
-        present = sorted(set(assignment.grid[r]), key=lambda g: (g == DUMMY, g))
+        present = sorted({net_of[g] for g in assignment.grid[r]}, key=order.index)
         if len(present) * TRACK_PITCH > 2 * plate - 2 * wire:
-            raise LayoutError(f"{name}: {len(present)} groups in one row don't fit under a {2 * plate} um plate")
+            raise LayoutError(f"{name}: {len(present)} nets in one row don't fit under a {2 * plate} um plate")
         _, y_row = centre(r + 1, 0)
-        for slot, group in enumerate(present):
+        for slot, net in enumerate(present):
             y = round(y_row + (slot - (len(present) - 1) / 2) * TRACK_PITCH, 3)
-            xs = [centre(r + 1, c + 1)[0] for c, found in enumerate(assignment.grid[r]) if found == group]
+            xs = [centre(r + 1, c + 1)[0] for c, found in enumerate(assignment.grid[r]) if net_of[found] == net]
             for x in xs:
                 box(cell, "Via4", x - cut, y - cut, x + cut, y + cut)
-            box(cell, "Metal4", trunk_x[group] - reach, y - wire, max(xs) + reach, y + wire)
-            box(cell, "Via3", trunk_x[group] - cut, y - cut, trunk_x[group] + cut, y + cut)
-            trunk_span[group].append(y)
+            box(cell, "Metal4", trunk_x[net] - reach, y - wire, max(xs) + reach, y + wire)
+            box(cell, "Via3", trunk_x[net] - cut, y - cut, trunk_x[net] + cut, y + cut)
+            trunk_span[net].append(y)
 
     # ring plates to the dummy trunk
     ring_y = round(pitch / 2, 3)
     box(cell, "Via4", -cut, ring_y - cut, cut, ring_y + cut)
-    box(cell, "Metal4", trunk_x[DUMMY] - reach, ring_y - wire, reach, ring_y + wire)
-    box(cell, "Via3", trunk_x[DUMMY] - cut, ring_y - cut, trunk_x[DUMMY] + cut, ring_y + cut)
-    trunk_span[DUMMY].append(ring_y)
+    box(cell, "Metal4", trunk_x[dummy] - reach, ring_y - wire, reach, ring_y + wire)
+    box(cell, "Via3", trunk_x[dummy] - cut, ring_y - cut, trunk_x[dummy] + cut, ring_y + cut)
+    trunk_span[dummy].append(ring_y)
 
     # trunks down to the pins below the ring
-    for group in order:
-        x = trunk_x[group]
-        box(cell, "Metal3", x - wire, exit_y - wire, x + wire, max(trunk_span[group]) + reach)
-        terminals.append(Terminal(net_of[group], x, exit_y, "bottom"))
+    for net in order:
+        x = trunk_x[net]
+        box(cell, "Metal3", x - wire, exit_y - wire, x + wire, max(trunk_span[net]) + reach)
+        terminals.append(Terminal(net, x, exit_y, "bottom"))
         if pins:
-            pin(cell, "Metal3", x - wire, exit_y - wire, x + wire, exit_y + wire + 0.5, net_of[group])
+            pin(cell, "Metal3", x - wire, exit_y - wire, x + wire, exit_y + wire + 0.5, net)
     if pins:
         pin(cell, "Metal5", exit_x - pad, exit_y - pad, exit_x + pad, exit_y + pad, top)
     return CapArray(cell, terminals, assignment)

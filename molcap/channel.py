@@ -19,6 +19,15 @@ class Channel:
     above: list = field(default_factory=list)
     drops: list = field(default_factory=list)
 
+    def clear(self, net, x, others=()):
+        """Whether a drop can land on net's track at x, clear of every wire from above and of others."""
+        left, right = self.extents[net]
+        reach = rule("Vn_a") / 2 + rule("Vn_c1")
+        if not left + reach <= x <= right - reach:
+            return False
+        taken = [t.x for t in self.above + self.drops] + list(others)
+        return all(abs(x - other) >= pitch() - 1e-9 for other in taken)
+
     def free_places(self, net, count, clearance=None):
         """Places on net's track where a drop can land clear of every wire from above."""
         left, right = self.extents[net]

@@ -64,3 +64,9 @@ def test_bad_weights_or_nets_refused(layout, weights, nets):
 def test_other_kit_refused(layout):
     with pytest.raises(LayoutError):
         cap_array(layout, "bad", [4, 4], ["A", "B"], "T", kit="nokit")
+
+
+def test_group_on_the_dummy_net_shares_its_trunk(layout):
+    found = cap_array(layout, "row_zero_n", [31, 31], ["BT", "VSS"], "N")
+    assert texts(found.cell, "Metal3") == ["BT", "VSS"]
+    assert region(found.cell, "Metal3").count() == 2
