@@ -51,6 +51,8 @@ def read(text, name):
     for unit in units.values():
         if unit.cell != "cap_cmim" or unit.parameters != UNIT or len(unit.nets) != 2:
             raise LayoutError(f"{row.cell}: {unit.name} is not a 2.2 um unit capacitor")
+        if not set(unit.nets) <= set(binding):
+            raise LayoutError(f"{row.cell}: {unit.name} has a plate on a net inside the row")
     counts = Counter((binding[u.nets[0]], binding[u.nets[1]]) for u in units.values())
 
     devices = {}
