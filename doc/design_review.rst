@@ -16,12 +16,12 @@ The plan's review gave eight findings, R1 to R8, and a second review of the plan
      - Feedback terms read with Dj instead of 1 - Dj make every lower bit copy the MSB, so only codes 0 and 31 appear.
      - high
      - Feedback terms use 1 - Dj. A Cj bottom plate stays at VDD until row j decides and falls only when Dj = 0, driven from the ZERO rail of the bit latch.
-     - Tests of ctl/weights.py and ctl/model.py against an ideal quantizer, and the code bench, in the next part (weights, model and slices). Listed as unbuilt:ctl_adc5:weights and unbuilt:ctl_adc5:model.
+     - tests/test_weights.py and tests/test_model.py: every row threshold equals its ideal step under every combination of upper decisions for N = 4, 5 and 6, the model equals an ideal quantizer at every code centre and 1/64 LSB either side of every transition, and a charge-level evaluation of the switching table agrees with the model. The slices' bit drivers hold each Cj plate at VDD until the ZERO rail of row j rises. The code bench, which compares transistor-level codes with the model, comes with ctl_adc5 (ctl_adc5:spec:missing_codes in signoff/pending).
    * - R2
      - With CD copied from CT, the planted CT(4) = 15 fault moves V(N) with it and DNL stays under 0.5 LSB, so the fault is not caught.
      - high
      - CD is computed from the balance CA + sum Cj - CT, so the fault moves the MSB transition by 1 LSB and code 15 goes missing.
-     - Balance tests for N = 4, 5, 6 and the model losing code 15, in the next part; the [[fault]] entry ct_short_msb failing spec:dnl once ctl_adc5 exists (unbuilt:ctl_adc5:fault_ct_short_msb).
+     - tests/test_weights.py checks CA + sum Cj = CT + CD in every row for N = 4, 5 and 6, and tests/test_model.py shows that CT(4) = 15 makes CD 17 and loses code 15. The row netlists and the slice layouts are built from ctl/weights.py at every build, so a patched weight reaches both. The [[fault]] entry ct_short_msb failing spec:dnl needs ctl_adc5 (unbuilt:ctl_adc5:fault_ct_short_msb).
    * - R3
      - About 2,900 conversions of the extracted converter do not fit a 60-minute CI run if each runs whole and serially.
      - high
@@ -51,7 +51,7 @@ The plan's review gave eight findings, R1 to R8, and a second review of the plan
      - The cmim PCell's 1.26 um of TopMetal1 breaks TM1.a, and a 3.60 um pitch breaks M5.b.
      - medium
      - TopMetal1 straps of at least 1.64 um over every column of units and a pitch of 3.64 um or more.
-     - signoff drc of pr_cap_array and of every slice, in the next part (unbuilt:molcap:cap_array).
+     - signoff drc of ctl_slice0 to ctl_slice4, whose arrays hold 32 to 62 units a side on 4 x 8 to 7 x 9 grids at 3.64 um, and tests/layout/test_cap_array.py, which checks a strap of 1.64 um over every column. The demonstration cell pr_cap_array in several sizes comes with the primitives configuration (unbuilt:primitives:configuration).
    * - S1
      - The register captures D[4:0] on the same DONE edge that the user is told to clock with, so D still shows the previous code when DONE rises.
      - medium

@@ -1,0 +1,207 @@
+Bit slices
+==========
+
+ctl_slice0 to ctl_slice4 are the five rows of the converter, ctl_slice4 deciding the MSB and ctl_slice0 the LSB. Each slice holds the row's two capacitor arrays, the top-plate reset, the input switch, the bottom-plate drivers, a ctl_comparator and the dual-rail bit latch. All devices are sg13_hv_nmos, sg13_hv_pmos and cap_cmim.
+
+Design
+------
+
+Row k compares the node P, which carries CA and the feedback groups Cj of the bits above it, with the node N, which carries CT and the dummy CD. P and N are the top plates of their units, and the bottom plates are driven. The unit counts come from ctl/weights.py, and spice/rows.py types out each row's subcircuit ctl_rowK and each slice's top ctl_sliceK from them. The committed files in spice/ are that script's output, and the build writes them again into build/generated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slice
+     - P groups (units)
+     - N groups (units)
+     - grid a side
+     - inner dummies a side
+     - ring dummies a side
+   * - ctl_slice4
+     - CA 32
+     - CT 16, CD 16
+     - 4 x 8
+     - 0
+     - 28
+   * - ctl_slice3
+     - CA 32, C4 16
+     - CT 24, CD 24
+     - 6 x 8
+     - 0
+     - 32
+   * - ctl_slice2
+     - CA 32, C4 16, C3 8
+     - CT 28, CD 28
+     - 7 x 8
+     - 0
+     - 34
+   * - ctl_slice1
+     - CA 32, C4 16, C3 8, C2 4
+     - CT 30, CD 30
+     - 6 x 10
+     - 0
+     - 36
+   * - ctl_slice0
+     - CA 32, C4 16, C3 8, C2 4, C1 2
+     - CT 31, CD 31
+     - 7 x 9
+     - 1
+     - 36
+
+An inner dummy has its top plate on the node and its bottom plate on VSS. Both nodes carry the same number, so it attenuates both inputs alike and moves no threshold.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VIN
+     - input
+     - analog input, sampled on the CA bottom plates
+   * - RST_B
+     - input
+     - low resets P and N to VDD; rises first at the sampling edge
+   * - SAMPLE, SAMPLE_B
+     - input
+     - high and low while the CA bottom plates follow VIN
+   * - HOLD
+     - input
+     - high takes the CA and CT bottom plates to VSS
+   * - STROBE
+     - input
+     - high fires the comparator, low resets it
+   * - CLEAR
+     - input
+     - high clears both rails of the bit latch
+   * - Z4 down to Z(k+1)
+     - input
+     - the ZERO rails of the rows above; Zj high takes the Cj plates to VSS
+   * - ONE
+     - output
+     - bit latch rail, high once the row has decided Dk = 1
+   * - ZERO
+     - output
+     - bit latch rail, high once the row has decided Dk = 0
+   * - VALID
+     - output
+     - the comparator's VALID, high once it has decided
+   * - VDD
+     - supply
+     - 2.7 to 3.6 V
+   * - VSS
+     - supply
+     - ground and substrate
+
+The subcircuit's ports are in the order of this table. ctl_slice4 has no Z inputs.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - devices
+   * - Xrow
+     - ctl_rowK (generated)
+     - the units of both arrays, the inner dummies and the two dummy rings
+   * - Xreset
+     - ctl_top_reset
+     - MRP and MRN, PMOS 1 um / 0.45 um from P and N to VDD, gate RST_B
+   * - Xsampler
+     - ctl_sampler
+     - MSN 2 um and MSP 4 um / 0.45 um from VIN to BA, and MH 2 um / 0.45 um from BA to VSS, gate HOLD
+   * - Xdriver_T, Xdriver_j
+     - ctl_bit_driver
+     - inverter of NMOS 2 um and PMOS 4 um / 0.45 um. It drives BT from HOLD, and each Cj group Bj from Zj, so that the Cj plates stay at VDD until the ZERO rail of row j rises
+   * - Xcomparator
+     - ctl_comparator
+     - INP on N and INN on P, so that ONE means V(N) above V(P), which is Dk = 1
+   * - Xlatch
+     - ctl_bit_latch
+     - per rail a set NOR and an output NOR, so that a rail rises with its SET input, holds after SET falls, and falls only when CLEAR rises
+
+The slice expects the phases in this order at the sampling edge: RST_B rises, then SAMPLE falls and SAMPLE_B rises, then HOLD rises and CLEAR falls. A Zj may rise only after HOLD, because the charge equations need the Cj plates at VDD while the top plates are released. STROBE rises once BA has settled at VSS. ctl_timing will make these phases.
+
+Layout
+------
+
+ctl/slice.py draws each slice from its netlist. The N array stands left of the slice's axis and the P array right of it, as mirror images: both have the same grid, ring, straps and top-plate exit, and the P array is the N array's cell drawn with its own groups and mirrored. Only the bottom-plate tracks under the units differ, and the Metal5 plates shield the top plates from them. The trunks of the bottom plates leave on the outer sides.
+
+The comparator stands below the arrays, on the axis. Below it lies a strip with the NMOS of the switches, drivers and latch on top in a ptap ring, a channel of Metal3 tracks, and the PMOS underneath in one N-well with an ntap ring. MRN and MRP stand mirrored on each side of the axis, and P and N share a split row of the channel between two VDD tracks.
+
+The slice's nets reach the strip's channel by Metal5 drops: the trunks straight down from the arrays, and the comparator's nets from its own tracks. The top plates leave each array on TopMetal2 over the ring, come down to Metal5 below it, jog to mirrored places on the comparator's INP and INN tracks and go on down to the split row. Every other drop keeps 3 um from them, because a supply drop running beside one top-plate wire alone couples to that node only. A first layout without that distance left dC of up to 5.4 fF, in ctl_slice4.
+
+The areas are those of the last full ``signoff run signoff/ctl_adc5.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+   * - ctl_slice4
+     - 6,316 um2
+   * - ctl_slice3
+     - 7,033 um2
+   * - ctl_slice2
+     - 7,480 um2
+   * - ctl_slice1
+     - 8,696 um2
+   * - ctl_slice0
+     - 8,516 um2
+
+P and N balance
+---------------
+
+A difference dC between the wiring capacitance of P and N moves a row's threshold. With the row's units and their wiring, V(N) = VDD - CT VDD / Ctot, and a capacitance dC more on P scales its input and feedback terms, so the threshold moves by 2^N (CT/CA) dC/Ctot of VA, which is 31 dC/Ctot LSB in row 0. The benches balance0 to balance4 (benches/balance.py) read each extracted slice, add up every wiring capacitance on P and on N, and report the shift, against the project's own rows parasitic_balance0 to parasitic_balance4 of at most 0.1 LSB either way. The sum treats a coupling to a moving net as if it were to ground, so the figure is an estimate; the offset bench measures the whole effect on ctl_slice0.
+
+Run: ``signoff sim signoff/ctl_adc5.toml balanceK --corner tt`` for K = 0 to 4, on the extraction of the commit "Lay out the five bit slices with mirrored P and N arrays".
+
+.. list-table::
+   :header-rows: 1
+
+   * - slice
+     - wiring on P
+     - wiring on N
+     - dC
+     - Ctot of N
+     - threshold shift
+   * - ctl_slice4
+     - 31.42 fF
+     - 30.98 fF
+     - 0.434 fF
+     - 274.6 fF
+     - 0.025 LSB
+   * - ctl_slice3
+     - 37.65 fF
+     - 37.35 fF
+     - 0.304 fF
+     - 402.7 fF
+     - 0.018 LSB
+   * - ctl_slice2
+     - 40.86 fF
+     - 40.67 fF
+     - 0.191 fF
+     - 466.9 fF
+     - 0.011 LSB
+   * - ctl_slice1
+     - 42.61 fF
+     - 42.41 fF
+     - 0.199 fF
+     - 499.1 fF
+     - 0.012 LSB
+   * - ctl_slice0
+     - 43.74 fF
+     - 43.55 fF
+     - 0.185 fF
+     - 523.1 fF
+     - 0.011 LSB
+
+Hand calculation at row 0: N carries 63 units (CT 31, CD 31 and one inner dummy) of 7.611 fF each (1.5 fF/um2 on 2.2 um x 2.2 um and 0.04 fF/um on its edge, from the kit's technology file) and 43.55 fF of wiring, which is 523.1 fF. The shift is 32 x 31/32 x 0.185 fF / 523.1 fF = 0.0110 LSB, as the bench gives. tests/test_balance.py holds the same calculation on a small written netlist, 3 x 1 fF / 47.872 fF = 0.0627 LSB.
+
+In the extraction, each unit's top plate couples about 0.30 fF to the bottom plates of its neighbours. On P that capacitance goes to the nets of CA and Cj in proportion to their units, and on N to the nets of CT and CD, so it scales every group alike and moves no threshold. The largest differences left are on VDD (0.3 fF in row 0), where the two top-plate drops pass different supply wiring.
