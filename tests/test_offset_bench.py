@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from fractions import Fraction
@@ -49,6 +50,7 @@ def run_deck(tmp_path, cell="slice.spice", offset_lsb=0.0, vdd=2.7, levels=None,
 
 
 def run_post(folder, vdd="2.7"):
+    """Run the post script in folder, as signoff does after a run whose output is folder/run.log."""
     environment = {name: value for name, value in os.environ.items() if name not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
@@ -58,6 +60,12 @@ def run_post(folder, vdd="2.7"):
                           capture_output=True, text=True, cwd=ROOT)
     figures = [float(value) for value in re.findall(r"(?m)^offset_lsb = (\S+)$", done.stdout)]
     return done.returncode, figures, done.stdout, done.stderr
+
+
+def run_post_on_case(tmp_path, case, vdd="2.7"):
+    if (CASES / f"{case}.txt").exists():
+        shutil.copy(CASES / f"{case}.txt", tmp_path / "run.log")
+    return run_post(tmp_path, vdd)
 
 
 def test_deck_carries_the_models_transition_into_code_15():
@@ -153,16 +161,16 @@ def test_post_script_reads_the_decks_output(tmp_path, offset_lsb, vdd):
     ("inside_above", "2.7", 2.49),
     ("inside_below", "2.7", -2.49),
 ])
-def test_post_script_gives_the_offset(case, vdd, offset_lsb):
-    code, figures, _, _ = run_post(CASES / case, vdd)
+def test_post_script_gives_the_offset(tmp_path, case, vdd, offset_lsb):
+    code, figures, _, _ = run_post_on_case(tmp_path, case, vdd)
     assert code == 0
     assert figures == [pytest.approx(offset_lsb, abs=1e-5)]
     assert abs(figures[0]) < FARTHEST_LSB
 
 
 @pytest.mark.parametrize("case", ["past_above", "past_below"])
-def test_post_script_refuses_a_transition_past_the_bracket(case):
-    code, figures, stdout, stderr = run_post(CASES / case)
+def test_post_script_refuses_a_transition_past_the_bracket(tmp_path, case):
+    code, figures, stdout, stderr = run_post_on_case(tmp_path, case)
     assert code != 0
     assert not figures and "offset_lsb" not in stdout
     assert "2.5 LSB" in stderr
@@ -173,18 +181,18 @@ def test_post_script_refuses_a_transition_past_the_bracket(case):
     ("garbled_number", "not a number"),
     ("not_finite", "va_transition is nan"),
     ("two_lines", "2 va_transition lines"),
-    ("no_such_case", "No such file"),
+    ("no_log", "No such file"),
 ])
-def test_post_script_refuses_a_bad_log(case, message):
-    code, figures, stdout, stderr = run_post(CASES / case)
+def test_post_script_refuses_a_bad_log(tmp_path, case, message):
+    code, figures, stdout, stderr = run_post_on_case(tmp_path, case)
     assert code != 0
     assert not figures and "offset_lsb" not in stdout
     assert message in stderr
 
 
 @pytest.mark.parametrize("vdd, message", [(None, "SIGNOFF_VDD is not set"), ("2.7V", "not a number"), ("0", "SIGNOFF_VDD is 0")])
-def test_post_script_refuses_a_missing_or_bad_supply(vdd, message):
-    code, figures, stdout, stderr = run_post(CASES / "positive", vdd)
+def test_post_script_refuses_a_missing_or_bad_supply(tmp_path, vdd, message):
+    code, figures, stdout, stderr = run_post_on_case(tmp_path, "positive", vdd)
     assert code != 0
     assert not figures and "offset_lsb" not in stdout
     assert message in stderr
