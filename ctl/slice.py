@@ -20,6 +20,10 @@ UNIT = {"w": "2.2e-6", "l": "2.2e-6"}
 COMPARATOR_DROPS = [("INP", "N"), ("INN", "P"), ("STROBE", "STROBE"), ("ONE", "SET_ONE"), ("ZERO", "SET_ZERO"),
                     ("VALID", "VALID"), ("VDD", "VDD"), ("VDD", "VDD"), ("VSS", "VSS"), ("VSS", "VSS")]
 
+# comparator tracks that may run on outward past their last wire, as nothing else shares their row
+OUTWARD = {"STROBE": (True, True), "VALID": (True, True), "ONE": (True, False), "ZERO": (False, True)}
+EDGE_CLEARANCE = 0.5
+
 ARRAY_GAP = 2.0
 EXIT_CLEARANCE = 2.0
 STRIP_GAP = 0.6
@@ -238,14 +242,21 @@ def build(layout, text, name):
         net = wiring[port]
         channel.land(top, x, routed.tracks[port])
         exit_point = exits[net]
-        box(top, channel.DROP_METAL, min(exit_point.x, x) - 0.1, exit_point.y - 0.1, max(exit_point.x, x) + 0.1,
-            exit_point.y + 0.1)
+        half = rule("Mn_a") / 2
+        box(top, channel.DROP_METAL, min(exit_point.x, x) - half, exit_point.y - half, max(exit_point.x, x) + half,
+            exit_point.y + half)
         drops.append(Terminal(net, x, exit_point.y, "top"))
         chosen.append(x)
 
     # other drops keep away from the top-plate drops, which would otherwise couple to one side only
     for port, net in COMPARATOR_DROPS[2:]:
-        left, right = routed.extents[port]
+        drawn = routed.extents[port]
+        left, right = drawn
+        if port in OUTWARD:
+            outer_left, outer_right = OUTWARD[port]
+            left = cmp_box.left + EDGE_CLEARANCE if outer_left else left
+            right = cmp_box.right - EDGE_CLEARANCE if outer_right else right
+            routed.extents[port] = (left, right)
         wanted = [t.x for t in above + below if t.net == net]
         target = sum(wanted) / len(wanted) if wanted else (right if sum(1 for d in drops if d.net == net) % 2 else left)
         candidates = sorted((round(left + i * SEARCH_STEP, 3) for i in range(int((right - left) / SEARCH_STEP) + 1)),
@@ -254,8 +265,14 @@ def build(layout, text, name):
                   and min(abs(x - x_n), abs(x + x_n)) >= KEEP_OUT), None)
         if x is None:
             raise LayoutError(f"{name}: no place for the drop of {net}")
-        channel.land(top, x, routed.tracks[port])
-        drops.append(Terminal(net, x, routed.tracks[port], "top"))
+        routed.extents[port] = drawn
+        y = routed.tracks[port]
+        reach = rule("Vn_a") / 2 + rule("Vn_c1")
+        if not drawn[0] <= x <= drawn[1]:
+            half = rule("Mn_a") / 2
+            box(top, channel.TRACK_METAL, min(x - reach, drawn[1]), y - half, max(x + reach, drawn[0]), y + half)
+        channel.land(top, x, y)
+        drops.append(Terminal(net, x, y, "top"))
         chosen.append(x)
 
     # ring ties to the supply tracks

@@ -23,16 +23,16 @@ C {iopin.sym} -200 0 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP
 l=0.45u
-w=4u
-ng=1
+w=16u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 120 0 0 {name=MN
 l=0.45u
-w=2u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

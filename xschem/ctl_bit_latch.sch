@@ -128,7 +128,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -80 0 0 {name=MONE7
 l=0.45u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -136,7 +136,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 20 0 0 {name=MONE8
 l=0.45u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -192,7 +192,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 440 0 0 {name=MZERO7
 l=0.45u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -200,7 +200,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 540 0 0 {name=MZERO8
 l=0.45u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

@@ -399,7 +399,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 490 600 0 0 {name=l1 sig_type=std_logic lab=STROBE}
+C {lab_pin.sym} 490 600 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 590 600 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 670 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 610 545 0 1 {name=l4 sig_type=std_logic lab=TAIL}

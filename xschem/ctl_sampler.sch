@@ -49,8 +49,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MH
 l=0.45u
-w=2u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
