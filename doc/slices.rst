@@ -115,10 +115,10 @@ Circuit
      - MRP and MRN, PMOS 1 um / 0.45 um from P and N to VDD, gate RST_B
    * - Xsampler
      - ctl_sampler
-     - MSN 2 um and MSP 4 um / 0.45 um from VIN to BA, and MH 2 um / 0.45 um from BA to VSS, gate HOLD
+     - MSN 2 um and MSP 4 um / 0.45 um from VIN to BA, and MH 8 um / 0.45 um in two fingers from BA to VSS, gate HOLD
    * - Xdriver_T, Xdriver_j
      - ctl_bit_driver
-     - inverter of NMOS 2 um and PMOS 4 um / 0.45 um. It drives BT from HOLD, and each Cj group Bj from Zj, so that the Cj plates stay at VDD until the ZERO rail of row j rises
+     - inverter of NMOS 8 um in two fingers and PMOS 16 um in four, both 0.45 um long. It drives BT from HOLD, and each Cj group Bj from Zj, so that the Cj plates stay at VDD until the ZERO rail of row j rises
    * - Xcomparator
      - ctl_comparator
      - INP on N and INN on P, so that ONE means V(N) above V(P), which is Dk = 1
@@ -145,22 +145,22 @@ The areas are those of the last full ``signoff run signoff/ctl_adc5.toml``.
    * - cell
      - area
    * - ctl_slice4
-     - 6,316 um2
+     - 6,086 um2
    * - ctl_slice3
-     - 7,033 um2
+     - 6,800 um2
    * - ctl_slice2
-     - 7,480 um2
+     - 7,243 um2
    * - ctl_slice1
-     - 8,696 um2
+     - 8,413 um2
    * - ctl_slice0
-     - 8,516 um2
+     - 8,251 um2
 
 P and N balance
 ---------------
 
 A difference dC between the wiring capacitance of P and N moves a row's threshold. With the row's units and their wiring, V(N) = VDD - CT VDD / Ctot, and a capacitance dC more on P scales its input and feedback terms, so the threshold moves by 2^N (CT/CA) dC/Ctot of VA, which is 31 dC/Ctot LSB in row 0. The benches balance0 to balance4 (benches/balance.py) read each extracted slice, add up every wiring capacitance on P and on N, and report the shift, against the project's own rows parasitic_balance0 to parasitic_balance4 of at most 0.1 LSB either way. The sum treats a coupling to a moving net as if it were to ground, so the figure is an estimate; the offset bench measures the whole effect on ctl_slice0.
 
-Run: ``signoff sim signoff/ctl_adc5.toml balanceK --corner tt`` for K = 0 to 4, on the extraction of the commit "Lay out the five bit slices with mirrored P and N arrays".
+Run: ``signoff sim signoff/ctl_adc5.toml balanceK --corner tt`` for K = 0 to 4, on the extraction of the commit "Hold the comparator's tail on and stiffen the bottom-plate switches, which removes the slice's systematic offset".
 
 .. list-table::
    :header-rows: 1
@@ -172,36 +172,76 @@ Run: ``signoff sim signoff/ctl_adc5.toml balanceK --corner tt`` for K = 0 to 4, 
      - Ctot of N
      - threshold shift
    * - ctl_slice4
-     - 31.42 fF
-     - 30.98 fF
-     - 0.434 fF
-     - 274.6 fF
-     - 0.025 LSB
+     - 30.19 fF
+     - 29.96 fF
+     - 0.223 fF
+     - 273.5 fF
+     - 0.013 LSB
    * - ctl_slice3
-     - 37.65 fF
-     - 37.35 fF
-     - 0.304 fF
-     - 402.7 fF
+     - 36.63 fF
+     - 36.32 fF
+     - 0.309 fF
+     - 401.7 fF
      - 0.018 LSB
    * - ctl_slice2
-     - 40.86 fF
-     - 40.67 fF
-     - 0.191 fF
-     - 466.9 fF
-     - 0.011 LSB
+     - 39.86 fF
+     - 39.53 fF
+     - 0.328 fF
+     - 465.8 fF
+     - 0.020 LSB
    * - ctl_slice1
-     - 42.61 fF
-     - 42.41 fF
-     - 0.199 fF
-     - 499.1 fF
-     - 0.012 LSB
+     - 41.60 fF
+     - 41.27 fF
+     - 0.330 fF
+     - 498.0 fF
+     - 0.020 LSB
    * - ctl_slice0
-     - 43.74 fF
-     - 43.55 fF
-     - 0.185 fF
-     - 523.1 fF
-     - 0.011 LSB
+     - 42.73 fF
+     - 42.41 fF
+     - 0.329 fF
+     - 522.0 fF
+     - 0.020 LSB
 
-Hand calculation at row 0: N carries 63 units (CT 31, CD 31 and one inner dummy) of 7.611 fF each (1.5 fF/um2 on 2.2 um x 2.2 um and 0.04 fF/um on its edge, from the kit's technology file) and 43.55 fF of wiring, which is 523.1 fF. The shift is 32 x 31/32 x 0.185 fF / 523.1 fF = 0.0110 LSB, as the bench gives. tests/test_balance.py holds the same calculation on a small written netlist, 3 x 1 fF / 47.872 fF = 0.0627 LSB.
+Hand calculation at row 0: N carries 63 units (CT 31, CD 31 and one inner dummy) of 7.611 fF each (1.5 fF/um2 on 2.2 um x 2.2 um and 0.04 fF/um on its edge, from the kit's technology file) and 42.41 fF of wiring, which is 521.9 fF. The shift is 32 x 31/32 x 0.329 fF / 521.9 fF = 0.0195 LSB, as the bench gives. tests/test_balance.py holds the same calculation on a small written netlist, 3 x 1 fF / 47.872 fF = 0.0627 LSB.
 
-In the extraction, each unit's top plate couples about 0.30 fF to the bottom plates of its neighbours. On P that capacitance goes to the nets of CA and Cj in proportion to their units, and on N to the nets of CT and CD, so it scales every group alike and moves no threshold. The largest differences left are on VDD (0.3 fF in row 0), where the two top-plate drops pass different supply wiring.
+In the extraction, each unit's top plate couples about 0.30 fF to the bottom plates of its neighbours. On P that capacitance goes to the nets of CA and Cj in proportion to their units, and on N to the nets of CT and CD, so it scales every group alike and moves no threshold. The largest difference left in row 0 lies in the comparator's input pair: 1.56 fF from INN to DINN on P against 1.32 fF from INP to DINP on N.
+
+Offset
+------
+
+The bench offset (benches/offset.sp, with the post script benches/offset.py) measures the input-referred offset of ctl_slice0 at the transition into code 15, which row 0 decides with D4 = 0 and D3 = D2 = D1 = 1. Each transient starts from the operating point in track with VIN applied. RST_B rises at 1 ns, SAMPLE falls at 1.5 ns, HOLD rises and CLEAR falls at 2 ns, Z4 rises at 3 ns to take the C4 plates to VSS, STROBE rises at 8 ns, and the rails ONE and ZERO are read at 16 ns. The deck brackets the model's transition by 0.5 LSB either side, widens an end by 0.5 LSB at a time up to four times when a sample's offset lies outside, and bisects VIN to 1/128 LSB. The post script prints offset_lsb, the transition found less the one of ctl/model.py, in LSB of VDD/32. A run without a clear decision, with a rail high before the strobe, or whose bracket can't be found is void.
+
+The specification row offset_sigma takes the sigma of 40 fixed-seed samples at tt, at 2.7 V and 3.6 V. Run: ``signoff run signoff/ctl_adc5.toml`` at the commit "Hold the comparator's tail on and stiffen the bottom-plate switches, which removes the slice's systematic offset", on the extracted ctl_slice0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - sigma
+     - mean
+     - least
+     - greatest
+     - widened brackets
+   * - 2.7 V
+     - 0.120 LSB
+     - 0.038 LSB
+     - -0.230 LSB
+     - 0.301 LSB
+     - 0 of 40
+   * - 3.6 V
+     - 0.124 LSB
+     - 0.055 LSB
+     - -0.254 LSB
+     - 0.309 LSB
+     - 0 of 40
+
+The row's limit is 0.2 LSB. The comparator alone gives, in the same run, 3.66 mV and 4.19 mV of sigma (row comparator_offset). The LSB at the comparator, from the extracted row capacitance, is VDD/32 x CA/C(P), where C(P) is 63 units of 7.611 fF and 42.73 fF of wiring, 522.2 fF, and CA is 243.6 fF: 39.35 mV at 2.7 V and 52.47 mV at 3.6 V. The comparator thus accounts for 0.093 LSB and 0.080 LSB of the slice's 0.120 LSB and 0.124 LSB. The rest comes from the units' mismatch, the reset switches and the comparator's own gate capacitance, which the extracted wiring leaves out and which makes the LSB at the comparator smaller still.
+
+Systematic offset
+-----------------
+
+The first slices, whose comparator tail MT was off in reset and whose bottom-plate switches were a quarter as wide, showed a systematic offset of +0.64 LSB to +0.99 LSB at the transitions into codes 1, 15, 17 and 31, from copies of the offset deck set to each transition and run with plain ngspice on the schematic at tt, 2.7 V. The charge on P and N was right: at the model's transition into code 15, V(N) - V(P) was 13 uV just before the strobe. The offset came from the strobe. With MT off, the pair's tail and drains floated and followed the top plates down to about -0.41 V while they fell from VDD to 1.5 V. At the strobe they jumped to +0.3 V and +0.9 V and kicked both inputs up by about 0.2 V. P, whose bottom plates all reach their rails through switches, rose about 40 mV more than N, half of whose units (CD) are tied straight to VSS, and the comparator decided on that difference.
+
+Two changes remove it. MT's gate is on VDD, so the tail and the pair's drains sit at VSS in reset, while MI1 and MI2 keep the pair off the regeneration nodes (ctl_comparator's page). The bottom-plate switches MH and the bit drivers are four times as wide, so that every bottom plate follows its rail closely during the kick. Each change alone left +0.36 LSB and +0.13 LSB at code 15, and both together +0.06 LSB to +0.10 LSB at the four transitions at tt, 2.7 V, and +0.07 LSB to +0.15 LSB at ss, 125 C, 2.7 V and tt, 3.6 V, from the same copies of the deck. A capacitance of 0.33 fF more wiring on P than on N accounts for about 0.02 LSB of it (P and N balance above).
+
+The bench's time step is 20 ps. On the first slices, a step of 5 ps read 0.024 LSB less than 20 ps, which moves every sample alike and leaves the sigma as it is.
