@@ -59,6 +59,29 @@ Seconds per run of each comparator bench
      - 1.3 s
      - the solver table above
 
+Seconds per run of the slice
+----------------------------
+
+One run of the offset bench on ctl_slice0 is one mismatch sample: nine or ten transients of 16 ns, each from the operating point, to bisect the transition to 1/128 LSB. The extracted slice holds 198 MIM units and 102 transistors, as Magic writes each finger apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - seconds per run
+     - seconds per transient
+     - run that made the figure
+   * - schematic, tt, 2.7 V
+     - 7.7 s
+     - 0.84 s
+     - ``signoff sim`` of the offset bench with ``--schematic --corner tt --at vdd=2.7`` and 40 samples at -j 3, on the slices before the commit "Hold the comparator's tail on and stiffen the bottom-plate switches, which removes the slice's systematic offset"
+   * - extracted, tt, 2.7 V
+     - 13.1 s
+     - 1.4 s
+     - ``signoff sim signoff/ctl_adc5.toml offset --corner tt --at vdd=2.7 -j 1``, 40 samples in 525 s, at that commit
+
+Extraction makes a slice run 1.7 times as long, against 1.5 for the comparator. The row offset_sigma needs 80 runs, 17.5 CPU-minutes at 13.1 s, within the plan's 20 CPU-minutes for the slice offset bench. The five balance benches only read the extracted netlists and take under a second each.
+
 Parts of this CI run
 --------------------
 
