@@ -8,6 +8,11 @@ Function
 
 ctl_timing makes the non-overlapping top-plate and bottom-plate phases from CLK, fires comparator 4 a fixed delay after the bottom plates have switched and comparator k a fixed delay after comparator k+1 has asserted VALID, and holds the output code in a register.
 
+Phases of the slices
+--------------------
+
+The slices take RST_B, SAMPLE, SAMPLE_B, HOLD, CLEAR and STROBE, as the page Bit slices gives them in its section Circuit. At the sampling edge RST_B rises first, then SAMPLE falls and SAMPLE_B rises, then HOLD rises and CLEAR falls. At the start of track HOLD falls before SAMPLE rises, so that VIN is never joined to VSS through the sampler. The offset bench of ctl_slice0 fires STROBE 6 ns after HOLD, which is the settling margin measured there.
+
 Output register and DONE
 ------------------------
 
