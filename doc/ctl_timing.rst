@@ -11,7 +11,7 @@ ctl_timing makes the non-overlapping top-plate and bottom-plate phases from CLK,
 Phases of the slices
 --------------------
 
-The slices take RST_B, SAMPLE, SAMPLE_B, HOLD, CLEAR and STROBE, as the page Bit slices gives them in its section Circuit. At the sampling edge RST_B rises first, then SAMPLE falls and SAMPLE_B rises, then HOLD rises and CLEAR falls. At the start of track HOLD falls before SAMPLE rises, so that VIN is never joined to VSS through the sampler. The offset bench of ctl_slice0 fires STROBE 6 ns after HOLD, twice the 3.05 ns in which the first sampler, with a hold switch a quarter as wide as now, brought BA within 1/64 LSB of VSS at ss, 125 C, 2.7 V into 250 fF.
+The slices take RST_B, SAMPLE, SAMPLE_B, HOLD, CLEAR and STROBE, as the page Bit slices gives them in its section Circuit. At the sampling edge RST_B rises first, then SAMPLE falls and SAMPLE_B rises, then HOLD rises and CLEAR falls. At the start of track HOLD falls before SAMPLE rises, so that VIN is never joined to VSS through the sampler. The offset bench of ctl_slice0 fires STROBE 6 ns after HOLD, twice the 3.05 ns in which the first sampler, with a hold switch a quarter as wide as now, brought BA within 1/64 LSB of VSS at ss, 125 C, 2.7 V into 250 fF, in a plain ngspice transient of ctl_sampler alone that the project does not keep.
 
 Output register and DONE
 ------------------------
