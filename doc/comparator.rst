@@ -56,8 +56,8 @@ Circuit
      - drain, gate, source
      - W / L, fingers
    * - MT
-     - tail
-     - TAIL, STROBE, VSS
+     - tail, always on
+     - TAIL, VDD, VSS
      - 4 um / 0.5 um, 2
    * - M1, M2
      - input pair
@@ -111,9 +111,9 @@ The sizes of the input pair, the isolation devices and the latch trade the offse
 Normal operation
 ----------------
 
-While STROBE is low, MR1 to MR4 hold OUTP, OUTN, RINP and RINN at VDD and MT and MI1, MI2 are off. FONE and FZERO are low, so ONE, ZERO and VALID are low. The isolation devices keep the input pair off the regeneration nodes during reset, which reduces the kickback into the row's capacitor nodes, after "Design and Implementation of Flash ADC for Low Power Applications", Section II.A.
+MT has its gate on VDD and conducts at all times. STROBE switches MI1, MI2 and the precharge devices MR1 to MR4. While STROBE is low, MR1 to MR4 hold OUTP, OUTN, RINP and RINN at VDD and MI1, MI2 are off, so MT holds TAIL, and through the input pair DINP and DINN, at VSS. No static current flows in reset, because MI1 and MI2 are off. FONE and FZERO are low, so ONE, ZERO and VALID are low. The isolation devices keep the input pair off the regeneration nodes during reset, which reduces the kickback into the row's capacitor nodes, and the input devices are discharged through the tail, after "Design and Implementation of Flash ADC for Low Power Applications", Section II.A.
 
-When STROBE rises, the pair discharges DINP and DINN, and through MI1, MI2 the nodes RINP, RINN, OUTN and OUTP. Both outputs first fall together. The side whose input is higher discharges faster, the cross-coupled pairs regenerate the difference, and one output returns to VDD while the other falls to VSS. With INP above INN, OUTN falls and ONE rises; otherwise OUTP falls and ZERO rises. VALID then rises. The decision holds until STROBE falls.
+When STROBE rises, MR1 to MR4 turn off and MI1, MI2 join DINP and DINN to the precharged nodes RINP and RINN. The pair then discharges DINP and DINN, and through MI1, MI2 the nodes RINP, RINN, OUTN and OUTP. Both outputs first fall together. The side whose input is higher discharges faster, the cross-coupled pairs regenerate the difference, and one output returns to VDD while the other falls to VSS. With INP above INN, OUTN falls and ONE rises; otherwise OUTP falls and ZERO rises. VALID then rises. The decision holds until STROBE falls.
 
 Metastability filter
 --------------------
@@ -136,7 +136,7 @@ Without top_is_subckt, xschem comments out the .subckt and .ends lines of the to
 Verification
 ------------
 
-The metastability testbench first finds the comparator's own trip point, the differential input at a common mode of VDD/2 where the decision changes sense, by bisection from -10 mV to +10 mV to 0.08 uV. It then places six cases at 1 uV, 10 uV and 1 mV either side of that point. The trip point is taken first because the extracted layout has a systematic offset of 2 to 4 mV, which would turn a microvolt input about VDD/2 into a millivolt one. Every run is a ZERO decision at -1 mV followed by the strobe under test, so each case sees the same history. Each strobe lasts 10 ns, the reset between them 5 ns, and the rails ONE, ZERO and VALID carry 10 fF each. A bisection step that is still undecided at the end of its strobe lies within far less than a microvolt of the trip point and ends the search there. It prints these figures.
+The metastability testbench first finds the comparator's own trip point, the differential input at a common mode of VDD/2 where the decision changes sense, by bisection from -10 mV to +10 mV to 0.08 uV. It then places six cases at 1 uV, 10 uV and 1 mV either side of that point. The trip point is taken first because the extracted layout has a systematic offset of 0.6 to 1.7 mV, which would swamp a microvolt input about VDD/2. Every run is a ZERO decision at -1 mV followed by the strobe under test, so each case sees the same history. Each strobe lasts 10 ns, the reset between them 5 ns, and the rails ONE, ZERO and VALID carry 10 fF each. A bisection step that is still undecided at the end of its strobe lies within far less than a microvolt of the trip point and ends the search there. It prints these figures.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,7 @@ The metastability testbench first finds the comparator's own trip point, the dif
    * - decisions_right
      - 1 when every case decided the sense of its input about the trip point, and OUTP and OUTN were high and ONE, ZERO and VALID low before every strobe
 
-The specification rows split_at_valid and decisions_right judge the first and the last figure at both supplies of every corner. The operating point at the start of each run converges only through ngspice's transient fallback, which signoff notes, because DINP and DINN float while STROBE is low. The first strobe settles them before the strobe under test.
+The specification rows split_at_valid and decisions_right judge the first and the last figure at both supplies of every corner. The operating point at the start of each run converges without gmin stepping or ngspice's transient fallback, because MT holds TAIL, DINP and DINN at VSS while STROBE is low, and signoff prints no note for these runs.
 
 Pre-layout figures
 ------------------
@@ -175,61 +175,61 @@ The figures below come from the schematic netlist. The rows at 2.7 V and 3.6 V w
    * - tt, 27 C
      - 2.7 V
      - 0.911
-     - 0.0133
-     - 3.08
-     - 2.73
-     - 2.02
+     - 0.0212
+     - 3.16
+     - 2.80
+     - 2.09
      - 1
    * - tt, 27 C
      - 3.3 V
-     - 0.903
-     - 0.0115
-     - 2.35
-     - 2.09
-     - 1.56
+     - 0.902
+     - 0.0171
+     - 2.39
+     - 2.12
+     - 1.60
      - 1
    * - tt, 27 C
      - 3.6 V
-     - 0.899
-     - 0.0109
-     - 2.13
-     - 1.90
-     - 1.42
+     - 0.898
+     - 0.0159
+     - 2.16
+     - 1.92
+     - 1.45
      - 1
    * - ss, 125 C
      - 2.7 V
-     - 0.907
-     - 0.0180
-     - 4.33
-     - 3.82
-     - 2.83
+     - 0.906
+     - 0.0260
+     - 4.42
+     - 3.92
+     - 2.92
      - 1
    * - ss, 125 C
      - 3.6 V
      - 0.893
-     - 0.0148
-     - 3.06
-     - 2.72
-     - 2.03
+     - 0.0199
+     - 3.09
+     - 2.75
+     - 2.07
      - 1
    * - ff, -40 C
      - 2.7 V
      - 0.912
-     - 0.0112
-     - 2.31
-     - 2.04
-     - 1.51
+     - 0.0183
+     - 2.36
+     - 2.10
+     - 1.57
      - 1
    * - ff, -40 C
      - 3.6 V
-     - 0.901
-     - 0.0093
-     - 1.59
-     - 1.41
-     - 1.06
+     - 0.900
+     - 0.0137
+     - 1.61
+     - 1.43
+     - 1.08
      - 1
 
-VALID rises only once the outputs differ by more than 89 % of VDD, while a detector of either output low would assert with a difference of at most 1.8 % of VDD, and of less than 3e-5 of VDD in the 1 uV cases (the values printed for each case as split_at_low). The slowest decision, 4.33 ns at ss, 125 C, 2.7 V with 1 uV, is less than half of the 10 ns that the conversion budget allows for each decision at 1/64 LSB.
+VALID rises only once the outputs differ by more than 89 % of VDD, while a detector of either output low would assert with a difference of at most 2.6 % of VDD, and of less than 5.1e-5 of VDD in the 1 uV cases (the values printed for each case as split_at_low). The slowest decision, 4.42 ns at ss, 125 C, 2.7 V with 1 uV, is less than half of the 10 ns that the conversion budget allows for each decision at 1/64 LSB.
 
 Extracted figures
 -----------------
@@ -249,51 +249,51 @@ The figures below come from the extracted layout, made by ``signoff sim -j 3 sig
      - decisions_right
    * - tt, 27 C
      - 2.7 V
-     - 0.944
-     - 0.0139
-     - 5.38
-     - 4.78
-     - 3.58
+     - 0.945
+     - 0.0201
+     - 5.43
+     - 4.83
+     - 3.64
      - 1
    * - tt, 27 C
      - 3.6 V
      - 0.937
-     - 0.0101
+     - 0.0137
      - 3.72
-     - 3.32
+     - 3.33
      - 2.53
      - 1
    * - ss, 125 C
      - 2.7 V
      - 0.943
-     - 0.0164
-     - 7.68
-     - 6.84
-     - 5.12
+     - 0.0220
+     - 7.74
+     - 6.89
+     - 5.18
      - 1
    * - ss, 125 C
      - 3.6 V
      - 0.934
-     - 0.0120
+     - 0.0154
      - 5.43
-     - 4.85
+     - 4.84
      - 3.68
      - 1
    * - ff, -40 C
      - 2.7 V
-     - 0.943
-     - 0.0128
-     - 3.95
-     - 3.51
-     - 2.63
+     - 0.944
+     - 0.0188
+     - 3.98
+     - 3.54
+     - 2.67
      - 1
    * - ff, -40 C
      - 3.6 V
      - 0.937
-     - 0.0094
+     - 0.0129
      - 2.72
      - 2.43
-     - 1.85
+     - 1.86
      - 1
 
-The extracted layout decides 1.7 to 1.8 times as slowly as the schematic. Its slowest decision, 7.68 ns at ss, 125 C, 2.7 V with 1 uV, is within the 10 ns that the conversion budget allows.
+The extracted layout decides 1.7 to 1.8 times as slowly as the schematic. Its slowest decision, 7.74 ns at ss, 125 C, 2.7 V with 1 uV, is within the 10 ns that the conversion budget allows.

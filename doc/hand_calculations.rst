@@ -10,7 +10,7 @@ This page compares the offset and kickback figures of ctl_comparator with estima
      - role
      - W / L
    * - MT
-     - tail, gate STROBE
+     - tail, gate VDD
      - 4 um / 0.5 um, 2 fingers
    * - M1, M2
      - input pair, gates INP and INN, drains DINP and DINN
@@ -60,7 +60,7 @@ Pelgrom estimate of the input pair
 
 Each input device has sigma(VT) = 7 mV um / sqrt(16 um x 1 um) = 1.75 mV, so the pair has sigma(dVT) = sqrt(2) x 1.75 mV = 2.47 mV.
 
-The current factor of each device varies by 0.13 % from the mobility term, 0.30 % from 3 nm on the 1 um length and 0.02 % from 3 nm on the 16 um width, 0.33 % together, so the pair has sigma(dbeta/beta) = 0.46 %. It is referred to the input as Vov/2 x dbeta/beta. At the start of the integration the tail node rises to 0.23 V at 2.7 V and 0.41 V at 3.6 V and VT is 0.65 V, so the overdrive at a common mode of VDD/2 is 0.47 V and 0.74 V. That adds 1.08 mV and 1.70 mV. The tail voltages are the peak of V(TAIL) while STROBE rises, in a transient of the schematic netlist at tt with both inputs at VDD/2.
+The current factor of each device varies by 0.13 % from the mobility term, 0.30 % from 3 nm on the 1 um length and 0.02 % from 3 nm on the 16 um width, 0.33 % together, so the pair has sigma(dbeta/beta) = 0.46 %. It is referred to the input as Vov/2 x dbeta/beta. MT holds the tail node at VSS in reset. At the start of the integration it rises to 0.19 V at 2.7 V and 0.37 V at 3.6 V and VT is 0.65 V, so the overdrive at a common mode of VDD/2 is 0.51 V and 0.78 V. That adds 1.17 mV and 1.79 mV. The tail voltages are the peak of V(TAIL) while STROBE rises, in a transient of the schematic netlist at tt with both inputs at VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -71,12 +71,12 @@ The current factor of each device varies by 0.13 % from the mobility term, 0.30 
      - input pair, hand
    * - 2.7 V
      - 2.47 mV
-     - 1.08 mV
-     - 2.70 mV
+     - 1.17 mV
+     - 2.74 mV
    * - 3.6 V
      - 2.47 mV
-     - 1.70 mV
-     - 3.00 mV
+     - 1.79 mV
+     - 3.05 mV
 
 Simulated offset
 ~~~~~~~~~~~~~~~~
@@ -92,30 +92,30 @@ To compare with the hand estimate, the same command was run on copies of the sch
      - sigma at 2.7 V
      - sigma at 3.6 V
    * - input pair M1, M2
-     - 1.98 mV
-     - 2.18 mV
+     - 2.00 mV
+     - 2.22 mV
    * - latch MN1, MN2, MP1, MP2
-     - 1.77 mV
-     - 2.64 mV
+     - 1.92 mV
+     - 2.92 mV
    * - latch NMOS MN1, MN2
-     - 1.65 mV
-     - 2.35 mV
+     - 1.78 mV
+     - 2.59 mV
    * - latch PMOS MP1, MP2
-     - 0.35 mV
-     - 0.76 mV
+     - 0.38 mV
+     - 0.87 mV
    * - isolation MI1, MI2
-     - 0.71 mV
-     - 1.14 mV
+     - 0.78 mV
+     - 1.24 mV
    * - precharge MR1 to MR4
-     - 0.27 mV
-     - 0.48 mV
+     - 0.30 mV
+     - 0.51 mV
    * - metastability filter and buffers
-     - 0.27 mV
-     - 0.49 mV
+     - 0.30 mV
+     - 0.55 mV
 
-Command: ``signoff sim signoff/ctl_adc5.toml comparator_offset --schematic --samples 40 -j 3``, at tt. The groups add in quadrature to 3.67 mV at 3.6 V, against 3.77 mV with all devices drawing (last row of the table in section Sizing).
+Command: ``signoff sim signoff/ctl_adc5.toml comparator_offset --schematic --samples 40 -j 3``, at tt. The groups add in quadrature to 3.94 mV at 3.6 V, against 3.99 mV with all devices drawing (last row of the table in section Sizing).
 
-The input pair alone reads 27 % below the hand estimate at both supplies. The difference lies in the 40 seeds, not in the bench. The threshold shifts that these seeds draw for M1 and M2 in these runs, read as @n.xdut.xm1.nsg13_hv_nmos[delvto] from an operating point of each sample's run deck, have a difference of sigma 1.82 mV, because over these 40 seeds the two draws correlate with r = 0.48. Over the seeds 1 to 200 the same difference has sigma 2.36 mV and r = 0.14. The drawn current factors have sigma(dbeta/beta) = 0.39 %. With the drawn values of each sample in place of the population values, the hand estimate is 1.98 mV at 2.7 V and 2.25 mV at 3.6 V, within 4 % of the simulation. A fit of the 40 offsets against the drawn dVT and dbeta/beta has a slope on dVT of 1.01 at 2.7 V and 1.02 at 3.6 V, and its slope on dbeta/beta gives an overdrive of 0.44 V and 0.65 V, against 0.47 V and 0.74 V by hand.
+The input pair alone reads 27 % below the hand estimate at both supplies. The difference lies in the 40 seeds, not in the bench. The threshold shifts that these seeds draw for M1 and M2 in these runs, read as @n.xdut.xm1.nsg13_hv_nmos[delvto] from an operating point of each sample's run deck, have a difference of sigma 1.82 mV, because over these 40 seeds the two draws correlate with r = 0.48. Over the seeds 1 to 200 the same difference has sigma 2.36 mV and r = 0.14. The drawn current factors have sigma(dbeta/beta) = 0.39 %. With the drawn values of each sample in place of the population values, the hand estimate is 2.01 mV at 2.7 V and 2.29 mV at 3.6 V, within 4 % of the simulation. A fit of the 40 offsets against the drawn dVT and dbeta/beta has a slope on dVT of 1.02 at 2.7 V and 1.03 at 3.6 V, and its slope on dbeta/beta gives an overdrive of 0.45 V and 0.67 V, against 0.51 V and 0.78 V by hand.
 
 In the row's own runs, with every device drawing, the same seeds give M1 and M2 a threshold difference of sigma 2.60 mV with r = -0.09, close to the population value of 2.47 mV, so the row's figure does not understate the pair.
 
@@ -123,6 +123,8 @@ The latch still sets the largest share at 3.6 V, and within it the NMOS devices 
 
 Sizing
 ~~~~~~
+
+The sizes were chosen while MT was still gated by STROBE, so that the tail node floated in reset. The figures of this section were measured in that form, except those of the last row of the table and those given below for the sizes as drawn with MT on at all times.
 
 As first drawn, with the pair at 8 um / 1 um, the isolation devices at 4 um / 0.5 um and the latch at 2 um / 0.5 um, the comparator missed the comparator_offset row at 3.6 V. The latch and the isolation devices set its offset there, because the pair's overdrive rises with the common mode and the gain of the integration phase falls.
 
@@ -193,7 +195,7 @@ A longer latch lowers the offset and slows the decision. A short PMOS latch spee
      - 3.93 mV
      - 3.10 ns
      - 0.210
-   * - as drawn
+   * - E
      - 16 / 1, 4
      - 16 / 1, 4
      - 4 / 1
@@ -203,12 +205,22 @@ A longer latch lowers the offset and slows the decision. A short PMOS latch spee
      - 3.77 mV
      - 3.82 ns
      - 0.172
+   * - as drawn, MT on
+     - 16 / 1, 4
+     - 16 / 1, 4
+     - 4 / 1
+     - 4 / 0.75
+     - 4 / 0.5, 2
+     - 3.11 mV
+     - 3.99 mV
+     - 3.92 ns
+     - 0.162
 
 The sigmas come from ``signoff sim signoff/ctl_adc5.toml comparator_offset --schematic --samples 40 -j 3`` and kick_lsb, the worst of the three corners, from ``signoff sim signoff/ctl_adc5.toml kickback --schematic``, each on the schematic netlist with the row's sizes. The decision time is the longer of the two senses from STROBE to VALID, both through VDD/2, at ss, 125 C, 2.7 V, in a deck of the metastability bench's form: a decision of the opposite sense at 1 mV, then the input 10 uV past the trip point that a bisection finds after that decision, with 10 fF on ONE, ZERO and VALID.
 
-Attempts A and B left less than 0.2 ns of the 5 ns allowed for the decision at ss, 125 C, 2.7 V, and attempt C came within 0.02 LSB of the kickback row. The sizes as drawn are those of D with the PMOS latch at 0.75 um, between the lengths of D and B. They keep the sigma at 3.6 V 1.2 mV under 5 mV and the decision time 1.2 ns under 5 ns.
+Attempts A and B left less than 0.2 ns of the 5 ns allowed for the decision at ss, 125 C, 2.7 V, and attempt C came within 0.02 LSB of the kickback row. Attempt E has the sizes of D with the PMOS latch at 0.75 um, between the lengths of D and B, and these are the sizes as drawn. With MT on at all times they keep the sigma at 3.6 V 1.0 mV under 5 mV and the decision time 1.1 ns under 5 ns.
 
-The extracted layout (``signoff sim signoff/ctl_adc5.toml comparator_offset --samples 40 -j 3``) gives a sigma of 3.61 mV at 2.7 V and 4.08 mV at 3.6 V, about means of -0.68 mV and -1.08 mV. The layout of the first sizes gave 4.31 mV and 5.80 mV by the same command. The extracted netlist has one device for each finger, each with a draw of its own, so its 40 samples are other draws than the schematic's.
+With MT on, the extracted layout (``signoff sim signoff/ctl_adc5.toml comparator_offset --samples 40 -j 3``) gives a sigma of 3.66 mV at 2.7 V and 4.19 mV at 3.6 V, about means of -0.69 mV and -1.13 mV. The layout of the first sizes gave 4.31 mV and 5.80 mV by the same command. The extracted netlist has one device for each finger, each with a draw of its own, so its 40 samples are other draws than the schematic's.
 
 Kickback
 --------
@@ -227,40 +239,40 @@ The kickback bench drives each input from the row-0 capacitance, 62 units of 7.6
      - kick_lsb
    * - tt
      - 3.3 V
-     - 8.40 mV
-     - 0.158
+     - 8.34 mV
+     - 0.157
    * - ss_hot
      - 2.7 V
-     - 7.13 mV
-     - 0.164
+     - 7.04 mV
+     - 0.162
    * - ff_cold
      - 3.6 V
-     - 10.01 mV
-     - 0.172
+     - 8.92 mV
+     - 0.154
    * - tt
      - 2.7 V
-     - 7.15 mV
-     - 0.164
+     - 7.07 mV
+     - 0.162
    * - tt
      - 3.6 V
-     - 9.02 mV
+     - 8.97 mV
      - 0.155
 
-Commands: ``signoff sim signoff/ctl_adc5.toml kickback --schematic`` for the three corners, and ``signoff sim signoff/ctl_adc5.toml kickback --schematic --corner tt --at vdd=2.7,3.6`` for the two supplies at tt. The extracted layout (``signoff sim signoff/ctl_adc5.toml kickback``) gives 0.157 at tt, 0.164 at ss_hot and 0.192 at ff_cold.
+Commands: ``signoff sim signoff/ctl_adc5.toml kickback --schematic`` for the three corners, and ``signoff sim signoff/ctl_adc5.toml kickback --schematic --corner tt --at vdd=2.7,3.6`` for the two supplies at tt. The extracted layout (``signoff sim signoff/ctl_adc5.toml kickback``) gives 0.156 at tt, 0.162 at ss_hot and 0.152 at ff_cold.
 
-On the schematic the two senses differ by less than 0.01 %, as a circuit without mismatch should. On the extracted layout they differ by 0.1 % at tt and by 25 % at ff_cold, where the plus sense moves the inputs by 11.18 mV and the minus sense by 8.93 mV. The layout of the first sizes showed the same at ff_cold, 8.01 mV against 6.52 mV. The change is back within 0.03 mV of its start 2.6 ns after STROBE rises, because both drains of the input pair end at VSS while STROBE is high.
+On the schematic the two senses differ by less than 0.01 %, as a circuit without mismatch should. On the extracted layout the minus sense is the larger by 0.4 % to 0.6 %, and at ff_cold it moves the inputs by 8.85 mV against 8.82 mV for the plus sense. While MT was gated by STROBE, the two senses of the extracted layout differed by 25 % at ff_cold. The change is back within 0.03 mV of its start 2.5 ns after STROBE rises, because both drains of the input pair end at VSS while STROBE is high.
 
 Sense of the kick
 ~~~~~~~~~~~~~~~~~
 
-The kick has the sense of the input. With INP above INN, V(INP) - V(INN) grows by 8.40 mV at tt, and with INP below INN it falls by the same amount. When OUTN falls, MN1, whose gate OUTP is still high, empties OUTN into RINP and through MI1 into DINP faster than M1 can sink the charge, so DINP rises. On the other side MN2 turns off as OUTN falls, and DINN goes on discharging to VSS. DINP - DINN therefore steps positive and pulls INP up through the gate-drain capacitance of M1.
+The kick has the sense of the input. With INP above INN, V(INP) - V(INN) grows by 8.34 mV at tt, and with INP below INN it falls by the same amount. When OUTN falls, MN1, whose gate OUTP is still high, empties OUTN into RINP and through MI1 into DINP faster than M1 can sink the charge, so DINP rises. On the other side MN2 turns off as OUTN falls, and DINN goes on discharging to VSS. DINP - DINN therefore steps positive and pulls INP up through the gate-drain capacitance of M1.
 
 Hand estimate
 ~~~~~~~~~~~~~
 
-At the peak, 1.12 ns after STROBE starts to rise at tt and 3.3 V, DINP - DINN = 0.132 V and RINP - RINN = 0.187 V, with DINP at 0.246 V, DINN at 0.114 V and the tail node at 0.112 V. The isolation devices conduct while STROBE is high and pass 70 % of the difference of the regeneration nodes to the drains. When STROBE rises they also join both drains to the precharged regeneration nodes, and the drains jump by about 1.5 V on both sides alike. With the rise of the tail node this appears at the inputs as a common-mode step of 72 mV, which the bench does not count.
+At the peak, 1.1 ns after STROBE starts to rise at tt and 3.3 V, DINP - DINN = 0.130 V and RINP - RINN = 0.186 V, with DINP at 0.242 V, DINN at 0.112 V and the tail node at 0.110 V. The isolation devices conduct while STROBE is high and pass 70 % of the difference of the regeneration nodes to the drains. When STROBE rises they also join both drains to the precharged regeneration nodes, and the drains jump from VSS to about 1.5 V on both sides alike. With the rise of the tail node this appears at the inputs as a common-mode step of 75 mV, which the bench does not count.
 
-M1 and M2 are in triode at that moment, with Vgs - VT of about 0.90 V against drain-source voltages of 0.13 V and 0.002 V. Their gate-drain capacitance is therefore the overlap plus about half of the channel.
+M1 and M2 are in triode at that moment, with Vgs - VT of about 0.91 V against drain-source voltages of 0.13 V and 0.002 V. Their gate-drain capacitance is therefore the overlap plus about half of the channel.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +293,6 @@ M1 and M2 are in triode at that moment, with Vgs - VT of about 0.90 V against dr
      - 474 fF + 84 fF
      - 558 fF
 
-The charge coupled to INP is 42.0 fF x 0.132 V = 5.5 fC, and the change of V(INP) - V(INN) is 5.5 fC / 558 fF = 9.9 mV, against 8.40 mV simulated, a ratio of 1.18. Most of the difference is the inversion capacitance, which the model puts 15 % below the oxide capacitance (an operating point of M1 at this bias gives cgg = 63.4 fF against W L eps_ox / TOXO = 74.4 fF). Taking that into account gives 8.6 mV. A factor of 2 in either direction, or the opposite sense, would stand out. With M1 in saturation only the overlap would couple, and the estimate would be 1.1 mV, an eighth of the simulation, so the channel of the triode input device carries the kick.
+The charge coupled to INP is 42.0 fF x 0.130 V = 5.5 fC, and the change of V(INP) - V(INN) is 5.5 fC / 558 fF = 9.8 mV, against 8.34 mV simulated, a ratio of 1.18. Most of the difference is the inversion capacitance, which the model puts 15 % below the oxide capacitance (an operating point of M1 at this bias gives cgg = 63.4 fF against W L eps_ox / TOXO = 74.4 fF). Taking that into account gives 8.5 mV. A factor of 2 in either direction, or the opposite sense, would stand out. With M1 in saturation only the overlap would couple, and the estimate would be 1.1 mV, about an eighth of the simulation, so the channel of the triode input device carries the kick.
 
 The drain and regeneration voltages come from the tt run of the kickback bench with v(xdut.dinp), v(xdut.dinn), v(xdut.rinp), v(xdut.rinn) and v(xdut.tail) added to its wrdata line.
