@@ -229,7 +229,7 @@ The figures below come from the schematic netlist. The rows at 2.7 V and 3.6 V w
      - 1.08
      - 1
 
-VALID rises only once the outputs differ by more than 89 % of VDD, while a detector of either output low would assert with a difference of at most 2.6 % of VDD, and of less than 5.1e-5 of VDD in the 1 uV cases (the values printed for each case as split_at_low). The slowest decision, 4.42 ns at ss, 125 C, 2.7 V with 1 uV, is less than half of the 10 ns that the conversion budget allows for each decision at 1/64 LSB.
+VALID rises only once the outputs differ by more than 89 % of VDD, while a detector of either output low would assert with a difference of at most 2.6 % of VDD, and of less than 5.1e-5 of VDD in the 1 uV cases (the values printed for each case as split_at_low). The slowest decision, 4.42 ns at ss, 125 C, 2.7 V with 1 uV, is within the 6 ns that the plan's timing table (Architecture, section Timing) gives each decision down to 10 uV at that corner.
 
 Extracted figures
 -----------------
@@ -296,4 +296,4 @@ The figures below come from the extracted layout, made by ``signoff sim -j 3 sig
      - 1.86
      - 1
 
-The extracted layout decides 1.7 to 1.8 times as slowly as the schematic. Its slowest decision, 7.74 ns at ss, 125 C, 2.7 V with 1 uV, is within the 10 ns that the conversion budget allows.
+The extracted layout decides 1.7 to 1.8 times as slowly as the schematic. At ss, 125 C, 2.7 V it takes 6.89 ns with 10 uV, which is 0.89 ns over the 6 ns that the plan's timing table gives each decision, and 7.74 ns with 1 uV. The five rows' share of the 80 ns design target is 70 ns, of which the plan expects about 39 ns to be used, so the excess is taken from that margin; ctl_timing's delays must allow for the extracted figure.
