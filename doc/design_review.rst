@@ -35,7 +35,7 @@ The plan's review gave eight findings, R1 to R8, and a second review of the plan
    * - R5
      - A conversion of 110 ns at ss, 125 C, 2.7 V passes the 200 ns row but ends after CLK rises, so the register keeps the previous code.
      - medium
-     - Design target of 80 ns from CLK fall to DONE at ss, 125 C, 2.7 V. The comparator's decision time is measured against its 10 ns share.
+     - Design target of 80 ns from CLK fall to DONE at ss, 125 C, 2.7 V. The comparator's decision time is measured against its 6 ns share; the extracted comparator takes 6.89 ns with 10 uV at that corner, which the rows' margin must carry.
      - Timing bench at every corner and both supplies, failing when DONE has not risen before CLK rises, with ctl_timing and ctl_adc5 (ctl_adc5:spec:t_conv in signoff/pending).
    * - R6
      - DONE one gate after comparator 0 reaches the register before D0, so odd codes read as even ones; a valid signal from complementary latch outputs is asserted in reset too.
