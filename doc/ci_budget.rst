@@ -85,7 +85,7 @@ Extraction makes a slice run 1.7 times as long, against 1.5 for the comparator. 
 Parts of this CI run
 --------------------
 
-Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at commit "Time the install step of CI". The times are those that .ci/run prints.
+Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at commit "Give review row R5 the comparator's 6 ns share". The times are those that .ci/run prints. The plan's budget is in CPU-minutes (Architecture, section Build and CI).
 
 .. list-table::
    :header-rows: 1
@@ -93,29 +93,31 @@ Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at commit "Ti
    * - part
      - wall
      - CPU
-     - plan's budget on 8 cores
+     - plan's budget
    * - install (Debian packages and pytest)
-     - 4.3 s
-     - 4.2 s
-     - 3 min with layouts and netlists
-   * - netlist and layout of ctl_comparator
-     - 2.5 s
-     - 2.4 s
+     - 3.9 s
+     - 3.8 s
+     - 3 CPU-minutes with layouts and netlists
+   * - netlists and layouts of ctl_comparator and the five slices
+     - 21.8 s
+     - 21.7 s
      -
-   * - signoff run signoff/ctl_adc5.toml, drc, lvs, pex and the comparator benches
-     - 144.6 s
-     - 899.5 s
-     - 8 min for drc, lvs, pex, part of 6 min for the benches
+   * - signoff run signoff/ctl_adc5.toml: drc, lvs, pex of six cells, the comparator benches, the slice offset bench and the five balance benches
+     - 301.5 s
+     - 2,149 s
+     - 10 for drc, lvs, pex, 18 for the comparator benches, 20 for the slice offset bench
    * - make test
-     - 16.2 s
-     - 16.2 s
-     - 3 min
+     - 29.5 s
+     - 29.4 s
+     - 2
    * - whole run
-     - 2 min 48 s
-     - 15.4 min
-     - 60 min, 200 CPU-minutes
+     - 5 min 57 s
+     - 36.7 min
+     - 60 minutes on 8 cores, 200 CPU-minutes
 
-The install step is short because the Debian packages were already present on this machine. The signoff part uses 6.2 of the 8 cores on average.
+The signoff part keeps 7.1 of the 8 cores busy on average. Against the run at the commit "Time the install step of CI", which held the comparator alone, the signoff part takes 1,250 CPU-seconds more, 20.8 CPU-minutes, for the slices' drc, lvs and pex, the 80 runs of the offset bench and the balance benches.
+
+The install step is short because the Debian packages were already present on this machine.
 
 Projection of the whole plan
 ----------------------------
@@ -128,20 +130,22 @@ The converter's benches need about 2,900 conversions (Design review of the archi
    * - part
      - CPU-minutes
      - minutes on 8 cores
-   * - comparator, as measured in this run
-     - 15
-     - 2.5
-   * - slices, drc, lvs, pex and the offset bench of ctl_slice0 (80 runs), estimated at four times the comparator
-     - 60
-     - 8
+   * - comparator, install, build and pytest, as measured in the run above
+     - 16
+     - 2.6
+   * - slices, drc, lvs, pex, the offset bench of ctl_slice0 (80 runs) and the balance benches, as measured
+     - 21
+     - 3.4
    * - converter conversions, 2,900 at 7.7 s
      - 372
      - 47
-   * - faults, primitives configuration, pytest and install, at the plan's budget of 18 minutes on 8 cores, with the faults and the primitives on all 8 cores
+   * - faults and primitives configuration, at the plan's budget of 18 minutes on 8 cores, on all 8 cores
      - 102
-     - 18
+     - 13
    * - total
-     - 549
-     - 76
+     - 511
+     - 66
 
-The projection exceeds both bounds, 200 CPU-minutes and 60 minutes on 8 cores, by a factor of about 2.7 in CPU time. The conversions dominate. The figure per extracted conversion is an estimate from a pre-layout run and one extraction factor. It is replaced by a measurement of the extracted slice in the next part and of the converter after that, and the benches or the partition of the design change before the converter's benches enter CI. The levers that the plan names are ending a linearity run when its deciding row has decided, which cuts most of a conversion's simulated time, and chaining the code bench's conversions at the fastest clock that the corner allows. A further lever, not in the plan, is running a row's bisections on its slice alone with the upper rows' decisions held fixed.
+The run above gives the two measured lines in CPU time; their minutes on 8 cores split its 5 min 57 s in proportion.
+
+The projection exceeds both bounds, 200 CPU-minutes and 60 minutes on 8 cores, by a factor of about 2.6 in CPU time. The conversions dominate. The figure per extracted conversion is an estimate from a pre-layout run and one extraction factor. The extracted slice runs 1.7 times as long as its schematic (section Seconds per run of the slice), a little more than the factor of 1.5 in the estimate. The estimate is replaced by a measurement of the converter, and the benches or the partition of the design change before the converter's benches enter CI. The levers that the plan names are ending a linearity run when its deciding row has decided, which cuts most of a conversion's simulated time, and chaining the code bench's conversions at the fastest clock that the corner allows. A further lever, not in the plan, is running a row's bisections on its slice alone with the upper rows' decisions held fixed.
