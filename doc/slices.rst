@@ -242,6 +242,6 @@ Systematic offset
 
 The first slices, whose comparator tail MT was off in reset and whose bottom-plate switches were a quarter as wide, showed a systematic offset of +0.64 LSB to +0.99 LSB at the transitions into codes 1, 15, 17 and 31, from copies of the offset deck set to each transition and run with plain ngspice on the schematic at tt, 2.7 V. The charge on P and N was right: at the model's transition into code 15, V(N) - V(P) was 13 uV just before the strobe. The offset came from the strobe. With MT off, the pair's tail and drains floated and followed the top plates down to about -0.41 V while they fell from VDD to 1.5 V. At the strobe they jumped to +0.3 V and +0.9 V and kicked both inputs up by about 0.2 V. P, whose bottom plates all reach their rails through switches, rose about 65 mV more than N, half of whose units (CD) are tied straight to VSS, and the comparator decided on that difference.
 
-Two changes remove it. MT's gate is on VDD, so the tail and the pair's drains sit at VSS in reset, while MI1 and MI2 keep the pair off the regeneration nodes (ctl_comparator's page). The bottom-plate switches MH and the bit drivers are four times as wide, so that every bottom plate follows its rail closely during the kick. Each change alone left +0.36 LSB and +0.13 LSB at code 15, and both together +0.06 LSB to +0.10 LSB at the four transitions at tt, 2.7 V, and +0.07 LSB to +0.15 LSB at ss, 125 C, 2.7 V and tt, 3.6 V, from the same copies of the deck. A capacitance of 0.33 fF more wiring on P than on N accounts for about 0.02 LSB of it (P and N balance above).
+Two changes remove it. MT's gate is on VDD, so the tail and the pair's drains sit at VSS in reset, while MI1 and MI2 keep the pair off the regeneration nodes (ctl_comparator's page). The bottom-plate switches MH and the bit drivers are four times as wide, so that every bottom plate follows its rail closely during the kick. Each change alone left +0.36 LSB and +0.13 LSB at code 15, and both together +0.06 LSB to +0.10 LSB at the four transitions at tt, 2.7 V, and +0.07 LSB to +0.15 LSB at codes 1 and 31 at ss, 125 C, 2.7 V and tt, 3.6 V, from the same copies of the deck. A capacitance of 0.33 fF more wiring on P than on N accounts for about 0.02 LSB of it (P and N balance above).
 
 The bench's time step is 20 ps. On the first slices, a step of 5 ps read 0.024 LSB less than 20 ps, which moves every sample alike and leaves the sigma as it is.
