@@ -26,7 +26,7 @@ The plan's review gave eight findings, R1 to R8, and a second review of the plan
      - About 2,900 conversions of the extracted converter do not fit a 60-minute CI run if each runs whole and serially.
      - high
      - Conversions end at DONE, linearity runs bisect in parallel one-thread processes seeded by the model, the code bench chains a sample's conversions, and solver options are chosen by measurement.
-     - The CI budget page, with the seconds per run of the extracted comparator at each corner with and without KLU, and the time of each CI part. Slice and converter figures follow with those cells.
+     - The CI budget page, with the seconds per run of the extracted comparator at each corner with and without KLU, and the time of each CI part. The seconds per run of the extracted slice and the CI part times with the slices are recorded there too; the converter's follow with ctl_adc5.
    * - R4
      - Unmet rows listed under a project key leave signoff at FAIL, so nothing can land until every bench exists.
      - high
