@@ -51,13 +51,13 @@ def check(ports, devices):
         raise LayoutError(f"{NAME}: {pair.ng} fingers a side don't fit the pattern {PAIR_PATTERN}")
 
 
-def half_row(layout, parent, devices, names, side, start, y, mirror):
+def half_row(layout, parent, devices, names, side, start, y, mirror, prefix=NAME):
     """Devices from start outward to the left, or mirrored to the right."""
     terminals = []
     edge = start
     for name in names:
         device = devices[name]
-        block = transistor(layout, f"{NAME}_{name}", device.device, device.w, device.l, device.ng,
+        block = transistor(layout, f"{prefix}_{name}", device.device, device.w, device.l, device.ng,
                            device.drain, device.gate, device.source, side)
         left, _, right, _ = block.bbox()
         dx = edge - right
@@ -66,28 +66,38 @@ def half_row(layout, parent, devices, names, side, start, y, mirror):
     return terminals
 
 
-def extent(cell, first):
+def cells_in(parent):
+    return {instance.cell_index for instance in parent.each_inst()}
+
+
+def placed_since(parent, before):
+    """Instances of the cells that parent did not hold when before was taken."""
+    return [instance for instance in parent.each_inst() if instance.cell_index not in before]
+
+
+def extent(instances):
     area = db.DBox()
-    for instance in list(cell.each_inst())[first:]:
+    for instance in instances:
         area += instance.dbbox()
-    return area.left, area.bottom, area.right, area.top
+    return area
 
 
-def cover(parent, first, name):
+def cover(parent, instances, name):
     """One rectangle of a layer over all that the instances draw of it, so that close shapes merge."""
     index = layer(parent.layout(), name)
     area = db.Box()
-    for instance in list(parent.each_inst())[first:]:
+    for instance in instances:
         area += instance.cell.bbox_per_layer(index).transformed(instance.trans)
     if area.empty():
         raise LayoutError(f"no {name} to cover")
     parent.shapes(index).insert(area)
 
 
-def ringed(parent, first, kind, width):
-    x1, y1, x2, y2 = extent(parent, first)
-    cover(parent, first, "ThickGateOx")
-    region = (x1 - RING_CLEARANCE, y1 - RING_CLEARANCE, x2 + RING_CLEARANCE, y2 + RING_CLEARANCE)
+def ringed(parent, instances, kind, width):
+    area = extent(instances)
+    cover(parent, instances, "ThickGateOx")
+    region = (area.left - RING_CLEARANCE, area.bottom - RING_CLEARANCE,
+              area.right + RING_CLEARANCE, area.top + RING_CLEARANCE)
     return region, guard_ring(parent, region, kind, width)
 
 
@@ -121,30 +131,31 @@ def draw(layout, ports, devices):
     pair = diff_pair(layout, f"{NAME}_pair", a.w / a.ng, a.l, PAIR_PATTERN, nets)
     x1, _, x2, _ = pair.bbox()
     below = place(top, pair, -(x1 + x2) / 2, 0.0)
-    pair_region, pair_outer = ringed(top, 0, "ptap", PTAP_WIDTH)
+    pair_region, pair_outer = ringed(top, list(top.each_inst()), "ptap", PTAP_WIDTH)
     below += ring_ties(below, pair_region, pair_outer, ["VSS"], "top")
 
     # latch and logic nmos, mirrored, each half in its own ring
     start = pair_outer[0] - RING_GAP - PTAP_WIDTH - RING_CLEARANCE
-    first = len(list(top.each_inst()))
+    before = cells_in(top)
     left = half_row(layout, top, devices, NMOS_LEFT, "top", start, 0.0, False)
-    left_region, left_outer = ringed(top, first, "ptap", PTAP_WIDTH)
-    first = len(list(top.each_inst()))
+    left_region, left_outer = ringed(top, placed_since(top, before), "ptap", PTAP_WIDTH)
+    before = cells_in(top)
     right = half_row(layout, top, devices, NMOS_RIGHT, "top", start, 0.0, True)
-    ringed(top, first, "ptap", PTAP_WIDTH)
+    ringed(top, placed_since(top, before), "ptap", PTAP_WIDTH)
     below += left + right + ring_ties(left + right, left_region, left_outer, GROUND_TRACKS, "top")
 
     # channel, then the pmos in one well above it
     bottom = max(pair_outer[3], left_outer[3]) + CHANNEL_CLEARANCE
     floor = bottom + channel.height(ROWS) + CHANNEL_CLEARANCE + NTAP_WIDTH + RING_CLEARANCE
-    first = len(list(top.each_inst()))
+    before = cells_in(top)
     above = half_row(layout, top, devices, PMOS_LEFT, "bottom", -DEVICE_GAP / 2, 0.0, False)
     above += half_row(layout, top, devices, PMOS_RIGHT, "bottom", -DEVICE_GAP / 2, 0.0, True)
-    lift = floor - extent(top, first)[1]
-    for instance in list(top.each_inst())[first:]:
+    pmos = placed_since(top, before)
+    lift = floor - extent(pmos).bottom
+    for instance in pmos:
         instance.transform(db.DTrans(0.0, lift))
     above = [t.moved(0.0, lift) for t in above]
-    region, outer = ringed(top, first, "ntap", NTAP_WIDTH)
+    region, outer = ringed(top, pmos, "ntap", NTAP_WIDTH)
     above += ring_ties(above, region, outer, SUPPLY_TRACKS, "bottom")
 
     routed = channel.route(top, below, above, bottom, ROWS, 0.0, PORTS, full=("VSS", "VDD"))

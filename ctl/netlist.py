@@ -48,30 +48,36 @@ def joined_lines(text):
     return lines
 
 
-def read_subcircuit(text, name):
-    """Ports and transistors of subcircuit name."""
-    ports, devices, inside, found = None, {}, False, False
+def body(text, name):
+    """Ports of subcircuit name and the lines inside it, as lists of words."""
+    ports, lines, inside = None, [], False
     for line in joined_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = words[1] == name
             if inside:
-                found = True
                 ports = words[2:]
-            continue
-        if keyword == ".ends":
+        elif keyword == ".ends":
             inside = False
-            continue
-        if not inside:
-            continue
+        elif inside:
+            lines.append(words)
+    if ports is None:
+        raise NetlistError(f"no subcircuit {name}")
+    return ports, lines
+
+
+def read_subcircuit(text, name):
+    """Ports and transistors of subcircuit name."""
+    ports, lines = body(text, name)
+    devices = {}
+    for words in lines:
+        keyword = words[0].lower()
         if keyword.startswith("x"):
             device = read_device(words)
             devices[device.name] = device
         elif not keyword.startswith("."):
-            raise NetlistError(f"{name}: line {line!r} is no transistor")
-    if not found:
-        raise NetlistError(f"no subcircuit {name}")
+            raise NetlistError(f"{name}: line {' '.join(words)!r} is no transistor")
     return ports, devices
 
 
@@ -101,22 +107,11 @@ class Instance:
 
 def read_instances(text, name):
     """Ports and subcircuit instances of subcircuit name, for cells built of other cells."""
-    ports, instances, inside, found = None, {}, False, False
-    for line in joined_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1] == name
-            if inside:
-                found = True
-                ports = words[2:]
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if not keyword.startswith("x"):
+    ports, lines = body(text, name)
+    instances = {}
+    for words in lines:
+        line = " ".join(words)
+        if not words[0].lower().startswith("x"):
             raise NetlistError(f"{name}: line {line!r} is no subcircuit instance")
         parameters = dict(word.split("=", 1) for word in words if "=" in word)
         plain = [word for word in words if "=" not in word]
@@ -127,6 +122,4 @@ def read_instances(text, name):
         if plain[0] in instances:
             raise NetlistError(f"{name}: {plain[0]} appears twice")
         instances[plain[0]] = Instance(plain[0], plain[-1], plain[1:-1], parameters)
-    if not found:
-        raise NetlistError(f"no subcircuit {name}")
     return ports, instances

@@ -4,21 +4,20 @@ from collections import Counter
 import klayout.db as db
 
 from ctl import comparator, netlist
+from ctl.comparator import CHANNEL_CLEARANCE, DEVICE_GAP, NTAP_WIDTH, PTAP_WIDTH, RING_CLEARANCE
 from ctl.netlist import Device
 from molcap import channel
-from molcap.cap_array import assign, cap_array, least_pitch
-from molcap.guard_ring import guard_ring
+from molcap.cap_array import assign, cap_array
 from molcap.route import box, via_stack
 from molcap.tech import LayoutError, layer, rule
-from molcap.transistor import Terminal, place, transistor
+from molcap.transistor import Terminal, place
 
 PATTERN = re.compile(r"ctl_slice(\d+)$")
 LEAVES = ("ctl_top_reset", "ctl_sampler", "ctl_bit_driver", "ctl_bit_latch")
 UNIT = {"w": "2.2e-6", "l": "2.2e-6"}
 
-# comparator ports and the slice nets that reach its tracks by drops
-COMPARATOR_DROPS = [("INP", "N"), ("INN", "P"), ("STROBE", "STROBE"), ("ONE", "SET_ONE"), ("ZERO", "SET_ZERO"),
-                    ("VALID", "VALID"), ("VDD", "VDD"), ("VDD", "VDD"), ("VSS", "VSS"), ("VSS", "VSS")]
+# comparator ports whose tracks the strip reaches by drops, besides the top plates on INP and INN
+COMPARATOR_DROPS = ["STROBE", "ONE", "ZERO", "VALID", "VDD", "VDD", "VSS", "VSS"]
 
 # comparator tracks that may run on outward past their last wire, as nothing else shares their row
 OUTWARD = {"STROBE": (True, True), "VALID": (True, True), "ONE": (True, False), "ZERO": (False, True)}
@@ -28,11 +27,6 @@ ARRAY_GAP = 2.0
 EXIT_CLEARANCE = 2.0
 STRIP_GAP = 0.6
 AXIS_GAP = 5.0
-DEVICE_GAP = 0.5
-RING_CLEARANCE = 0.3
-CHANNEL_CLEARANCE = 0.3
-PTAP_WIDTH = 0.5
-NTAP_WIDTH = 1.0
 RING_TIES = 4
 SEARCH_STEP = 0.005
 KEEP_OUT = 3.0
@@ -101,45 +95,7 @@ def arrays(name, counts):
     ring = (grid_p.rows + 2) * (grid_p.columns + 2) - grid_p.rows * grid_p.columns
     if counts[("VSS", "VSS")] != 2 * ring:
         raise LayoutError(f"{name}: the netlist has {counts[('VSS', 'VSS')]} ring dummies, the arrays {2 * ring}")
-    return plus, weights_p, weights_n, grid_p
-
-
-def row(layout, parent, prefix, devices, names, side, start, mirror):
-    """Devices from start outward, to the left, or mirrored to the right, and their terminals."""
-    terminals = []
-    edge = start
-    for key in names:
-        device = devices[key]
-        block = transistor(layout, f"{prefix}_{key}", device.device, device.w, device.l, device.ng,
-                           device.drain, device.gate, device.source, side)
-        left, _, right, _ = block.bbox()
-        dx = edge - right
-        terminals += place(parent, block, -dx if mirror else dx, 0.0, mirror)
-        edge -= right - left + DEVICE_GAP
-    return terminals
-
-
-def moved_instances(parent, before):
-    return [instance for instance in parent.each_inst() if instance.cell_index not in before]
-
-
-def extent(instances):
-    area = db.DBox()
-    for instance in instances:
-        area += instance.dbbox()
-    return area
-
-
-def ringed(parent, instances, kind, width):
-    area = db.Box()
-    index = layer(parent.layout(), "ThickGateOx")
-    for instance in instances:
-        area += instance.cell.bbox_per_layer(index).transformed(instance.trans)
-    parent.shapes(index).insert(area)
-    box_um = extent(instances)
-    region = (box_um.left - RING_CLEARANCE, box_um.bottom - RING_CLEARANCE,
-              box_um.right + RING_CLEARANCE, box_um.top + RING_CLEARANCE)
-    return region, guard_ring(parent, region, kind, width)
+    return plus, weights_p, weights_n
 
 
 def ties(region, outer, side, nets, taken):
@@ -154,7 +110,7 @@ def ties(region, outer, side, nets, taken):
 
 def build(layout, text, name):
     ports, counts, devices, (cells_ports, cells_devices, wiring) = read(text, name)
-    plus, weights_p, weights_n, grid = arrays(name, counts)
+    plus, weights_p, weights_n = arrays(name, counts)
     top = layout.create_cell(name)
     step = channel.pitch()
 
@@ -164,11 +120,9 @@ def build(layout, text, name):
     cmp_box = cmp_cell.dbbox()
 
     # arrays above it, N left and P mirrored right
-    pitch = least_pitch()
-    plate = 1.1 + rule("Mim_c")
-    ring_right = (grid.columns + 1) * pitch + plate
     array_n = cap_array(layout, f"{name}_array_n", weights_n, ["BT", "VSS"], "N", pins=False)
     array_p = cap_array(layout, f"{name}_array_p", weights_p, plus, "P", pins=False)
+    ring_right = array_n.cell.dbbox_per_layer(layer(layout, "Metal5")).right
     exit_local = [t for t in array_n.terminals if t.net == "N"][0].y
     y_arrays = round(cmp_box.top + EXIT_CLEARANCE - exit_local, 3)
     dx = round(-ARRAY_GAP / 2 - ring_right, 3)
@@ -194,29 +148,29 @@ def build(layout, text, name):
         return sorted(keys, key=lambda k: (not ("N" in (devices[k].drain, devices[k].source)
                                                     or "P" in (devices[k].drain, devices[k].source)), k))
 
-    before = {i.cell_index for i in top.each_inst()}
-    above = row(layout, top, name, devices, ordered(nmos, True), "bottom", -AXIS_GAP, False)
-    above += row(layout, top, name, devices, ordered(nmos, False), "bottom", -AXIS_GAP, True)
-    nmos_instances = moved_instances(top, before)
-    lift = cmp_box.bottom - STRIP_GAP - PTAP_WIDTH - RING_CLEARANCE - extent(nmos_instances).top
+    before = comparator.cells_in(top)
+    above = comparator.half_row(layout, top, devices, ordered(nmos, True), "bottom", -AXIS_GAP, 0.0, False, name)
+    above += comparator.half_row(layout, top, devices, ordered(nmos, False), "bottom", -AXIS_GAP, 0.0, True, name)
+    nmos_instances = comparator.placed_since(top, before)
+    lift = cmp_box.bottom - STRIP_GAP - PTAP_WIDTH - RING_CLEARANCE - comparator.extent(nmos_instances).top
     for instance in nmos_instances:
         instance.transform(db.DTrans(0.0, lift))
     above = [t.moved(0.0, lift) for t in above]
-    n_region, n_outer = ringed(top, nmos_instances, "ptap", PTAP_WIDTH)
+    n_region, n_outer = comparator.ringed(top, nmos_instances, "ptap", PTAP_WIDTH)
 
     channel_top = n_outer[1] - CHANNEL_CLEARANCE
-    rows = channel_rows(devices, ports)
+    rows = channel_rows(devices, ports, {wiring[port] for port in ["INP", "INN"] + COMPARATOR_DROPS})
     bottom = channel_top - channel.height(rows)
 
-    before = {i.cell_index for i in top.each_inst()}
-    below = row(layout, top, name, devices, ordered(pmos, True), "top", -DEVICE_GAP / 2, False)
-    below += row(layout, top, name, devices, ordered(pmos, False), "top", -DEVICE_GAP / 2, True)
-    pmos_instances = moved_instances(top, before)
-    drop_by = bottom - CHANNEL_CLEARANCE - NTAP_WIDTH - RING_CLEARANCE - extent(pmos_instances).top
+    before = comparator.cells_in(top)
+    below = comparator.half_row(layout, top, devices, ordered(pmos, True), "top", -DEVICE_GAP / 2, 0.0, False, name)
+    below += comparator.half_row(layout, top, devices, ordered(pmos, False), "top", -DEVICE_GAP / 2, 0.0, True, name)
+    pmos_instances = comparator.placed_since(top, before)
+    drop_by = bottom - CHANNEL_CLEARANCE - NTAP_WIDTH - RING_CLEARANCE - comparator.extent(pmos_instances).top
     for instance in pmos_instances:
         instance.transform(db.DTrans(0.0, drop_by))
     below = [t.moved(0.0, drop_by) for t in below]
-    p_region, p_outer = ringed(top, pmos_instances, "ntap", NTAP_WIDTH)
+    p_region, p_outer = comparator.ringed(top, pmos_instances, "ntap", NTAP_WIDTH)
 
     # drops: trunks straight down, the comparator's tracks at places clear of both channels
     taken = [t.x for t in above]
@@ -249,23 +203,22 @@ def build(layout, text, name):
         chosen.append(x)
 
     # other drops keep away from the top-plate drops, which would otherwise couple to one side only
-    for port, net in COMPARATOR_DROPS[2:]:
+    for port in COMPARATOR_DROPS:
+        net = wiring[port]
         drawn = routed.extents[port]
         left, right = drawn
         if port in OUTWARD:
             outer_left, outer_right = OUTWARD[port]
             left = cmp_box.left + EDGE_CLEARANCE if outer_left else left
             right = cmp_box.right - EDGE_CLEARANCE if outer_right else right
-            routed.extents[port] = (left, right)
         wanted = [t.x for t in above + below if t.net == net]
         target = sum(wanted) / len(wanted) if wanted else (right if sum(1 for d in drops if d.net == net) % 2 else left)
         candidates = sorted((round(left + i * SEARCH_STEP, 3) for i in range(int((right - left) / SEARCH_STEP) + 1)),
                             key=lambda x: abs(x - target))
-        x = next((x for x in candidates if routed.clear(port, x, chosen) and strip_clear(x)
+        x = next((x for x in candidates if routed.clear(port, x, chosen, (left, right)) and strip_clear(x)
                   and min(abs(x - x_n), abs(x + x_n)) >= KEEP_OUT), None)
         if x is None:
             raise LayoutError(f"{name}: no place for the drop of {net}")
-        routed.extents[port] = drawn
         y = routed.tracks[port]
         reach = rule("Vn_a") / 2 + rule("Vn_c1")
         if not drawn[0] <= x <= drawn[1]:
@@ -284,10 +237,9 @@ def build(layout, text, name):
     return top
 
 
-def channel_rows(devices, ports):
+def channel_rows(devices, ports, dropped):
     """Tracks from the pmos side up: the top-plate pair between quiet supplies, the latch last."""
-    nets = {n for d in devices.values() for n in (d.drain, d.gate, d.source)} | set(ports)
-    nets |= {"N", "P", "STROBE", "SET_ONE", "SET_ZERO", "VALID"}
+    nets = {n for d in devices.values() for n in (d.drain, d.gate, d.source)} | set(ports) | set(dropped)
     upper = sorted((n for n in nets if re.fullmatch(r"Z\d+", n)), key=lambda n: -int(n[1:]))
     first = ["VDD", ("N", "P"), "VDD.1", "RST_B", "VIN", "BA", "SAMPLE", "SAMPLE_B", "HOLD", "BT"]
     first += [net for z in upper for net in (z, "B" + z[1:])]

@@ -19,9 +19,12 @@ class Channel:
     above: list = field(default_factory=list)
     drops: list = field(default_factory=list)
 
-    def clear(self, net, x, others=()):
-        """Whether a drop can land on net's track at x, clear of every wire from above and of others."""
-        left, right = self.extents[net]
+    def clear(self, net, x, others=(), span=None):
+        """Whether a drop can land on net's track at x, clear of every wire from above and of others.
+
+        span replaces the track's drawn extent where the parent runs the track on itself.
+        """
+        left, right = span or self.extents[net]
         reach = rule("Vn_a") / 2 + rule("Vn_c1")
         if not left + reach <= x <= right - reach:
             return False

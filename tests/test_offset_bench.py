@@ -126,24 +126,21 @@ def test_upper_decisions_other_than_code_15s_give_no_decision(tmp_path):
     assert "no decision" in errors[0]
 
 
-def test_stand_in_refuses_a_z_input_high_in_track(tmp_path):
+def edited_body(old, new):
     body = (ROOT / "benches" / "offset.sp").read_text().split("\n", 1)[1]
-    early = body.replace("Vz4 Z4 0 PULSE(0 {vdd} 3n", "Vz4 Z4 0 PULSE(0 {vdd} 0.5n")
-    assert early != body
-    code, found, _, errors = run_deck(tmp_path, body=early)
-    assert code != 0
-    assert not found
-    assert "no decision" in errors[0]
+    assert old in body
+    return body.replace(old, new)
 
 
-def test_search_cut_short_voids_the_run(tmp_path):
-    body = (ROOT / "benches" / "offset.sp").read_text().split("\n", 1)[1]
-    short = body.replace("let most_runs = 16", "let most_runs = 5")
-    assert short != body
-    code, found, _, errors = run_deck(tmp_path, offset_lsb=0.13, body=short)
+@pytest.mark.parametrize("old, new, offset_lsb, message", [
+    ("Vz4 Z4 0 PULSE(0 {vdd} 3n", "Vz4 Z4 0 PULSE(0 {vdd} 0.5n", 0.0, "no decision"),
+    ("let most_runs = 16", "let most_runs = 5", 0.13, "stopped after 5 runs"),
+], ids=["z_input_high_in_track", "search_cut_short"])
+def test_edited_deck_voids_the_run(tmp_path, old, new, offset_lsb, message):
+    code, found, _, errors = run_deck(tmp_path, offset_lsb=offset_lsb, body=edited_body(old, new))
     assert code != 0
     assert not found
-    assert "stopped after 5 runs" in errors[0]
+    assert message in errors[0]
 
 
 @pytest.mark.parametrize("offset_lsb, vdd", [(0.13, 3.6), (-0.37, 2.7)])
