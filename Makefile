@@ -7,11 +7,12 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
 SCHEMATICS := ctl_comparator ctl_sampler ctl_top_reset ctl_bit_driver ctl_bit_latch
+LOGIC := ctl_timing ctl_adc5
 SLICES := ctl_slice0 ctl_slice1 ctl_slice2 ctl_slice3 ctl_slice4
 LAYOUTS := ctl_comparator $(SLICES)
 CONFIGURATIONS := signoff/ctl_adc5.toml
 
-NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice) $(SLICES:%=build/netlist/%.spice)
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice) $(SLICES:%=build/netlist/%.spice) $(LOGIC:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
 .PHONY: all netlist layout signoff test test-python test-layout clean
@@ -24,8 +25,10 @@ layout: $(GDS)
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
+	# xschem finds the project's own symbols only in its working folder
+	cd xschem && xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o ../build/netlist -N $*.spice $*.sch
 	test -s $@
+	! grep -q 'IS MISSING' $@
 
 # the rows are typed out again from ctl/weights.py, so that a patched weight reaches every view
 build/generated/stamp: spice/rows.py ctl/weights.py molcap/cap_array.py
