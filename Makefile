@@ -9,7 +9,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 SCHEMATICS := ctl_comparator ctl_sampler ctl_top_reset ctl_bit_driver ctl_bit_latch
 LOGIC := ctl_timing ctl_adc5
 SLICES := ctl_slice0 ctl_slice1 ctl_slice2 ctl_slice3 ctl_slice4
-LAYOUTS := ctl_comparator $(SLICES)
+LAYOUTS := ctl_comparator $(SLICES) ctl_timing
 CONFIGURATIONS := signoff/ctl_adc5.toml
 
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice) $(SLICES:%=build/netlist/%.spice) $(LOGIC:%=build/netlist/%.spice)

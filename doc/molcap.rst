@@ -46,7 +46,7 @@ Generators
      - a pattern that is not common-centroid, that puts a drain between the two devices, or that ends on a drain, and a finger under 1.8 um
    * - ``channel.route(cell, below, above, bottom, rows, axis, ports, full, drops)``
      - a wiring channel of Metal3 tracks fed by Metal2 wires from below, Metal4 wires from above and Metal5 drops from far above
-     - wires closer than the metal pitch, a net without a row, a net in two rows, a split row whose nets stand on the wrong side of the axis, a drop that starts below its track
+     - wires closer than the metal pitch, a net without a row, a net in two rows, a split row whose nets stand on the wrong side of the axis, a shared row whose tracks overlap or end closer than Mn.b, a drop that starts below its track
    * - ``cap_array.assign(weights, rows)``
      - a common-centroid assignment of unit capacitors to groups, on the grid that needs the fewest units with its dummy ring
      - an empty list, a weight that is zero, negative or not a whole number, weights whose centroids can't all lie within half a pitch of the centre
@@ -60,6 +60,8 @@ Terminals and the wiring channel
 ``transistor`` and ``diff_pair`` return a Block, a cell with the points where its nets leave it. Each Terminal names its net, its place on Metal1 and the side toward which its wire leaves. ``transistor.place(parent, block, dx, dy, mirror)`` puts a block into a parent and returns its terminals there, mirrored in x when asked.
 
 ``channel.route`` joins the terminals of a row of blocks below a channel and a row above it. Each row of the channel is a Metal3 track. A row is either one net, or two nets split at the axis, one left and one right of it, so that partner nets of a differential circuit run on mirror-image tracks. Every track is mirrored about the axis so that both halves load alike, and the tracks of the nets in full run the whole width as shields. A second track of a net is named NET.1, and its pin and label carry NET.
+
+A row may also be a ``channel.Shared`` row, which holds the tracks of several nets side by side. Each track is as long as its net's terminals need, and at least as long as the Metal3 area rule asks, and neighbouring tracks keep the end spacing Mn.b. ``channel.pack(nets, terminals)`` makes such rows by left-edge packing. It takes the nets by the left end of their tracks and puts each into the first row whose last track ends far enough to its left, so the channel gets as many rows as the most tracks that any vertical line crosses. The order of the rows is free, because the wires from below and from above run on other metals than the tracks. Shared tracks are not mirrored about the axis, so pack only nets that need no matched load.
 
 Capacitor arrays
 ----------------
@@ -83,4 +85,4 @@ A drop is a Metal5 wire from a point far above a channel, such as a trunk of a c
 Examples
 --------
 
-ctl_comparator is drawn by ctl/comparator.py from the netlist of its schematic: the input pair on the axis in its own ptap ring, the NMOS latch and logic in two mirrored halves with a ring each, the PMOS devices mirrored in one N-well with an ntap ring, and a channel between the rows whose supply tracks shield the output tracks from each other. The slices ctl_slice0 to ctl_slice4 (ctl/slice.py) place two arrays, the comparator and a strip of switches, drivers and the bit latch, and join them with drops, as their page describes.
+ctl_comparator is drawn by ctl/comparator.py from the netlist of its schematic: the input pair on the axis in its own ptap ring, the NMOS latch and logic in two mirrored halves with a ring each, the PMOS devices mirrored in one N-well with an ntap ring, and a channel between the rows whose supply tracks shield the output tracks from each other. The slices ctl_slice0 to ctl_slice4 (ctl/slice.py) place two arrays, the comparator and a strip of switches, drivers and the bit latch, and join them with drops, as their page describes. ctl_timing (ctl/timing.py) flattens its gate instances into their devices and places the gates from left to right in the netlist's order, each gate's NMOS above its PMOS, with one ptap ring round the NMOS row, one N-well and ntap ring round the PMOS row, and its signal nets packed into shared rows between VDD and VSS tracks that run the whole strip.

@@ -38,6 +38,16 @@ class Channel:
         return free_places(self.above + self.drops, left + reach, right - reach, count, clearance)
 
 
+@dataclass(frozen=True)
+class Shared:
+    """A row whose tracks belong to several nets, left to right, with the end spacing between them."""
+
+    nets: tuple
+
+    def __iter__(self):
+        return iter(self.nets)
+
+
 def pitch():
     return round(rule("Mn_a") + rule("Mn_b") + 0.03, 3)
 
@@ -77,6 +87,53 @@ def free_places(terminals, start, end, count, clearance=None):
     return places
 
 
+def span(net, terminals):
+    """The extent of net's track over its terminals, at least long enough for the metal's area rule."""
+    xs = [t.x for t in terminals if t.net == net]
+    if not xs:
+        raise LayoutError(f"net {net} has a track but no terminal")
+    reach = rule("Vn_a") / 2 + rule("Vn_c1")
+    left, right = min(xs) - reach, max(xs) + reach
+    shortest = rule("Mn_d") / rule("Mn_a")
+    if right - left < shortest:
+        middle = (left + right) / 2
+        left, right = middle - shortest / 2, middle + shortest / 2
+    return round(left, 3), round(right, 3)
+
+
+def pack(nets, terminals):
+    """Shared rows for nets, by left-edge packing: each net in the first row where it fits.
+
+    Nets are taken by the left end of their tracks, so the count of rows is the largest number
+    of tracks that any vertical line crosses, with the end spacing counted as overlap.
+    """
+    if len(set(nets)) != len(nets):
+        raise LayoutError("a net is given twice for packing")
+    gap = rule("Mn_b")
+    extents = {net: span(net, terminals) for net in nets}
+    rows, ends = [], []
+    for net in sorted(nets, key=lambda n: (extents[n], n)):
+        left, right = extents[net]
+        index = next((i for i, end in enumerate(ends) if end + gap <= left + 1e-9), None)
+        if index is None:
+            rows.append([net])
+            ends.append(right)
+        else:
+            rows[index].append(net)
+            ends[index] = right
+    return [Shared(tuple(row)) for row in rows]
+
+
+def shared_segments(row, terminals):
+    """Extents of a shared row's tracks, checked for the end spacing between neighbours."""
+    found = {net: span(net, terminals) for net in row}
+    ordered = sorted(row, key=lambda n: found[n])
+    for first, second in zip(ordered, ordered[1:]):
+        if found[second][0] - found[first][1] < rule("Mn_b") - 1e-9:
+            raise LayoutError(f"row {' | '.join(row)}: the tracks of {first} and {second} overlap or end too close")
+    return found
+
+
 def segments(rows, terminals, axis, full=()):
     """The extent of every track, mirrored about axis so that both halves of a row load alike.
 
@@ -86,6 +143,9 @@ def segments(rows, terminals, axis, full=()):
     widest = max(max(axis - t.x, t.x - axis) for t in terminals) + reach
     found = {}
     for row in rows:
+        if isinstance(row, Shared):
+            found.update(shared_segments(row, terminals))
+            continue
         nets = [row] if isinstance(row, str) else list(row)
         spans = []
         for net in nets:
@@ -130,9 +190,10 @@ def drop(cell, x, low, high):
 def route(cell, below, above, bottom, rows, axis=0.0, ports=(), full=(), drops=()):
     """Join terminals below and above a channel whose lowest edge is at bottom.
 
-    Each row holds one net's track, or two nets' tracks, left and right of axis. Wires from below
-    run in Metal2, wires from above in Metal4, tracks in Metal3, and the tracks of the nets in full
-    run the whole width. A drop is a Metal5 wire from its terminal's y down to its net's track.
+    Each row holds one net's track, two nets' tracks left and right of axis, or the tracks of a
+    Shared row, each as long as its net's terminals need. Wires from below run in Metal2, wires
+    from above in Metal4, tracks in Metal3, and the tracks of the nets in full run the whole width.
+    A drop is a Metal5 wire from its terminal's y down to its net's track.
     """
     order = [net for row in rows for net in ([row] if isinstance(row, str) else row)]
     if len(set(order)) != len(order):

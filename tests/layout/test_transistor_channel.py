@@ -107,3 +107,61 @@ def test_drop_from_below_its_track_refused(layout):
     top = layout.create_cell("top")
     with pytest.raises(LayoutError, match="starts below"):
         channel.route(top, [Terminal("A", 0.0, 0.0, "top")], [], 1.0, ["A"], drops=[Terminal("A", 2.0, 0.5, "top")])
+
+
+def spread(net, *xs):
+    return [Terminal(net, x, 0.0, "top") for x in xs]
+
+
+@pytest.mark.parametrize("nets", [["A", "B", "C"], ["C", "B", "A"]])
+def test_pack_puts_apart_nets_in_one_row(nets):
+    terminals = spread("A", 0.0, 1.0) + spread("B", 3.0, 4.0) + spread("C", 0.5, 3.5)
+    rows = channel.pack(nets, terminals)
+    assert rows == [channel.Shared(("A", "B")), channel.Shared(("C",))]
+
+
+@pytest.mark.parametrize("nets", [["A", "B"], ["B", "A"]])
+def test_pack_keeps_overlapping_nets_in_two_rows(nets):
+    terminals = spread("A", 0.0, 2.0) + spread("B", 1.0, 3.0)
+    rows = channel.pack(nets, terminals)
+    assert rows == [channel.Shared(("A",)), channel.Shared(("B",))]
+
+
+@pytest.mark.parametrize("start, rows", [(1.5, 1), (1.495, 2)])
+def test_pack_keeps_the_end_spacing(start, rows):
+    # tracks reach 0.145 um past their last terminals, and Mn.b is 0.21 um
+    terminals = spread("A", 0.0, 1.0) + spread("B", start, start + 1.0)
+    assert len(channel.pack(["A", "B"], terminals)) == rows
+
+
+def test_pack_lengthens_a_short_track_for_its_area():
+    left, right = channel.span("A", spread("A", 1.0))
+    assert right - left == pytest.approx(0.72)
+    assert (left + right) / 2 == pytest.approx(1.0)
+
+
+def test_pack_refuses_a_net_twice_and_a_net_without_terminals():
+    with pytest.raises(LayoutError, match="twice"):
+        channel.pack(["A", "A"], spread("A", 0.0, 1.0))
+    with pytest.raises(LayoutError, match="no terminal"):
+        channel.pack(["A", "B"], spread("A", 0.0, 1.0))
+
+
+def test_shared_row_routes_nets_on_one_track_height(layout):
+    top = layout.create_cell("top")
+    below = spread("A", 0.0, 1.0) + spread("B", 3.0, 4.0)
+    above = [Terminal("C", 2.0, 8.0, "bottom")]
+    rows = ["C"] + channel.pack(["A", "B"], below)
+    routed = channel.route(top, below, above, 2.0, rows, 2.0, ports=["A", "B"])
+    assert routed.tracks["A"] == routed.tracks["B"] > routed.tracks["C"]
+    assert routed.extents["A"] == pytest.approx((-0.145, 1.145))
+    assert routed.extents["B"] == pytest.approx((2.855, 4.145))
+    assert texts(top, "Metal3") == ["A", "B"]
+
+
+@pytest.mark.parametrize("b", [(1.0, 3.0), (1.3, 2.0)])
+def test_shared_row_refuses_overlapping_tracks(layout, b):
+    top = layout.create_cell("top")
+    above = [Terminal("B", x, 8.0, "bottom") for x in b]
+    with pytest.raises(LayoutError, match="overlap or end too close"):
+        channel.route(top, spread("A", 0.0, 1.0), above, 2.0, [channel.Shared(("A", "B"))])
