@@ -154,7 +154,7 @@ The metastability testbench first finds the comparator's own trip point, the dif
    * - decisions_right
      - 1 when every case decided the sense of its input about the trip point, and OUTP and OUTN were high and ONE, ZERO and VALID low before every strobe
 
-The specification rows split_at_valid and decisions_right judge the first and the last figure at both supplies of every corner. The operating point at the start of each run converges without gmin stepping or ngspice's transient fallback, because MT holds TAIL, DINP and DINN at VSS while STROBE is low, and signoff prints no note for these runs.
+The specification rows split_at_valid and decisions_right judge the first and the last figure at both supplies of every corner. The operating point at the start of each run converges without gmin stepping or ngspice's transient fallback, because MT holds TAIL, DINP and DINN at VSS while STROBE is low, and signoff prints no note for these runs. The note that signoff printed before, that an operating point converged only by the transient fallback, came from the first comparator, whose MT had its gate on STROBE: TAIL, DINP and DINN then had no DC path in reset and settled at 0.515 V on leakage alone. A ``signoff sim`` of the metastability bench at ff_cold and 2.7 V on the commit before "Hold the comparator's tail on and stiffen the bottom-plate switches, which removes the slice's systematic offset" shows gmin and source stepping failing in all 26 runs, and the same bench at that commit and after it shows no fallback at any corner or supply.
 
 Pre-layout figures
 ------------------

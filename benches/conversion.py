@@ -1,0 +1,287 @@
+import math
+import os
+import re
+import resource
+import subprocess
+import time
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ctl.model import convert  # noqa: E402
+
+BITS = 5
+CLOCK_FALL_NS = 1.0
+EDGE_NS = 0.1
+TRACK_NS = 100.0
+PERIOD_NS = 200.0
+LOAD = "100f"
+SOURCE_OHMS = "1k"
+STEP_NS = 0.1
+SETTLED = 0.1
+REGISTER = "xdut.xtiming.xbit{bit}.s"
+STROBE = "xdut.xtiming.ck"
+D0_INPUT = "xdut.one0"
+NUMBER = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Conversion:
+    """What one conversion gave, in ns from t = 0 and in volts."""
+
+    label: str
+    volts: float
+    start: int
+    values: dict = field(default_factory=dict)
+    cpu_s: float = 0.0
+    wall_s: float = 0.0
+
+
+def sampling_edge_ns():
+    return CLOCK_FALL_NS + EDGE_NS / 2
+
+
+def clock_rise_ns():
+    return CLOCK_FALL_NS + EDGE_NS + (TRACK_NS - EDGE_NS) + EDGE_NS / 2
+
+
+def read_supply(text):
+    if text is None:
+        raise BenchError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD is {text}")
+    return vdd
+
+
+def model_code(volts, vdd):
+    return convert(volts, vdd)[0]
+
+
+def start_state(codes):
+    """A register state that differs from every code in codes by as many bits as can be, so its outputs must move."""
+    def distance(state):
+        return min(bin(state ^ code).count("1") for code in codes)
+
+    return max(range(2 ** BITS), key=lambda state: (distance(state), -state))
+
+
+def is_hierarchical(netlist):
+    """Whether the converter's netlist keeps ctl_timing as a subcircuit, as its schematic does."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"{netlist}: {error.strerror}") from None
+    if not re.search(r"(?im)^\.subckt\s+ctl_adc5\b", text):
+        raise BenchError(f"{netlist} holds no subcircuit ctl_adc5")
+    return re.search(r"(?im)^\.subckt\s+ctl_timing\b", text) is not None
+
+
+def node(name, hierarchical):
+    """A node inside the converter: x.y.z on a schematic, x.y_z once the converter is extracted flat."""
+    if hierarchical:
+        return name
+    first, _, rest = name.partition(".")
+    return f"{first}.{rest.replace('.', '_')}"
+
+
+def clock(vdd, low_ns=TRACK_NS, period_ns=PERIOD_NS):
+    """CLK high at t = 0, falling at 1 ns and low for low_ns between the half-supply points."""
+    return f"Vclk CLK 0 PULSE({vdd} 0 {CLOCK_FALL_NS}n {EDGE_NS}n {EDGE_NS}n {low_ns - EDGE_NS}n {period_ns}n)"
+
+
+def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, stop_at_done=True, stimulus=None, measures=()):
+    high = vdd * (1 - SETTLED)
+    low = vdd * SETTLED
+    half = vdd / 2
+    lines = [
+        f"* ctl_adc5 conversion {conversion.label}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        f"Vsource SOURCE 0 {conversion.volts:.12g}",
+        f"Rsource SOURCE VIN {SOURCE_OHMS}",
+        stimulus or clock(vdd),
+        "Xdut VIN CLK D4 D3 D2 D1 D0 DONE VDD VSS ctl_adc5",
+    ]
+    lines += [f"Cload_{pin} {pin} 0 {LOAD}" for pin in ["D4", "D3", "D2", "D1", "D0", "DONE"]]
+
+    # the register starts from a known state, so that its outputs must move
+    for bit in range(BITS):
+        level = 0.0 if conversion.start >> bit & 1 else vdd
+        lines.append(f".ic v({node(REGISTER.format(bit=bit), hierarchical)})={level}")
+
+    lines += [".control", "set num_threads=1"]
+    if stop_at_done:
+        lines.append(f"stop when v(done) > {high:.6g}")
+    lines.append(f"tran {STEP_NS}n {stop_ns}n")
+    lines += [
+        f"meas tran done_rise WHEN v(done)={half:.6g} RISE=1",
+        f"meas tran strobe_rise WHEN v({node(STROBE, hierarchical)})={half:.6g} RISE=1",
+        f"meas tran d0_input_rise WHEN v({node(D0_INPUT, hierarchical)})={high:.6g} RISE=LAST",
+        f"meas tran hold_rise WHEN v(xdut.hold)={half:.6g} RISE=1",
+    ]
+    for row in range(BITS):
+        lines += [f"meas tran strobe{row}_rise WHEN v(xdut.strobe{row})={half:.6g} RISE=1",
+                  f"meas tran valid{row}_rise WHEN v(xdut.valid{row})={half:.6g} RISE=1"]
+    plate = node(f"xdut.xslice0.b{BITS - 1}", hierarchical)
+    lines += [
+        f"meas tran plate_settled WHEN v({plate})={vdd / 1024:.6g} FALL=1",
+        "let last = length(time) - 1",
+        "let end_ns = time[last] * 1e9",
+        "print end_ns",
+    ]
+    for bit in range(BITS):
+        pin = f"d{bit}"
+        lines += [
+            f"meas tran {pin}_up WHEN v({pin})={high:.6g} RISE=LAST",
+            f"meas tran {pin}_down WHEN v({pin})={low:.6g} FALL=LAST",
+            f"let {pin}_final = v({pin})[last]",
+            f"print {pin}_final",
+        ]
+    lines += list(measures)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(conversion, vdd, folder, header, netlist, stop_ns, stop_at_done=True, stimulus=None, measures=()):
+    """Simulate one conversion in its own ngspice process and read its measures."""
+    name = re.sub(r"[^\w.+-]", "_", conversion.label)
+    path = Path(folder, f"{name}.sp")
+    path.write_text(deck(header, netlist, vdd, conversion, is_hierarchical(netlist), stop_ns, stop_at_done, stimulus,
+                         measures))
+    log = Path(folder, f"{name}.log")
+    before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.perf_counter()
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=1800)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{conversion.label}: ngspice ran past 30 minutes") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    conversion.wall_s = time.perf_counter() - started
+    conversion.cpu_s = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{conversion.label}: ngspice exited with {done.returncode}; see {log}")
+    errors = [line for line in (done.stdout + done.stderr).split("\n")
+              if re.match(r"\s*(Error|ERROR|Fatal)\b", line) and "measure" not in line]
+    if errors:
+        raise BenchError(f"{conversion.label}: ngspice printed {errors[0].strip()!r}; see {log}")
+    conversion.values = read_values(done.stdout, conversion.label)
+    return conversion
+
+
+def read_values(text, label):
+    values = {}
+    for name, number in NUMBER.findall(text):
+        try:
+            values[name.lower()] = float(number)
+        except ValueError:
+            raise BenchError(f"{label}: {name} = {number!r} is not a number") from None
+    for name in ["end_ns"] + [f"d{bit}_final" for bit in range(BITS)]:
+        if name not in values:
+            raise BenchError(f"{label}: the run printed no {name}")
+    return values
+
+
+def code_of(conversion, vdd):
+    """The code at the end of the run, refused unless every bit sits within 10 % of a rail."""
+    code = 0
+    for bit in range(BITS):
+        level = conversion.values[f"d{bit}_final"] / vdd
+        if level > 1 - SETTLED:
+            code |= 1 << bit
+        elif level >= SETTLED:
+            raise BenchError(f"{conversion.label}: D{bit} ends at {level:.3f} VDD, at neither rail")
+    return code
+
+
+def settled_ns(conversion, vdd):
+    """When the last output bit that moved came within 10 % of its final rail, in ns from t = 0."""
+    code = code_of(conversion, vdd)
+    moved = []
+    for bit in range(BITS):
+        final = code >> bit & 1
+        if final == conversion.start >> bit & 1:
+            continue
+        key = f"d{bit}_up" if final else f"d{bit}_down"
+        if key not in conversion.values:
+            raise BenchError(f"{conversion.label}: D{bit} ends at {final} but never crossed into its band")
+        moved.append(conversion.values[key] * 1e9)
+    if not moved:
+        raise BenchError(f"{conversion.label}: no output bit moved from the register's start state")
+    return max(moved)
+
+
+def figures(conversion, vdd):
+    """Input-to-code time and the margins of one conversion, in ns."""
+    values = conversion.values
+    if "done_rise" not in values:
+        raise_late(conversion)
+    if "strobe_rise" not in values:
+        raise BenchError(f"{conversion.label}: the register's strobe never rose")
+    code = code_of(conversion, vdd)
+    last = settled_ns(conversion, vdd)
+    done = values["done_rise"] * 1e9
+    found = {
+        "code": code,
+        "t_conv_ns": last - sampling_edge_ns(),
+        "done_margin_ns": clock_rise_ns() - done,
+        "code_lead_ns": done - last,
+    }
+    if code & 1:
+        if "d0_input_rise" not in values:
+            raise BenchError(f"{conversion.label}: D0 is 1 but the register's input never rose")
+        found["d0_setup_ns"] = values["strobe_rise"] * 1e9 - values["d0_input_rise"] * 1e9
+    return found
+
+
+def raise_late(conversion):
+    end = conversion.values.get("end_ns", float("nan"))
+    raise BenchError(f"{conversion.label}: DONE did not rise in the {end:.1f} ns simulated, "
+                     f"and CLK rises at {clock_rise_ns():.2f} ns")
+
+
+def register_setup_ns(folder, header, netlist):
+    """The output register's setup time, by the bisection of benches/register.sp on the netlist's ctl_timing."""
+    if not re.search(r"(?im)^\.subckt\s+ctl_timing\b", Path(netlist).read_text()):
+        raise BenchError(f"{netlist} holds no subcircuit ctl_timing, whose register the setup search needs")
+    body = (ROOT / "benches" / "register.sp").read_text().split("\n", 1)[1]
+    path = Path(folder, "register.sp")
+    path.write_text(f"* output register setup\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=1800)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError("the register's setup search ran past 30 minutes") from None
+    Path(folder, "register.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the register's setup search failed; see {folder}/register.log")
+    found = re.findall(r"(?m)^setup_ns\s+=\s+(\S+)\s*$", done.stdout)
+    if len(found) != 1:
+        raise BenchError(f"the register's setup search printed {len(found)} setup_ns lines; see {folder}/register.log")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"setup_ns = {found[0]!r} is not a number") from None
+
+
+def environment():
+    wanted = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in wanted if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]

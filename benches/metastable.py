@@ -1,0 +1,95 @@
+import os
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from conversion import BenchError, Conversion, code_of, environment, read_supply, run, start_state  # noqa: E402
+
+from ctl.model import transition  # noqa: E402
+
+# one transition a row, each decided by that row after a mix of upper decisions
+TRANSITIONS = {4: 16, 3: 24, 2: 20, 1: 18, 0: 17}
+BRACKET_LSB = Fraction(1, 8)
+WIDENING_LSB = Fraction(1, 4)
+MOST_WIDENINGS = 4
+RESOLUTION_V = 4e-6
+MOST_RUNS = 24
+STOP_NS = 110.0
+
+
+def search(row, code, vdd, convert):
+    """Bisect VIN on the transition into code until its bracket is RESOLUTION_V wide.
+
+    convert(label, volts, codes) returns the code of one conversion. Every conversion must give
+    code - 1 or code, and the lower end of the bracket must give code - 1.
+    Returns (lower volts, upper volts, widenings, runs, wrong conversions as (volts, code)).
+    """
+    lsb = vdd / 32
+    model = float(transition(vdd, code).voltage)
+    lower, upper = model - float(BRACKET_LSB) * lsb, model + float(BRACKET_LSB) * lsb
+    known, wrong, widenings, runs = {}, [], 0, 0
+
+    def decide(volts):
+        nonlocal runs
+        if volts not in known:
+            runs += 1
+            if runs > MOST_RUNS:
+                raise BenchError(f"row {row}: no bracket of {RESOLUTION_V * 1e6:g} uV after {MOST_RUNS} conversions")
+            found = convert(f"row{row}_{runs}", volts, (code - 1, code))
+            if found not in (code - 1, code):
+                wrong.append((volts, found))
+            known[volts] = found >= code
+        return known[volts]
+
+    while decide(lower):
+        widenings += 1
+        if widenings > MOST_WIDENINGS:
+            raise BenchError(f"row {row}: code {code} still at {lower:.6f} V after {MOST_WIDENINGS} widenings")
+        upper, lower = lower, lower - float(WIDENING_LSB) * lsb
+    while not decide(upper):
+        widenings += 1
+        if widenings > MOST_WIDENINGS:
+            raise BenchError(f"row {row}: code {code - 1} still at {upper:.6f} V after {MOST_WIDENINGS} widenings")
+        lower, upper = upper, upper + float(WIDENING_LSB) * lsb
+    while upper - lower > RESOLUTION_V:
+        middle = (lower + upper) / 2
+        if decide(middle):
+            upper = middle
+        else:
+            lower = middle
+    return lower, upper, widenings, runs, wrong
+
+
+def main():
+    folder, header, netlist = environment()
+    vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
+
+    def convert(label, volts, codes):
+        conversion = run(Conversion(label, volts, start_state(codes)), vdd, folder, header, netlist, STOP_NS)
+        if "done_rise" not in conversion.values:
+            raise BenchError(f"{label}: DONE did not rise")
+        return code_of(conversion, vdd)
+
+    all_right, widest, widenings = 1, 0.0, 0
+    for row, code in TRANSITIONS.items():
+        lower, upper, widened, runs, wrong = search(row, code, vdd, convert)
+        widenings += widened
+        widest = max(widest, upper - lower)
+        model = float(transition(vdd, code).voltage)
+        print(f"row {row}: transition into {code} between {lower:.9f} V and {upper:.9f} V, "
+              f"{(upper + lower) / 2 - model:+.6f} V from the model, {runs} conversions")
+        for volts, found in wrong:
+            all_right = 0
+            print(f"wrong code: row {row} at {volts:.9f} V gave {found}, the model allows {code - 1} and {code}")
+    print(f"codes_right = {all_right}")
+    print(f"bracket_uv = {widest * 1e6:.6g}")
+    print(f"widenings = {widenings}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"error: {error}")

@@ -1,0 +1,106 @@
+import os
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from conversion import (BenchError, Conversion, clock_rise_ns, environment, figures, model_code,  # noqa: E402
+                        read_supply, register_setup_ns, run, sampling_edge_ns, start_state)
+
+# the transitions into code 16, which the MSB row decides, and into code 1, which the LSB row decides
+BESIDE = [16, 1]
+NEAR = Fraction(1, 64)
+STOP_NS = 110.0
+PLATES = "C4 plates of row 0 within VDD/1024 of VSS, after VALID4"
+
+
+def cases(vdd):
+    """(label, input in LSB, codes that are right) for every code centre and beside the two transitions."""
+    found = [(f"centre_{code}", Fraction(2 * code + 1, 2), {code}) for code in range(32)]
+    for code in BESIDE:
+        for sign, side in ((-1, "below"), (1, "above")):
+            found.append((f"{side}_{code}", code + sign * NEAR, {code - 1, code}))
+    for label, lsb, right in found:
+        model = model_code(lsb * Fraction(vdd) / 32, vdd)
+        if model not in right:
+            raise BenchError(f"{label}: the model gives code {model}, not one of {sorted(right)}")
+    return found
+
+
+def judge(results, setup_ns):
+    """The bench's figures from (label, input, right codes, figures of the conversion) and the register's setup time."""
+    if not results:
+        raise BenchError("no conversion was run")
+    worst = max(results, key=lambda result: result[3]["t_conv_ns"])
+    setups = [result[3]["d0_setup_ns"] for result in results if "d0_setup_ns" in result[3]]
+    if not setups:
+        raise BenchError("no conversion ended with D0 = 1, so the setup of D0 was never measured")
+    wrong = [result for result in results if result[3]["code"] not in result[2]]
+    return {
+        "t_conv_ns": worst[3]["t_conv_ns"],
+        "done_margin_ns": min(result[3]["done_margin_ns"] for result in results),
+        "code_lead_ns": min(result[3]["code_lead_ns"] for result in results),
+        "d0_setup_ns": min(setups),
+        "register_setup_ns": setup_ns,
+        "d0_slack_ns": min(setups) - setup_ns,
+        "codes_right": 0 if wrong else 1,
+    }, worst, wrong
+
+
+def shares(conversion):
+    """The parts of CLK fall to DONE, in ns, from the measures of one conversion."""
+    values = {name: value * 1e9 for name, value in conversion.values.items() if name.endswith(("_rise", "_settled"))}
+    wanted = ["hold_rise", "done_rise"] + [f"strobe{row}_rise" for row in range(5)] + [f"valid{row}_rise" for row in range(5)]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise BenchError(f"{conversion.label}: no {', '.join(missing)}")
+    found = {
+        "CLK fall to HOLD": values["hold_rise"] - sampling_edge_ns(),
+        "HOLD to STROBE4": values["strobe4_rise"] - values["hold_rise"],
+    }
+    for row in range(4, -1, -1):
+        found[f"decision of row {row}"] = values[f"valid{row}_rise"] - values[f"strobe{row}_rise"]
+        if row:
+            found[f"VALID{row} to STROBE{row - 1}"] = values[f"strobe{row - 1}_rise"] - values[f"valid{row}_rise"]
+    found["VALID0 to DONE"] = values["done_rise"] - values["valid0_rise"]
+    if "plate_settled" in values:
+        found[PLATES] = values["plate_settled"] - values["valid4_rise"]
+    return found
+
+
+def main():
+    folder, header, netlist = environment()
+    vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
+    results, seconds, parts = [], [], {}
+    for label, lsb, right in cases(vdd):
+        volts = float(lsb * Fraction(vdd) / 32)
+        conversion = Conversion(label, volts, start_state(sorted(right)))
+        run(conversion, vdd, folder, header, netlist, STOP_NS)
+        found = figures(conversion, vdd)
+        results.append((label, lsb, right, found))
+        parts[label] = shares(conversion)
+        seconds.append(conversion.cpu_s)
+        print(f"{label}: input {float(lsb):.6f} LSB, code {found['code']}, t_conv {found['t_conv_ns']:.3f} ns, "
+              f"DONE {clock_rise_ns() - found['done_margin_ns']:.3f} ns, {conversion.cpu_s:.2f} CPU-s")
+    values, worst, wrong = judge(results, register_setup_ns(folder, header, netlist))
+    for label, lsb, right, found in wrong:
+        print(f"wrong code: {label} at {float(lsb):.6f} LSB gave {found['code']}, the model allows {sorted(right)}")
+    print(f"slowest: {worst[0]} at {float(worst[1]):.6f} LSB")
+    for part, value in parts[worst[0]].items():
+        print(f"share of {worst[0]}: {part} {value:.3f} ns")
+    settling = [label for label in parts if PLATES in parts[label]]
+    if settling:
+        slowest = max(settling, key=lambda label: parts[label][PLATES])
+        print(f"slowest plates: {slowest}, {PLATES} {parts[slowest][PLATES]:.3f} ns")
+    print(f"cost: {len(seconds)} conversions from the operating point to DONE, {sum(seconds):.1f} CPU-s, "
+          f"{sum(seconds) / len(seconds):.2f} CPU-s each, {max(seconds):.2f} at most")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"error: {error}")

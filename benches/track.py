@@ -1,0 +1,81 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from conversion import (BITS, EDGE_NS, BenchError, Conversion, clock, environment, is_hierarchical,  # noqa: E402
+                        model_code, node, read_supply, run)
+
+# A convert phase of 10 ns takes every CA plate to VSS; the track phase that follows is the full 100 ns.
+CONVERT_NS = 10.0
+TRACK_NS = 100.0
+STOP_NS = 1.0 + CONVERT_NS + TRACK_NS + 5.0
+START_LSB = 0.25
+PLATES = "xdut.xslice{row}.ba"
+
+
+def measures(vdd, hierarchical):
+    half = f"{vdd / 2:.6g}"
+    after = f"{1.0 + CONVERT_NS + TRACK_NS / 2}n"
+    lines = [f"meas tran track_end WHEN v(clk)={half} FALL=1 TD={after}"]
+    for row in range(BITS):
+        plates = node(PLATES.format(row=row), hierarchical)
+        lines.append(f"meas tran plates{row} FIND v({plates}) WHEN v(clk)={half} FALL=1 TD={after}")
+    lines.append("meas tran plates_start FIND v(" + node(PLATES.format(row=0), hierarchical) + f") AT={1.0 + CONVERT_NS}n")
+    return lines
+
+
+def errors(conversion, vdd):
+    """Input less the CA plates of every row, in LSB, as CLK falls at the end of the track phase.
+
+    The charge injection of the sampling edge that follows is an offset, which the offset and
+    linearity benches measure, and not part of the settling.
+    """
+    values = conversion.values
+    for name in ["track_end", "plates_start"] + [f"plates{row}" for row in range(BITS)]:
+        if name not in values:
+            raise BenchError(f"{conversion.label}: the run did not measure {name}")
+    # The plates are held at VSS but kicked by the lower rows' switching, so the check only tells
+    # a track phase that starts at VSS from one that starts near VIN, at least 0.5 LSB away.
+    if abs(values["plates_start"]) > START_LSB * vdd / 32:
+        raise BenchError(f"{conversion.label}: the CA plates of row 0 start the track phase at "
+                         f"{values['plates_start']:.4g} V, not at VSS")
+    return [(conversion.volts - values[f"plates{row}"]) / (vdd / 32) for row in range(BITS)]
+
+
+def worst(found):
+    """The largest error by size, from (label, input LSB, errors of every row)."""
+    if not found:
+        raise BenchError("no input was run")
+    label, lsb, row, error = max(((label, lsb, row, error) for label, lsb, errors in found
+                                  for row, error in enumerate(errors)), key=lambda item: abs(item[3]))
+    return label, lsb, row, error
+
+
+def main():
+    folder, header, netlist = environment()
+    vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
+    stimulus = clock(vdd, low_ns=CONVERT_NS, period_ns=CONVERT_NS + TRACK_NS)
+    lines = measures(vdd, is_hierarchical(netlist))
+    found = []
+    for code in range(32):
+        lsb = code + 0.5
+        volts = lsb * vdd / 32
+        if model_code(volts, vdd) != code:
+            raise BenchError(f"the model gives code {model_code(volts, vdd)} at the centre of code {code}")
+        conversion = run(Conversion(f"track_{code}", volts, 0), vdd, folder, header, netlist, STOP_NS,
+                         stop_at_done=False, stimulus=stimulus, measures=lines)
+        found.append((conversion.label, lsb, errors(conversion, vdd)))
+        print(f"{conversion.label}: input {lsb} LSB, errors " + " ".join(f"{e:+.5f}" for e in found[-1][2]) + " LSB")
+    label, lsb, row, error = worst(found)
+    print(f"largest error at {lsb} LSB in row {row}")
+    print(f"settling_lsb = {abs(error):.6g}")
+    print(f"settling_input_lsb = {lsb:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"error: {error}")

@@ -1,0 +1,276 @@
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import conversion  # noqa: E402
+import metastable  # noqa: E402
+import timing  # noqa: E402
+import track  # noqa: E402
+from conversion import BenchError, Conversion  # noqa: E402
+
+VDD = 2.7
+
+
+def finished(code, start, settle_ns=30.0, done_ns=32.0, strobe_ns=29.0, d0_input_ns=27.0, label="case"):
+    """A conversion's measures as ngspice would print them, for a register that moved from start to code."""
+    values = {"end_ns": done_ns + 0.5, "done_rise": done_ns * 1e-9, "strobe_rise": strobe_ns * 1e-9}
+    if code & 1:
+        values["d0_input_rise"] = d0_input_ns * 1e-9
+    for bit in range(conversion.BITS):
+        final = code >> bit & 1
+        values[f"d{bit}_final"] = VDD if final else 1e-6
+        if final != start >> bit & 1:
+            values[f"d{bit}_up" if final else f"d{bit}_down"] = settle_ns * 1e-9
+    return Conversion(label, 1.0, start, values)
+
+
+def test_the_code_is_read_from_the_rails():
+    assert conversion.code_of(finished(21, 10), VDD) == 21
+
+
+def test_a_bit_between_the_rails_is_refused():
+    case = finished(21, 10)
+    case.values["d2_final"] = 0.5 * VDD
+    with pytest.raises(BenchError, match="D2 ends at 0.500 VDD"):
+        conversion.code_of(case, VDD)
+
+
+def test_a_bit_just_inside_its_band_counts():
+    case = finished(0, 31)
+    case.values["d3_final"] = 0.0999 * VDD
+    assert conversion.code_of(case, VDD) == 0
+    case.values["d3_final"] = 0.1001 * VDD
+    with pytest.raises(BenchError):
+        conversion.code_of(case, VDD)
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 31.5), (31.5, 30.0)])
+def test_the_last_bit_to_settle_sets_the_time(first, second):
+    case = finished(3, 0)
+    case.values["d0_up"], case.values["d1_up"] = first * 1e-9, second * 1e-9
+    assert conversion.settled_ns(case, VDD) == pytest.approx(31.5)
+
+
+def test_a_bit_that_moved_without_crossing_into_its_band_is_refused():
+    case = finished(3, 0)
+    del case.values["d1_up"]
+    with pytest.raises(BenchError, match="D1 ends at 1 but never crossed"):
+        conversion.settled_ns(case, VDD)
+
+
+def test_a_register_that_never_moved_is_refused():
+    with pytest.raises(BenchError, match="no output bit moved"):
+        conversion.settled_ns(finished(5, 5), VDD)
+
+
+def test_the_figures_of_one_conversion():
+    found = conversion.figures(finished(21, 10, settle_ns=30.0, done_ns=32.0, strobe_ns=29.0, d0_input_ns=27.0), VDD)
+    assert found["code"] == 21
+    assert found["t_conv_ns"] == pytest.approx(30.0 - 1.05)
+    assert found["done_margin_ns"] == pytest.approx(101.05 - 32.0)
+    assert found["code_lead_ns"] == pytest.approx(2.0)
+    assert found["d0_setup_ns"] == pytest.approx(2.0)
+
+
+def test_a_code_that_settles_after_done_gives_a_negative_lead():
+    found = conversion.figures(finished(6, 9, settle_ns=32.001, done_ns=32.0), VDD)
+    assert found["code_lead_ns"] == pytest.approx(-0.001)
+    assert "d0_setup_ns" not in found
+
+
+def test_done_after_the_clock_gives_a_negative_margin():
+    found = conversion.figures(finished(6, 9, settle_ns=101.0, done_ns=101.06), VDD)
+    assert found["done_margin_ns"] == pytest.approx(-0.01)
+
+
+def test_a_conversion_without_done_is_refused():
+    case = finished(6, 9)
+    del case.values["done_rise"]
+    with pytest.raises(BenchError, match="DONE did not rise"):
+        conversion.figures(case, VDD)
+
+
+def test_d0_at_one_without_its_input_rising_is_refused():
+    case = finished(7, 8)
+    del case.values["d0_input_rise"]
+    with pytest.raises(BenchError, match="D0 is 1"):
+        conversion.figures(case, VDD)
+
+
+def test_missing_or_garbled_measures_are_refused():
+    with pytest.raises(BenchError, match="no end_ns"):
+        conversion.read_values("d0_final = 1\n", "case")
+    with pytest.raises(BenchError, match="not a number"):
+        conversion.read_values("end_ns = 3.2.1\n", "case")
+
+
+@pytest.mark.parametrize("codes, least", [((21,), 5), ((15, 16), 2), ((0, 1), 4)])
+def test_the_register_starts_away_from_every_expected_code(codes, least):
+    state = conversion.start_state(codes)
+    assert min(bin(state ^ code).count("1") for code in codes) == least
+
+
+def test_inner_nodes_are_named_for_both_netlists():
+    assert conversion.node("xdut.xtiming.xbit4.s", True) == "xdut.xtiming.xbit4.s"
+    assert conversion.node("xdut.xtiming.xbit4.s", False) == "xdut.xtiming_xbit4_s"
+
+
+def test_a_netlist_without_the_converter_is_refused(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt ctl_timing A\n.ends\n")
+    with pytest.raises(BenchError, match="no subcircuit ctl_adc5"):
+        conversion.is_hierarchical(path)
+    with pytest.raises(BenchError):
+        conversion.is_hierarchical(tmp_path / "missing.spice")
+
+
+def test_the_timing_inputs():
+    found = timing.cases(VDD)
+    assert len(found) == 36
+    assert [lsb for _, lsb, _ in found[:32]] == [Fraction(2 * code + 1, 2) for code in range(32)]
+    beside = {label: (lsb, right) for label, lsb, right in found[32:]}
+    assert beside["below_16"] == (16 - Fraction(1, 64), {15, 16})
+    assert beside["above_1"] == (1 + Fraction(1, 64), {0, 1})
+
+
+def result(label, t_conv, margin=50.0, lead=1.0, setup=None, code=3, right=(3,)):
+    found = {"code": code, "t_conv_ns": t_conv, "done_margin_ns": margin, "code_lead_ns": lead}
+    if setup is not None:
+        found["d0_setup_ns"] = setup
+    return (label, Fraction(1), set(right), found)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_timing_figures_take_the_worst_of_every_input(order):
+    results = [result("a", 30.0, margin=60.0, lead=1.5, setup=0.9), result("b", 31.0, margin=59.0, lead=1.2, setup=1.1)]
+    values, worst, wrong = timing.judge(results[::order], 0.3)
+    assert values == pytest.approx({"t_conv_ns": 31.0, "done_margin_ns": 59.0, "code_lead_ns": 1.2, "d0_setup_ns": 0.9,
+                                    "register_setup_ns": 0.3, "d0_slack_ns": 0.6, "codes_right": 1})
+    assert worst[0] == "b" and not wrong
+
+
+def test_one_wrong_code_clears_codes_right():
+    values, _, wrong = timing.judge([result("a", 30.0, setup=1.0), result("b", 30.0, code=5, right=(3, 4))], 0.3)
+    assert values["codes_right"] == 0 and [w[0] for w in wrong] == ["b"]
+
+
+def test_timing_without_any_d0_setup_or_any_run_is_refused():
+    with pytest.raises(BenchError, match="setup of D0"):
+        timing.judge([result("a", 30.0)], 0.3)
+    with pytest.raises(BenchError, match="no conversion"):
+        timing.judge([], 0.3)
+
+
+def test_a_d0_margin_just_short_of_the_setup_time_gives_negative_slack():
+    values, _, _ = timing.judge([result("a", 30.0, setup=0.299)], 0.3)
+    assert values["d0_slack_ns"] == pytest.approx(-0.001)
+
+
+def test_a_netlist_without_the_register_is_refused(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt ctl_adc5 VIN\n.ends\n")
+    with pytest.raises(BenchError, match="no subcircuit ctl_timing"):
+        conversion.register_setup_ns(tmp_path, tmp_path / "header.spice", path)
+
+
+def quantizer(trip, wrong_at=None):
+    """A stand-in converter whose code steps from 16 to 17 at trip volts."""
+    calls = []
+
+    def convert(label, volts, codes):
+        calls.append(volts)
+        if wrong_at is not None and len(calls) == wrong_at:
+            return 8
+        return codes[1] if volts > trip else codes[0]
+
+    return convert, calls
+
+
+def test_the_bisection_ends_within_its_resolution_about_the_trip():
+    model = float(metastable.transition(VDD, 17).voltage)
+    convert, calls = quantizer(model + 1.234e-3)
+    lower, upper, widenings, runs, wrong = metastable.search(0, 17, VDD, convert)
+    assert lower < model + 1.234e-3 <= upper
+    assert upper - lower <= metastable.RESOLUTION_V
+    assert widenings == 0 and not wrong and runs == len(calls)
+
+
+@pytest.mark.parametrize("shift_lsb", [0.2, -0.2])
+def test_a_trip_outside_the_bracket_widens_it_and_is_counted(shift_lsb):
+    model = float(metastable.transition(VDD, 17).voltage)
+    trip = model + shift_lsb * VDD / 32
+    lower, upper, widenings, _, _ = metastable.search(0, 17, VDD, quantizer(trip)[0])
+    assert widenings == 1 and lower < trip <= upper
+
+
+def test_a_trip_beyond_every_widening_is_refused():
+    model = float(metastable.transition(VDD, 17).voltage)
+    with pytest.raises(BenchError, match="widenings"):
+        metastable.search(0, 17, VDD, quantizer(model + 2 * VDD / 32)[0])
+
+
+def test_a_code_off_by_more_than_one_is_listed():
+    model = float(metastable.transition(VDD, 17).voltage)
+    *_, wrong = metastable.search(0, 17, VDD, quantizer(model, wrong_at=3)[0])
+    assert len(wrong) == 1 and wrong[0][1] == 8
+
+
+def tracked(errors_lsb, start=0.0):
+    values = {"track_end": 111e-9, "plates_start": start}
+    volts = 1.0
+    for row, error in enumerate(errors_lsb):
+        values[f"plates{row}"] = volts - error * VDD / 32
+    return Conversion("track", volts, 0, values)
+
+
+def test_the_track_error_of_every_row():
+    assert track.errors(tracked([0.01, -0.002, 0, 0, 0.003]), VDD) == pytest.approx([0.01, -0.002, 0, 0, 0.003])
+
+
+def test_plates_that_do_not_start_at_vss_are_refused():
+    lsb = VDD / 32
+    assert track.errors(tracked([0] * 5, start=-0.249 * lsb), VDD)
+    with pytest.raises(BenchError, match="not at VSS"):
+        track.errors(tracked([0] * 5, start=0.251 * lsb), VDD)
+
+
+def test_a_missing_plate_measure_is_refused():
+    case = tracked([0] * 5)
+    del case.values["plates3"]
+    with pytest.raises(BenchError, match="plates3"):
+        track.errors(case, VDD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_track_error_by_size_is_picked(order):
+    found = [("a", 3.5, [0.001, -0.02, 0, 0, 0]), ("b", 20.5, [0.0, 0.0, 0.015, 0, 0])]
+    assert track.worst(found[::order]) == ("a", 3.5, 1, -0.02)
+
+
+def stamped():
+    times = {"hold_rise": 4.6, "strobe4_rise": 7.4, "valid4_rise": 9.0, "strobe3_rise": 11.6, "valid3_rise": 13.0,
+             "strobe2_rise": 15.9, "valid2_rise": 17.5, "strobe1_rise": 20.4, "valid1_rise": 22.0,
+             "strobe0_rise": 25.0, "valid0_rise": 27.2, "done_rise": 32.3, "plate_settled": 10.5}
+    return Conversion("case", 1.0, 0, {name: value * 1e-9 for name, value in times.items()})
+
+
+def test_the_shares_of_one_conversion():
+    parts = timing.shares(stamped())
+    assert parts["CLK fall to HOLD"] == pytest.approx(4.6 - 1.05)
+    assert parts["decision of row 3"] == pytest.approx(13.0 - 11.6)
+    assert parts["VALID4 to STROBE3"] == pytest.approx(11.6 - 9.0)
+    assert parts["VALID0 to DONE"] == pytest.approx(32.3 - 27.2)
+    assert parts[timing.PLATES] == pytest.approx(1.5)
+    assert "VALID0 to STROBE-1" not in parts
+
+
+def test_shares_without_a_strobe_are_refused():
+    case = stamped()
+    del case.values["strobe2_rise"]
+    with pytest.raises(BenchError, match="strobe2_rise"):
+        timing.shares(case)

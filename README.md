@@ -12,9 +12,10 @@ The converter decides one bit per row. Each row compares the input, sampled on a
 | ctl/weights.py, ctl/model.py | unit counts of every row from the threshold equations, and the behavioural model | built |
 | ctl_comparator | StrongARM latch with isolation devices, PMOS precharge, metastability filter, ONE, ZERO and VALID outputs | built, laid out |
 | ctl_slice0 to ctl_slice4 | one row each: mirrored P and N arrays, top-plate reset, input switch, bottom-plate drivers, comparator and bit latch | built, laid out |
-| ctl_timing, ctl_adc5 | timing and the whole converter | not built, see signoff/pending |
+| ctl_timing | phase generator, ripple delays, DONE and output register, from gate cells of 3.3 V devices | built, laid out |
+| ctl_adc5 | the five slices and ctl_timing | schematic; not laid out yet, see signoff/pending |
 
-The documents in doc/ are molcap (the generators and their limits), ctl_comparator (the comparator's circuit, ports and figures), Bit slices (the rows, their layout, P and N balance and offset), Hand calculations (offset and kickback against estimates), Design review findings (the plan's review and the project's answers), CI budget (simulation cost and projection) and ctl_timing (rules for the cell not built yet).
+The documents in doc/ are molcap (the generators and their limits), ctl_comparator (the comparator's circuit, ports and figures), Bit slices (the rows, their layout, P and N balance and offset), Hand calculations (offset and kickback against estimates), Design review findings (the plan's review and the project's answers), CI budget (simulation cost and projection) and ctl_timing (phases, ripple, register and the converter's timing).
 
 ## Setting up and building
 
@@ -23,7 +24,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, xsch
     make          # netlists from xschem, layouts from klayout -zz -r, then signoff run on every configuration
     make test     # pytest on the scripts, and pytest under klayout -zz -r on the layout generators
 
-`make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone.
+`make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. xschem/logic.py types out the gate cells, ctl_timing, the slices' symbols and ctl_adc5 as xschem files, which are committed beside it, and a test keeps them equal to its output. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone.
 
 ## Continuous integration
 
