@@ -1,0 +1,140 @@
+import argparse
+import os
+import re
+import statistics
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from conversion import BenchError, Conversion, run, start_state  # noqa: E402
+
+# (label, input in LSB, codes that are right)
+INPUTS = [
+    ("centre_0", Fraction(1, 2), {0}),
+    ("centre_15", Fraction(31, 2), {15}),
+    ("centre_31", Fraction(63, 2), {31}),
+    ("below_16", 16 - Fraction(1, 64), {15, 16}),
+]
+
+# form: (ends at DONE, stop in ns)
+FORMS = {
+    "operating_point": (False, 0.5),
+    "done": (True, 110.0),
+    "cycle": (False, 200.0),
+}
+END_TOLERANCE_NS = 1e-3
+SUPPLY = re.compile(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$")
+
+
+def point_files(simulation, point):
+    """The header, cells and spice folder that signoff sim left for the timing bench at one point."""
+    folder = Path(simulation, "spec", "timing", point)
+    if not folder.is_dir():
+        raise BenchError(f"{folder} is not a folder")
+    header, cells, spice = folder / "header.spice", folder / "cells.spice", Path(simulation, "spice")
+    for path in (header, cells, spice / ".spiceinit"):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    return header, cells, spice
+
+
+def read_supply(header):
+    found = SUPPLY.findall(Path(header).read_text())
+    if len(found) != 1:
+        raise BenchError(f"{header} sets vdd {len(found)} times, not once")
+    try:
+        vdd = float(found[0])
+    except ValueError:
+        raise BenchError(f"{header}: vdd = {found[0]!r} is not a number") from None
+    if not 0 < vdd < 10:
+        raise BenchError(f"{header}: vdd = {vdd}")
+    return vdd
+
+
+def check_end(conversion, form):
+    """Refuse a run that did not end where its form says."""
+    at_done, stop_ns = FORMS[form]
+    end_ns = conversion.values["end_ns"]
+    if at_done:
+        if "done_rise" not in conversion.values or end_ns >= stop_ns:
+            raise BenchError(f"{conversion.label}: DONE did not end the run before {stop_ns} ns")
+    elif abs(end_ns - stop_ns) > END_TOLERANCE_NS:
+        raise BenchError(f"{conversion.label}: the run ended at {end_ns} ns, not at {stop_ns} ns")
+    if form == "cycle" and "done_rise" not in conversion.values:
+        raise BenchError(f"{conversion.label}: DONE did not rise in the whole cycle")
+
+
+def summary(conversions):
+    """Median CPU and wall seconds of some runs."""
+    if not conversions:
+        raise BenchError("no run to summarise")
+    return (statistics.median(conversion.cpu_s for conversion in conversions),
+            statistics.median(conversion.wall_s for conversion in conversions))
+
+
+def measure(simulation, point, repeat, output):
+    header, cells, spice = point_files(simulation, point)
+    vdd = read_supply(header)
+    os.environ["SPICE_USERINIT_DIR"] = str(spice.resolve())
+    runs = {form: {} for form in FORMS}
+    for form in FORMS:
+        Path(output, point, form).mkdir(parents=True, exist_ok=True)
+
+    # repeats outermost, so that a change of load on the machine reaches every form alike
+    for _ in range(repeat):
+        for label, lsb, right in INPUTS:
+            for form, (at_done, stop_ns) in FORMS.items():
+                conversion = Conversion(f"{point}_{label}", float(lsb * Fraction(vdd) / 32), start_state(sorted(right)))
+                run(conversion, vdd, Path(output, point, form), header.resolve(), cells.resolve(), stop_ns, at_done)
+                check_end(conversion, form)
+                runs[form].setdefault(label, []).append(conversion)
+    return runs
+
+
+def saving(done_s, cycle_s):
+    if cycle_s <= 0:
+        raise BenchError(f"a whole cycle took {cycle_s} s")
+    return 1 - done_s / cycle_s
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="CPU and wall seconds per conversion of ctl_adc5 in each form")
+    parser.add_argument("simulation", help="the folder of a signoff sim of the timing bench")
+    parser.add_argument("points", nargs="+", help="such as tt_vdd_2.7")
+    parser.add_argument("--repeat", type=int, default=3)
+    parser.add_argument("--output", default="/tmp/conversion_cost")
+    options = parser.parse_args(arguments)
+    if options.repeat < 1:
+        parser.error("--repeat must be 1 or more")
+
+    rows = []
+    for point in options.points:
+        runs = measure(options.simulation, point, options.repeat, options.output)
+        for form, by_input in runs.items():
+            for label, conversions in by_input.items():
+                print(f"{point} {form} {label}: CPU-s " + " ".join(f"{item.cpu_s:.2f}" for item in conversions)
+                      + ", wall-s " + " ".join(f"{item.wall_s:.2f}" for item in conversions))
+        rows.append((point, {form: summary([item for items in by_input.values() for item in items])
+                             for form, by_input in runs.items()}))
+
+    print("| point | form | CPU s | wall s |")
+    print("|---|---|---|---|")
+    for point, medians in rows:
+        for form, (cpu_s, wall_s) in medians.items():
+            print(f"| {point} | {form} | {cpu_s:.2f} | {wall_s:.2f} |")
+    print("| point | DONE CPU s | cycle CPU s | saving of CPU | saving of wall |")
+    print("|---|---|---|---|---|")
+    for point, medians in rows:
+        done, cycle = medians["done"], medians["cycle"]
+        print(f"| {point} | {done[0]:.2f} | {cycle[0]:.2f} | {saving(done[0], cycle[0]):.0%} "
+              f"| {saving(done[1], cycle[1]):.0%} |")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except BenchError as error:
+        sys.exit(f"error: {error}")

@@ -1,0 +1,137 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import conversion_cost  # noqa: E402
+from conversion import BenchError, Conversion  # noqa: E402
+
+POINT = "tt_vdd_2.7"
+
+# prints what the conversion deck prints: DONE ends a run that has a stop line, the others run to their stop time
+FAKE = """#!{python}
+import re, sys
+deck = open(sys.argv[-1]).read()
+if {fail}:
+    sys.exit(1)
+stop = float(re.search(r"^tran \\S+ (\\S+)n$", deck, re.M).group(1))
+if "stop when" in deck:
+    print("done_rise = 3.3e-08")
+    stop = 33.5
+elif stop > 50:
+    print("done_rise = 3.3e-08")
+print(f"end_ns = {{stop}}")
+for bit in range(5):
+    print(f"d{{bit}}_final = 0")
+"""
+
+
+def simulation(folder):
+    point = folder / "spec" / "timing" / POINT
+    point.mkdir(parents=True)
+    (point / "header.spice").write_text("* tt vdd=2.7\n.temp 27\n.param vdd=2.7\n")
+    (point / "cells.spice").write_text(".subckt ctl_timing A VDD VSS\n.ends\n.subckt ctl_adc5 VIN VDD VSS\n.ends\n")
+    (folder / "spice").mkdir()
+    (folder / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    return folder
+
+
+def fake_ngspice(folder, monkeypatch, fail=False):
+    program = folder / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text(FAKE.format(python=sys.executable, fail=fail))
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}:{Path(sys.executable).parent}")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+
+
+def finished(form, end_ns, done=True):
+    values = {"end_ns": end_ns}
+    if done:
+        values["done_rise"] = 33e-9
+    return Conversion(form, 1.0, 0, values)
+
+
+def test_every_form_runs_each_input_at_each_repeat(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    runs = conversion_cost.measure(simulation(tmp_path / "sim"), POINT, 2, tmp_path / "out")
+    assert set(runs) == {"operating_point", "done", "cycle"}
+    for by_input in runs.values():
+        assert sorted(by_input) == sorted(label for label, _, _ in conversion_cost.INPUTS)
+        assert all(len(conversions) == 2 for conversions in by_input.values())
+    assert runs["done"]["below_16"][0].volts == pytest.approx(15.984375 * 2.7 / 32)
+
+
+def test_a_missing_folder_fails(tmp_path):
+    with pytest.raises(BenchError, match="is not a folder"):
+        conversion_cost.point_files(simulation(tmp_path), "ff_cold_vdd_3.6")
+
+
+@pytest.mark.parametrize("name", [f"spec/timing/{POINT}/header.spice", f"spec/timing/{POINT}/cells.spice",
+                                  "spice/.spiceinit"])
+def test_a_missing_file_fails(tmp_path, name):
+    (simulation(tmp_path) / name).unlink()
+    with pytest.raises(BenchError, match="does not exist"):
+        conversion_cost.point_files(tmp_path, POINT)
+
+
+def test_a_run_that_fails_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, fail=True)
+    with pytest.raises(BenchError, match="exited with 1"):
+        conversion_cost.measure(simulation(tmp_path / "sim"), POINT, 1, tmp_path / "out")
+
+
+@pytest.mark.parametrize("text, message", [("* no supply\n", "0 times"), (".param vdd=2.7\n.param vdd=3.6\n", "2 times"),
+                                           (".param vdd=high\n", "not a number"), (".param vdd=0\n", "vdd = 0")])
+def test_a_header_without_one_supply_fails(tmp_path, text, message):
+    (tmp_path / "header.spice").write_text(text)
+    with pytest.raises(BenchError, match=message):
+        conversion_cost.read_supply(tmp_path / "header.spice")
+
+
+def test_the_supply_is_read_from_the_header(tmp_path):
+    assert conversion_cost.read_supply(simulation(tmp_path) / "spec" / "timing" / POINT / "header.spice") == 2.7
+
+
+def test_done_must_end_the_run_before_its_stop():
+    conversion_cost.check_end(finished("done", 109.9), "done")
+    with pytest.raises(BenchError, match="DONE did not end"):
+        conversion_cost.check_end(finished("done", 110.0), "done")
+    with pytest.raises(BenchError, match="DONE did not end"):
+        conversion_cost.check_end(finished("done", 50.0, done=False), "done")
+
+
+@pytest.mark.parametrize("form, stop_ns", [("cycle", 200.0), ("operating_point", 0.5)])
+def test_a_whole_run_must_reach_its_stop(form, stop_ns):
+    conversion_cost.check_end(finished(form, stop_ns - 0.0009), form)
+    with pytest.raises(BenchError, match="not at"):
+        conversion_cost.check_end(finished(form, stop_ns - 0.0011), form)
+
+
+def test_a_cycle_without_done_fails():
+    with pytest.raises(BenchError, match="DONE did not rise"):
+        conversion_cost.check_end(finished("cycle", 200.0, done=False), "cycle")
+
+
+@pytest.mark.parametrize("cpu, wall", [([1.0, 5.0, 2.0], [3.0, 0.5, 9.0]), ([2.0, 5.0, 1.0], [9.0, 0.5, 3.0])])
+def test_the_median_is_taken_in_either_order(cpu, wall):
+    conversions = [Conversion("case", 1.0, 0, cpu_s=c, wall_s=w) for c, w in zip(cpu, wall)]
+    assert conversion_cost.summary(conversions) == (2.0, 3.0)
+
+
+def test_no_run_has_no_median():
+    with pytest.raises(BenchError, match="no run"):
+        conversion_cost.summary([])
+
+
+def test_the_saving_is_against_the_whole_cycle():
+    assert conversion_cost.saving(5.0, 20.0) == pytest.approx(0.75)
+    with pytest.raises(BenchError):
+        conversion_cost.saving(5.0, 0.0)
+
+
+def test_repeat_below_one_refused():
+    with pytest.raises(SystemExit):
+        conversion_cost.main(["build/signoff/ctl_adc5.sim.timing", POINT, "--repeat", "0"])
