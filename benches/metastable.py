@@ -62,14 +62,26 @@ def search(row, code, vdd, convert):
     return lower, upper, widenings, runs, wrong
 
 
+def decision_ns(conversion, row):
+    """STROBE to VALID of the row, both through VDD/2."""
+    values = conversion.values
+    missing = [name for name in (f"strobe{row}_rise", f"valid{row}_rise") if name not in values]
+    if missing:
+        raise BenchError(f"{conversion.label}: no {', '.join(missing)}")
+    return (values[f"valid{row}_rise"] - values[f"strobe{row}_rise"]) * 1e9
+
+
 def main():
     folder, header, netlist = environment()
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
+
+    decisions = {}
 
     def convert(label, volts, codes):
         conversion = run(Conversion(label, volts, start_state(codes)), vdd, folder, header, netlist, STOP_NS)
         if "done_rise" not in conversion.values:
             raise BenchError(f"{label}: DONE did not rise")
+        decisions[label] = decision_ns(conversion, int(label[3]))
         return code_of(conversion, vdd)
 
     all_right, widest, widenings = 1, 0.0, 0
@@ -78,8 +90,10 @@ def main():
         widenings += widened
         widest = max(widest, upper - lower)
         model = float(transition(vdd, code).voltage)
+        slowest = max(value for label, value in decisions.items() if label.startswith(f"row{row}_"))
         print(f"row {row}: transition into {code} between {lower:.9f} V and {upper:.9f} V, "
-              f"{(upper + lower) / 2 - model:+.6f} V from the model, {runs} conversions")
+              f"{(upper + lower) / 2 - model:+.6f} V from the model, {runs} conversions, "
+              f"slowest decision {slowest:.3f} ns")
         for volts, found in wrong:
             all_right = 0
             print(f"wrong code: row {row} at {volts:.9f} V gave {found}, the model allows {code - 1} and {code}")

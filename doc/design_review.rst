@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan's review gave eight findings, R1 to R8, and a second review of the plan gave two cases, S1 and S2. This table gives each failing case in brief, its severity, what the project does about it, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and the item stands in signoff/pending.
+The plan's review gave eight findings, R1 to R8, a second review of the plan gave two cases, S1 and S2, and the second round of the plan's review, on the budgets and bench forms, gave five findings, B1 to B5. This table gives each failing case in brief, its severity, what the project does about it, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ The plan's review gave eight findings, R1 to R8, and a second review of the plan
      - A conversion of 110 ns at ss, 125 C, 2.7 V passes the 200 ns row but ends after CLK rises, so the register keeps the previous code.
      - medium
      - Design target of 80 ns from CLK fall to DONE at ss, 125 C, 2.7 V. The comparator's decision time is measured against its 6 ns share; the extracted comparator takes 6.89 ns with 10 uV at that corner, which the rows' margin must carry.
-     - Timing bench at every corner and both supplies, failing when DONE has not risen before CLK rises, with ctl_timing and ctl_adc5 (ctl_adc5:spec:t_conv in signoff/pending).
+     - The timing bench at 5 MHz and 50 % duty, whose row done_before_clock fails when DONE has not risen before CLK rises, at every corner and both supplies. It is met on the converter's schematic (page ctl_timing, section Verification). The converter is not laid out yet, so the row stands in signoff/pending as ctl_adc5:spec:done_before_clock until it is run after extraction.
    * - R6
      - DONE one gate after comparator 0 reaches the register before D0, so odd codes read as even ones; a valid signal from complementary latch outputs is asserted in reset too.
      - medium
-     - VALID comes from the StrongARM outputs, which are both high in reset, through the metastability filter of ctl_comparator. DONE is taken from bit latch 0's rails with a delay.
-     - The comparator's metastability bench shows VALID low in reset and asserted only on a decision. The code bench and the D0 check at ff_cold come with ctl_adc5 (unbuilt:ctl_adc5:d0_before_done).
+     - VALID comes from the StrongARM outputs, which are both high in reset, through the metastability filter of ctl_comparator. The register is clocked by an internal strobe that follows either rail of bit latch 0 through a setup delay.
+     - The comparator's metastability bench shows VALID low in reset and asserted only on a decision. The timing bench's row d0_setup measures, at every corner and both supplies including ff_cold at 3.6 V, the time by which D0 settles before the register's strobe, less the register's setup time found by bisection at the same point. Its row codes_right checks all 32 code centres, the odd ones among them, against the model. Both are met on the schematic and stand in signoff/pending until the converter is laid out. The code bench follows with it (ctl_adc5:spec:missing_codes).
    * - R7
      - Counting a sample as missing a code whenever a code centre reads a neighbour fails about 3 % of good samples.
      - low
@@ -55,10 +55,35 @@ The plan's review gave eight findings, R1 to R8, and a second review of the plan
    * - S1
      - The register captures D[4:0] on the same DONE edge that the user is told to clock with, so D still shows the previous code when DONE rises.
      - medium
-     - ctl_timing clocks its register with an internal strobe and delays the DONE pin past the register's slowest clock-to-output time at the rated load, as the page ctl_timing requires in its section Output register and DONE. The timing bench fails unless D[4:0] has settled when DONE rises.
-     - Timing bench case of ctl_timing and ctl_adc5 (unbuilt:ctl_timing:code_before_done).
+     - ctl_timing clocks its register with an internal strobe and delays the DONE pin past the register's slowest clock-to-output time at the rated load of 100 fF, as the page ctl_timing describes in its section Design.
+     - The timing bench's row code_before_done, the least time from the last bit of D[4:0] settling within 10 % of its rail to DONE rising, at every input, corner and supply. The register starts each conversion from a state away from the expected code, so its outputs must move. Met on the schematic, pending until the converter is laid out (ctl_adc5:spec:code_before_done).
    * - S2
      - A gate that asserts VALID when either comparator output is low does so while both outputs linger near mid-supply with microvolt overdrive, and the ripple goes on with an undecided upper bit, giving codes wrong by 8 LSB.
      - high
      - VALID, ONE and ZERO of ctl_comparator come from a metastability filter that responds only once OUTP and OUTN differ by more than a PMOS threshold.
-     - The comparator's metastability bench (rows split_at_valid and decisions_right, with the microvolt cases placed about the comparator's own trip point). Timing-bench cases with microvolt overdrive at each row's threshold come with ctl_adc5 (unbuilt:ctl_adc5:metastable_rows).
+     - The comparator's metastability bench (rows split_at_valid and decisions_right, with the microvolt cases placed about the comparator's own trip point). On the converter, the bench metastable bisects VIN on one transition of each row to a bracket of 4 uV about the converter's own trip point, and its row metastable_codes fails if any conversion gives a code other than the transition's two. Met on the schematic, pending until the converter is laid out (ctl_adc5:spec:metastable_codes).
+   * - B1
+     - The CI table was written in minutes on 8 cores; in CPU-minutes it exceeds the plan's 200, and a 2-core machine would miss the 120-minute stop.
+     - high
+     - The budget is held in CPU-minutes with one line per bench, and each part's measured CPU and wall time stands beside its line.
+     - The CI budget page, sections Parts of this CI run and Projection of the whole plan, from the run named there.
+   * - B2
+     - The fault ct_short_msb repeats the whole linearity row at three corners and two supplies, which the first count of conversions left out.
+     - high
+     - The fault has its own budget line and its conversions are counted.
+     - The projection line of the fault in the CI budget page. The fault itself needs the linearity bench (unbuilt:ctl_adc5:fault_ct_short_msb).
+   * - B3
+     - A chained code bench with a short track phase assumes small input steps, but the CA plates start every track phase at VSS, and the slowest step is near 20 LSB, not full scale.
+     - medium
+     - The code bench runs each code centre from the operating point. The timing bench measures settling through the whole 100 ns track phase from VSS to every code centre.
+     - The bench track at ss, 125 C, 2.7 V, row track_settling of at most 1/64 LSB, which prints the largest error and its input (page ctl_timing, section Verification). The code bench follows with the converter's layout.
+   * - B4
+     - The timing table summed to 100 ns against the 80 ns target, and its expected figure used a decision time far shorter than the drawn comparator's.
+     - medium
+     - Each row gets 14 ns, a 6 ns decision and 8 ns for the bit driver and settling, 80 ns in all.
+     - The timing bench prints the share of each part of CLK fall to DONE for its slowest input, and the page ctl_timing records them at ss, 125 C, 2.7 V against the plan's table.
+   * - B5
+     - Transitions resolved to 1/32 LSB and reported at bracket midpoints can print a DNL of 0.500 where the true width error is 0.529 LSB.
+     - low
+     - DNL and INL come from the bracket ends in the unfavourable direction, and widened brackets are counted.
+     - Tests of the linearity post script on tabulated brackets, with the linearity bench (ctl_adc5:spec:dnl in signoff/pending).

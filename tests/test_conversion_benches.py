@@ -274,3 +274,11 @@ def test_shares_without_a_strobe_are_refused():
     del case.values["strobe2_rise"]
     with pytest.raises(BenchError, match="strobe2_rise"):
         timing.shares(case)
+
+
+def test_the_decision_time_of_a_row():
+    assert metastable.decision_ns(stamped(), 3) == pytest.approx(13.0 - 11.6)
+    case = stamped()
+    del case.values["valid1_rise"]
+    with pytest.raises(BenchError, match="valid1_rise"):
+        metastable.decision_ns(case, 1)
