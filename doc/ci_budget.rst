@@ -82,6 +82,73 @@ One run of the offset bench on ctl_slice0 is one mismatch sample: nine or ten tr
 
 Extraction makes a slice run 1.7 times as long, against 1.5 for the comparator. The row offset_sigma needs 80 runs, 17.5 CPU-minutes at 13.1 s, within the plan's 20 CPU-minutes for the slice offset bench. The five balance benches only read the extracted netlists and take under a second each.
 
+Seconds per conversion of the converter
+---------------------------------------
+
+One conversion of ctl_adc5 is one ngspice process on the converter's schematic netlist, started from the operating point with CLK high and VIN applied, CLK falling at 1 ns (Architecture, section Build and CI). The operating point's own time is counted in each figure. The table gives the median CPU seconds of the ngspice process over 12 runs at each point and form: the inputs 0.5, 15.5, 31.5 and 15.984375 LSB, three times each, with the register's start state of the timing bench. The form to DONE stops the transient when DONE passes 90 % of VDD, at 32.3 to 33.0 ns at 2.7 V and at 24.5 to 25.0 ns at 3.6 V. The whole cycle runs to 200 ns. The operating point alone is a transient of 0.5 ns, before CLK falls. The saving is that of the form to DONE against the whole cycle. Wall time agrees with CPU time within 0.3 % in every run.
+
+Run: ``python3 benches/conversion_cost.py build/signoff/ctl_adc5.sim.timing_ss_hot ss_hot_vdd_2.7 ss_hot_vdd_3.6``, at the commit "Measure the seconds per conversion of ctl_adc5 from the operating point, to DONE and over a whole cycle", on the files that the run of the timing bench below left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - operating point alone
+     - to DONE
+     - whole 200 ns cycle
+     - saving
+   * - ss, 125 C, 2.7 V
+     - 3.60 s
+     - 8.99 s
+     - 25.73 s
+     - 65 %
+   * - ss, 125 C, 3.6 V
+     - 3.45 s
+     - 7.96 s
+     - 24.10 s
+     - 67 %
+   * - tt, 27 C, 2.7 V and 3.6 V
+     - not measured
+     - not measured
+     - not measured
+     -
+   * - ff, -40 C, 2.7 V and 3.6 V
+     - not measured
+     - not measured
+     - not measured
+     -
+
+Repeats of one input differ by up to 70 %, for example 6.90, 9.04 and 11.75 s to DONE at 31.5 LSB and 3.6 V, while other simulations shared the machine. Over both points the single runs span 2.61 to 4.76 s for the operating point alone, 6.09 to 11.75 s to DONE and 19.04 to 28.30 s for the whole cycle.
+
+The timing bench prints its own cost, its 36 conversions from the operating point to DONE, without the register's setup search. Each corner had its own ``--out``, because signoff sim empties its output folder first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - cost line of the timing bench
+     - run that made the figure
+   * - ss, 125 C, 2.7 V
+     - 36 conversions from the operating point to DONE, 300.2 CPU-s, 8.34 CPU-s each, 10.92 at most
+     - ``signoff sim signoff/ctl_adc5.toml timing --corner ss_hot -j 2 --out build/signoff/ctl_adc5.sim.timing_ss_hot``
+   * - ss, 125 C, 3.6 V
+     - 36 conversions from the operating point to DONE, 291.6 CPU-s, 8.10 CPU-s each, 10.73 at most
+     - the same run
+   * - tt, 27 C, 2.7 V
+     - none, the run stopped at its fourth conversion, centre_3
+     - ``signoff sim signoff/ctl_adc5.toml timing --corner tt -j 1 --out build/signoff/ctl_adc5.sim.timing_tt``
+   * - tt, 27 C, 3.6 V
+     - none, the run stopped at its first conversion, centre_0
+     - the same run
+   * - ff, -40 C, 2.7 V
+     - none, the run stopped at its second conversion, centre_1
+     - ``signoff sim signoff/ctl_adc5.toml timing --corner ff_cold -j 1 --out build/signoff/ctl_adc5.sim.timing_ff_cold``
+   * - ff, -40 C, 3.6 V
+     - none, the run stopped at its second conversion, centre_1
+     - the same run
+
+All three runs were made at the commit "Add the converter's timing, track-settling and microvolt benches, run as one ngspice process per conversion". At tt and ff the transient's operating point, with the .ic lines of the register's start state, does not converge: gmin stepping and source stepping fail and ngspice stops with "Transient op failed, timestep too small". The points tt and ff are therefore not measured. The five conversions that ended before the failures took 7.1 to 13.6 CPU-s each, so ss, 125 C is not known to be the slowest point.
+
 Parts of this CI run
 --------------------
 
@@ -122,30 +189,80 @@ The install step is short because the Debian packages were already present on th
 Projection of the whole plan
 ----------------------------
 
-The converter's benches need about 2,900 conversions (Design review of the architecture, finding R3). A pre-layout netlist of the converter's size took 5.7 s per 200 ns conversion at ss, 125 C, 2.7 V (the same finding). Extraction multiplied the comparator's run time by 1.5 (the solver table above), and a conversion that ends at DONE still simulates its 100 ns track phase and up to 80 ns of conversion, about 0.9 of the clock period. Taken together this gives about 7.7 s per extracted conversion.
+The projection follows the plan's CI table line by line (Architecture, section Build and CI). Parts already in CI take their figures from the CI run above. Each bench of the converter takes the number of conversions that the plan gives for it, times the seconds per conversion measured on the schematic at ss, 125 C, 2.7 V, the slowest point measured, times the extraction factor of 1.7 measured on the slice (section Seconds per run of the slice). That is 15.3 s per extracted conversion to DONE and 43.7 s per extracted whole cycle. Minutes on 8 cores divide CPU-minutes by the 7.1 busy cores of the signoff part of the CI run above.
 
 .. list-table::
    :header-rows: 1
 
-   * - part
-     - CPU-minutes
-     - minutes on 8 cores
-   * - comparator, install, build and pytest, as measured in the run above
-     - 16
-     - 2.6
-   * - slices, drc, lvs, pex, the offset bench of ctl_slice0 (80 runs) and the balance benches, as measured
-     - 21
-     - 3.4
-   * - converter conversions, 2,900 at 7.7 s
-     - 372
-     - 47
-   * - faults and primitives configuration, at the plan's budget of 18 minutes on 8 cores, on all 8 cores
-     - 102
-     - 13
+   * - part of CI
+     - plan's CPU-minutes
+     - projected CPU-minutes
+     - basis
+   * - install, layouts, netlists
+     - 3
+     - 0.4
+     - measured, 25.5 s in the CI run above
+   * - drc, lvs, pex of six cells, comparator benches, slice offset bench, balance benches
+     - 10, 18 and 20
+     - 36
+     - measured, 2,149 s in the CI run above
+   * - drc, lvs, pex of ctl_timing and ctl_adc5
+     - in the 10 above
+     - 10
+     - not measured, the plan's line for every cell
+   * - timing, 6 points of 36 conversions to DONE
+     - 8 with the track sweep
+     - 55
+     - 216 conversions at 15.3 s
+   * - track sweep, 32 runs of 116 ns at ss, 125 C, 2.7 V
+     - in the 8 above
+     - 23
+     - 32 runs at the whole-cycle figure of 43.7 s
+   * - power, 6 points x 16 whole cycles
+     - 14
+     - 70
+     - 96 cycles at 43.7 s
+   * - linearity, 6 points x 31 transitions x 6 conversions
+     - 30
+     - 284
+     - 1,116 conversions at 15.3 s
+   * - code bench, 40 samples x 32 conversions at tt
+     - 30
+     - 326
+     - 1,280 conversions at 15.3 s
+   * - fault ct_short_msb, rebuild, pex and one linearity run
+     - 35
+     - 289
+     - 1,116 conversions at 15.3 s, and the plan's 5 for the rebuild and pex
+   * - fault no_guard_ring and the own layout rules
+     - 2
+     - 2
+     - the plan's figure
+   * - primitives configuration
+     - 10
+     - 10
+     - the plan's figure
+   * - pytest
+     - 2
+     - 0.5
+     - measured, 29.4 s in the CI run above
+   * - metastable bench, not in the plan's table, 3 corners x 5 rows x 15 conversions
+     -
+     - 57
+     - 225 conversions at 15.3 s, 15 per row being the two bracket ends and 13 bisections to 4 uV
    * - total
-     - 511
-     - 66
+     - 182
+     - 1,164
+     - 164 minutes on 8 cores
 
-The run above gives the two measured lines in CPU time; their minutes on 8 cores split its 5 min 57 s in proportion.
+The projection breaks both bounds at the linearity line. The lines above it come to 195 CPU-minutes, and linearity brings the sum to 479 CPU-minutes, 67 minutes on 8 cores. The whole plan comes to 5.8 times the bound of 200 CPU-minutes. The figures of ss, 125 C stand for every point, although single conversions at tt and ff took up to 13.6 CPU-s (section Seconds per conversion of the converter), so the projection may be low.
 
-The projection exceeds both bounds, 200 CPU-minutes and 60 minutes on 8 cores, by a factor of about 2.6 in CPU time. The conversions dominate. The figure per extracted conversion is an estimate from a pre-layout run and one extraction factor. The extracted slice runs 1.7 times as long as its schematic (section Seconds per run of the slice), a little more than the factor of 1.5 in the estimate. The estimate is replaced by a measurement of the converter, and the benches or the partition of the design change before the converter's benches enter CI. The levers that the plan names are ending a linearity run when its deciding row has decided, which cuts most of a conversion's simulated time, and chaining the code bench's conversions at the fastest clock that the corner allows. A further lever, not in the plan, is running a row's bisections on its slice alone with the upper rows' decisions held fixed.
+A whole cycle of the schematic takes 25.7 s at ss, 125 C, 2.7 V, 4.5 times the 5.7 s of the pre-layout netlist on which the plan rests. The transient of a conversion to DONE, the figure to DONE less the operating point alone, costs 0.16 s per simulated ns on the schematic and 0.28 s extracted, against the plan's 0.043 s. The operating point alone, netlist reading included, is 40 % of a conversion to DONE.
+
+Ending conversions at DONE is already in these figures. With the operating point removed from every conversion as well, the transients of the linearity bench, the code bench and the ct_short_msb fault, 3,512 conversions at 9.2 s extracted, still come to 536 CPU-minutes. These bench forms have to change:
+
+- linearity and the ct_short_msb fault decide each bisection step on less than the whole converter, such as a row's bisection on its slice alone with the upper rows' decisions held fixed, whose transient of 16 ns takes 1.4 s extracted (section Seconds per run of the slice), and end a run when the row that decides its transition has decided
+- the code bench and the timing bench run each sample or point as one ngspice run that loops over its inputs with alterparam and reset, as the plan gives, so that the netlist is read once
+- the power bench runs its 16 cycles as one transient from one operating point
+
+How much of the 3.5 s of the operating point alone the looped runs save is not measured yet. The power bench's cycles are its measurement and cannot be shortened. Without their operating points its 96 cycles still take 60 CPU-minutes extracted, against the plan's 14, which leaves the other lines less than the plan gives them.
