@@ -22,7 +22,6 @@ LOAD = "100f"
 SOURCE_OHMS = "1k"
 STEP_NS = 0.1
 SETTLED = 0.1
-REGISTER = "xdut.xtiming.xbit{bit}.s"
 STROBE = "xdut.xtiming.ck"
 D0_INPUT = "xdut.one0"
 NUMBER = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
@@ -38,7 +37,6 @@ class Conversion:
 
     label: str
     volts: float
-    start: int
     values: dict = field(default_factory=dict)
     cpu_s: float = 0.0
     wall_s: float = 0.0
@@ -66,14 +64,6 @@ def read_supply(text):
 
 def model_code(volts, vdd):
     return convert(volts, vdd)[0]
-
-
-def start_state(codes):
-    """A register state that differs from every code in codes by as many bits as can be, so its outputs must move."""
-    def distance(state):
-        return min(bin(state ^ code).count("1") for code in codes)
-
-    return max(range(2 ** BITS), key=lambda state: (distance(state), -state))
 
 
 def is_hierarchical(netlist):
@@ -116,11 +106,6 @@ def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, stop_at_done=T
         "Xdut VIN CLK D4 D3 D2 D1 D0 DONE VDD VSS ctl_adc5",
     ]
     lines += [f"Cload_{pin} {pin} 0 {LOAD}" for pin in ["D4", "D3", "D2", "D1", "D0", "DONE"]]
-
-    # the register starts from a known state, so that its outputs must move
-    for bit in range(BITS):
-        level = 0.0 if conversion.start >> bit & 1 else vdd
-        lines.append(f".ic v({node(REGISTER.format(bit=bit), hierarchical)})={level}")
 
     lines += [".control", "set num_threads=1"]
     if stop_at_done:
@@ -209,37 +194,34 @@ def code_of(conversion, vdd):
 
 
 def settled_ns(conversion, vdd):
-    """When the last output bit that moved came within 10 % of its final rail, in ns from t = 0."""
+    """When the last output bit came within 10 % of its final rail, in ns from t = 0.
+
+    A bit that never left that band counts from t = 0, since the register's state from the
+    operating point may already hold it.
+    """
     code = code_of(conversion, vdd)
-    moved = []
+    times = [0.0]
     for bit in range(BITS):
-        final = code >> bit & 1
-        if final == conversion.start >> bit & 1:
-            continue
-        key = f"d{bit}_up" if final else f"d{bit}_down"
-        if key not in conversion.values:
-            raise BenchError(f"{conversion.label}: D{bit} ends at {final} but never crossed into its band")
-        moved.append(conversion.values[key] * 1e9)
-    if not moved:
-        raise BenchError(f"{conversion.label}: no output bit moved from the register's start state")
-    return max(moved)
+        key = f"d{bit}_up" if code >> bit & 1 else f"d{bit}_down"
+        times.append(conversion.values.get(key, 0.0) * 1e9)
+    return max(times)
 
 
 def figures(conversion, vdd):
-    """Input-to-code time and the margins of one conversion, in ns."""
+    """The code, the register's strobe, the settling of the code and the margins of one conversion, in ns."""
     values = conversion.values
     if "done_rise" not in values:
         raise_late(conversion)
     if "strobe_rise" not in values:
         raise BenchError(f"{conversion.label}: the register's strobe never rose")
     code = code_of(conversion, vdd)
-    last = settled_ns(conversion, vdd)
     done = values["done_rise"] * 1e9
     found = {
         "code": code,
-        "t_conv_ns": last - sampling_edge_ns(),
+        "strobe_ns": values["strobe_rise"] * 1e9,
+        "settled_ns": settled_ns(conversion, vdd),
+        "done_ns": done,
         "done_margin_ns": clock_rise_ns() - done,
-        "code_lead_ns": done - last,
     }
     if code & 1:
         if "d0_input_rise" not in values:
@@ -248,14 +230,34 @@ def figures(conversion, vdd):
     return found
 
 
+def settling(found, clock_to_output_ns):
+    """Fill in t_conv_ns and code_lead_ns of every conversion.
+
+    The register holds a state from the operating point that may equal some bits of the new
+    code, so the code counts as settled no earlier than the strobe plus the register's
+    clock-to-output time, which is what a change of every bit would take.
+    """
+    if not clock_to_output_ns > 0:
+        raise BenchError(f"the register's clock-to-output time is {clock_to_output_ns}")
+    for one in found:
+        settled = max(one["settled_ns"], one["strobe_ns"] + clock_to_output_ns)
+        one["t_conv_ns"] = settled - sampling_edge_ns()
+        one["code_lead_ns"] = one["done_ns"] - settled
+
+
 def raise_late(conversion):
     end = conversion.values.get("end_ns", float("nan"))
     raise BenchError(f"{conversion.label}: DONE did not rise in the {end:.1f} ns simulated, "
                      f"and CLK rises at {clock_rise_ns():.2f} ns")
 
 
-def register_setup_ns(folder, header, netlist):
-    """The output register's setup time, by the bisection of benches/register.sp on the netlist's ctl_timing."""
+def register_timing(folder, header, netlist):
+    """The output register's setup time and its clock-to-output time at the rated load, in ns.
+
+    benches/register.sp finds them on the netlist's ctl_timing: the setup time by bisection on
+    the arrival of D4, the clock-to-output time from the strobe to D4 rising through 90 % of VDD
+    with the data well ahead of the strobe.
+    """
     if not re.search(r"(?im)^\.subckt\s+ctl_timing\b", Path(netlist).read_text()):
         raise BenchError(f"{netlist} holds no subcircuit ctl_timing, whose register the setup search needs")
     body = (ROOT / "benches" / "register.sp").read_text().split("\n", 1)[1]
@@ -270,13 +272,17 @@ def register_setup_ns(folder, header, netlist):
     Path(folder, "register.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"the register's setup search failed; see {folder}/register.log")
-    found = re.findall(r"(?m)^setup_ns\s+=\s+(\S+)\s*$", done.stdout)
+    return tuple(read_one(done.stdout, name, folder) for name in ("setup_ns", "clock_to_output_ns"))
+
+
+def read_one(text, name, folder):
+    found = re.findall(rf"(?m)^{name}\s+=\s+(\S+)\s*$", text)
     if len(found) != 1:
-        raise BenchError(f"the register's setup search printed {len(found)} setup_ns lines; see {folder}/register.log")
+        raise BenchError(f"the register's search printed {len(found)} {name} lines; see {folder}/register.log")
     try:
         return float(found[0])
     except ValueError:
-        raise BenchError(f"setup_ns = {found[0]!r} is not a number") from None
+        raise BenchError(f"{name} = {found[0]!r} is not a number") from None
 
 
 def environment():

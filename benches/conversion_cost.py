@@ -8,14 +8,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import BenchError, Conversion, run, start_state  # noqa: E402
+from conversion import BenchError, Conversion, run  # noqa: E402
 
-# (label, input in LSB, codes that are right)
+# (label, input in LSB)
 INPUTS = [
-    ("centre_0", Fraction(1, 2), {0}),
-    ("centre_15", Fraction(31, 2), {15}),
-    ("centre_31", Fraction(63, 2), {31}),
-    ("below_16", 16 - Fraction(1, 64), {15, 16}),
+    ("centre_0", Fraction(1, 2)),
+    ("centre_15", Fraction(31, 2)),
+    ("centre_31", Fraction(63, 2)),
+    ("below_16", 16 - Fraction(1, 64)),
 ]
 
 # form: (ends at DONE, stop in ns)
@@ -84,9 +84,9 @@ def measure(simulation, point, repeat, output):
 
     # repeats outermost, so that a change of load on the machine reaches every form alike
     for _ in range(repeat):
-        for label, lsb, right in INPUTS:
+        for label, lsb in INPUTS:
             for form, (at_done, stop_ns) in FORMS.items():
-                conversion = Conversion(f"{point}_{label}", float(lsb * Fraction(vdd) / 32), start_state(sorted(right)))
+                conversion = Conversion(f"{point}_{label}", float(lsb * Fraction(vdd) / 32))
                 run(conversion, vdd, Path(output, point, form), header.resolve(), cells.resolve(), stop_ns, at_done)
                 check_end(conversion, form)
                 runs[form].setdefault(label, []).append(conversion)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import BenchError, Conversion, code_of, environment, read_supply, run, start_state  # noqa: E402
+from conversion import BenchError, Conversion, code_of, environment, read_supply, run  # noqa: E402
 
 from ctl.model import transition  # noqa: E402
 
@@ -78,7 +78,7 @@ def main():
     decisions = {}
 
     def convert(label, volts, codes):
-        conversion = run(Conversion(label, volts, start_state(codes)), vdd, folder, header, netlist, STOP_NS)
+        conversion = run(Conversion(label, volts), vdd, folder, header, netlist, STOP_NS)
         if "done_rise" not in conversion.values:
             raise BenchError(f"{label}: DONE did not rise")
         decisions[label] = decision_ns(conversion, int(label[3]))

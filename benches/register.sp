@@ -1,4 +1,4 @@
-ctl_timing output register setup time, by bisection on the arrival of D4 before the register's strobe
+ctl_timing output register setup time, by bisection on the arrival of D4 before the register's strobe, and its clock-to-output time
 
 * ZERO0 rises at 10 ns and clocks the register through the DONE path; ONE4 rises at 10 ns + arrival/100 ns.
 * Keep arrival a whole number, because alterparam rounds the value it carries to six digits.
@@ -42,6 +42,7 @@ while runs < most_runs
   tran 20p 16n
   meas tran strobe WHEN v(xdut.ck)=vdd/2 RISE=1
   meas tran data WHEN v(one4)=vdd/2 RISE=1
+  meas tran output WHEN v(d4)=0.9*vdd RISE=1
   let last = length(time) - 1
   let supply = v(vdd)[last]
   let level = v(d4)[last] / supply
@@ -50,6 +51,7 @@ while runs < most_runs
   let level = {$run}.level
   let strobe = {$run}.strobe
   let data = {$run}.data
+  let output = {$run}.output
   destroy $run
   let runs = runs + 1
   if level > 0.9
@@ -72,6 +74,7 @@ while runs < most_runs
     end
     let early_found = 1
     let setup_early = strobe - data
+    let clock_to_output = output - strobe
     let arrival = late
     continue
   end
@@ -100,5 +103,7 @@ if late - early > 1
   quit 1
 end
 let setup_ns = setup_early * 1e9
+let clock_to_output_ns = clock_to_output * 1e9
 print setup_ns
+print clock_to_output_ns
 .endc

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from conversion import (BenchError, Conversion, clock_rise_ns, environment, figures, model_code,  # noqa: E402
-                        read_supply, register_setup_ns, run, sampling_edge_ns, start_state)
+                        read_supply, register_timing, run, sampling_edge_ns, settling)
 
 # the transitions into code 16, which the MSB row decides, and into code 1, which the LSB row decides
 BESIDE = [16, 1]
@@ -28,10 +28,11 @@ def cases(vdd):
     return found
 
 
-def judge(results, setup_ns):
-    """The bench's figures from (label, input, right codes, figures of the conversion) and the register's setup time."""
+def judge(results, setup_ns, clock_to_output_ns):
+    """The bench's figures from (label, input, right codes, figures of the conversion) and the register's timing."""
     if not results:
         raise BenchError("no conversion was run")
+    settling([result[3] for result in results], clock_to_output_ns)
     worst = max(results, key=lambda result: result[3]["t_conv_ns"])
     setups = [result[3]["d0_setup_ns"] for result in results if "d0_setup_ns" in result[3]]
     if not setups:
@@ -45,6 +46,7 @@ def judge(results, setup_ns):
         "register_setup_ns": setup_ns,
         "d0_slack_ns": min(setups) - setup_ns,
         "codes_right": 0 if wrong else 1,
+        "clock_to_output_ns": clock_to_output_ns,
     }, worst, wrong
 
 
@@ -75,23 +77,25 @@ def main():
     results, seconds, parts = [], [], {}
     for label, lsb, right in cases(vdd):
         volts = float(lsb * Fraction(vdd) / 32)
-        conversion = Conversion(label, volts, start_state(sorted(right)))
+        conversion = Conversion(label, volts)
         run(conversion, vdd, folder, header, netlist, STOP_NS)
         found = figures(conversion, vdd)
         results.append((label, lsb, right, found))
         parts[label] = shares(conversion)
         seconds.append(conversion.cpu_s)
-        print(f"{label}: input {float(lsb):.6f} LSB, code {found['code']}, t_conv {found['t_conv_ns']:.3f} ns, "
-              f"DONE {clock_rise_ns() - found['done_margin_ns']:.3f} ns, {conversion.cpu_s:.2f} CPU-s")
-    values, worst, wrong = judge(results, register_setup_ns(folder, header, netlist))
+        print(f"{label}: input {float(lsb):.6f} LSB, code {found['code']}, strobe {found['strobe_ns']:.3f} ns, "
+              f"DONE {found['done_ns']:.3f} ns, {conversion.cpu_s:.2f} CPU-s")
+    values, worst, wrong = judge(results, *register_timing(folder, header, netlist))
+    for label, lsb, right, found in results:
+        print(f"{label}: t_conv {found['t_conv_ns']:.3f} ns, last bit settled {found['settled_ns']:.3f} ns")
     for label, lsb, right, found in wrong:
         print(f"wrong code: {label} at {float(lsb):.6f} LSB gave {found['code']}, the model allows {sorted(right)}")
     print(f"slowest: {worst[0]} at {float(worst[1]):.6f} LSB")
     for part, value in parts[worst[0]].items():
         print(f"share of {worst[0]}: {part} {value:.3f} ns")
-    settling = [label for label in parts if PLATES in parts[label]]
-    if settling:
-        slowest = max(settling, key=lambda label: parts[label][PLATES])
+    measured = [label for label in parts if PLATES in parts[label]]
+    if measured:
+        slowest = max(measured, key=lambda label: parts[label][PLATES])
         print(f"slowest plates: {slowest}, {PLATES} {parts[slowest][PLATES]:.3f} ns")
     print(f"cost: {len(seconds)} conversions from the operating point to DONE, {sum(seconds):.1f} CPU-s, "
           f"{sum(seconds) / len(seconds):.2f} CPU-s each, {max(seconds):.2f} at most")

@@ -64,7 +64,7 @@ def main():
         volts = lsb * vdd / 32
         if model_code(volts, vdd) != code:
             raise BenchError(f"the model gives code {model_code(volts, vdd)} at the centre of code {code}")
-        conversion = run(Conversion(f"track_{code}", volts, 0), vdd, folder, header, netlist, STOP_NS,
+        conversion = run(Conversion(f"track_{code}", volts), vdd, folder, header, netlist, STOP_NS,
                          stop_at_done=False, stimulus=stimulus, measures=lines)
         found.append((conversion.label, lsb, errors(conversion, vdd)))
         print(f"{conversion.label}: input {lsb} LSB, errors " + " ".join(f"{e:+.5f}" for e in found[-1][2]) + " LSB")

@@ -22,11 +22,11 @@ def finished(code, start, settle_ns=30.0, done_ns=32.0, strobe_ns=29.0, d0_input
     if code & 1:
         values["d0_input_rise"] = d0_input_ns * 1e-9
     for bit in range(conversion.BITS):
-        final = code >> bit & 1
+        final, first = code >> bit & 1, start >> bit & 1
         values[f"d{bit}_final"] = VDD if final else 1e-6
-        if final != start >> bit & 1:
+        if final != first:
             values[f"d{bit}_up" if final else f"d{bit}_down"] = settle_ns * 1e-9
-    return Conversion(label, 1.0, start, values)
+    return Conversion(label, 1.0, values)
 
 
 def test_the_code_is_read_from_the_rails():
@@ -56,29 +56,27 @@ def test_the_last_bit_to_settle_sets_the_time(first, second):
     assert conversion.settled_ns(case, VDD) == pytest.approx(31.5)
 
 
-def test_a_bit_that_moved_without_crossing_into_its_band_is_refused():
+def test_a_bit_that_never_left_its_band_counts_from_the_start():
+    assert conversion.settled_ns(finished(5, 5), VDD) == 0.0
     case = finished(3, 0)
     del case.values["d1_up"]
-    with pytest.raises(BenchError, match="D1 ends at 1 but never crossed"):
-        conversion.settled_ns(case, VDD)
-
-
-def test_a_register_that_never_moved_is_refused():
-    with pytest.raises(BenchError, match="no output bit moved"):
-        conversion.settled_ns(finished(5, 5), VDD)
+    assert conversion.settled_ns(case, VDD) == pytest.approx(30.0)
 
 
 def test_the_figures_of_one_conversion():
     found = conversion.figures(finished(21, 10, settle_ns=30.0, done_ns=32.0, strobe_ns=29.0, d0_input_ns=27.0), VDD)
     assert found["code"] == 21
-    assert found["t_conv_ns"] == pytest.approx(30.0 - 1.05)
+    assert found["settled_ns"] == pytest.approx(30.0)
     assert found["done_margin_ns"] == pytest.approx(101.05 - 32.0)
-    assert found["code_lead_ns"] == pytest.approx(2.0)
     assert found["d0_setup_ns"] == pytest.approx(2.0)
+    conversion.settling([found], 0.5)
+    assert found["t_conv_ns"] == pytest.approx(30.0 - 1.05)
+    assert found["code_lead_ns"] == pytest.approx(2.0)
 
 
 def test_a_code_that_settles_after_done_gives_a_negative_lead():
     found = conversion.figures(finished(6, 9, settle_ns=32.001, done_ns=32.0), VDD)
+    conversion.settling([found], 0.5)
     assert found["code_lead_ns"] == pytest.approx(-0.001)
     assert "d0_setup_ns" not in found
 
@@ -86,6 +84,26 @@ def test_a_code_that_settles_after_done_gives_a_negative_lead():
 def test_done_after_the_clock_gives_a_negative_margin():
     found = conversion.figures(finished(6, 9, settle_ns=101.0, done_ns=101.06), VDD)
     assert found["done_margin_ns"] == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("settle, clock_to_output, settled", [(30.2, 1.5, 30.5), (30.7, 1.5, 30.7), (30.5, 1.2, 30.5)])
+def test_the_code_settles_no_sooner_than_the_register_allows(settle, clock_to_output, settled):
+    found = conversion.figures(finished(6, 9, settle_ns=settle, strobe_ns=29.0, done_ns=32.0), VDD)
+    conversion.settling([found], clock_to_output)
+    assert found["t_conv_ns"] == pytest.approx(settled - 1.05)
+    assert found["code_lead_ns"] == pytest.approx(32.0 - settled)
+
+
+def test_a_code_equal_to_the_register_start_takes_the_clock_to_output_time():
+    found = conversion.figures(finished(31, 31, strobe_ns=29.4, done_ns=32.0), VDD)
+    conversion.settling([found], 1.5)
+    assert found["t_conv_ns"] == pytest.approx(29.4 + 1.5 - 1.05)
+
+
+@pytest.mark.parametrize("clock_to_output", [0.0, -1.0, float("nan")])
+def test_a_clock_to_output_time_that_is_not_positive_is_refused(clock_to_output):
+    with pytest.raises(BenchError, match="clock-to-output"):
+        conversion.settling([conversion.figures(finished(6, 9), VDD)], clock_to_output)
 
 
 def test_a_conversion_without_done_is_refused():
@@ -107,12 +125,6 @@ def test_missing_or_garbled_measures_are_refused():
         conversion.read_values("d0_final = 1\n", "case")
     with pytest.raises(BenchError, match="not a number"):
         conversion.read_values("end_ns = 3.2.1\n", "case")
-
-
-@pytest.mark.parametrize("codes, least", [((21,), 5), ((15, 16), 2), ((0, 1), 4)])
-def test_the_register_starts_away_from_every_expected_code(codes, least):
-    state = conversion.start_state(codes)
-    assert min(bin(state ^ code).count("1") for code in codes) == least
 
 
 def test_inner_nodes_are_named_for_both_netlists():
@@ -138,8 +150,8 @@ def test_the_timing_inputs():
     assert beside["above_1"] == (1 + Fraction(1, 64), {0, 1})
 
 
-def result(label, t_conv, margin=50.0, lead=1.0, setup=None, code=3, right=(3,)):
-    found = {"code": code, "t_conv_ns": t_conv, "done_margin_ns": margin, "code_lead_ns": lead}
+def result(label, settled, margin=50.0, done=32.0, setup=None, code=3, right=(3,), strobe=29.0):
+    found = {"code": code, "strobe_ns": strobe, "settled_ns": settled, "done_ns": done, "done_margin_ns": margin}
     if setup is not None:
         found["d0_setup_ns"] = setup
     return (label, Fraction(1), set(right), found)
@@ -147,27 +159,28 @@ def result(label, t_conv, margin=50.0, lead=1.0, setup=None, code=3, right=(3,))
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_timing_figures_take_the_worst_of_every_input(order):
-    results = [result("a", 30.0, margin=60.0, lead=1.5, setup=0.9), result("b", 31.0, margin=59.0, lead=1.2, setup=1.1)]
-    values, worst, wrong = timing.judge(results[::order], 0.3)
+    results = [result("a", 31.05, margin=60.0, done=32.55, setup=0.9), result("b", 32.05, margin=59.0, done=33.25, setup=1.1)]
+    values, worst, wrong = timing.judge(results[::order], 0.3, 0.5)
     assert values == pytest.approx({"t_conv_ns": 31.0, "done_margin_ns": 59.0, "code_lead_ns": 1.2, "d0_setup_ns": 0.9,
-                                    "register_setup_ns": 0.3, "d0_slack_ns": 0.6, "codes_right": 1})
+                                    "register_setup_ns": 0.3, "d0_slack_ns": 0.6, "codes_right": 1,
+                                    "clock_to_output_ns": 0.5})
     assert worst[0] == "b" and not wrong
 
 
 def test_one_wrong_code_clears_codes_right():
-    values, _, wrong = timing.judge([result("a", 30.0, setup=1.0), result("b", 30.0, code=5, right=(3, 4))], 0.3)
+    values, _, wrong = timing.judge([result("a", 30.0, setup=1.0), result("b", 30.0, code=5, right=(3, 4))], 0.3, 0.5)
     assert values["codes_right"] == 0 and [w[0] for w in wrong] == ["b"]
 
 
 def test_timing_without_any_d0_setup_or_any_run_is_refused():
     with pytest.raises(BenchError, match="setup of D0"):
-        timing.judge([result("a", 30.0)], 0.3)
+        timing.judge([result("a", 30.0)], 0.3, 0.5)
     with pytest.raises(BenchError, match="no conversion"):
-        timing.judge([], 0.3)
+        timing.judge([], 0.3, 0.5)
 
 
 def test_a_d0_margin_just_short_of_the_setup_time_gives_negative_slack():
-    values, _, _ = timing.judge([result("a", 30.0, setup=0.299)], 0.3)
+    values, _, _ = timing.judge([result("a", 30.0, setup=0.299)], 0.3, 0.5)
     assert values["d0_slack_ns"] == pytest.approx(-0.001)
 
 
@@ -175,7 +188,17 @@ def test_a_netlist_without_the_register_is_refused(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt ctl_adc5 VIN\n.ends\n")
     with pytest.raises(BenchError, match="no subcircuit ctl_timing"):
-        conversion.register_setup_ns(tmp_path, tmp_path / "header.spice", path)
+        conversion.register_timing(tmp_path, tmp_path / "header.spice", path)
+
+
+def test_the_register_figures_are_read_once_each(tmp_path):
+    assert conversion.read_one("setup_ns = 0.25\nclock_to_output_ns = 0.7\n", "setup_ns", tmp_path) == 0.25
+    with pytest.raises(BenchError, match="2 setup_ns lines"):
+        conversion.read_one("setup_ns = 0.25\nsetup_ns = 0.3\n", "setup_ns", tmp_path)
+    with pytest.raises(BenchError, match="0 clock_to_output_ns lines"):
+        conversion.read_one("setup_ns = 0.25\n", "clock_to_output_ns", tmp_path)
+    with pytest.raises(BenchError, match="not a number"):
+        conversion.read_one("setup_ns = abc\n", "setup_ns", tmp_path)
 
 
 def quantizer(trip, wrong_at=None):
@@ -225,7 +248,7 @@ def tracked(errors_lsb, start=0.0):
     volts = 1.0
     for row, error in enumerate(errors_lsb):
         values[f"plates{row}"] = volts - error * VDD / 32
-    return Conversion("track", volts, 0, values)
+    return Conversion("track", volts, values)
 
 
 def test_the_track_error_of_every_row():
@@ -256,7 +279,7 @@ def stamped():
     times = {"hold_rise": 4.6, "strobe4_rise": 7.4, "valid4_rise": 9.0, "strobe3_rise": 11.6, "valid3_rise": 13.0,
              "strobe2_rise": 15.9, "valid2_rise": 17.5, "strobe1_rise": 20.4, "valid1_rise": 22.0,
              "strobe0_rise": 25.0, "valid0_rise": 27.2, "done_rise": 32.3, "plate_settled": 10.5}
-    return Conversion("case", 1.0, 0, {name: value * 1e-9 for name, value in times.items()})
+    return Conversion("case", 1.0, {name: value * 1e-9 for name, value in times.items()})
 
 
 def test_the_shares_of_one_conversion():

@@ -51,7 +51,7 @@ def finished(form, end_ns, done=True):
     values = {"end_ns": end_ns}
     if done:
         values["done_rise"] = 33e-9
-    return Conversion(form, 1.0, 0, values)
+    return Conversion(form, 1.0, values)
 
 
 def test_every_form_runs_each_input_at_each_repeat(tmp_path, monkeypatch):
@@ -59,7 +59,7 @@ def test_every_form_runs_each_input_at_each_repeat(tmp_path, monkeypatch):
     runs = conversion_cost.measure(simulation(tmp_path / "sim"), POINT, 2, tmp_path / "out")
     assert set(runs) == {"operating_point", "done", "cycle"}
     for by_input in runs.values():
-        assert sorted(by_input) == sorted(label for label, _, _ in conversion_cost.INPUTS)
+        assert sorted(by_input) == sorted(label for label, _ in conversion_cost.INPUTS)
         assert all(len(conversions) == 2 for conversions in by_input.values())
     assert runs["done"]["below_16"][0].volts == pytest.approx(15.984375 * 2.7 / 32)
 
@@ -117,7 +117,7 @@ def test_a_cycle_without_done_fails():
 
 @pytest.mark.parametrize("cpu, wall", [([1.0, 5.0, 2.0], [3.0, 0.5, 9.0]), ([2.0, 5.0, 1.0], [9.0, 0.5, 3.0])])
 def test_the_median_is_taken_in_either_order(cpu, wall):
-    conversions = [Conversion("case", 1.0, 0, cpu_s=c, wall_s=w) for c, w in zip(cpu, wall)]
+    conversions = [Conversion("case", 1.0, cpu_s=c, wall_s=w) for c, w in zip(cpu, wall)]
     assert conversion_cost.summary(conversions) == (2.0, 3.0)
 
 
