@@ -38,6 +38,9 @@ def judge(results, setup_ns, clock_to_output_ns):
     if not setups:
         raise BenchError("no conversion ended with D0 = 1, so the setup of D0 was never measured")
     wrong = [result for result in results if result[3]["code"] not in result[2]]
+    margins = [result[3]["plates_margin_ns"] for result in results if "plates_margin_ns" in result[3]]
+    if not margins:
+        raise BenchError("no conversion took the C4 plates to VSS, so their settling was never measured")
     return {
         "t_conv_ns": worst[3]["t_conv_ns"],
         "done_margin_ns": min(result[3]["done_margin_ns"] for result in results),
@@ -47,6 +50,7 @@ def judge(results, setup_ns, clock_to_output_ns):
         "d0_slack_ns": min(setups) - setup_ns,
         "codes_right": 0 if wrong else 1,
         "clock_to_output_ns": clock_to_output_ns,
+        "plates_margin_ns": min(margins),
     }, worst, wrong
 
 
@@ -82,6 +86,8 @@ def main():
         found = figures(conversion, vdd)
         results.append((label, lsb, right, found))
         parts[label] = shares(conversion)
+        if PLATES in parts[label]:
+            found["plates_margin_ns"] = parts[label]["VALID4 to STROBE3"] - parts[label][PLATES]
         seconds.append(conversion.cpu_s)
         print(f"{label}: input {float(lsb):.6f} LSB, code {found['code']}, strobe {found['strobe_ns']:.3f} ns, "
               f"DONE {found['done_ns']:.3f} ns, {conversion.cpu_s:.2f} CPU-s")

@@ -1,7 +1,7 @@
 ctl_timing
 ==========
 
-ctl_timing makes every phase of the converter from CLK, fires the comparators of the five rows in turn, and holds the output code in a register that DONE announces. It is built of eight gate cells of sg13_hv_nmos and sg13_hv_pmos devices, which xschem/logic.py types out together with the cell's schematic.
+ctl_timing makes every phase of the converter from CLK, fires the comparators of the five rows in turn, and holds the output code in a register that DONE announces. It is built of nine gate cells of sg13_hv_nmos and sg13_hv_pmos devices, which xschem/logic.py types out together with the cell's schematic.
 
 Design
 ------
@@ -36,11 +36,11 @@ CLK high is the track phase, and its falling edge is the sampling instant. Two s
      - rises once the CA and CT plates have settled at VSS
      - falls with RST_B
    * - STROBEk, k from 3 down to 0
-     - AND of RST_B and VALID(k+1) delayed by a long delay cell
+     - AND of RST_B and VALID(k+1) delayed by the longest delay cell
      - rises once row k+1 has decided and every lower row has settled
      - falls with RST_B
 
-The ripple delays stand in ctl_timing, as the plan's cell list has it. Each covers the bit latch, the bit driver and the settling of the Cj plates of every lower row after a row has decided. Every strobe is gated by RST_B, so all comparators reset together at the start of track, before CLEAR clears the bit latches.
+The ripple delays stand in ctl_timing, as the plan's cell list has it. Each covers the bit latch, the bit driver and the settling of the Cj plates of every lower row after a row has decided, with about twice the time that the C4 plates of row 0 take. Delays of 2 um devices, as first drawn, left only 1.3 to 1.4 times that time at every corner (section Budget of the conversion). Every strobe is gated by RST_B, so all comparators reset together at the start of track, before CLEAR clears the bit latches.
 
 The register is five positive-edge master-slave flip-flops with clocked feedback, so it holds its code statically. It is clocked by an internal strobe CK, never by the DONE pin. CK rises after either rail of bit latch 0 has risen, through a NOR, an inverter, a short delay cell and the two clock buffers, so that D0 reaches the register ahead of CK by more than the register's setup time. The register takes D[4:0] from the ONE rails. DONE rises after CK through a long delay cell and two inverters, later than the register's slowest clock-to-output time at the rated load, so a user register clocked by DONE stores the new code. CK and DONE fall when CLEAR clears bit latch 0 at the start of track, and the register keeps its code until the next CK.
 
@@ -112,7 +112,10 @@ Circuit
      - the two clock copies, the register's setup delay
    * - ctl_delay
      - two inverters of NMOS 0.5 um and PMOS 1 um, 2 um long
-     - start delay, the four ripple delays, the DONE delay
+     - start delay, DONE delay
+   * - ctl_delay_long
+     - two inverters of NMOS 0.5 um and PMOS 1 um, 2.5 um long
+     - the four ripple delays
    * - ctl_dff
      - 18 devices: two transmission gates, two clocked feedback loops and an output inverter of 2 um and 4 um
      - the register
@@ -120,4 +123,128 @@ Circuit
 Layout
 ------
 
-ctl/timing.py flattens the 41 gate instances into their 196 devices and lays them out as one strip, each gate's NMOS above its PMOS, from left to right in the netlist's order. The NMOS stand in one ptap ring and the PMOS in one N-well with an ntap ring, and the 99 signal nets are packed into six shared rows of the channel between VDD and VSS tracks that run the whole strip (molcap, section on channels). The strip is 322.34 um long and 20.17 um high, 6,501.6 um2, from ``signoff run signoff/ctl_adc5.toml --only drc,lvs,pex`` at the commit "Lay out ctl_timing as one strip of its gates' devices with a channel of packed shared rows", which passes drc, lvs and pex. It is long and low so that it can stand along the row of the five slices.
+ctl/timing.py flattens the 41 gate instances into their 196 devices and lays them out as one strip, each gate's NMOS above its PMOS, from left to right in the netlist's order. The NMOS stand in one ptap ring and the PMOS in one N-well with an ntap ring, and the 99 signal nets are packed into six shared rows of the channel between VDD and VSS tracks that run the whole strip (molcap, section on channels). The strip is 326.34 um long and 20.17 um high, 6,582.3 um2, from ``signoff run signoff/ctl_adc5.toml --only drc,lvs,pex`` at the commit "Lengthen the ripple delays to about twice the settling of the Cj plates, and hold that margin in a row of its own", which passes drc, lvs and pex. It is long and low so that it can stand along the row of the five slices.
+
+Verification
+------------
+
+The converter's schematic ctl_adc5 holds the five slices and ctl_timing. Three command benches run it, each conversion in its own one-thread ngspice process (benches/conversion.py). A conversion starts from the operating point with CLK high and VIN applied through 1 kOhm, so the track phase has settled at t = 0. CLK falls at 1 ns, at 5 MHz and 50 % duty, and rises again at 101.05 ns. D4 to D0 and DONE each carry the rated load, and the run stops once DONE has risen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - inputs
+     - rows
+   * - timing (benches/timing.py)
+     - the 32 code centres, and 1/64 LSB either side of the transition into code 16, which the MSB row decides, and of the transition into code 1, which the LSB row decides
+     - t_conv, done_before_clock, code_before_done, d0_setup, plates_before_strobe, codes_right
+   * - track (benches/track.py)
+     - the 32 code centres, at ss, 125 C, 2.7 V only
+     - track_settling
+   * - metastable (benches/metastable.py)
+     - a bisection on one transition of each row, into codes 16, 24, 20, 18 and 17
+     - metastable_codes
+
+t_conv runs from CLK falling through VDD/2 to the last bit of D[4:0] settling within 10 % of its rail. The register holds a state from the operating point, which may already equal some bits of the new code, so the code counts as settled no earlier than the register's strobe plus its clock-to-output time. The timing bench finds the register's setup time and clock-to-output time at the rated load by a bisection on the arrival of D4 (benches/register.sp) on the same netlist, corner and supply. d0_setup is the time by which D0 settles within 10 % of VDD before the strobe, less that setup time. plates_before_strobe is the time from the C4 plates of row 0 settling within VDD/1024 of VSS, which is 1/64 LSB at P, to STROBE3. codes_right requires every code centre to give the model's code, and each input beside a transition one of its two codes, because the converter's own offset of up to about 0.1 LSB may fall either side of 1/64 LSB.
+
+Every row is held to the schematic until the converter is laid out, and stands in signoff/pending meanwhile. The figures below come from ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit "Take the register's start state from the operating point and its clock-to-output time from the setup search, since forcing the start state broke the operating point at tt and ff_cold".
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, VDD
+     - t_conv
+     - DONE before CLK rises
+     - D settled before DONE
+     - D0 slack
+     - register setup
+     - clock to output
+     - codes
+   * - ss, 125 C, 2.7 V
+     - 30.76 ns
+     - 67.85 ns
+     - 1.389 ns
+     - 1.504 ns
+     - 0.286 ns
+     - 1.192 ns
+     - right
+   * - ss, 125 C, 3.6 V
+     - 22.92 ns
+     - 76.08 ns
+     - 0.995 ns
+     - 1.100 ns
+     - 0.227 ns
+     - 0.941 ns
+     - right
+   * - tt, 27 C, 2.7 V
+     - 21.77 ns
+     - 77.29 ns
+     - 0.934 ns
+     - 1.071 ns
+     - 0.217 ns
+     - 0.850 ns
+     - right
+   * - tt, 27 C, 3.6 V
+     - 16.12 ns
+     - 83.17 ns
+     - 0.700 ns
+     - 0.775 ns
+     - 0.180 ns
+     - 0.653 ns
+     - right
+   * - ff, -40 C, 2.7 V
+     - 16.06 ns
+     - 83.27 ns
+     - 0.657 ns
+     - 0.781 ns
+     - 0.184 ns
+     - 0.637 ns
+     - right
+   * - ff, -40 C, 3.6 V
+     - 12.10 ns
+     - 87.38 ns
+     - 0.496 ns
+     - 0.593 ns
+     - 0.146 ns
+     - 0.489 ns
+     - right
+
+The specification allows 200 ns for t_conv, and the design target for CLK fall to DONE is 80 ns at ss, 125 C, 2.7 V. The slowest input at that corner is 1/64 LSB above the transition into code 1.
+
+Budget of the conversion
+------------------------
+
+The timing bench prints the parts of CLK fall to DONE for its slowest input. At ss, 125 C, 2.7 V, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - interval
+     - plan's budget
+     - measured on the schematic
+   * - CLK fall to HOLD
+     - 5 ns to the bottom plates switched
+     - 3.56 ns
+   * - HOLD to STROBE4, the start delay
+     -
+     - 2.77 ns
+   * - each decision, STROBE to VALID
+     - 6 ns
+     - 1.64 ns in row 4 to 2.89 ns in row 0
+   * - VALID(k+1) to STROBE(k), the ripple delay
+     - 8 ns for the bit driver and lower-row settling
+     - 2.63 ns, of which the C4 plates of row 0 take 1.83 ns at the slowest input
+   * - VALID0 to DONE
+     - 5 ns for DONE and the register
+     - 5.05 ns
+   * - CLK fall to DONE
+     - 80 ns
+     - 32.15 ns
+
+VALID0 to DONE is 0.05 ns over its line, and the start delay, which the plan's table counts with the first row, leaves the total well inside. The extracted comparator decides 1.7 to 1.8 times as slowly as its schematic (page ctl_comparator, section Extracted figures), which would take the five decisions from 10.3 ns to about 18 ns and the total to about 40 ns, still half the target. The ripple delay leaves 0.80 ns of margin over the settling of the C4 plates at this corner, and 0.56 ns to 0.64 ns at the other five points of the run; the row plates_before_strobe holds it at every point, and the extraction of the converter will show how much wiring takes of it.
+
+Track settling
+--------------
+
+The track bench gives each code centre a convert phase of 10 ns, in which HOLD takes every CA plate to VSS, and then the full track phase of 100 ns. It reads VIN less the CA plates of every row as CLK falls, before any switch of the sampling edge moves. The charge injection of that edge is an offset, which the offset and linearity benches measure. At ss, 125 C, 2.7 V (``signoff sim signoff/ctl_adc5.toml track --corner ss_hot``, at the commit "Add the converter's timing, track-settling and microvolt benches, run as one ngspice process per conversion", with the bench's check of the start raised to a quarter LSB), the largest error is 3.0e-5 LSB, at 0.5 LSB in row 4, against the row's 1/64 LSB. Each slice has its own input switch, so the 1 kOhm source and the five switches in parallel charge 160 units in about 2.3 ns, and 100 ns is some 40 time constants.

@@ -39,6 +39,12 @@ GATES = {
         ("MN2", "n", "OUT", "MID", "VSS", 0.5, 2, 1),
         ("MP2", "p", "OUT", "MID", "VDD", 1, 2, 1),
     ]),
+    "ctl_delay_long": (["IN"], ["OUT"], [
+        ("MN1", "n", "MID", "IN", "VSS", 0.5, 2.5, 1),
+        ("MP1", "p", "MID", "IN", "VDD", 1, 2.5, 1),
+        ("MN2", "n", "OUT", "MID", "VSS", 0.5, 2.5, 1),
+        ("MP2", "p", "OUT", "MID", "VDD", 1, 2.5, 1),
+    ]),
     "ctl_delay_short": (["IN"], ["OUT"], [
         ("MN1", "n", "MID", "IN", "VSS", 0.5, 1, 1),
         ("MP1", "p", "MID", "IN", "VDD", 1, 1, 1),
@@ -104,10 +110,11 @@ def timing_instances():
         ("Xstrobe4", "ctl_inv_x4", ["STROBE4_N", "STROBE4"]),
     ]
 
-    # ripple: row k fires once row k+1 has decided and the lower rows have settled
+    # ripple: row k fires once row k+1 has decided and the lower rows have settled, with the
+    # delay about twice what the Cj plates of row 0 take at every corner
     for k in range(BITS - 2, -1, -1):
         found += [
-            (f"Xvalid{k + 1}_delay", "ctl_delay", [f"VALID{k + 1}", f"VALID{k + 1}_LATE"]),
+            (f"Xvalid{k + 1}_delay", "ctl_delay_long", [f"VALID{k + 1}", f"VALID{k + 1}_LATE"]),
             (f"Xstrobe{k}_nand", "ctl_nand2", [f"VALID{k + 1}_LATE", "RST_B", f"STROBE{k}_N"]),
             (f"Xstrobe{k}", "ctl_inv_x4", [f"STROBE{k}_N", f"STROBE{k}"]),
         ]
