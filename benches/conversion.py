@@ -122,7 +122,8 @@ def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, stop_at_done=T
                   f"meas tran valid{row}_rise WHEN v(xdut.valid{row})={half:.6g} RISE=1"]
     plate = node(f"xdut.xslice0.b{BITS - 1}", hierarchical)
     lines += [
-        f"meas tran plate_settled WHEN v({plate})={vdd / 1024:.6g} FALL=LAST",
+        f"meas tran plate_settled WHEN v({plate})={vdd / 1024:.6g} FALL=1",
+        f"meas tran plate_at_strobe FIND v({plate}) WHEN v(xdut.strobe{BITS - 2})={half:.6g} RISE=1",
         "let last = length(time) - 1",
         "let end_ns = time[last] * 1e9",
         "print end_ns",

@@ -14,6 +14,9 @@ NEAR = Fraction(1, 64)
 STOP_NS = 110.0
 PLATES = "C4 plates of row 0 within VDD/1024 of VSS, after VALID4"
 
+# 16 C4 units against the 32 of CA: a plate error of VDD/1024 is 1/64 LSB at P
+PLATE_WEIGHT = Fraction(16, 32)
+
 
 def cases(vdd):
     """(label, input in LSB, codes that are right) for every code centre and beside the two transitions."""
@@ -38,8 +41,8 @@ def judge(results, setup_ns, clock_to_output_ns):
     if not setups:
         raise BenchError("no conversion ended with D0 = 1, so the setup of D0 was never measured")
     wrong = [result for result in results if result[3]["code"] not in result[2]]
-    margins = [result[3]["plates_margin_ns"] for result in results if "plates_margin_ns" in result[3]]
-    if not margins:
+    errors = [result[3]["plates_error_lsb"] for result in results if "plates_error_lsb" in result[3]]
+    if not errors:
         raise BenchError("no conversion took the C4 plates to VSS, so their settling was never measured")
     return {
         "t_conv_ns": worst[3]["t_conv_ns"],
@@ -50,7 +53,7 @@ def judge(results, setup_ns, clock_to_output_ns):
         "d0_slack_ns": min(setups) - setup_ns,
         "codes_right": 0 if wrong else 1,
         "clock_to_output_ns": clock_to_output_ns,
-        "plates_margin_ns": min(margins),
+        "plates_error_lsb": max(errors),
     }, worst, wrong
 
 
@@ -75,6 +78,13 @@ def shares(conversion):
     return found
 
 
+def plate_error_lsb(conversion, vdd):
+    """The C4 plates of row 0 as STROBE3 rises, in LSB at P, for a conversion that decided D4 = 0."""
+    if "plate_at_strobe" not in conversion.values:
+        raise BenchError(f"{conversion.label}: the C4 plates were not read as STROBE3 rose")
+    return abs(conversion.values["plate_at_strobe"]) / (vdd / 32) * float(PLATE_WEIGHT)
+
+
 def main():
     folder, header, netlist = environment()
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
@@ -86,8 +96,8 @@ def main():
         found = figures(conversion, vdd)
         results.append((label, lsb, right, found))
         parts[label] = shares(conversion)
-        if PLATES in parts[label]:
-            found["plates_margin_ns"] = parts[label]["VALID4 to STROBE3"] - parts[label][PLATES]
+        if found["code"] < 16:
+            found["plates_error_lsb"] = plate_error_lsb(conversion, vdd)
         seconds.append(conversion.cpu_s)
         print(f"{label}: input {float(lsb):.6f} LSB, code {found['code']}, strobe {found['strobe_ns']:.3f} ns, "
               f"DONE {found['done_ns']:.3f} ns, {conversion.cpu_s:.2f} CPU-s")

@@ -150,9 +150,9 @@ def test_the_timing_inputs():
     assert beside["above_1"] == (1 + Fraction(1, 64), {0, 1})
 
 
-def result(label, settled, margin=50.0, done=32.0, setup=None, code=3, right=(3,), strobe=29.0, plates=0.8):
+def result(label, settled, margin=50.0, done=32.0, setup=None, code=3, right=(3,), strobe=29.0, plates=0.001):
     found = {"code": code, "strobe_ns": strobe, "settled_ns": settled, "done_ns": done, "done_margin_ns": margin,
-             "plates_margin_ns": plates}
+             "plates_error_lsb": plates}
     if setup is not None:
         found["d0_setup_ns"] = setup
     return (label, Fraction(1), set(right), found)
@@ -160,12 +160,12 @@ def result(label, settled, margin=50.0, done=32.0, setup=None, code=3, right=(3,
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_timing_figures_take_the_worst_of_every_input(order):
-    results = [result("a", 31.05, margin=60.0, done=32.55, setup=0.9, plates=0.7),
-               result("b", 32.05, margin=59.0, done=33.25, setup=1.1, plates=0.9)]
+    results = [result("a", 31.05, margin=60.0, done=32.55, setup=0.9, plates=0.002),
+               result("b", 32.05, margin=59.0, done=33.25, setup=1.1, plates=0.001)]
     values, worst, wrong = timing.judge(results[::order], 0.3, 0.5)
     assert values == pytest.approx({"t_conv_ns": 31.0, "done_margin_ns": 59.0, "code_lead_ns": 1.2, "d0_setup_ns": 0.9,
                                     "register_setup_ns": 0.3, "d0_slack_ns": 0.6, "codes_right": 1,
-                                    "clock_to_output_ns": 0.5, "plates_margin_ns": 0.7})
+                                    "clock_to_output_ns": 0.5, "plates_error_lsb": 0.002})
     assert worst[0] == "b" and not wrong
 
 
@@ -183,14 +183,18 @@ def test_timing_without_any_d0_setup_or_any_run_is_refused():
 
 def test_timing_without_any_plate_settling_is_refused():
     one = result("a", 30.0, setup=1.0)
-    del one[3]["plates_margin_ns"]
+    del one[3]["plates_error_lsb"]
     with pytest.raises(BenchError, match="C4 plates"):
         timing.judge([one], 0.3, 0.5)
 
 
-def test_plates_that_settle_after_the_strobe_give_a_negative_margin():
-    values, _, _ = timing.judge([result("a", 30.0, setup=1.0, plates=-0.001), result("b", 30.0, plates=0.5)], 0.3, 0.5)
-    assert values["plates_margin_ns"] == pytest.approx(-0.001)
+def test_the_plate_error_is_read_in_lsb_at_p():
+    case = stamped()
+    case.values["plate_at_strobe"] = -VDD / 1024
+    assert timing.plate_error_lsb(case, VDD) == pytest.approx(1 / 64)
+    del case.values["plate_at_strobe"]
+    with pytest.raises(BenchError, match="not read"):
+        timing.plate_error_lsb(case, VDD)
 
 
 def test_a_d0_margin_just_short_of_the_setup_time_gives_negative_slack():
