@@ -12,10 +12,7 @@ from conversion import (BenchError, Conversion, clock_rise_ns, environment, figu
 BESIDE = [16, 1]
 NEAR = Fraction(1, 64)
 STOP_NS = 110.0
-PLATES = "C4 plates of row 0 within VDD/1024 of VSS, after VALID4"
-
-# 16 C4 units against the 32 of CA: a plate error of VDD/1024 is 1/64 LSB at P
-PLATE_WEIGHT = Fraction(16, 32)
+PLATES = "C4 plates of row 3 within VDD/1024 of VSS, after VALID4"
 
 
 def cases(vdd):
@@ -43,7 +40,7 @@ def judge(results, setup_ns, clock_to_output_ns):
     wrong = [result for result in results if result[3]["code"] not in result[2]]
     errors = [result[3]["plates_error_lsb"] for result in results if "plates_error_lsb" in result[3]]
     if not errors:
-        raise BenchError("no conversion took the C4 plates to VSS, so their settling was never measured")
+        raise BenchError("no conversion read the plates at a strobe")
     return {
         "t_conv_ns": worst[3]["t_conv_ns"],
         "done_margin_ns": min(result[3]["done_margin_ns"] for result in results),
@@ -78,11 +75,20 @@ def shares(conversion):
     return found
 
 
-def plate_error_lsb(conversion, vdd):
-    """The C4 plates of row 0 as STROBE3 rises, in LSB at P, for a conversion that decided D4 = 0."""
-    if "plate_at_strobe" not in conversion.values:
-        raise BenchError(f"{conversion.label}: the C4 plates were not read as STROBE3 rose")
-    return abs(conversion.values["plate_at_strobe"]) / (vdd / 32) * float(PLATE_WEIGHT)
+def plate_error_lsb(conversion, code, vdd):
+    """The largest distance of the Cj plates of bit k + 1 in row k from their rail as STROBEk rises, in LSB at P.
+
+    Those plates have had the least time to settle. Row k carries 2^(k + 1) of them against the
+    32 units of CA, so a distance V on them is V 2^(k + 1) / VDD LSB.
+    """
+    worst = 0.0
+    for row in range(4):
+        name = f"plates{row}_at_strobe"
+        if name not in conversion.values:
+            raise BenchError(f"{conversion.label}: the plates of bit {row + 1} in row {row} were not read at STROBE{row}")
+        rail = vdd if code >> (row + 1) & 1 else 0.0
+        worst = max(worst, abs(conversion.values[name] - rail) * 2 ** (row + 1) / vdd)
+    return worst
 
 
 def main():
@@ -96,8 +102,7 @@ def main():
         found = figures(conversion, vdd)
         results.append((label, lsb, right, found))
         parts[label] = shares(conversion)
-        if found["code"] < 16:
-            found["plates_error_lsb"] = plate_error_lsb(conversion, vdd)
+        found["plates_error_lsb"] = plate_error_lsb(conversion, found["code"], vdd)
         seconds.append(conversion.cpu_s)
         print(f"{label}: input {float(lsb):.6f} LSB, code {found['code']}, strobe {found['strobe_ns']:.3f} ns, "
               f"DONE {found['done_ns']:.3f} ns, {conversion.cpu_s:.2f} CPU-s")

@@ -184,17 +184,26 @@ def test_timing_without_any_d0_setup_or_any_run_is_refused():
 def test_timing_without_any_plate_settling_is_refused():
     one = result("a", 30.0, setup=1.0)
     del one[3]["plates_error_lsb"]
-    with pytest.raises(BenchError, match="C4 plates"):
+    with pytest.raises(BenchError, match="plates at a strobe"):
         timing.judge([one], 0.3, 0.5)
 
 
-def test_the_plate_error_is_read_in_lsb_at_p():
+@pytest.mark.parametrize("code, rows", [(0, (0.0, 0.0, 0.0, 0.0)), (31, (VDD, VDD, VDD, VDD)), (10, (VDD, 0.0, VDD, 0.0))])
+def test_the_plate_error_is_read_against_each_rail_in_lsb_at_p(code, rows):
     case = stamped()
-    case.values["plate_at_strobe"] = -VDD / 1024
-    assert timing.plate_error_lsb(case, VDD) == pytest.approx(1 / 64)
-    del case.values["plate_at_strobe"]
-    with pytest.raises(BenchError, match="not read"):
-        timing.plate_error_lsb(case, VDD)
+    for row, rail in enumerate(rows):
+        case.values[f"plates{row}_at_strobe"] = rail
+    assert timing.plate_error_lsb(case, code, VDD) == 0.0
+    case.values["plates3_at_strobe"] = rows[3] + VDD / 1024
+    assert timing.plate_error_lsb(case, code, VDD) == pytest.approx(1 / 64)
+    case.values["plates0_at_strobe"] = rows[0] - VDD / 32
+    assert timing.plate_error_lsb(case, code, VDD) == pytest.approx(1 / 16)
+
+
+def test_a_plate_not_read_is_refused():
+    case = stamped()
+    with pytest.raises(BenchError, match="bit 1 in row 0"):
+        timing.plate_error_lsb(case, 0, VDD)
 
 
 def test_a_d0_margin_just_short_of_the_setup_time_gives_negative_slack():
