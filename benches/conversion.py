@@ -120,12 +120,13 @@ def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, stop_at_done=T
     for row in range(BITS):
         lines += [f"meas tran strobe{row}_rise WHEN v(xdut.strobe{row})={half:.6g} RISE=1",
                   f"meas tran valid{row}_rise WHEN v(xdut.valid{row})={half:.6g} RISE=1"]
-    # the plates of the bit just decided, in the row that fires next, as that row's strobe rises
+    # The plates of the bit just decided, in the row that fires next, are read as that row's strobe
+    # passes 10 % of VDD: from VDD/2 on, the comparator's own kick moves them through the row.
     plate = node(f"xdut.xslice{BITS - 2}.b{BITS - 1}", hierarchical)
     lines.append(f"meas tran plate_settled WHEN v({plate})={vdd / 1024:.6g} FALL=1")
     for row in range(BITS - 1):
         plates = node(f"xdut.xslice{row}.b{row + 1}", hierarchical)
-        lines.append(f"meas tran plates{row}_at_strobe FIND v({plates}) WHEN v(xdut.strobe{row})={half:.6g} RISE=1")
+        lines.append(f"meas tran plates{row}_at_strobe FIND v({plates}) WHEN v(xdut.strobe{row})={low:.6g} RISE=1")
     lines += [
         "let last = length(time) - 1",
         "let end_ns = time[last] * 1e9",

@@ -76,7 +76,7 @@ def shares(conversion):
 
 
 def plate_error_lsb(conversion, code, vdd):
-    """The largest distance of the Cj plates of bit k + 1 in row k from their rail as STROBEk rises, in LSB at P.
+    """The largest distance of the Cj plates of bit k + 1 in row k from their rail as STROBEk starts, in LSB at P.
 
     Those plates have had the least time to settle. Row k carries 2^(k + 1) of them against the
     32 units of CA, so a distance V on them is V 2^(k + 1) / VDD LSB.
