@@ -75,13 +75,14 @@ def main():
     folder, header, netlist = environment()
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
 
-    decisions = {}
+    decisions, seconds = {}, []
 
     def convert(label, volts, codes):
         conversion = run(Conversion(label, volts), vdd, folder, header, netlist, STOP_NS)
         if "done_rise" not in conversion.values:
             raise BenchError(f"{label}: DONE did not rise")
         decisions[label] = decision_ns(conversion, int(label[3]))
+        seconds.append(conversion.cpu_s)
         return code_of(conversion, vdd)
 
     all_right, widest, widenings = 1, 0.0, 0
@@ -97,6 +98,8 @@ def main():
         for volts, found in wrong:
             all_right = 0
             print(f"wrong code: row {row} at {volts:.9f} V gave {found}, the model allows {code - 1} and {code}")
+    print(f"cost: {len(seconds)} conversions from the operating point to DONE, {sum(seconds):.1f} CPU-s, "
+          f"{sum(seconds) / len(seconds):.2f} CPU-s each")
     print(f"codes_right = {all_right}")
     print(f"bracket_uv = {widest * 1e6:.6g}")
     print(f"widenings = {widenings}")

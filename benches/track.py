@@ -58,7 +58,7 @@ def main():
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
     stimulus = clock(vdd, low_ns=CONVERT_NS, period_ns=CONVERT_NS + TRACK_NS)
     lines = measures(vdd, is_hierarchical(netlist))
-    found = []
+    found, seconds = [], []
     for code in range(32):
         lsb = code + 0.5
         volts = lsb * vdd / 32
@@ -67,9 +67,12 @@ def main():
         conversion = run(Conversion(f"track_{code}", volts), vdd, folder, header, netlist, STOP_NS,
                          stop_at_done=False, stimulus=stimulus, measures=lines)
         found.append((conversion.label, lsb, errors(conversion, vdd)))
+        seconds.append(conversion.cpu_s)
         print(f"{conversion.label}: input {lsb} LSB, errors " + " ".join(f"{e:+.5f}" for e in found[-1][2]) + " LSB")
     label, lsb, row, error = worst(found)
     print(f"largest error at {lsb} LSB in row {row}")
+    print(f"cost: {len(seconds)} runs from the operating point through a whole track phase, {sum(seconds):.1f} CPU-s, "
+          f"{sum(seconds) / len(seconds):.2f} CPU-s each")
     print(f"settling_lsb = {abs(error):.6g}")
     print(f"settling_input_lsb = {lsb:.6g}")
 

@@ -148,7 +148,7 @@ The converter's schematic ctl_adc5 holds the five slices and ctl_timing. Three c
 
 t_conv runs from CLK falling through VDD/2 to the last bit of D[4:0] settling within 10 % of its rail. The register holds a state from the operating point, which may already equal some bits of the new code, so the code counts as settled no earlier than the register's strobe plus its clock-to-output time. The timing bench finds the register's setup time and clock-to-output time at the rated load by a bisection on the arrival of D4 (benches/register.sp) on the same netlist, corner and supply. d0_setup is the time by which D0 settles within 10 % of VDD before the strobe, less that setup time. plates_before_strobe is the time from the C4 plates of row 0 settling within VDD/1024 of VSS, which is 1/64 LSB at P, to STROBE3. codes_right requires every code centre to give the model's code, and each input beside a transition one of its two codes, because the converter's own offset of up to about 0.1 LSB may fall either side of 1/64 LSB.
 
-Every row is held to the schematic until the converter is laid out, and stands in signoff/pending meanwhile. The figures below come from ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit "Take the register's start state from the operating point and its clock-to-output time from the setup search, since forcing the start state broke the operating point at tt and ff_cold".
+Every row is held to the schematic until the converter is laid out, and stands in signoff/pending meanwhile. The figures below come from ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit "Read the plates as the strobe starts, before the comparator's own kick reaches them".
 
 .. list-table::
    :header-rows: 1
@@ -160,57 +160,64 @@ Every row is held to the schematic until the converter is laid out, and stands i
      - D0 slack
      - register setup
      - clock to output
+     - plates at the strobe
      - codes
    * - ss, 125 C, 2.7 V
-     - 30.76 ns
-     - 67.85 ns
-     - 1.389 ns
+     - 34.49 ns
+     - 64.11 ns
+     - 1.388 ns
      - 1.504 ns
      - 0.286 ns
      - 1.192 ns
+     - 0.0085 LSB
      - right
    * - ss, 125 C, 3.6 V
-     - 22.92 ns
-     - 76.08 ns
+     - 25.72 ns
+     - 73.28 ns
      - 0.995 ns
      - 1.100 ns
      - 0.227 ns
      - 0.941 ns
+     - 0.0117 LSB
      - right
    * - tt, 27 C, 2.7 V
-     - 21.77 ns
-     - 77.29 ns
-     - 0.934 ns
+     - 24.26 ns
+     - 74.79 ns
+     - 0.937 ns
      - 1.071 ns
      - 0.217 ns
      - 0.850 ns
+     - 0.0097 LSB
      - right
    * - tt, 27 C, 3.6 V
-     - 16.12 ns
-     - 83.17 ns
-     - 0.700 ns
-     - 0.775 ns
+     - 18.07 ns
+     - 81.23 ns
+     - 0.694 ns
+     - 0.780 ns
      - 0.180 ns
      - 0.653 ns
+     - 0.0132 LSB
      - right
    * - ff, -40 C, 2.7 V
-     - 16.06 ns
-     - 83.27 ns
+     - 17.93 ns
+     - 81.40 ns
      - 0.657 ns
-     - 0.781 ns
+     - 0.780 ns
      - 0.184 ns
      - 0.637 ns
+     - 0.0094 LSB
      - right
    * - ff, -40 C, 3.6 V
-     - 12.10 ns
-     - 87.38 ns
+     - 13.45 ns
+     - 86.03 ns
      - 0.496 ns
      - 0.593 ns
      - 0.146 ns
      - 0.489 ns
+     - 0.0133 LSB
      - right
 
-The specification allows 200 ns for t_conv, and the design target for CLK fall to DONE is 80 ns at ss, 125 C, 2.7 V. The slowest input at that corner is 1/64 LSB above the transition into code 1.
+The specification allows 200 ns for t_conv, and the design target for CLK fall to DONE is 80 ns at ss, 125 C, 2.7 V. The slowest input at that corner is 1/64 LSB above the transition into code 1. The plates come closest to their limit of 1/64 LSB at 3.6 V, where the ripple delay is shortest against the plates' settling.
 
 Budget of the conversion
 ------------------------
@@ -231,20 +238,57 @@ The timing bench prints the parts of CLK fall to DONE for its slowest input. At 
      - 2.77 ns
    * - each decision, STROBE to VALID
      - 6 ns
-     - 1.64 ns in row 4 to 2.89 ns in row 0
+     - 1.66 ns in row 4 to 2.88 ns in row 0
    * - VALID(k+1) to STROBE(k), the ripple delay
      - 8 ns for the bit driver and lower-row settling
-     - 2.63 ns, of which the C4 plates of row 0 take 1.83 ns at the slowest input
+     - 3.55 ns, of which the C4 plates of row 3 take 1.82 ns at the slowest input to come within VDD/1024 of VSS
    * - VALID0 to DONE
      - 5 ns for DONE and the register
      - 5.05 ns
    * - CLK fall to DONE
      - 80 ns
-     - 32.15 ns
+     - 35.89 ns
 
-VALID0 to DONE is 0.05 ns over its line, and the start delay, which the plan's table counts with the first row, leaves the total well inside. The extracted comparator decides 1.7 to 1.8 times as slowly as its schematic (page ctl_comparator, section Extracted figures), which would take the five decisions from 10.3 ns to about 18 ns and the total to about 40 ns, still half the target. The ripple delay leaves 0.80 ns of margin over the settling of the C4 plates at this corner, and 0.56 ns to 0.64 ns at the other five points of the run; the row plates_before_strobe holds it at every point, and the extraction of the converter will show how much wiring takes of it.
+VALID0 to DONE is 0.05 ns over its line, and the start delay, which the plan's table counts with the first row, leaves the total well inside. The extracted comparator decides 1.7 to 1.8 times as slowly as its schematic (page ctl_comparator, section Extracted figures), which would take the five decisions from 10.3 ns to about 18 ns and the total to about 44 ns. With microvolt inputs at a row's own trip point, the schematic's decisions take up to 4.8 ns at this corner (section Metastable inputs), about 8.5 ns once extracted, which one row at a time can add without reaching the target.
+
+With delays of 2 um devices, as first drawn, the ripple delay was 2.63 ns at this corner against the 1.83 ns that the plates took, 1.4 times, and 1.01 ns against 0.76 ns at ff, -40 C, 3.6 V, 1.3 times, in the same bench at the commit "Take the register's start state from the operating point and its clock-to-output time from the setup search, since forcing the start state broke the operating point at tt and ff_cold". The delays of 2.5 um devices give 1.8 to 2.0 times the plates' time at those two points.
 
 Track settling
 --------------
 
 The track bench gives each code centre a convert phase of 10 ns, in which HOLD takes every CA plate to VSS, and then the full track phase of 100 ns. It reads VIN less the CA plates of every row as CLK falls, before any switch of the sampling edge moves. The charge injection of that edge is an offset, which the offset and linearity benches measure. At ss, 125 C, 2.7 V (``signoff sim signoff/ctl_adc5.toml track --corner ss_hot``, at the commit "Add the converter's timing, track-settling and microvolt benches, run as one ngspice process per conversion", with the bench's check of the start raised to a quarter LSB), the largest error is 3.0e-5 LSB, at 0.5 LSB in row 4, against the row's 1/64 LSB. Each slice has its own input switch, so the 1 kOhm source and the five switches in parallel charge 160 units in about 2.3 ns, and 100 ns is some 40 time constants.
+
+Metastable inputs
+-----------------
+
+The bench metastable bisects VIN on one transition of each row, into codes 16, 24, 20, 18 and 17, from a bracket of 1/8 LSB either side of the model's transition, widened by 1/4 LSB at a time when the converter's own offset lies outside it, down to a bracket of 4 uV. Every conversion runs to DONE, and the row metastable_codes fails if any of them gives a code other than the transition's two. The last conversions at both ends of each bracket lie within a few microvolts of that row's own trip point, where its comparator decides most slowly. At each corner's own supply (``signoff sim signoff/ctl_adc5.toml metastable -j 2`` at the commit "Judge the C4 plates by their level as STROBE3 rises, because later switching kicks them across the band after they first settle"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, VDD
+     - codes
+     - final brackets
+     - widened brackets
+     - slowest decision, row 4 to row 0
+     - row 4 to row 0 trip points against the model
+   * - ss, 125 C, 2.7 V
+     - right
+     - 2.6 uV
+     - 0
+     - 4.42, 4.48, 4.78, 4.56, 4.39 ns
+     - +10.4, +8.4, +5.8, +4.8, +4.3 mV
+   * - tt, 27 C, 3.3 V
+     - right
+     - 3.1 uV
+     - 1
+     - 2.48, 2.50, 2.28, 2.44, 1.74 ns
+     - +15.4, +12.8, +7.9, +6.4, +6.4 mV
+   * - ff, -40 C, 3.6 V
+     - right
+     - 3.4 uV
+     - 1
+     - 1.73, 1.51, 1.63, 1.65, 1.24 ns
+     - +10.8, +15.4, +8.7, +7.5, +5.3 mV
+
+Every conversion of the three runs gave one of its transition's two codes, so no undecided upper bit reached a lower row. The trip points lie above the model's by 0.05 to 0.15 LSB, most in the upper rows, whose nodes carry the fewest units. This is the converter's systematic offset on the schematic, which the linearity bench will measure after extraction.

@@ -76,7 +76,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - A chained code bench with a short track phase assumes small input steps, but the CA plates start every track phase at VSS, and the slowest step is near 20 LSB, not full scale.
      - medium
      - The code bench runs each code centre from the operating point. The timing bench measures settling through the whole 100 ns track phase from VSS to every code centre.
-     - The bench track at ss, 125 C, 2.7 V, row track_settling of at most 1/64 LSB, which prints the largest error and its input (page ctl_timing, section Verification). The code bench follows with the converter's layout.
+     - The bench track at ss, 125 C, 2.7 V, row track_settling of at most 1/64 LSB, which prints the largest error and its input (page ctl_timing, section Track settling). The code bench follows with the converter's layout.
    * - B4
      - The timing table summed to 100 ns against the 80 ns target, and its expected figure used a decision time far shorter than the drawn comparator's.
      - medium

@@ -1,7 +1,7 @@
 Hand calculations
 =================
 
-This page compares the offset and kickback figures of ctl_comparator with estimates made by hand from the kit's device parameters. The simulated figures come from the schematic netlist of ctl_comparator, whose core has the sizes below, unless they name the extracted layout, and each names the command that made it.
+This page compares the offset and kickback figures of ctl_comparator, and the figures of the converter's timing benches, with estimates made by hand from the kit's device parameters or with a second simulation. The simulated figures come from the schematic netlist of ctl_comparator, whose core has the sizes below, unless they name the extracted layout, and each names the command that made it.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +296,43 @@ M1 and M2 are in triode at that moment, with Vgs - VT of about 0.91 V against dr
 The charge coupled to INP is 42.0 fF x 0.130 V = 5.5 fC, and the change of V(INP) - V(INN) is 5.5 fC / 558 fF = 9.8 mV, against 8.34 mV simulated, a ratio of 1.18. Most of the difference is the inversion capacitance, which the model puts 15 % below the oxide capacitance (an operating point of M1 at this bias gives cgg = 63.4 fF against W L eps_ox / TOXO = 74.4 fF). Taking that into account gives 8.5 mV. A factor of 2 in either direction, or the opposite sense, would stand out. With M1 in saturation only the overlap would couple, and the estimate would be 1.1 mV, about an eighth of the simulation, so the channel of the triode input device carries the kick.
 
 The drain and regeneration voltages come from the tt run of the kickback bench with v(xdut.dinp), v(xdut.dinn), v(xdut.rinp), v(xdut.rinn) and v(xdut.tail) added to its wrdata line.
+
+Converter timing
+----------------
+
+The converter's figures come from the command benches timing and track on the schematic of ctl_adc5 at ss, 125 C, 2.7 V (page ctl_timing, section Verification). Each kind of figure that the benches derive is compared once here.
+
+Input-to-code time
+~~~~~~~~~~~~~~~~~~
+
+tests/cases/timing/second_simulation.sp is a plain ngspice deck written apart from benches/conversion.py. It converts 15.5 LSB with the register set to the complement of code 15 by .ic lines, and measures t_conv directly from D4 falling and D0 rising. Run with the kit's .spiceinit in the working folder, ``ngspice -b tests/cases/timing/second_simulation.sp`` gives the figures of the first column, and the timing bench the second, for the same input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second simulation
+     - timing bench, centre_15
+   * - t_conv
+     - 33.92 ns
+     - 33.94 ns
+   * - DONE rising
+     - 36.37 ns
+     - 36.39 ns
+
+The bench's figures are from ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit "Read the plates as the strobe starts, before the comparator's own kick reaches them", and the second simulation ran on the same netlists. The two agree within 0.02 ns, although their time steps differ, 0.05 ns against 0.1 ns. A swapped edge or a measure on the wrong node would move t_conv by a gate delay or more, and a factor of 2 by some 17 ns.
+
+Register
+~~~~~~~~
+
+The bench's bisection gives the register a setup time of 0.286 ns and a clock-to-output time of 1.192 ns to 90 % of VDD into 100 fF. By hand: a minimum inverter of this kit, NMOS 1 um and PMOS 2 um, takes 91 ps into the next one at this corner (a chain of six in a plain ngspice transient, not kept), which is about 13 kOhm into 10 fF. The setup time is the master's transmission gate and its inverter, two such delays with a little more load, about 0.2 to 0.3 ns. The output inverter, twice as wide, is about 6.5 kOhm into 100 fF, 0.65 ns of RC, and 90 % takes 2.3 RC, 1.5 ns, with the slave's gate and inverter ahead of it. The bench's figures lie within a factor of 1.3 of both estimates.
+
+C4 plates
+~~~~~~~~~
+
+The bit driver's NMOS of 8 um is about 13 kOhm / 8 = 1.6 kOhm. The 16 C4 units of row 0 have P floating behind them, so they load the driver with 16 x 7.6 fF in series with the other 47 units of P, about 91 fF, and some wiring, 100 fF in all, or 0.16 ns. Settling to VDD/1024 takes ln 1024 = 6.9 time constants, 1.1 ns, after the latch and the driver have switched, about 0.5 ns. That is 1.6 ns from VALID4, against 1.83 ns for the first crossing in the timing bench at the commit "Take the register's start state from the operating point and its clock-to-output time from the setup search, since forcing the start state broke the operating point at tt and ff_cold".
+
+Track settling
+~~~~~~~~~~~~~~
+
+At the bench's full track phase the error is far below the resolution of any hand figure, so the comparison uses a track phase cut to 6 ns. The bench's functions were called with that clock from a Python prompt at ss, 125 C, 2.7 V on 15.5 LSB, a run that is not kept. The input switch conducts from SAMPLE rising, 3.3 ns after CLK, to CLK falling, about 2.7 ns, and the error as CLK falls is 1.08 LSB in row 0 to 1.44 LSB in row 4. By hand, the 1 kOhm source charges the 160 units of CA of the five rows, 1.22 pF, in tau = 1.22 ns, and the five switches in parallel add about 0.9 kOhm. 2.7 ns to 3.0 ns leave e^(-t/tau) of 8 % to 11 % with the source alone, 1.3 to 1.7 LSB of 15.5 LSB, and more with the switches. The bench reads less than the estimate by 20 % to 35 %, because the NMOS switch conducts before SAMPLE reaches VDD/2 and the PMOS takes over at the top of the range. A node that stayed at VSS would read 15.5 LSB and one that read VIN itself 0.
