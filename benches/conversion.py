@@ -3,8 +3,8 @@ import os
 import re
 import resource
 import subprocess
-import time
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,7 +16,7 @@ from ctl.model import convert  # noqa: E402
 BITS = 5
 CLOCK_FALL_NS = 1.0
 EDGE_NS = 0.1
-TRACK_NS = 100.0
+CONVERT_NS = 100.0
 PERIOD_NS = 200.0
 LOAD = "100f"
 SOURCE_OHMS = "1k"
@@ -47,7 +47,7 @@ def sampling_edge_ns():
 
 
 def clock_rise_ns():
-    return CLOCK_FALL_NS + EDGE_NS + (TRACK_NS - EDGE_NS) + EDGE_NS / 2
+    return CLOCK_FALL_NS + EDGE_NS + (CONVERT_NS - EDGE_NS) + EDGE_NS / 2
 
 
 def read_supply(text):
@@ -85,7 +85,7 @@ def node(name, hierarchical):
     return f"{first}.{rest.replace('.', '_')}"
 
 
-def clock(vdd, low_ns=TRACK_NS, period_ns=PERIOD_NS):
+def clock(vdd, low_ns=CONVERT_NS, period_ns=PERIOD_NS):
     """CLK high at t = 0, falling at 1 ns and low for low_ns between the half-supply points."""
     return f"Vclk CLK 0 PULSE({vdd} 0 {CLOCK_FALL_NS}n {EDGE_NS}n {EDGE_NS}n {low_ns - EDGE_NS}n {period_ns}n)"
 
@@ -169,6 +169,9 @@ def run(conversion, vdd, folder, header, netlist, stop_ns, stop_at_done=True, st
               if re.match(r"\s*(Error|ERROR|Fatal)\b", line) and "measure" not in line]
     if errors:
         raise BenchError(f"{conversion.label}: ngspice printed {errors[0].strip()!r}; see {log}")
+    if "Transient op finished" in done.stdout:
+        raise BenchError(f"{conversion.label}: the operating point converged only by the transient fallback, "
+                         f"so the conversion's start is not defined; see {log}")
     conversion.values = read_values(done.stdout, conversion.label)
     return conversion
 

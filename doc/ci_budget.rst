@@ -85,9 +85,9 @@ Extraction makes a slice run 1.7 times as long, against 1.5 for the comparator. 
 Seconds per conversion of the converter
 ---------------------------------------
 
-One conversion of ctl_adc5 is one ngspice process on the converter's schematic netlist, started from the operating point with CLK high and VIN applied, CLK falling at 1 ns (Architecture, section Build and CI). The operating point's own time is counted in each figure. The table gives the median CPU seconds of the ngspice process over 12 runs at each point and form: the inputs 0.5, 15.5, 31.5 and 15.984375 LSB, three times each, with the register's start state of the timing bench. The form to DONE stops the transient when DONE passes 90 % of VDD, at 32.3 to 33.0 ns at 2.7 V and at 24.5 to 25.0 ns at 3.6 V. The whole cycle runs to 200 ns. The operating point alone is a transient of 0.5 ns, before CLK falls. The saving is that of the form to DONE against the whole cycle. Wall time agrees with CPU time within 0.3 % in every run.
+One conversion of ctl_adc5 is one ngspice process on the converter's schematic netlist, started from the operating point with CLK high and VIN applied, CLK falling at 1 ns (Architecture, section Build and CI). The operating point's own time, netlist reading included, is counted in each figure. The form to DONE stops the transient when DONE passes 90 % of VDD. The whole cycle runs to 200 ns. The operating point alone is a transient of 0.5 ns, before CLK falls. The saving is that of the form to DONE against the whole cycle. Each figure is the median CPU time over the inputs 0.5, 15.5, 31.5 and 15.984375 LSB, once each, and wall time agrees with it within 0.3 %.
 
-Run: ``python3 benches/conversion_cost.py build/signoff/ctl_adc5.sim.timing_ss_hot ss_hot_vdd_2.7 ss_hot_vdd_3.6``, at the commit "Measure the seconds per conversion of ctl_adc5 from the operating point, to DONE and over a whole cycle", on the files that the run of the timing bench below left.
+Run: ``python3 benches/conversion_cost.py build/signoff/ctl_adc5.sim.timing_all POINT --repeat 1``, one process for each of the six points at the same time, at the commit "Read the plates as the strobe starts, before the comparator's own kick reaches them", on the files that the run of the timing bench at that commit left.
 
 .. list-table::
    :header-rows: 1
@@ -98,61 +98,83 @@ Run: ``python3 benches/conversion_cost.py build/signoff/ctl_adc5.sim.timing_ss_h
      - whole 200 ns cycle
      - saving
    * - ss, 125 C, 2.7 V
-     - 3.60 s
-     - 8.99 s
-     - 25.73 s
-     - 65 %
+     - 2.11 s
+     - 6.81 s
+     - 16.46 s
+     - 59 %
    * - ss, 125 C, 3.6 V
-     - 3.45 s
-     - 7.96 s
-     - 24.10 s
-     - 67 %
-   * - tt, 27 C, 2.7 V and 3.6 V
-     - not measured
-     - not measured
-     - not measured
-     -
-   * - ff, -40 C, 2.7 V and 3.6 V
-     - not measured
-     - not measured
-     - not measured
-     -
+     - 2.40 s
+     - 7.02 s
+     - 17.83 s
+     - 61 %
+   * - tt, 27 C, 2.7 V
+     - 2.56 s
+     - 6.62 s
+     - 16.64 s
+     - 60 %
+   * - tt, 27 C, 3.6 V
+     - 2.87 s
+     - 6.47 s
+     - 16.41 s
+     - 61 %
+   * - ff, -40 C, 2.7 V
+     - 3.97 s
+     - 8.37 s
+     - 26.83 s
+     - 69 %
+   * - ff, -40 C, 3.6 V
+     - 3.97 s
+     - 9.69 s
+     - 27.60 s
+     - 65 %
+   * - mean of the six
+     - 2.98 s
+     - 7.50 s
+     - 20.30 s
+     - 63 %
 
-Repeats of one input differ by up to 70 %, for example 6.90, 9.04 and 11.75 s to DONE at 31.5 LSB and 3.6 V, while other simulations shared the machine. Over both points the single runs span 2.61 to 4.76 s for the operating point alone, 6.09 to 11.75 s to DONE and 19.04 to 28.30 s for the whole cycle.
+ff, -40 C is the slowest point, by 25 % to 45 % to DONE and about 60 % over a whole cycle. Machine load moves the figures too. An earlier run of the same script at ss, 125 C, three times per input while other simulations shared the machine (``python3 benches/conversion_cost.py build/signoff/ctl_adc5.sim.timing_ss_hot ss_hot_vdd_2.7 ss_hot_vdd_3.6`` at the commit "Measure the seconds per conversion of ctl_adc5 from the operating point, to DONE and over a whole cycle", with the register's start state then forced by .ic lines) gave 3.60 s, 8.99 s and 25.73 s at 2.7 V, and repeats of one input differed by up to 70 %.
 
-The timing bench prints its own cost, its 36 conversions from the operating point to DONE, without the register's setup search. Each corner had its own ``--out``, because signoff sim empties its output folder first.
+The timing bench prints its own cost, its 36 conversions from the operating point to DONE, without the register's setup search. From ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit named above:
 
 .. list-table::
    :header-rows: 1
 
    * - point
-     - cost line of the timing bench
-     - run that made the figure
+     - CPU seconds of 36 conversions
+     - each
+     - most
    * - ss, 125 C, 2.7 V
-     - 36 conversions from the operating point to DONE, 300.2 CPU-s, 8.34 CPU-s each, 10.92 at most
-     - ``signoff sim signoff/ctl_adc5.toml timing --corner ss_hot -j 2 --out build/signoff/ctl_adc5.sim.timing_ss_hot``
+     - 251.7 s
+     - 6.99 s
+     - 10.87 s
    * - ss, 125 C, 3.6 V
-     - 36 conversions from the operating point to DONE, 291.6 CPU-s, 8.10 CPU-s each, 10.73 at most
-     - the same run
+     - 251.5 s
+     - 6.99 s
+     - 9.01 s
    * - tt, 27 C, 2.7 V
-     - none, the run stopped at its fourth conversion, centre_3
-     - ``signoff sim signoff/ctl_adc5.toml timing --corner tt -j 1 --out build/signoff/ctl_adc5.sim.timing_tt``
+     - 251.6 s
+     - 6.99 s
+     - 10.20 s
    * - tt, 27 C, 3.6 V
-     - none, the run stopped at its first conversion, centre_0
-     - the same run
+     - 250.0 s
+     - 6.94 s
+     - 9.70 s
    * - ff, -40 C, 2.7 V
-     - none, the run stopped at its second conversion, centre_1
-     - ``signoff sim signoff/ctl_adc5.toml timing --corner ff_cold -j 1 --out build/signoff/ctl_adc5.sim.timing_ff_cold``
+     - 353.5 s
+     - 9.82 s
+     - 12.93 s
    * - ff, -40 C, 3.6 V
-     - none, the run stopped at its second conversion, centre_1
-     - the same run
+     - 373.3 s
+     - 10.37 s
+     - 15.45 s
 
-All three runs were made at the commit "Add the converter's timing, track-settling and microvolt benches, run as one ngspice process per conversion". At tt and ff the transient's operating point, with the .ic lines of the register's start state, does not converge: gmin stepping and source stepping fail and ngspice stops with "Transient op failed, timestep too small". The points tt and ff are therefore not measured. The five conversions that ended before the failures took 7.1 to 13.6 CPU-s each, so ss, 125 C is not known to be the slowest point.
+A loop of operating points in one ngspice process saves little. A plain deck of the converter at ss, 125 C, 2.7 V with the signoff header took 1.86 and 2.49 CPU-s for one operating point in two runs on an otherwise idle machine, and 5.09 and 5.56 CPU-s for three with alterparam and reset between them, 1.6 to 1.8 s for each added one, because reset reads the circuit again. The header alone reads in 0.14 s, so the time lies in the converter's netlist and its operating point. The deck was written for this measurement and is not kept.
 
 Parts of this CI run
 --------------------
 
-Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at commit "Give review row R5 the comparator's 6 ns share". The times are those that .ci/run prints. The plan's budget is in CPU-minutes (Architecture, section Build and CI).
+Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit "Record the converter's timing, its budget, the microvolt cases and the hand checks, and print the cost of the track and microvolt benches". The times are those that .ci/run prints, and the benches' own cost lines split the signoff part. The plan's budget is in CPU-minutes (Architecture, section Build and CI).
 
 .. list-table::
    :header-rows: 1
@@ -162,34 +184,50 @@ Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at commit "Gi
      - CPU
      - plan's budget
    * - install (Debian packages and pytest)
-     - 3.9 s
-     - 3.8 s
+     - 4.7 s
+     - 4.4 s
      - 3 CPU-minutes with layouts and netlists
-   * - netlists and layouts of ctl_comparator and the five slices
-     - 21.8 s
-     - 21.7 s
+   * - netlists and layouts of ctl_comparator, the five slices and ctl_timing
+     - 25.6 s
+     - 25.5 s
      -
-   * - signoff run signoff/ctl_adc5.toml: drc, lvs, pex of six cells, the comparator benches, the slice offset bench and the five balance benches
-     - 301.5 s
-     - 2,149 s
+   * - signoff run signoff/ctl_adc5.toml, whole
+     - 1,406.1 s
+     - 6,735.5 s
+     -
+   * - of which the timing bench, 6 points of 36 conversions, from its cost lines
+     -
+     - 1,772.6 s
+     - 8 with the track sweep
+   * - of which the track bench, 32 runs at ss, 125 C, 2.7 V
+     -
+     - 398.7 s
+     - in the 8 above
+   * - of which the microvolt bench, 227 conversions at 3 corners
+     -
+     - 1,977.1 s
+     - not in the plan's table
+   * - of which the rest: drc, lvs, pex of seven cells, the comparator benches, the slice offset bench, the balance benches and the timing bench's six searches of the register's setup time
+     -
+     - 2,587.1 s
      - 10 for drc, lvs, pex, 18 for the comparator benches, 20 for the slice offset bench
    * - make test
-     - 29.5 s
-     - 29.4 s
+     - 42.5 s
+     - 42.4 s
      - 2
    * - whole run
-     - 5 min 57 s
-     - 36.7 min
+     - 24 min 39 s
+     - 113.5 min
      - 60 minutes on 8 cores, 200 CPU-minutes
 
-The signoff part keeps 7.1 of the 8 cores busy on average. Against the run at the commit "Time the install step of CI", which held the comparator alone, the signoff part takes 1,250 CPU-seconds more, 20.8 CPU-minutes, for the slices' drc, lvs and pex, the 80 runs of the offset bench and the balance benches.
+The signoff part keeps 4.8 of the 8 cores busy on average. Its last minutes run the microvolt bench at ff, -40 C alone, 76 conversions in one process. Against the run at the commit "Give review row R5 the comparator's 6 ns share", which ended at the slices, the signoff part takes 4,586 CPU-seconds more, 76 CPU-minutes, almost all of it in the converter's three benches.
 
 The install step is short because the Debian packages were already present on this machine.
 
 Projection of the whole plan
 ----------------------------
 
-The projection follows the plan's CI table line by line (Architecture, section Build and CI). Parts already in CI take their figures from the CI run above. Each bench of the converter takes the number of conversions that the plan gives for it, times the seconds per conversion measured on the schematic at ss, 125 C, 2.7 V, the slowest point measured, times the extraction factor of 1.7 measured on the slice (section Seconds per run of the slice). That is 15.3 s per extracted conversion to DONE and 43.7 s per extracted whole cycle. Minutes on 8 cores divide CPU-minutes by the 7.1 busy cores of the signoff part of the CI run above.
+The projection follows the plan's CI table line by line (Architecture, section Build and CI). Parts already in CI take their CPU time from the CI run above, and the converter's benches, which ran on its schematic, are multiplied by the extraction factor of 1.7 measured on the slice (section Seconds per run of the slice). A bench not built yet takes the number of conversions that the plan gives for it, times the mean over the six points of the seconds per conversion (section Seconds per conversion of the converter), times 1.7: 12.75 s to DONE, and 34.5 s for a whole cycle. The code bench runs at tt and 2.7 V, 6.62 s, 11.25 s extracted.
 
 .. list-table::
    :header-rows: 1
@@ -200,40 +238,44 @@ The projection follows the plan's CI table line by line (Architecture, section B
      - basis
    * - install, layouts, netlists
      - 3
-     - 0.4
-     - measured, 25.5 s in the CI run above
-   * - drc, lvs, pex of six cells, comparator benches, slice offset bench, balance benches
+     - 0.5
+     - measured, 29.9 s in the CI run above
+   * - drc, lvs, pex of seven cells, comparator benches, slice offset bench, balance benches, register searches
      - 10, 18 and 20
-     - 36
-     - measured, 2,149 s in the CI run above
-   * - drc, lvs, pex of ctl_timing and ctl_adc5
+     - 43
+     - measured, 2,587 s in the CI run above
+   * - drc, lvs, pex of ctl_adc5
      - in the 10 above
      - 10
      - not measured, the plan's line for every cell
    * - timing, 6 points of 36 conversions to DONE
      - 8 with the track sweep
-     - 55
-     - 216 conversions at 15.3 s
+     - 50
+     - 1,773 s measured on the schematic, times 1.7
    * - track sweep, 32 runs of 116 ns at ss, 125 C, 2.7 V
      - in the 8 above
-     - 23
-     - 32 runs at the whole-cycle figure of 43.7 s
+     - 11
+     - 399 s measured on the schematic, times 1.7
+   * - microvolt bench, 3 corners, 5 rows of about 15 conversions
+     - not in the plan's table
+     - 56
+     - 1,977 s measured on the schematic, times 1.7
    * - power, 6 points x 16 whole cycles
      - 14
-     - 70
-     - 96 cycles at 43.7 s
+     - 55
+     - 96 cycles at 34.5 s
    * - linearity, 6 points x 31 transitions x 6 conversions
      - 30
-     - 284
-     - 1,116 conversions at 15.3 s
+     - 237
+     - 1,116 conversions at 12.75 s
    * - code bench, 40 samples x 32 conversions at tt
      - 30
-     - 326
-     - 1,280 conversions at 15.3 s
+     - 240
+     - 1,280 conversions at 11.25 s
    * - fault ct_short_msb, rebuild, pex and one linearity run
      - 35
-     - 289
-     - 1,116 conversions at 15.3 s, and the plan's 5 for the rebuild and pex
+     - 242
+     - as linearity, and the plan's 5 for the rebuild and pex
    * - fault no_guard_ring and the own layout rules
      - 2
      - 2
@@ -244,25 +286,22 @@ The projection follows the plan's CI table line by line (Architecture, section B
      - the plan's figure
    * - pytest
      - 2
-     - 0.5
-     - measured, 29.4 s in the CI run above
-   * - metastable bench, not in the plan's table, 3 corners x 5 rows x 15 conversions
-     -
-     - 57
-     - 225 conversions at 15.3 s, 15 per row being the two bracket ends and 13 bisections to 4 uV
+     - 0.7
+     - measured, 42.4 s in the CI run above
    * - total
      - 182
-     - 1,164
-     - 164 minutes on 8 cores
+     - 957
+     - 120 minutes on 8 fully busy cores
 
-The projection breaks both bounds at the linearity line. The lines above it come to 195 CPU-minutes, and linearity brings the sum to 479 CPU-minutes, 67 minutes on 8 cores. The whole plan comes to 5.8 times the bound of 200 CPU-minutes. The figures of ss, 125 C stand for every point, although single conversions at tt and ff took up to 13.6 CPU-s (section Seconds per conversion of the converter), so the projection may be low.
+The projection breaks both bounds. The lines measured so far, with their extraction and the drc, lvs and pex of ctl_adc5, come to 171 CPU-minutes. Power brings the sum to 226, past the bound of 200, and linearity to 463, 58 minutes on 8 fully busy cores and 96 minutes at the 4.8 busy cores of the CI run above. The code bench brings it to 703, 88 minutes on 8 fully busy cores. The whole plan comes to 4.8 times the bound.
 
-A whole cycle of the schematic takes 25.7 s at ss, 125 C, 2.7 V, 4.5 times the 5.7 s of the pre-layout netlist on which the plan rests. The transient of a conversion to DONE, the figure to DONE less the operating point alone, costs 0.16 s per simulated ns on the schematic and 0.28 s extracted, against the plan's 0.043 s. The operating point alone, netlist reading included, is 40 % of a conversion to DONE.
+A conversion of the schematic to DONE takes 7.5 s on the mean of the six points, and a whole cycle 20.3 s, 3.6 times the 5.7 s of the pre-layout netlist on which the plan rests. Ending each conversion at DONE saves 63 % of a whole cycle, and the operating point with the reading of the netlist is 40 % of what remains.
 
-Ending conversions at DONE is already in these figures. With the operating point removed from every conversion as well, the transients of the linearity bench, the code bench and the ct_short_msb fault, 3,512 conversions at 9.2 s extracted, still come to 536 CPU-minutes. These bench forms have to change:
+These bench forms have to change before the linearity and code benches enter CI, and no limit, sample count or corner:
 
-- linearity and the ct_short_msb fault decide each bisection step on less than the whole converter, such as a row's bisection on its slice alone with the upper rows' decisions held fixed, whose transient of 16 ns takes 1.4 s extracted (section Seconds per run of the slice), and end a run when the row that decides its transition has decided
-- the code bench and the timing bench run each sample or point as one ngspice run that loops over its inputs with alterparam and reset, as the plan gives, so that the netlist is read once
-- the power bench runs its 16 cycles as one transient from one operating point
+- linearity and the ct_short_msb fault decide each bisection step on the slice of the row that decides the transition, with the upper rows' decisions held at the transition's code, as the offset bench does on ctl_slice0 in 1.4 s per transient extracted (section Seconds per run of the slice). The 1,116 steps of a linearity run then take about 26 CPU-minutes. The whole converter still runs at each transition's final bracket, so that its codes are checked.
+- the code bench checks each of its 32 code centres on the converter. At 11.25 s a conversion its 1,280 conversions take 240 CPU-minutes, and a loop of the centres in one ngspice process saves only 0.3 to 0.8 s of each operating point, under a tenth of a conversion, so the code bench needs a form that simulates less than the whole converter per centre, or CI splits into runs on more cores.
+- the microvolt bench's bisection, 15 conversions a row, can run on the slice of each row in the same way as linearity, keeping its last conversions on the converter.
+- the power bench runs its 16 cycles as one transient from one operating point, which takes out 15 of its 16 operating points, about 8 CPU-minutes extracted. Its cycles are its measurement and cannot be shortened.
 
-How much of the 3.5 s of the operating point alone the looped runs save is not measured yet. The power bench's cycles are its measurement and cannot be shortened. Without their operating points its 96 cycles still take 60 CPU-minutes extracted, against the plan's 14, which leaves the other lines less than the plan gives them.
+How much the slice form of the bisections saves on the extracted converter is measured when the converter is laid out, before any of these benches enter CI.

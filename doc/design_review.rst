@@ -26,7 +26,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - About 2,900 conversions of the extracted converter do not fit a 60-minute CI run if each runs whole and serially.
      - high
      - Conversions end at DONE, linearity runs bisect in parallel one-thread processes seeded by the model, the code bench chains a sample's conversions, and solver options are chosen by measurement.
-     - The CI budget page, with the seconds per run of the extracted comparator at each corner with and without KLU, and the time of each CI part. The seconds per run of the extracted slice and the CI part times with the slices are recorded there too; the converter's follow with ctl_adc5.
+     - The CI budget page, with the seconds per run of the extracted comparator at each corner with and without KLU, and the time of each CI part. The seconds per run of the extracted slice, the seconds per conversion of the converter's schematic at all six points to DONE and over a whole cycle, and the CPU time of each CI part are recorded there too, with a projection of the whole plan that breaks the bound and the bench forms that must change. The converter's extracted figures follow with its layout.
    * - R4
      - Unmet rows listed under a project key leave signoff at FAIL, so nothing can land until every bench exists.
      - high

@@ -332,3 +332,44 @@ def test_the_decision_time_of_a_row():
     del case.values["valid1_rise"]
     with pytest.raises(BenchError, match="valid1_rise"):
         metastable.decision_ns(case, 1)
+
+
+def stub_ngspice(tmp_path, monkeypatch, text, status=0):
+    """An ngspice on PATH that prints text and exits with status, in place of the simulator."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctl_adc5 VIN\n.ends\n.subckt ctl_timing A\n.ends\n")
+    return netlist
+
+
+def printed(code=5):
+    lines = ["end_ns = 33.0"] + [f"d{bit}_final = {VDD if code >> bit & 1 else 0.0}" for bit in range(5)]
+    return "\n".join(lines)
+
+
+def test_a_run_reads_what_ngspice_prints(tmp_path, monkeypatch):
+    netlist = stub_ngspice(tmp_path, monkeypatch, printed(5))
+    case = conversion.run(Conversion("case", 1.0), VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
+    assert conversion.code_of(case, VDD) == 5
+    assert (tmp_path / "case.sp").read_text().count("stop when v(done)") == 1
+
+
+def test_a_start_by_the_transient_fallback_is_refused(tmp_path, monkeypatch):
+    netlist = stub_ngspice(tmp_path, monkeypatch, "Transient op finished\n" + printed())
+    with pytest.raises(BenchError, match="transient fallback"):
+        conversion.run(Conversion("case", 1.0), VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
+
+
+@pytest.mark.parametrize("text, status, message", [
+    ("Error: singular matrix", 0, "singular matrix"),
+    ("", 1, "exited with 1"),
+])
+def test_a_failed_simulation_is_refused(tmp_path, monkeypatch, text, status, message):
+    netlist = stub_ngspice(tmp_path, monkeypatch, text + "\n" + printed(), status)
+    with pytest.raises(BenchError, match=message):
+        conversion.run(Conversion("case", 1.0), VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
