@@ -296,4 +296,4 @@ The figures below come from the extracted layout, made by ``signoff sim -j 3 sig
      - 1.86
      - 1
 
-The extracted layout decides 1.7 to 1.8 times as slowly as the schematic. At ss, 125 C, 2.7 V it takes 6.89 ns with 10 uV, which is 0.89 ns over the 6 ns that the plan's timing table gives each decision, and 7.74 ns with 1 uV. The five rows' share of the 80 ns design target is 70 ns, of which the plan expects about 39 ns to be used, so the excess is taken from that margin; ctl_timing's delays must allow for the extracted figure.
+The extracted layout decides 1.7 to 1.8 times as slowly as the schematic. At ss, 125 C, 2.7 V it takes 6.89 ns with 10 uV, which is 0.89 ns over the 6 ns that the plan's timing table gives each decision, and 7.74 ns with 1 uV. The five rows' share of the 80 ns design target is 70 ns, of which the plan expects about 39 ns to be used, so the excess is taken from that margin. The page ctl_timing, in its section Budget of the conversion, puts the converter's schematic at 35.9 ns from CLK fall to DONE at that corner and about 44 ns with the decisions of the extracted comparator.

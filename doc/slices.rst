@@ -126,7 +126,7 @@ Circuit
      - ctl_bit_latch
      - per rail a set NOR and an output NOR, so that a rail rises with its SET input, holds after SET falls, and falls only when CLEAR rises
 
-The slice expects the phases in this order at the sampling edge: RST_B rises, then SAMPLE falls and SAMPLE_B rises, then HOLD rises and CLEAR falls. A Zj may rise only after HOLD, because the charge equations need the Cj plates at VDD while the top plates are released. STROBE rises once BA has settled at VSS. ctl_timing will make these phases.
+The slice expects the phases in this order at the sampling edge: RST_B rises, then SAMPLE falls and SAMPLE_B rises, then HOLD rises and CLEAR falls. A Zj may rise only after HOLD, because the charge equations need the Cj plates at VDD while the top plates are released. STROBE rises once BA has settled at VSS. ctl_timing makes these phases, as its page describes.
 
 Layout
 ------
