@@ -151,29 +151,42 @@ def run(conversion, vdd, folder, header, netlist, stop_ns, stop_at_done=True, st
     path = Path(folder, f"{name}.sp")
     path.write_text(deck(header, netlist, vdd, conversion, is_hierarchical(netlist), stop_ns, stop_at_done, stimulus,
                          measures))
-    log = Path(folder, f"{name}.log")
     before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.perf_counter()
+    output = simulate(path, Path(folder, f"{name}.log"), conversion.label)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    conversion.wall_s = time.perf_counter() - started
+    conversion.cpu_s = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    conversion.values = read_values(output, conversion.label)
+    return conversion
+
+
+def simulate(path, log, what):
+    """Run one deck in ngspice and return what it printed, refused on any error or on an undefined start."""
     try:
         done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=1800)
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{conversion.label}: ngspice ran past 30 minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    conversion.wall_s = time.perf_counter() - started
-    conversion.cpu_s = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    log.write_text(done.stdout + done.stderr)
+        raise BenchError(f"{what}: ngspice ran past 30 minutes") from None
+    Path(log).write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise BenchError(f"{conversion.label}: ngspice exited with {done.returncode}; see {log}")
+        raise BenchError(f"{what}: ngspice exited with {done.returncode}; see {log}")
     errors = [line for line in (done.stdout + done.stderr).split("\n")
               if re.match(r"\s*(Error|ERROR|Fatal)\b", line) and "measure" not in line]
     if errors:
-        raise BenchError(f"{conversion.label}: ngspice printed {errors[0].strip()!r}; see {log}")
+        raise BenchError(f"{what}: ngspice printed {errors[0].strip()!r}; see {log}")
     if "Transient op finished" in done.stdout:
-        raise BenchError(f"{conversion.label}: the operating point converged only by the transient fallback, "
-                         f"so the conversion's start is not defined; see {log}")
-    conversion.values = read_values(done.stdout, conversion.label)
-    return conversion
+        raise BenchError(f"{what}: the operating point converged only by the transient fallback, "
+                         f"so the start is not defined; see {log}")
+    return done.stdout
+
+
+def cost(seconds, what):
+    """The line that reports the CPU time of a bench's ngspice runs."""
+    if not seconds:
+        raise BenchError("no run was timed")
+    return (f"cost: {len(seconds)} {what}, {sum(seconds):.1f} CPU-s, {sum(seconds) / len(seconds):.2f} CPU-s each, "
+            f"{max(seconds):.2f} at most")
 
 
 def read_values(text, label):
@@ -271,16 +284,8 @@ def register_timing(folder, header, netlist):
     body = (ROOT / "benches" / "register.sp").read_text().split("\n", 1)[1]
     path = Path(folder, "register.sp")
     path.write_text(f"* output register setup\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=1800)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError("the register's setup search ran past 30 minutes") from None
-    Path(folder, "register.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"the register's setup search failed; see {folder}/register.log")
-    return tuple(read_one(done.stdout, name, folder) for name in ("setup_ns", "clock_to_output_ns"))
+    output = simulate(path, Path(folder, "register.log"), "the register's setup search")
+    return tuple(read_one(output, name, folder) for name in ("setup_ns", "clock_to_output_ns"))
 
 
 def read_one(text, name, folder):

@@ -104,7 +104,7 @@ def main(arguments):
     parser.add_argument("simulation", help="the folder of a signoff sim of the timing bench")
     parser.add_argument("points", nargs="+", help="such as tt_vdd_2.7")
     parser.add_argument("--repeat", type=int, default=3)
-    parser.add_argument("--output", default="/tmp/conversion_cost")
+    parser.add_argument("--output", default="build/conversion_cost")
     options = parser.parse_args(arguments)
     if options.repeat < 1:
         parser.error("--repeat must be 1 or more")

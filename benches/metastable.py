@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import BenchError, Conversion, code_of, environment, read_supply, run  # noqa: E402
+from conversion import BenchError, Conversion, code_of, cost, environment, read_supply, run  # noqa: E402
 
 from ctl.model import transition  # noqa: E402
 
@@ -98,8 +98,7 @@ def main():
         for volts, found in wrong:
             all_right = 0
             print(f"wrong code: row {row} at {volts:.9f} V gave {found}, the model allows {code - 1} and {code}")
-    print(f"cost: {len(seconds)} conversions from the operating point to DONE, {sum(seconds):.1f} CPU-s, "
-          f"{sum(seconds) / len(seconds):.2f} CPU-s each")
+    print(cost(seconds, "conversions from the operating point to DONE"))
     print(f"codes_right = {all_right}")
     print(f"bracket_uv = {widest * 1e6:.6g}")
     print(f"widenings = {widenings}")

@@ -6,6 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from conversion import BenchError, read_supply  # noqa: E402
 
 from ctl.model import transition  # noqa: E402
 
@@ -13,10 +16,6 @@ CODE = 15
 LSB_PER_VDD = 1 / 32
 FARTHEST_LSB = 2.5
 LINE = re.compile(r"(?m)^va_transition\s*=(.*)$")
-
-
-class BenchError(Exception):
-    pass
 
 
 def read_transition(path):
@@ -36,18 +35,6 @@ def read_transition(path):
     if not math.isfinite(volts):
         raise BenchError(f"{path}: va_transition is {found[0]}")
     return volts
-
-
-def read_supply(text):
-    if text is None:
-        raise BenchError("SIGNOFF_VDD is not set")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD is {text}")
-    return vdd
 
 
 def offset_lsb(volts, vdd):

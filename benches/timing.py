@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BenchError, Conversion, clock_rise_ns, environment, figures, model_code,  # noqa: E402
+from conversion import (BenchError, Conversion, cost, environment, figures, model_code,  # noqa: E402
                         read_supply, register_timing, run, sampling_edge_ns, settling)
 
 # the transitions into code 16, which the MSB row decides, and into code 1, which the LSB row decides
@@ -118,8 +118,7 @@ def main():
     if measured:
         slowest = max(measured, key=lambda label: parts[label][PLATES])
         print(f"slowest plates: {slowest}, {PLATES} {parts[slowest][PLATES]:.3f} ns")
-    print(f"cost: {len(seconds)} conversions from the operating point to DONE, {sum(seconds):.1f} CPU-s, "
-          f"{sum(seconds) / len(seconds):.2f} CPU-s each, {max(seconds):.2f} at most")
+    print(cost(seconds, "conversions from the operating point to DONE"))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

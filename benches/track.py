@@ -4,8 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BITS, EDGE_NS, BenchError, Conversion, clock, environment, is_hierarchical,  # noqa: E402
-                        model_code, node, read_supply, run)
+from conversion import (BITS, BenchError, Conversion, clock, cost, environment,  # noqa: E402
+                        is_hierarchical, model_code, node, read_supply, run)
 
 # A convert phase of 10 ns takes every CA plate to VSS; the track phase that follows is the full 100 ns.
 CONVERT_NS = 10.0
@@ -71,8 +71,7 @@ def main():
         print(f"{conversion.label}: input {lsb} LSB, errors " + " ".join(f"{e:+.5f}" for e in found[-1][2]) + " LSB")
     label, lsb, row, error = worst(found)
     print(f"largest error at {lsb} LSB in row {row}")
-    print(f"cost: {len(seconds)} runs from the operating point through a whole track phase, {sum(seconds):.1f} CPU-s, "
-          f"{sum(seconds) / len(seconds):.2f} CPU-s each")
+    print(cost(seconds, "runs from the operating point through a whole track phase"))
     print(f"settling_lsb = {abs(error):.6g}")
     print(f"settling_input_lsb = {lsb:.6g}")
 

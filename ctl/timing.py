@@ -107,19 +107,17 @@ def build(layout, text):
     length = sum(width for _, _, width in columns) + DEVICE_GAP * (len(columns) - 1)
 
     # rows centred on x = 0, where the full supply tracks are centred too
-    above, below = [], []
-    before = comparator.cells_in(top)
-    edge = -length / 2
-    for upper, lower, width in columns:
-        below += place_row(top, lower, edge + (width - row_width(lower)) / 2, 0.0)
-        edge += width + DEVICE_GAP
-    pmos_instances = comparator.placed_since(top, before)
-    before = comparator.cells_in(top)
-    edge = -length / 2
-    for upper, lower, width in columns:
-        above += place_row(top, upper, edge + (width - row_width(upper)) / 2, 0.0)
-        edge += width + DEVICE_GAP
-    nmos_instances = comparator.placed_since(top, before)
+    def place_side(pick):
+        before = comparator.cells_in(top)
+        terminals, edge = [], -length / 2
+        for column in columns:
+            blocks, width = column[pick], column[2]
+            terminals += place_row(top, blocks, edge + (width - row_width(blocks)) / 2, 0.0)
+            edge += width + DEVICE_GAP
+        return terminals, comparator.placed_since(top, before)
+
+    below, pmos_instances = place_side(1)
+    above, nmos_instances = place_side(0)
     p_region, p_outer = comparator.ringed(top, pmos_instances, "ntap", NTAP_WIDTH)
 
     # packed rows between the supply tracks, vdd next to the pmos

@@ -373,3 +373,24 @@ def test_a_failed_simulation_is_refused(tmp_path, monkeypatch, text, status, mes
     netlist = stub_ngspice(tmp_path, monkeypatch, text + "\n" + printed(), status)
     with pytest.raises(BenchError, match=message):
         conversion.run(Conversion("case", 1.0), VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
+
+
+@pytest.mark.parametrize("seconds", [[2.0, 5.0], [5.0, 2.0]])
+def test_the_cost_line_gives_the_total_mean_and_most(seconds):
+    assert conversion.cost(seconds, "runs") == "cost: 2 runs, 7.0 CPU-s, 3.50 CPU-s each, 5.00 at most"
+
+
+def test_a_cost_line_without_runs_is_refused():
+    with pytest.raises(BenchError, match="no run"):
+        conversion.cost([], "runs")
+
+
+def test_the_register_search_reads_both_figures(tmp_path, monkeypatch):
+    netlist = stub_ngspice(tmp_path, monkeypatch, "setup_ns = 0.286\nclock_to_output_ns = 1.19")
+    assert conversion.register_timing(tmp_path, tmp_path / "header.spice", netlist) == (0.286, 1.19)
+
+
+def test_a_register_search_that_fails_is_refused(tmp_path, monkeypatch):
+    netlist = stub_ngspice(tmp_path, monkeypatch, "error: D4 missed ONE4 arriving 2 ns before ZERO0", status=1)
+    with pytest.raises(BenchError, match="setup search: ngspice exited with 1"):
+        conversion.register_timing(tmp_path, tmp_path / "header.spice", netlist)
