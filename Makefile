@@ -9,7 +9,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 SCHEMATICS := ctl_comparator ctl_sampler ctl_top_reset ctl_bit_driver ctl_bit_latch
 LOGIC := ctl_timing ctl_adc5
 SLICES := ctl_slice0 ctl_slice1 ctl_slice2 ctl_slice3 ctl_slice4
-LAYOUTS := ctl_comparator $(SLICES) ctl_timing
+LAYOUTS := ctl_comparator $(SLICES) ctl_timing ctl_adc5
 CONFIGURATIONS := signoff/ctl_adc5.toml
 
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice) $(SLICES:%=build/netlist/%.spice) $(LOGIC:%=build/netlist/%.spice)
@@ -41,6 +41,9 @@ build/netlist/ctl_slice%.spice: build/generated/stamp $(SCHEMATICS:%=build/netli
 build/gds/%.gds: build/netlist/%.spice $(wildcard ctl/*.py molcap/*.py)
 	CELLS=$* klayout -zz -r ctl/build_layout.py
 	test -s $@
+
+# the converter draws its slices again from their netlists
+build/gds/ctl_adc5.gds: $(SLICES:%=build/netlist/%.spice) build/netlist/ctl_timing.spice
 
 signoff: netlist layout
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
