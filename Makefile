@@ -45,6 +45,12 @@ build/gds/%.gds: build/netlist/%.spice $(wildcard ctl/*.py molcap/*.py)
 # the converter draws its slices again from their netlists
 build/gds/ctl_adc5.gds: $(SLICES:%=build/netlist/%.spice) build/netlist/ctl_timing.spice
 
+# the timing bench takes the register from signoff's own extraction of ctl_timing once the converter is flat
+build/extracted/ctl_timing.spice: build/gds/ctl_timing.gds build/netlist/ctl_timing.spice signoff/ctl_adc5.toml
+	signoff extract signoff/ctl_adc5.toml ctl_timing
+	test -s $@
+
+signoff: build/extracted/ctl_timing.spice
 signoff: netlist layout
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
 

@@ -24,6 +24,8 @@ STEP_NS = 0.1
 SETTLED = 0.1
 STROBE = "xdut.xtiming.ck"
 D0_INPUT = "xdut.one0"
+TIMING_TARGET = "build/extracted/ctl_timing.spice"
+EXTRACTED_TIMING = ROOT / TIMING_TARGET
 NUMBER = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
 
 
@@ -275,17 +277,39 @@ def raise_late(conversion):
 def register_timing(folder, header, netlist):
     """The output register's setup time and its clock-to-output time at the rated load, in ns.
 
-    benches/register.sp finds them on the netlist's ctl_timing: the setup time by bisection on
-    the arrival of D4, the clock-to-output time from the strobe to D4 rising through 90 % of VDD
-    with the data well ahead of the strobe.
+    benches/register.sp finds them on ctl_timing: the setup time by bisection on the arrival of
+    D4, the clock-to-output time from the strobe to D4 rising through 90 % of VDD with the data
+    well ahead of the strobe. A hierarchical netlist holds its own ctl_timing. A flat one holds
+    none, so the search runs on signoff's extraction of ctl_timing, which the Makefile writes.
     """
-    if not re.search(r"(?im)^\.subckt\s+ctl_timing\b", Path(netlist).read_text()):
-        raise BenchError(f"{netlist} holds no subcircuit ctl_timing, whose register the setup search needs")
+    hierarchical = is_hierarchical(netlist)
+    cells = timing_netlist(netlist, hierarchical)
     body = (ROOT / "benches" / "register.sp").read_text().split("\n", 1)[1]
+    body = re.sub(r"\bxdut(?:\.\w+)+", lambda found: node(found.group(0), hierarchical), body)
     path = Path(folder, "register.sp")
-    path.write_text(f"* output register setup\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
-    output = simulate(path, Path(folder, "register.log"), "the register's setup search")
+    path.write_text(f"* output register setup\n.include \"{header}\"\n.include \"{cells}\"\n{body}\n.end\n")
+    log = Path(folder, "register.log")
+    output = simulate(path, log, "the register's setup search")
+
+    # Refuse an .ic on a node that the netlist lacks, since ngspice only warns and starts from the operating point.
+    if "IC on non-existent node" in log.read_text():
+        raise BenchError(f"the register's setup search set the start of a node that {cells} lacks; see {log}")
     return tuple(read_one(output, name, folder) for name in ("setup_ns", "clock_to_output_ns"))
+
+
+def timing_netlist(netlist, hierarchical):
+    """The netlist that holds the ctl_timing for the register's setup search."""
+    if hierarchical:
+        return netlist
+    path = EXTRACTED_TIMING
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{netlist} is flat, so the setup search takes ctl_timing from {path}: {error.strerror}; "
+                         f"make {TIMING_TARGET} writes it") from None
+    if not re.search(r"(?im)^\.subckt\s+ctl_timing\b", text):
+        raise BenchError(f"{path} holds no subcircuit ctl_timing; make {TIMING_TARGET} writes it again")
+    return path
 
 
 def read_one(text, name, folder):

@@ -211,10 +211,11 @@ def test_a_d0_margin_just_short_of_the_setup_time_gives_negative_slack():
     assert values["d0_slack_ns"] == pytest.approx(-0.001)
 
 
-def test_a_netlist_without_the_register_is_refused(tmp_path):
+def test_a_netlist_without_the_register_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(conversion, "EXTRACTED_TIMING", tmp_path / "extracted" / "ctl_timing.spice")
     path = tmp_path / "cells.spice"
     path.write_text(".subckt ctl_adc5 VIN\n.ends\n")
-    with pytest.raises(BenchError, match="no subcircuit ctl_timing"):
+    with pytest.raises(BenchError, match="make build/extracted/ctl_timing.spice"):
         conversion.register_timing(tmp_path, tmp_path / "header.spice", path)
 
 
@@ -394,3 +395,82 @@ def test_a_register_search_that_fails_is_refused(tmp_path, monkeypatch):
     netlist = stub_ngspice(tmp_path, monkeypatch, "error: D4 missed ONE4 arriving 2 ns before ZERO0", status=1)
     with pytest.raises(BenchError, match="setup search: ngspice exited with 1"):
         conversion.register_timing(tmp_path, tmp_path / "header.spice", netlist)
+
+
+def extracted(tmp_path, monkeypatch, text=".subckt ctl_timing CLK VDD VSS\n.ends ctl_timing\n"):
+    """signoff's extraction of ctl_timing in a folder of the test's own, in place of the build folder."""
+    path = tmp_path / "extracted" / "ctl_timing.spice"
+    path.parent.mkdir()
+    path.write_text(text)
+    monkeypatch.setattr(conversion, "EXTRACTED_TIMING", path)
+    return path
+
+
+def flat(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text("* ctl_adc5, extracted by Magic\n.subckt ctl_adc5 VIN CLK VDD VSS\n.ends ctl_adc5\n")
+    return path
+
+
+def test_a_flat_converter_takes_the_register_from_the_extracted_timing_cell(tmp_path, monkeypatch):
+    stub_ngspice(tmp_path, monkeypatch, "setup_ns = 0.392\nclock_to_output_ns = 0.871")
+    cells = extracted(tmp_path, monkeypatch)
+    netlist = flat(tmp_path)
+    assert conversion.register_timing(tmp_path, tmp_path / "header.spice", netlist) == (0.392, 0.871)
+    deck = (tmp_path / "register.sp").read_text()
+    assert f'.include "{cells}"' in deck and str(netlist) not in deck
+    assert ".ic v(xdut.xbit4_s)" in deck and "v(xdut.ck)" in deck
+
+
+def test_a_hierarchical_converter_keeps_its_own_register(tmp_path, monkeypatch):
+    netlist = stub_ngspice(tmp_path, monkeypatch, "setup_ns = 0.184\nclock_to_output_ns = 0.702")
+    cells = extracted(tmp_path, monkeypatch)
+    assert conversion.register_timing(tmp_path, tmp_path / "header.spice", netlist) == (0.184, 0.702)
+    deck = (tmp_path / "register.sp").read_text()
+    assert f'.include "{netlist}"' in deck and str(cells) not in deck
+    assert ".ic v(xdut.xbit4.s)" in deck
+
+
+def test_a_flat_converter_without_the_extracted_timing_cell_is_refused(tmp_path, monkeypatch):
+    stub_ngspice(tmp_path, monkeypatch, "setup_ns = 0.392\nclock_to_output_ns = 0.871")
+    monkeypatch.setattr(conversion, "EXTRACTED_TIMING", tmp_path / "extracted" / "ctl_timing.spice")
+    with pytest.raises(BenchError, match="is flat.*No such file.*make build/extracted/ctl_timing.spice"):
+        conversion.register_timing(tmp_path, tmp_path / "header.spice", flat(tmp_path))
+    assert not (tmp_path / "register.sp").exists()
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "* .subckt ctl_timing CLK VDD VSS\n",
+    ".subckt ctl_timing_old CLK VDD VSS\n.ends\n",
+    ".subckt ctl_slice0 VIN VDD VSS\n.ends\n",
+])
+def test_an_extracted_file_without_the_timing_cell_is_refused(tmp_path, monkeypatch, text):
+    stub_ngspice(tmp_path, monkeypatch, "setup_ns = 0.392\nclock_to_output_ns = 0.871")
+    extracted(tmp_path, monkeypatch, text)
+    with pytest.raises(BenchError, match="no subcircuit ctl_timing; make build/extracted/ctl_timing.spice"):
+        conversion.register_timing(tmp_path, tmp_path / "header.spice", flat(tmp_path))
+
+
+def test_a_register_netlist_without_the_converter_is_refused(tmp_path, monkeypatch):
+    extracted(tmp_path, monkeypatch)
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt ctl_timing CLK VDD VSS\n.ends\n")
+    with pytest.raises(BenchError, match="no subcircuit ctl_adc5"):
+        conversion.register_timing(tmp_path, tmp_path / "header.spice", path)
+
+
+def test_a_register_start_on_a_missing_node_is_refused(tmp_path, monkeypatch):
+    stub_ngspice(tmp_path, monkeypatch, "Warning : IC on non-existent node - xdut.xbit4.s, ignored\n"
+                 "setup_ns = 0.392\nclock_to_output_ns = 0.871")
+    extracted(tmp_path, monkeypatch)
+    with pytest.raises(BenchError, match="start of a node"):
+        conversion.register_timing(tmp_path, tmp_path / "header.spice", flat(tmp_path))
+
+
+def test_the_converter_benches_probe_the_flat_names_of_the_extraction():
+    assert conversion.node(conversion.STROBE, False) == "xdut.xtiming_ck"
+    assert conversion.node(conversion.D0_INPUT, False) == "xdut.one0"
+    assert conversion.node("xdut.xslice3.b4", False) == "xdut.xslice3_b4"
+    assert conversion.node(track.PLATES.format(row=2), False) == "xdut.xslice2_ba"
+    assert conversion.node(track.PLATES.format(row=2), True) == "xdut.xslice2.ba"
