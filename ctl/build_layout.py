@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(os.environ.get("MOLCAP_ROOT", Path.cwd())).resolve()
 sys.path.insert(0, str(ROOT))
 
-from ctl import comparator, netlist, slice, timing  # noqa: E402
+from ctl import adc, comparator, netlist, slice, timing  # noqa: E402
 from molcap import tech  # noqa: E402
 
 
@@ -16,6 +16,8 @@ def builder(name):
         return lambda layout, text: slice.build(layout, text, name)
     if name == timing.NAME:
         return timing.build
+    if name == adc.NAME:
+        return lambda layout, text: adc.build(layout, text, ROOT / "build" / "netlist")
     raise SystemExit(f"no layout generator for {name}")
 
 

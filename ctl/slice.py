@@ -109,6 +109,11 @@ def ties(region, outer, side, nets, taken):
 
 
 def build(layout, text, name):
+    return draw(layout, text, name)[0]
+
+
+def draw(layout, text, name):
+    """The slice's cell and the channel that joins its strip, with every port's track."""
     ports, counts, devices, (cells_ports, cells_devices, wiring) = read(text, name)
     plus, weights_p, weights_n = arrays(name, counts)
     top = layout.create_cell(name)
@@ -233,8 +238,8 @@ def build(layout, text, name):
     supply = ["VDD", "VDD.1"] * (RING_TIES // 2)
     below += ties(p_region, p_outer, "top", supply, [t.x for t in below])
 
-    channel.route(top, below, above, bottom, rows, 0.0, ports, full=("VSS", "VDD"), drops=drops)
-    return top
+    routed_channel = channel.route(top, below, above, bottom, rows, 0.0, ports, full=("VSS", "VDD"), drops=drops)
+    return top, routed_channel
 
 
 def channel_rows(devices, ports, dropped):

@@ -93,6 +93,11 @@ def ties(region, outer, side, net, terminals):
 
 
 def build(layout, text):
+    return draw(layout, text)[0]
+
+
+def draw(layout, text):
+    """The cell and the channel that joins its two rows, with every port's track."""
     ports, gates = read(text)
     top = layout.create_cell(NAME)
 
@@ -136,5 +141,5 @@ def build(layout, text):
     above += ties(n_region, n_outer, "bottom", "VSS", above)
     below += ties(p_region, p_outer, "top", "VDD", below)
 
-    channel.route(top, below, above, bottom, rows, 0.0, ports, full=SUPPLIES)
-    return top
+    routed_channel = channel.route(top, below, above, bottom, rows, 0.0, ports, full=SUPPLIES)
+    return top, routed_channel
