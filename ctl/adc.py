@@ -20,6 +20,10 @@ STRAP_WIDTH = 4.0
 STRAP_MARGIN = 0.5
 SUPPLY_PITCH = 8.0
 SEARCH_STEP = 0.005
+
+# Bus rows sit two track pitches apart. At one pitch the bus was a sixth of the converter's
+# supply charge per cycle, most of it the coupling between neighbouring rows.
+ROW_SPACING = 2
 TRACK_EXTENSION = 5.0
 
 # Verticals that cross a slice's P and N tracks keep this far from their ends, or run on the
@@ -255,9 +259,10 @@ def build(layout, text, folder):
     if single:
         raise LayoutError(f"{NAME}: nets {', '.join(single)} reach one place only")
     rows = channel.pack(nets, terminals)
-    step = channel.pitch()
+    step = ROW_SPACING * channel.pitch()
+    rows_height = (len(rows) + 1) * step
     strap_room = 2 * STRAP_WIDTH + rule("TM1_b") + 2 * STRAP_MARGIN
-    height = on_grid(max(channel.height(rows), strap_room))
+    height = on_grid(max(rows_height, strap_room))
 
     # the channel under the slices, ctl_timing under the channel
     channel_top = -CELL_CLEARANCE
@@ -267,7 +272,7 @@ def build(layout, text, folder):
         if vertical.upward:
             vertical.y += logic.y
     row_y = {}
-    first = channel_top - (height - channel.height(rows)) / 2 - step
+    first = channel_top - (height - rows_height) / 2 - step
     for index, row in enumerate(rows):
         for net in row:
             row_y[net] = on_grid(first - index * step)
