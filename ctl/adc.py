@@ -197,16 +197,17 @@ def build(layout, text, folder):
         keep = max(abs(x) for extent in plates for x in extent) + PLATE_CLEARANCE
         plate_row = placed.routed.tracks["P"]
 
-        def allowed(x, port, placed=placed, keep=keep, plate_row=plate_row):
+        def allowed(x, port, width, placed=placed, keep=keep, plate_row=plate_row):
             local = x - placed.x
-            return placed.routed.tracks[port] < plate_row or abs(local) < 1e-9 or abs(local) >= keep
+            return placed.routed.tracks[port] < plate_row or abs(local) < 1e-9 or abs(local) - width / 2 >= keep - 1e-9
 
         # the shortest tracks first, since RST_B reaches only the axis
         wanted = [port for port, net in placed.binding.items() if port not in SUPPLIES and net in joined]
         for port in sorted(wanted, key=lambda port: (placed.track(port)[1] - placed.track(port)[0], port)):
             net = placed.binding[port]
             track = placed.track(port)
-            x, _ = search(obstacles, track, -far, rule("Mn_a"), placed.x, lambda x, port=port: allowed(x, port))
+            x, _ = search(obstacles, track, -far, rule("Mn_a"), placed.x,
+                          lambda x, port=port: allowed(x, port, rule("Mn_a")))
             if x is None:
                 raise LayoutError(f"{NAME}: no landing for {port} of {placed.instance.name}")
             verticals.append(Vertical(net, x, track[2], rule("Mn_a"), False))
@@ -214,7 +215,7 @@ def build(layout, text, folder):
             track = placed.track(port)
             for target in spread(track[0] + 2.0, track[1] - 2.0, SUPPLY_PITCH):
                 x, _ = search(obstacles, track, -far, supply_width, on_grid(target),
-                              lambda x, port=port: allowed(x, port))
+                              lambda x, port=port: allowed(x, port, supply_width))
                 if x is not None and not any(v.net == port and abs(v.x - x) < SUPPLY_PITCH / 2 for v in verticals):
                     verticals.append(Vertical(port, x, track[2], supply_width, False))
 
@@ -234,7 +235,7 @@ def build(layout, text, folder):
         stubs = [t.x + logic.x for t in logic.routed.above if t.net == port]
         x, piece = search(obstacles, track, far, rule("Mn_a"), on_grid(target), stubs=stubs, extend=TRACK_EXTENSION)
         if x is None:
-            raise LayoutError(f"{NAME}: no landing for {port} of {logic.instance.name} {track} {sorted(round(v.x,2) for v in verticals if track[0]-1 < v.x < track[1]+1)}")
+            raise LayoutError(f"{NAME}: no landing for {port} of {logic.instance.name}")
         verticals.append(Vertical(net, x, track[2], rule("Mn_a"), True, piece))
     for port in SUPPLIES:
         track = logic.track(port)

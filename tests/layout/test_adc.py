@@ -159,9 +159,6 @@ def test_cells_drawn_again_match_the_placed_ones(built, redrawn):
         assert redrawn[instance.cell.name][0] == instance.cell.dbbox(), instance.cell.name
 
 
-@pytest.mark.xfail(strict=True, reason="build() checks PLATE_CLEARANCE against a vertical's centre, so the "
-                                       "drawn edge of a 0.2 um wire beside the P and N tracks lands half its "
-                                       "width nearer than PLATE_CLEARANCE to their ends")
 def test_verticals_keep_clear_of_the_top_plate_tracks(built, channels):
     assert crossings(built, channels, lambda wire: (wire.left, wire.right)) == []
 
