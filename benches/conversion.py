@@ -1,9 +1,12 @@
+import concurrent.futures
 import math
 import os
 import re
-import resource
+import signal
 import subprocess
 import sys
+import tempfile
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +30,10 @@ D0_INPUT = "xdut.one0"
 TIMING_TARGET = "build/extracted/ctl_timing.spice"
 EXTRACTED_TIMING = ROOT / TIMING_TARGET
 NUMBER = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
+TIME_OUT_S = 1800
+
+# ngspice processes that one bench run keeps going at once, each on one thread
+WORKERS = 3
 
 
 class BenchError(Exception):
@@ -153,34 +160,64 @@ def run(conversion, vdd, folder, header, netlist, stop_ns, stop_at_done=True, st
     path = Path(folder, f"{name}.sp")
     path.write_text(deck(header, netlist, vdd, conversion, is_hierarchical(netlist), stop_ns, stop_at_done, stimulus,
                          measures))
-    before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.perf_counter()
-    output = simulate(path, Path(folder, f"{name}.log"), conversion.label)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.perf_counter()
+    output, conversion.cpu_s = ngspice(path, Path(folder, f"{name}.log"), conversion.label)
     conversion.wall_s = time.perf_counter() - started
-    conversion.cpu_s = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     conversion.values = read_values(output, conversion.label)
     return conversion
 
 
 def simulate(path, log, what):
     """Run one deck in ngspice and return what it printed, refused on any error or on an undefined start."""
-    try:
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=1800)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{what}: ngspice ran past 30 minutes") from None
-    Path(log).write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{what}: ngspice exited with {done.returncode}; see {log}")
-    errors = [line for line in (done.stdout + done.stderr).split("\n")
+    return ngspice(path, log, what)[0]
+
+
+def ngspice(path, log, what):
+    """What one ngspice run printed and the CPU seconds of that process alone.
+
+    The process is reaped by os.wait4, whose figures stay its own when other conversions of
+    the bench run at the same time.
+    """
+    with tempfile.TemporaryFile("w+") as printed:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=printed, stderr=subprocess.STDOUT,
+                                       text=True)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not installed") from None
+        timer = threading.Timer(TIME_OUT_S, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        printed.seek(0)
+        text = printed.read()
+    Path(log).write_text(text)
+    if process.returncode == -signal.SIGKILL:
+        raise BenchError(f"{what}: ngspice ran past {TIME_OUT_S / 60:.0f} minutes; see {log}")
+    if process.returncode != 0:
+        raise BenchError(f"{what}: ngspice exited with {process.returncode}; see {log}")
+    errors = [line for line in text.split("\n")
               if re.match(r"\s*(Error|ERROR|Fatal)\b", line) and "measure" not in line]
     if errors:
         raise BenchError(f"{what}: ngspice printed {errors[0].strip()!r}; see {log}")
-    if "Transient op finished" in done.stdout:
+    if "Transient op finished" in text:
         raise BenchError(f"{what}: the operating point converged only by the transient fallback, "
                          f"so the start is not defined; see {log}")
-    return done.stdout
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def in_parallel(work, items):
+    """work(item) for every item, up to WORKERS at a time, in the order of items.
+
+    Each call runs its own one-thread ngspice processes. The first error is raised once all
+    calls have ended.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(work, item) for item in items]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
 
 
 def cost(seconds, what):

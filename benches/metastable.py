@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import BenchError, Conversion, code_of, cost, environment, read_supply, run  # noqa: E402
+from conversion import (BenchError, Conversion, code_of, cost, environment, in_parallel, read_supply,  # noqa: E402
+                        run)
 
 from ctl.model import transition  # noqa: E402
 
@@ -85,9 +86,10 @@ def main():
         seconds.append(conversion.cpu_s)
         return code_of(conversion, vdd)
 
+    # the rows' bisections are independent, so they run side by side
+    searches = in_parallel(lambda item: search(*item, vdd, convert), list(TRANSITIONS.items()))
     all_right, widest, widenings = 1, 0.0, 0
-    for row, code in TRANSITIONS.items():
-        lower, upper, widened, runs, wrong = search(row, code, vdd, convert)
+    for (row, code), (lower, upper, widened, runs, wrong) in zip(TRANSITIONS.items(), searches):
         widenings += widened
         widest = max(widest, upper - lower)
         model = float(transition(vdd, code).voltage)

@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BenchError, Conversion, cost, environment, figures, model_code,  # noqa: E402
-                        read_supply, register_timing, run, sampling_edge_ns, settling)
+from conversion import (BenchError, Conversion, cost, environment, figures, in_parallel,  # noqa: E402
+                        model_code, read_supply, register_timing, run, sampling_edge_ns, settling)
 
 # the transitions into code 16, which the MSB row decides, and into code 1, which the LSB row decides
 BESIDE = [16, 1]
@@ -95,10 +95,13 @@ def main():
     folder, header, netlist = environment()
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
     results, seconds, parts = [], [], {}
-    for label, lsb, right in cases(vdd):
-        volts = float(lsb * Fraction(vdd) / 32)
-        conversion = Conversion(label, volts)
-        run(conversion, vdd, folder, header, netlist, STOP_NS)
+
+    def convert(case):
+        label, lsb, _ = case
+        return run(Conversion(label, float(lsb * Fraction(vdd) / 32)), vdd, folder, header, netlist, STOP_NS)
+
+    found_cases = cases(vdd)
+    for (label, lsb, right), conversion in zip(found_cases, in_parallel(convert, found_cases)):
         found = figures(conversion, vdd)
         results.append((label, lsb, right, found))
         parts[label] = shares(conversion)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BITS, BenchError, Conversion, clock, cost, environment,  # noqa: E402
+from conversion import (BITS, BenchError, Conversion, clock, cost, environment, in_parallel,  # noqa: E402
                         is_hierarchical, model_code, node, read_supply, run)
 
 # A convert phase of 10 ns takes every CA plate to VSS; the track phase that follows is the full 100 ns.
@@ -60,12 +60,16 @@ def main():
     lines = measures(vdd, is_hierarchical(netlist))
     found, seconds = [], []
     for code in range(32):
-        lsb = code + 0.5
-        volts = lsb * vdd / 32
+        volts = (code + 0.5) * vdd / 32
         if model_code(volts, vdd) != code:
             raise BenchError(f"the model gives code {model_code(volts, vdd)} at the centre of code {code}")
-        conversion = run(Conversion(f"track_{code}", volts), vdd, folder, header, netlist, STOP_NS,
-                         stop_at_done=False, stimulus=stimulus, measures=lines)
+
+    def convert(code):
+        return run(Conversion(f"track_{code}", (code + 0.5) * vdd / 32), vdd, folder, header, netlist, STOP_NS,
+                   stop_at_done=False, stimulus=stimulus, measures=lines)
+
+    for code, conversion in enumerate(in_parallel(convert, range(32))):
+        lsb = code + 0.5
         found.append((conversion.label, lsb, errors(conversion, vdd)))
         seconds.append(conversion.cpu_s)
         print(f"{conversion.label}: input {lsb} LSB, errors " + " ".join(f"{e:+.5f}" for e in found[-1][2]) + " LSB")

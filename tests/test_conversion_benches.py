@@ -1,4 +1,6 @@
 import sys
+import threading
+import time
 from fractions import Fraction
 from pathlib import Path
 
@@ -474,3 +476,68 @@ def test_the_converter_benches_probe_the_flat_names_of_the_extraction():
     assert conversion.node("xdut.xslice3.b4", False) == "xdut.xslice3_b4"
     assert conversion.node(track.PLATES.format(row=2), False) == "xdut.xslice2_ba"
     assert conversion.node(track.PLATES.format(row=2), True) == "xdut.xslice2.ba"
+
+
+def busy_ngspice(tmp_path, monkeypatch, text):
+    """An ngspice on PATH that spins the CPU for about half a second before it prints text."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\nend=$(($(date +%s%N) + 500000000))\n"
+                      "while [ $(date +%s%N) -lt $end ]; do :; done\n"
+                      f"cat <<'END'\n{text}\nEND\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctl_adc5 VIN\n.ends\n")
+    return netlist
+
+
+def test_a_run_counts_the_cpu_time_of_its_own_process_alone(tmp_path, monkeypatch):
+    netlist = busy_ngspice(tmp_path, monkeypatch, printed(5))
+
+    def convert(label):
+        return conversion.run(Conversion(label, 1.0), VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
+
+    cases = conversion.in_parallel(convert, ["first", "second", "third"])
+    for case in cases:
+        # a count of all children would give each run up to three runs' time
+        assert 0.2 < case.cpu_s < 1.0, case.label
+        assert case.cpu_s <= case.wall_s * 1.2
+
+
+def test_parallel_work_keeps_the_order_of_its_items():
+    delays = [0.3, 0.0, 0.15, 0.05]
+    assert conversion.in_parallel(lambda d: (time.sleep(d), d)[1], delays) == delays
+
+
+def test_parallel_work_keeps_to_the_worker_count(monkeypatch):
+    monkeypatch.setattr(conversion, "WORKERS", 2)
+    running, most, lock = [0], [0], threading.Lock()
+
+    def work(item):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return item
+
+    assert conversion.in_parallel(work, range(6)) == list(range(6))
+    assert most[0] == 2
+
+
+def test_parallel_work_raises_an_error_after_every_call_has_ended():
+    ended = []
+
+    def work(item):
+        time.sleep(0.1 if item else 0.0)
+        ended.append(item)
+        if item == 0:
+            raise BenchError("first item failed")
+        return item
+
+    with pytest.raises(BenchError, match="first item failed"):
+        conversion.in_parallel(work, [0, 1, 2])
+    assert sorted(ended) == [0, 1, 2]
