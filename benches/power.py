@@ -12,10 +12,10 @@ from conversion import (BITS, CLOCK_FALL_NS, LOAD, NUMBER, PERIOD_NS, SETTLED, S
 
 CONVERSIONS = 16
 WINDOW_NS = (CLOCK_FALL_NS, CLOCK_FALL_NS + CONVERSIONS * PERIOD_NS)
-# Trapezoidal integration rings on the input node, which only the small junctions of the
-# sampling switches load, once the step passes 0.1 ns: it read idd 1.7 % high and stopped some
-# runs on a time step too small. Gear integration with the step capped at 2 ns matched the
-# trapezoidal run at 0.1 ns within 0.1 % at 55 % of its CPU time (CI budget, section Power bench).
+# Trapezoidal integration with steps over 0.1 ns read idd 1.7 % high and stopped some runs on a
+# time step too small at the input node, which only the sampling switches' junctions load. Gear
+# integration with the step capped at 2 ns matched the trapezoidal run at 0.1 ns within 0.1 % at
+# 55 % of its CPU time (CI budget, section Power bench).
 MAX_STEP_NS = 2.0
 READ_BEFORE_NS = 0.5
 OUTPUTS = ["D4", "D3", "D2", "D1", "D0", "DONE"]

@@ -305,3 +305,73 @@ These bench forms have to change before the linearity and code benches enter CI,
 - the power bench runs its 16 cycles as one transient from one operating point, which takes out 15 of its 16 operating points, about 8 CPU-minutes extracted. Its cycles are its measurement and cannot be shortened.
 
 How much the slice form of the bisections saves on the extracted converter is measured when the converter is laid out, before any of these benches enter CI.
+
+Power bench
+-----------
+
+The power bench runs its 16 conversions as one transient of 3.2 us from the operating point, one ngspice process for each point. Its cost is set by the step cap in the settled phases. With trapezoidal integration, steps over 0.1 ns read idd 1.7 % high, and runs stopped on a time step too small with ngspice naming the input node, which only the sampling switches' junctions load, in the way that trapezoidal integration rings on a lightly loaded node. Gear integration with a cap of 2 ns matches the trapezoidal run at today's 0.1 ns within 0.1 % at 55 % of its CPU time, and the bench takes it. A cap of 4 ns saves a further 1 %, less than machine load moves a run (section Seconds per conversion of the converter), and moves idd ten times as far.
+
+Run: ``signoff sim signoff/ctl_adc5.toml power --schematic --corner tt --at vdd=3.3 -j 1`` for the header and netlist at tt, 27 C, 3.3 V, then ``power.run(FOLDER, HEADER, NETLIST, 3.3, CAP)`` of benches/power.py from a Python prompt on those files for each cap, with SPICE_USERINIT_DIR at that run's spice folder and, for the trapezoidal rows, the deck's .options line taken out. The deck is that of the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point". Two or three runs shared the machine with other simulations, and wall time agreed with CPU time within 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - integration
+     - step cap
+     - idd
+     - CPU seconds
+   * - trapezoidal
+     - 0.1 ns, today's
+     - 105.33 uA
+     - 251.7 s
+   * - trapezoidal
+     - 0.5 ns
+     - stopped on a time step too small at 1007.5 ns
+     -
+   * - trapezoidal
+     - 1 ns
+     - 107.14 uA, +1.72 %
+     - 105.9 s
+   * - Gear
+     - 0.5 ns
+     - 105.18 uA, -0.15 %
+     - 163.7 s
+   * - Gear
+     - 1 ns
+     - 105.23 uA, -0.10 %
+     - 142.6 s
+   * - Gear
+     - 2 ns, the bench's
+     - 105.36 uA, +0.02 %
+     - 138.5 s
+   * - Gear
+     - 4 ns
+     - 105.57 uA, +0.22 %
+     - 137.3 s
+
+At that commit, ``signoff sim signoff/ctl_adc5.toml power --schematic --corner tt,ss_hot,ff_cold -j 3`` took 988.5 CPU-s for the six points, 16.5 CPU-minutes, and 28 with the extraction factor of 1.7, against the plan's 14 and the 55 projected above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - idd
+     - CPU seconds
+   * - tt, 27 C, 2.7 V
+     - 79.31 uA
+     - 132.1 s
+   * - tt, 27 C, 3.6 V
+     - 119.15 uA
+     - 136.7 s
+   * - ss, 125 C, 2.7 V
+     - 79.17 uA
+     - 130.9 s
+   * - ss, 125 C, 3.6 V
+     - 117.93 uA
+     - 139.5 s
+   * - ff, -40 C, 2.7 V
+     - 81.71 uA
+     - 226.6 s
+   * - ff, -40 C, 3.6 V
+     - 123.43 uA
+     - 222.7 s

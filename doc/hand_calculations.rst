@@ -336,3 +336,89 @@ Track settling
 ~~~~~~~~~~~~~~
 
 At the bench's full track phase the error is far below the resolution of any hand figure, so the comparison uses a track phase cut to 6 ns. The bench's functions were called with that clock from a Python prompt at ss, 125 C, 2.7 V on 15.5 LSB, a run that is not kept. The input switch conducts from SAMPLE rising, 3.3 ns after CLK, to CLK falling, about 2.7 ns, and the error as CLK falls is 1.08 LSB in row 0 to 1.44 LSB in row 4. By hand, the 1 kOhm source charges the 160 units of CA of the five rows, 1.22 pF, in tau = 1.22 ns, and the five switches in parallel add about 0.9 kOhm. 2.7 ns to 3.0 ns leave e^(-t/tau) of 8 % to 11 % with the source alone, 1.3 to 1.7 LSB of 15.5 LSB, and more with the switches. The bench reads less than the estimate by 20 % to 35 %, because the NMOS switch conducts before SAMPLE reaches VDD/2 and the PMOS takes over at the top of the range. A node that stayed at VSS would read 15.5 LSB and one that read VIN itself 0.
+
+Supply current
+--------------
+
+The power bench gives idd_ua = 105.36 uA at tt, 27 C, 3.3 V on the schematic of ctl_adc5, from ``signoff sim signoff/ctl_adc5.toml power --schematic --corner tt --at vdd=3.3 -j 1`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point". Its 16 conversions sample the centres of the odd codes, each once, so bits 4 to 1 take each of their 16 values once and bit 0 is always 1. The estimate below counts the charge that each part of the converter draws from VDD in one cycle of 200 ns, averaged over these codes.
+
+tests/cases/power/split_supply.sp is a second simulation. It runs the bench's input, clock, loads and transient on a copy of the converter in which the top-plate resets, the sampling switches, the CT drivers, the Cj drivers, the comparators, the bit latches and ctl_timing each have their own supply, and it integrates each supply's current over the same window. Run with the kit's .spiceinit in the working folder, ``ngspice -b tests/cases/power/split_supply.sp`` in that folder gives the last column of the table below, 135 CPU-s, on the netlists of the same commit.
+
+Capacitor rows
+~~~~~~~~~~~~~~
+
+The top plates P and N float through the convert phase, so their charge at the end of each track phase depends on VA alone. Over a window that starts and ends in the same track state, the top-plate resets therefore draw no net charge: what they give the plates as the bottom plates fall, they return as the bottom plates rise again. The bench's input ends the window where it started for this reason. The rows draw their charge through the bottom-plate drivers.
+
+The CT driver of row k lifts BT from VSS to VDD while the reset lifts N from VN to VDD, so it draws CT VN. VN = VDD (1 - CT / C_N) is the level of N at the end of the convert phase, where C_N is the units on N plus 64 fF of comparator input, the cgg of M1 in section Kickback. VN comes to 0.56 to 0.57 VDD in rows 0 to 2 and to 0.58 and 0.60 VDD in rows 3 and 4. The Cj driver of bit j in row k draws Cj VDD (1 - S / C_P) in a cycle with Dj = 0, where S is the sum of Ci over the bits i from k + 1 to j that are 0, and no net charge in a cycle with Dj = 1, whose plates stay at VDD. The unit is 7.61 fF, the kit's 1.5 fF/um2 on 2.2 um x 2.2 um and 40 aF/um on its edge. The drivers' drains add 4.6 fF to each plate net.
+
+The drivers' inputs have slow edges, so the drivers also pass short-circuit charge. HOLD carries 441 fF from an inverter of about 0.64 kOhm, and ZERO4 to ZERO1 carry 270, 207, 144 and 81 fF through about 2.3 kOhm of the bit latch, its 2 um NMOS or its stack of two 10 um PMOS. An edge of 2.75 RC from 0 to 100 % then lasts 0.78 ns on HOLD and 0.5 to 1.7 ns on ZERO. Veendrick's estimate for an unloaded inverter, (4/3) Ipeak (VDD/2 - Vt) t_edge / VDD, with Ipeak = 0.63 mA from the drivers' 16 um PMOS at VGS = VDS = VDD/2 and Vt = 0.6 V, gives 0.21 pC for each edge on HOLD. Each driver sees both edges of its input, the CT drivers in every cycle and the Cj drivers in the cycles with Dj = 0.
+
+Comparators and logic
+~~~~~~~~~~~~~~~~~~~~~
+
+Every other net draws C VDD from VDD for each full swing. C is the gate capacitance of the devices that it drives, Cox W L + 2 Cov W with Cox = 4.65 and 4.97 fF/um2 and Cov = 0.30 and 0.17 fF/um for the hv NMOS and PMOS (TOXO and LOV of the kit's models), and 0.19 fF per um of drain or source width on it. The swings per cycle are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - full swings per cycle
+   * - every net of ctl_timing outside the register, and CK and CKB
+     - 1
+   * - master of register bit k
+     - share of codes with Dk = 1
+   * - slave and output of register bit k, with the 100 fF load on Dk
+     - half the share of conversions that change Dk, 1/16 to 7/16
+   * - RINP, RINN and VALID of a comparator, and one of OUTP and OUTN
+     - 1
+   * - the ONE side or the ZERO side of a comparator's output gates and of a bit latch
+     - share of codes with Dk = 1 or Dk = 0
+
+The nets were added up from the flattened schematic netlist by a script that is not kept. In ctl_timing, STROBE4 to STROBE0 take 3.0 pC, 181 fF each for the gates of the comparators' isolation devices, HOLD 1.46 pC, CLEAR 1.04 pC, RST_B, SAMPLE and SAMPLE_B 0.65 pC, the register with CK and CKB 0.79 pC, the loads on D[4:0] and DONE 0.58 pC and the rest of its nets 2.64 pC. In the bit latches, ZERO4 to ZERO1 take 1.16 of 2.01 pC for the gates of the Cj drivers in the rows below. The device currents come from a plain ngspice run of single hv devices at tt, which is not kept.
+
+Comparison
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - charge per cycle by hand
+     - by hand
+     - second simulation
+   * - top-plate resets
+     - 0
+     - 0
+     - 0.30 uA
+   * - sampling switches (n-well only)
+     - 0
+     - 0
+     - 0.01 uA
+   * - CT drivers and plates
+     - 1.93 pC plates, 2.07 pC short circuit
+     - 20.0 uA
+     - 15.3 uA
+   * - Cj drivers and plates
+     - 1.01 pC plates, 3.46 pC short circuit
+     - 22.3 uA
+     - 13.2 uA
+   * - comparators
+     - 1.87 pC
+     - 9.4 uA
+     - 14.1 uA
+   * - bit latches, with the gates of the Cj drivers
+     - 2.01 pC
+     - 10.1 uA
+     - 11.7 uA
+   * - ctl_timing, with the 100 fF loads on D[4:0] and DONE
+     - 10.14 pC
+     - 50.7 uA
+     - 50.6 uA
+   * - total
+     - 22.49 pC
+     - 112.4 uA
+     - 105.2 uA
+
+The second simulation sums to 105.2 uA against the bench's 105.4 uA, and the estimate to 112.4 uA, 7 % above the bench. A factor of 2, the wrong sign or a window other than 16 whole periods would stand out. Part by part the estimate lies within a factor of 1.7. Less the plates' charge, the simulation gives the drivers about half of Veendrick's short-circuit charge, which holds for an unloaded inverter, and the plates load the drivers' outputs. The comparators draw 1.5 times their node charge, and the estimate leaves out the current through the latch while it regenerates. The capacitor rows' own charge is small, 2.94 pC of the 22.5 pC, 14.7 uA at 3.3 V and 16 uA at 3.6 V, against the 13 uA at 3.6 V of the charge balance in the architecture's section Power.
+
+The schematic holds no wiring. At an assumed 0.1 fF/um, the five nets HOLD, CLEAR, RST_B, SAMPLE and SAMPLE_B, which run the 428 um width of the converter's layout, would add about 43 fF each, and with the STROBE and ZERO nets and about 2 fF on each net of ctl_timing the extracted converter should draw about 8 uA more.
