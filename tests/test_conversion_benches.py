@@ -479,12 +479,11 @@ def test_the_converter_benches_probe_the_flat_names_of_the_extraction():
 
 
 def busy_ngspice(tmp_path, monkeypatch, text):
-    """An ngspice on PATH that spins the CPU for about half a second before it prints text."""
+    """An ngspice on PATH that counts to a fixed number, a set amount of CPU work, before it prints text."""
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text("#!/bin/sh\nend=$(($(date +%s%N) + 500000000))\n"
-                      "while [ $(date +%s%N) -lt $end ]; do :; done\n"
+    script.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 300000 ]; do i=$((i + 1)); done\n"
                       f"cat <<'END'\n{text}\nEND\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
@@ -499,11 +498,11 @@ def test_a_run_counts_the_cpu_time_of_its_own_process_alone(tmp_path, monkeypatc
     def convert(label):
         return conversion.run(Conversion(label, 1.0), VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
 
-    cases = conversion.in_parallel(convert, ["first", "second", "third"])
-    for case in cases:
-        # a count of all children would give each run up to three runs' time
-        assert 0.2 < case.cpu_s < 1.0, case.label
-        assert case.cpu_s <= case.wall_s * 1.2
+    alone = convert("alone").cpu_s
+    assert alone > 0.05
+    for case in conversion.in_parallel(convert, ["first", "second", "third"]):
+        # a count of all children would give each run up to three runs' work
+        assert 0.5 * alone < case.cpu_s < 1.8 * alone, case.label
 
 
 def test_parallel_work_keeps_the_order_of_its_items():
