@@ -12,22 +12,25 @@ CONVERT_NS = 10.0
 TRACK_NS = 100.0
 STOP_NS = 1.0 + CONVERT_NS + TRACK_NS + 5.0
 START_LSB = 0.25
+EDGE_START = 0.01
 PLATES = "xdut.xslice{row}.ba"
 
 
 def measures(vdd, hierarchical):
-    half = f"{vdd / 2:.6g}"
+    # The plates are read as CLK leaves VDD by 1 % of its swing. From there on the edge couples
+    # into VIN through the converter's wiring, which belongs to the sampling edge and not the track.
+    start = f"{vdd * (1 - EDGE_START):.6g}"
     after = f"{1.0 + CONVERT_NS + TRACK_NS / 2}n"
-    lines = [f"meas tran track_end WHEN v(clk)={half} FALL=1 TD={after}"]
+    lines = [f"meas tran track_end WHEN v(clk)={start} FALL=1 TD={after}"]
     for row in range(BITS):
         plates = node(PLATES.format(row=row), hierarchical)
-        lines.append(f"meas tran plates{row} FIND v({plates}) WHEN v(clk)={half} FALL=1 TD={after}")
+        lines.append(f"meas tran plates{row} FIND v({plates}) WHEN v(clk)={start} FALL=1 TD={after}")
     lines.append("meas tran plates_start FIND v(" + node(PLATES.format(row=0), hierarchical) + f") AT={1.0 + CONVERT_NS}n")
     return lines
 
 
 def errors(conversion, vdd):
-    """Input less the CA plates of every row, in LSB, as CLK falls at the end of the track phase.
+    """Input less the CA plates of every row, in LSB, as CLK starts to fall at the end of the track phase.
 
     The charge injection of the sampling edge that follows is an offset, which the offset and
     linearity benches measure, and not part of the settling.

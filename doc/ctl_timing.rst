@@ -146,9 +146,9 @@ The converter's schematic ctl_adc5 holds the five slices and ctl_timing. Three c
      - a bisection on one transition of each row, into codes 16, 24, 20, 18 and 17
      - metastable_codes
 
-t_conv runs from CLK falling through VDD/2 to the last bit of D[4:0] settling within 10 % of its rail. The register holds a state from the operating point, which may already equal some bits of the new code, so the code counts as settled no earlier than the register's strobe plus its clock-to-output time. The timing bench finds the register's setup time and clock-to-output time at the rated load by a bisection on the arrival of D4 (benches/register.sp) on the same netlist, corner and supply. d0_setup is the time by which D0 settles within 10 % of VDD before the strobe, less that setup time. plates_before_strobe is the time from the C4 plates of row 0 settling within VDD/1024 of VSS, which is 1/64 LSB at P, to STROBE3. codes_right requires every code centre to give the model's code, and each input beside a transition one of its two codes, because the converter's own offset of up to about 0.1 LSB may fall either side of 1/64 LSB.
+t_conv runs from CLK falling through VDD/2 to the last bit of D[4:0] settling within 10 % of its rail. The register holds a state from the operating point, which may already equal some bits of the new code, so the code counts as settled no earlier than the register's strobe plus its clock-to-output time. The timing bench finds the register's setup time and clock-to-output time at the rated load by a bisection on the arrival of D4 (benches/register.sp) at the same corner and supply, on the ctl_timing of the converter's schematic, or on signoff's extraction of ctl_timing alone once the converter is extracted flat (page ctl_adc5, section Timing after extraction). d0_setup is the time by which D0 settles within 10 % of VDD before the strobe, less that setup time. plates_before_strobe is the time from the C4 plates of row 0 settling within VDD/1024 of VSS, which is 1/64 LSB at P, to STROBE3. codes_right requires every code centre to give the model's code, and each input beside a transition one of its two codes, because the converter's own offset of up to about 0.1 LSB may fall either side of 1/64 LSB.
 
-Every row is held to the schematic until the converter is laid out, and stands in signoff/pending meanwhile. The figures below come from ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit "Read the plates as the strobe starts, before the comparator's own kick reaches them".
+The figures below are those of the schematic. The rows are now judged on the extracted converter, whose figures are on the page ctl_adc5. The schematic's come from ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit "Read the plates as the strobe starts, before the comparator's own kick reaches them".
 
 .. list-table::
    :header-rows: 1

@@ -540,3 +540,11 @@ def test_parallel_work_raises_an_error_after_every_call_has_ended():
     with pytest.raises(BenchError, match="first item failed"):
         conversion.in_parallel(work, [0, 1, 2])
     assert sorted(ended) == [0, 1, 2]
+
+
+def test_the_track_plates_are_read_as_clk_starts_to_fall():
+    lines = track.measures(VDD, True)
+    plates = [line for line in lines if line.startswith("meas tran plates") and "WHEN" in line]
+    assert len(plates) == 5
+    level = f"{VDD * 0.99:.6g}"
+    assert all(f"WHEN v(clk)={level} FALL=1" in line for line in plates + [lines[0]])

@@ -13,9 +13,9 @@ The converter decides one bit per row. Each row compares the input, sampled on a
 | ctl_comparator | StrongARM latch with isolation devices, PMOS precharge, metastability filter, ONE, ZERO and VALID outputs | built, laid out |
 | ctl_slice0 to ctl_slice4 | one row each: mirrored P and N arrays, top-plate reset, input switch, bottom-plate drivers, comparator and bit latch | built, laid out |
 | ctl_timing | phase generator, ripple delays, DONE and output register, from gate cells of 3.3 V devices | built, laid out |
-| ctl_adc5 | the five slices and ctl_timing | schematic; not laid out yet, see signoff/pending |
+| ctl_adc5 | the five slices and ctl_timing over a bus channel with TopMetal1 supply straps | built, laid out |
 
-The documents in doc/ are molcap (the generators and their limits), ctl_comparator (the comparator's circuit, ports and figures), Bit slices (the rows, their layout, P and N balance and offset), Hand calculations (offset and kickback against estimates), Design review findings (the plan's review and the project's answers), CI budget (simulation cost and projection) and ctl_timing (phases, ripple, register and the converter's timing).
+The documents in doc/ are molcap (the generators and their limits), ctl_comparator (the comparator's circuit, ports and figures), Bit slices (the rows, their layout, P and N balance and offset), Hand calculations (offset and kickback against estimates), Design review findings (the plan's review and the project's answers), CI budget (simulation cost and projection), ctl_timing (phases, ripple, register and the schematic's timing) and ctl_adc5 (the converter's layout and its figures after extraction).
 
 ## Setting up and building
 
@@ -24,11 +24,11 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, xsch
     make          # netlists from xschem, layouts from klayout -zz -r, then signoff run on every configuration
     make test     # pytest on the scripts, and pytest under klayout -zz -r on the layout generators
 
-`make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. xschem/logic.py types out the gate cells, ctl_timing, the slices' symbols and ctl_adc5 as xschem files, which are committed beside it, and a test keeps them equal to its output. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone.
+`make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. xschem/logic.py types out the gate cells, ctl_timing, the slices' symbols and ctl_adc5 as xschem files, which are committed beside it, and a test keeps them equal to its output. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone. `make build/extracted/ctl_timing.spice` runs `signoff extract` on ctl_timing, whose register the timing bench characterises when the converter is extracted flat.
 
 ## Continuous integration
 
-.ci/run installs what it uses (make, bc and time from Debian, pytest from PyPI for both Pythons), builds every netlist and layout from source, runs `signoff run signoff/ctl_adc5.toml` whole, prints signoff/pending and runs `make test`. It fails when signoff fails. Its time figures assume 8 cores, and the plan holds the whole run to 60 minutes there and to 200 CPU-minutes.
+.ci/run installs what it uses (make, bc and time from Debian, pytest from PyPI for both Pythons), builds every netlist and layout from source and the extraction of ctl_timing, runs `signoff run signoff/ctl_adc5.toml` whole, prints signoff/pending and runs `make test`. It fails when signoff fails. Its time figures assume 8 cores, and the plan holds the whole run to 60 minutes there and to 200 CPU-minutes.
 
 ## Open items
 
