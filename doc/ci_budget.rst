@@ -171,10 +171,86 @@ The timing bench prints its own cost, its 36 conversions from the operating poin
 
 A loop of operating points in one ngspice process saves little. A plain deck of the converter at ss, 125 C, 2.7 V with the signoff header took 1.86 and 2.49 CPU-s for one operating point in two runs on an otherwise idle machine, and 5.09 and 5.56 CPU-s for three with alterparam and reset between them, 1.6 to 1.8 s for each added one, because reset reads the circuit again. The header alone reads in 0.14 s, so the time lies in the converter's netlist and its operating point. The deck was written for this measurement and is not kept.
 
+Seconds per conversion of the extracted converter
+-------------------------------------------------
+
+The converter's benches run on signoff's flat extraction of ctl_adc5 with parasitics = "c" (page ctl_adc5, section Extraction). The timing bench's cost lines give the seconds of one conversion from the operating point to DONE, operating point included, the median input's and the slowest's hidden in the mean and the most. From ``signoff sim signoff/ctl_adc5.toml timing -j 3`` at the commit "Space the converter's bus rows two pitches apart, which cuts the bus's share of the supply charge, and build the extracted ctl_timing in CI", each point one bench process that ran its conversions one after another, with the power bench's trials of its step cap sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - CPU seconds of 36 conversions
+     - each, extracted
+     - each, schematic
+     - most
+   * - ss, 125 C, 2.7 V
+     - 515.1 s
+     - 14.31 s
+     - 6.99 s
+     - 20.23 s
+   * - ss, 125 C, 3.6 V
+     - 475.9 s
+     - 13.22 s
+     - 6.99 s
+     - 17.65 s
+   * - tt, 27 C, 2.7 V
+     - 479.8 s
+     - 13.33 s
+     - 6.99 s
+     - 19.93 s
+   * - tt, 27 C, 3.6 V
+     - 400.7 s
+     - 11.13 s
+     - 6.94 s
+     - 13.92 s
+   * - ff, -40 C, 2.7 V
+     - 1,060.6 s
+     - 29.46 s
+     - 9.82 s
+     - 33.31 s
+   * - ff, -40 C, 3.6 V
+     - 1,107.3 s
+     - 30.76 s
+     - 10.37 s
+     - 37.42 s
+   * - mean of the six
+     - 673.2 s
+     - 18.70 s
+     - 8.02 s
+     -
+
+The schematic's column is the same bench's at the commit named in section Seconds per conversion of the converter. Extraction makes a conversion 1.6 to 2.05 times as long at ss and tt, against the slice's 1.7, and 3.0 times at ff, -40 C, where the operating point alone takes 15.0 and 15.4 CPU-s in two runs of one deck stopped before CLK falls, against 3.97 s on the schematic. There Newton's first attempt fails ("Too many iterations without convergence") and dynamic gmin stepping finds the point. More DC iterations (itl1 of 400 and 1,000) did not help and cost more. A .nodeset of the register's five slave latches took the operating point to 10.4 CPU-s, and a whole conversion from 31.1 to 28.5 s. KLU in place of Sparse took one whole conversion to 24.8 s, but an operating point alone with KLU ran past 86 s before it was stopped. These single runs at ff, -40 C, 3.6 V, 5.5 LSB, on the same extraction, are not kept, and neither change is taken without a measured comparison over the points.
+
+With "rc", one conversion at ss, 125 C, 2.7 V took 770 CPU-s, 58 times as long, and at ff, -40 C, 3.6 V no operating point was found after 1,693 CPU-s (page ctl_adc5, section Extraction).
+
+The converter's benches after extraction cost, from their own cost lines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU seconds
+     - run
+   * - timing, 6 points of 36 conversions
+     - 4,039 s
+     - above
+   * - track, 32 runs of 116 ns at ss, 125 C, 2.7 V
+     - 524.7 s, 16.40 s each
+     - ``signoff sim signoff/ctl_adc5.toml track`` at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page", 187 s of wall time with three conversions at a time
+   * - microvolt, 75 conversions at each corner's own supply
+     - 1,022.8 s at tt, 1,218.6 s at ss, 2,533.5 s at ff, 4,775 s in all
+     - ``signoff sim signoff/ctl_adc5.toml metastable -j 2`` at the commit "Run the conversions of the timing and track benches and the rows of the microvolt bench three at a time, each ngspice process timed by its own CPU figures", 1,493 s of wall time
+   * - power, 6 points of one 3.2 us transient
+     - 255.4 to 279.9 s at ss and tt, 699.6 and 735.1 s at ff, 2,494 s in all
+     - ``signoff sim signoff/ctl_adc5.toml power -j 3`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point"
+
+A bench that ran its conversions one after another would end the signoff part with its ff, -40 C point, the microvolt bench's 2,534 s in one process, 42 minutes alone. The timing and track benches now run three conversions at a time, and the microvolt bench its five rows' bisections, each in its own one-thread ngspice process, and each process is timed by its own CPU figures from os.wait4.
+
 Parts of this CI run
 --------------------
 
-Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit "Record the converter's timing, its budget, the microvolt cases and the hand checks, and print the cost of the track and microvolt benches". The times are those that .ci/run prints, and the benches' own cost lines split the signoff part. The plan's budget is in CPU-minutes (Architecture, section Build and CI).
+Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page". It exited 0 with SIGNOFF OPEN. The times are those that .ci/run prints, and the benches' own cost lines split the signoff part. Up to 14 ngspice processes shared the 8 cores, so each conversion's CPU time reads 20 % to 40 % above the same bench's in section Seconds per conversion of the extracted converter.
 
 .. list-table::
    :header-rows: 1
@@ -184,50 +260,52 @@ Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit
      - CPU
      - plan's budget
    * - install (Debian packages and pytest)
-     - 4.7 s
-     - 4.4 s
+     - 4.9 s
+     - 4.8 s
      - 3 CPU-minutes with layouts and netlists
-   * - netlists and layouts of ctl_comparator, the five slices and ctl_timing
-     - 25.6 s
-     - 25.5 s
+   * - netlists and layouts of all eight cells, and the extraction of ctl_timing
+     - 55.2 s
+     - 55.7 s
      -
    * - signoff run signoff/ctl_adc5.toml, whole
-     - 1,406.1 s
-     - 6,735.5 s
+     - 2,474.5 s
+     - 15,991.5 s
      -
-   * - of which the timing bench, 6 points of 36 conversions, from its cost lines
+   * - of which the timing bench, 6 points of 36 conversions
      -
-     - 1,772.6 s
+     - 5,210.3 s
      - 8 with the track sweep
    * - of which the track bench, 32 runs at ss, 125 C, 2.7 V
      -
-     - 398.7 s
+     - 727.6 s
      - in the 8 above
-   * - of which the microvolt bench, 227 conversions at 3 corners
+   * - of which the microvolt bench, 225 conversions at 3 corners
      -
-     - 1,977.1 s
+     - 4,885.4 s
      - not in the plan's table
-   * - of which the rest: drc, lvs, pex of seven cells, the comparator benches, the slice offset bench, the balance benches and the timing bench's six searches of the register's setup time
+   * - of which the power bench, 6 transients of 16 cycles
      -
-     - 2,587.1 s
+     - 2,697.5 s
+     - 14
+   * - of which the rest: drc, lvs, pex of eight cells, the comparator benches, the slice offset bench, the six balance benches and the timing bench's six searches of the register's setup time
+     -
+     - 2,470.7 s
      - 10 for drc, lvs, pex, 18 for the comparator benches, 20 for the slice offset bench
    * - make test
-     - 42.5 s
-     - 42.4 s
+     - 68.9 s
+     - 69.1 s
      - 2
    * - whole run
-     - 24 min 39 s
-     - 113.5 min
+     - 43 min 24 s
+     - 268.7 min
      - 60 minutes on 8 cores, 200 CPU-minutes
 
-The signoff part keeps 4.8 of the 8 cores busy on average. Its last minutes run the microvolt bench at ff, -40 C alone, 76 conversions in one process. Against the run at the commit "Give review row R5 the comparator's 6 ns share", which ended at the slices, the signoff part takes 4,586 CPU-seconds more, 76 CPU-minutes, almost all of it in the converter's three benches.
-
-The install step is short because the Debian packages were already present on this machine.
+The run holds the 60 minutes and breaks the 200 CPU-minutes by 69. The signoff part keeps 6.5 of the 8 cores busy on average. Its last minutes run the power bench at ff, -40 C, 806 CPU-s in one transient, and the microvolt bench at ff, -40 C, whose five rows' bisections run three at a time. Against the run at the commit "Record the converter's timing, its budget, the microvolt cases and the hand checks, and print the cost of the track and microvolt benches", on the schematic, the converter's three benches take 2.6 times the CPU time, and the power bench is new.
 
 Projection of the whole plan
 ----------------------------
 
-The projection follows the plan's CI table line by line (Architecture, section Build and CI). Parts already in CI take their CPU time from the CI run above, and the converter's benches, which ran on its schematic, are multiplied by the extraction factor of 1.7 measured on the slice (section Seconds per run of the slice). A bench not built yet takes the number of conversions that the plan gives for it, times the mean over the six points of the seconds per conversion (section Seconds per conversion of the converter), times 1.7: 12.75 s to DONE, and 34.5 s for a whole cycle. The code bench runs at tt and 2.7 V, 6.62 s, 11.25 s extracted.
+The projection follows the plan's CI table line by line (Architecture, section Build and CI). Parts in CI take their CPU time from the CI run above. A bench not built yet takes the number of conversions that the plan gives for it times the seconds per extracted conversion of section Seconds per conversion of the extracted converter: 18.70 s on the mean of the six points, and 13.33 s at tt, 27 C, 2.7 V for the code bench. The linearity line is given for two forms: the plan's, a whole conversion for each step, and the slice form named below, at the extracted slice's 1.4 s a transient (section Seconds per run of the slice) for the steps and a whole conversion at both ends of each final bracket.
 
 .. list-table::
    :header-rows: 1
@@ -236,45 +314,41 @@ The projection follows the plan's CI table line by line (Architecture, section B
      - plan's CPU-minutes
      - projected CPU-minutes
      - basis
-   * - install, layouts, netlists
+   * - install, layouts, netlists, extraction of ctl_timing
      - 3
-     - 0.5
-     - measured, 29.9 s in the CI run above
-   * - drc, lvs, pex of seven cells, comparator benches, slice offset bench, balance benches, register searches
+     - 1.0
+     - measured, 60.5 s
+   * - drc, lvs, pex of eight cells, comparator benches, slice offset bench, balance benches, register searches
      - 10, 18 and 20
-     - 43
-     - measured, 2,587 s in the CI run above
-   * - drc, lvs, pex of ctl_adc5
-     - in the 10 above
-     - 10
-     - not measured, the plan's line for every cell
+     - 41
+     - measured, 2,471 s
    * - timing, 6 points of 36 conversions to DONE
      - 8 with the track sweep
-     - 50
-     - 1,773 s measured on the schematic, times 1.7
-   * - track sweep, 32 runs of 116 ns at ss, 125 C, 2.7 V
+     - 87
+     - measured, 5,210 s
+   * - track sweep, 32 runs at ss, 125 C, 2.7 V
      - in the 8 above
-     - 11
-     - 399 s measured on the schematic, times 1.7
-   * - microvolt bench, 3 corners, 5 rows of about 15 conversions
+     - 12
+     - measured, 728 s
+   * - microvolt bench, 3 corners, 5 rows of 15 conversions
      - not in the plan's table
-     - 56
-     - 1,977 s measured on the schematic, times 1.7
+     - 81
+     - measured, 4,885 s
    * - power, 6 points x 16 whole cycles
      - 14
-     - 55
-     - 96 cycles at 34.5 s
+     - 45
+     - measured, 2,698 s
    * - linearity, 6 points x 31 transitions x 6 conversions
      - 30
-     - 237
-     - 1,116 conversions at 12.75 s
+     - 348, or 142 in the slice form
+     - 1,116 conversions at 18.70 s, or 1,116 slice transients at 1.4 s and 372 conversions
    * - code bench, 40 samples x 32 conversions at tt
      - 30
-     - 240
-     - 1,280 conversions at 11.25 s
+     - 284
+     - 1,280 conversions at 13.33 s
    * - fault ct_short_msb, rebuild, pex and one linearity run
      - 35
-     - 242
+     - 353, or 147 in the slice form
      - as linearity, and the plan's 5 for the rebuild and pex
    * - fault no_guard_ring and the own layout rules
      - 2
@@ -286,25 +360,24 @@ The projection follows the plan's CI table line by line (Architecture, section B
      - the plan's figure
    * - pytest
      - 2
-     - 0.7
-     - measured, 42.4 s in the CI run above
+     - 1.2
+     - measured, 69.1 s
    * - total
      - 182
-     - 957
-     - 120 minutes on 8 fully busy cores
+     - 1,265, or 853 with the slice forms
+     - 158 or 107 minutes on 8 fully busy cores
 
-The projection breaks both bounds. The lines measured so far, with their extraction and the drc, lvs and pex of ctl_adc5, come to 171 CPU-minutes. Power brings the sum to 226, past the bound of 200, and linearity to 463, 58 minutes on 8 fully busy cores and 96 minutes at the 4.8 busy cores of the CI run above. The code bench brings it to 703, 88 minutes on 8 fully busy cores. The whole plan comes to 4.8 times the bound.
+The parts in CI today come to 268.7 CPU-minutes, 1.34 times the bound, before linearity, the code bench and the faults. Extraction made a conversion 2.3 times as long as the schematic's on the mean of the six points, and 3.0 times at ff, -40 C, where the operating point takes half of each conversion. Against the plan's basis of 0.043 s per simulated ns, the extracted converter takes 0.23 s per ns of conversion at ss, 125 C, 2.7 V (14.31 s for about 62 ns), operating point included, 5.4 times the plan's rate.
 
-A conversion of the schematic to DONE takes 7.5 s on the mean of the six points, and a whole cycle 20.3 s, 3.6 times the 5.7 s of the pre-layout netlist on which the plan rests. Ending each conversion at DONE saves 63 % of a whole cycle, and the operating point with the reading of the netlist is 40 % of what remains.
+These bench forms change before the linearity and code benches enter CI, and no limit, sample count or corner:
 
-These bench forms have to change before the linearity and code benches enter CI, and no limit, sample count or corner:
+- the operating point at ff, -40 C: a .nodeset of the register's slave latches took it from 15.0 to 10.4 CPU-s in one run. It is measured at every point, with the figures of the timing bench unchanged, before it is taken, and so are the solver and its options, which are still those measured on the comparator alone.
+- linearity and the ct_short_msb fault decide each bisection step on the slice of the row that decides the transition, with the upper rows' decisions held at the transition's code, as the offset bench does on ctl_slice0, and run the whole converter only at both ends of each final bracket, so that its codes are checked. That form projects to 142 CPU-minutes for linearity, against 348 for the plan's.
+- the microvolt bench bisects on the slice of each row in the same way and keeps its last conversions on the converter, which takes most of its 81 CPU-minutes out.
+- the timing bench's 32 code centres at tt stand in for a code bench's sample without mismatch. The code bench's 40 samples still need 1,280 conversions of the converter, 284 CPU-minutes, more than the whole bound, so it needs a form that simulates less than the whole converter per centre, such as the slices alone with the upper rows' decisions held, and its whole-converter conversions only where a slice's result lies within a bracket of its transition.
+- the power bench runs its 16 cycles as one transient from one operating point already, with Gear integration and a 2 ns step cap. Its cycles are its measurement.
 
-- linearity and the ct_short_msb fault decide each bisection step on the slice of the row that decides the transition, with the upper rows' decisions held at the transition's code, as the offset bench does on ctl_slice0 in 1.4 s per transient extracted (section Seconds per run of the slice). The 1,116 steps of a linearity run then take about 26 CPU-minutes. The whole converter still runs at each transition's final bracket, so that its codes are checked.
-- the code bench checks each of its 32 code centres on the converter. At 11.25 s a conversion its 1,280 conversions take 240 CPU-minutes, and a loop of the centres in one ngspice process saves only 0.3 to 0.8 s of each operating point, under a tenth of a conversion, so the code bench needs a form that simulates less than the whole converter per centre, or CI splits into runs on more cores.
-- the microvolt bench's bisection, 15 conversions a row, can run on the slice of each row in the same way as linearity, keeping its last conversions on the converter.
-- the power bench runs its 16 cycles as one transient from one operating point, which takes out 15 of its 16 operating points, about 8 CPU-minutes extracted. Its cycles are its measurement and cannot be shortened.
-
-How much the slice form of the bisections saves on the extracted converter is measured when the converter is laid out, before any of these benches enter CI.
+Even with all of these, the plan's content does not fit 200 CPU-minutes on the extracted converter, so the partition of the work changes too: the linearity bench, the code bench and the ct_short_msb fault can't all join this CI run, and the issue that adds the linearity bench decides their partition before its bench enters CI.
 
 Power bench
 -----------

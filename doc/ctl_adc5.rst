@@ -136,12 +136,12 @@ The benches run on signoff's extraction with parasitics = "c". One conversion wa
      - 26.3 s
      - 1,693 s, then failed
 
-"rc" moves t_conv by 1.6 %, under the 2 % of the issue, and the plates before the strobe by more. It takes 58 times as long for one conversion at ss, 125 C, and at ff, -40 C it finds no operating point at all ("Transient op failed, timestep too small", trouble with node VIN). The timing bench alone would take about 28 CPU-hours with "rc", against the 200 CPU-minutes of all CI, so ctl_adc5 keeps "c". The first point's decks are on the extraction of the commit "Space the converter's bus rows two pitches apart, which cuts the bus's share of the supply charge, and build the extracted ctl_timing in CI", the second's on that of the commit named in section Layout. Neither is kept. The largest plate figure of the timing bench with "c" is 0.0057 LSB, at ff, -40 C, 3.6 V. Scaled by the 2.5 of the first point it would be 0.014 LSB against the row's 0.015625, which no "rc" run has confirmed.
+"rc" moves t_conv by 1.6 %, under the 2 % of the issue, and the plates before the strobe by more. It takes 58 times as long for one conversion at ss, 125 C, and at ff, -40 C it finds no operating point at all ("Transient op failed, timestep too small", trouble with node VIN). The timing bench alone would take about 28 CPU-hours with "rc", against the 200 CPU-minutes of all CI, so ctl_adc5 keeps "c". The first point's decks are on the extraction of the commit "Space the converter's bus rows two pitches apart, which cuts the bus's share of the supply charge, and build the extracted ctl_timing in CI", the second's on that of the commit named in section Layout. Neither is kept. The largest plate figure of the timing bench with "c" is 0.0058 LSB, at ff, -40 C, 3.6 V (section Timing after extraction). Scaled by the 2.5 of the first point it would be 0.0145 LSB against the row's 0.015625, which no "rc" run has confirmed.
 
 Timing after extraction
 -----------------------
 
-The timing bench of ctl_timing (page ctl_timing, section Verification) runs unchanged on the flat extraction. The register's setup time and clock-to-output time come from signoff's extraction of ctl_timing alone, build/extracted/ctl_timing.spice, which ``signoff extract`` writes in the build, because the flat converter holds no subcircuit of the register. From ``signoff sim signoff/ctl_adc5.toml timing -j 3`` at the commit "Space the converter's bus rows two pitches apart, which cuts the bus's share of the supply charge, and build the extracted ctl_timing in CI":
+The timing bench of ctl_timing (page ctl_timing, section Verification) runs unchanged on the flat extraction. The register's setup time and clock-to-output time come from signoff's extraction of ctl_timing alone, build/extracted/ctl_timing.spice, which ``signoff extract`` writes in the build, because the flat converter holds no subcircuit of the register. From the CI run (``bash .ci/run`` on a clean clone) at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page":
 
 .. list-table::
    :header-rows: 1
@@ -153,43 +153,43 @@ The timing bench of ctl_timing (page ctl_timing, section Verification) runs unch
      - D0 slack
      - plates
    * - ss, 125 C, 2.7 V
-     - 58.77 ns
-     - 39.07 ns
-     - 2.00 ns
+     - 59.34 ns
+     - 38.52 ns
+     - 1.99 ns
      - 1.90 ns
      - 0.0041 LSB
    * - ss, 125 C, 3.6 V
-     - 43.75 ns
-     - 54.71 ns
-     - 1.41 ns
-     - 1.34 ns
-     - 0.0052 LSB
-   * - tt, 27 C, 2.7 V
-     - 41.09 ns
-     - 57.51 ns
+     - 43.19 ns
+     - 55.28 ns
      - 1.39 ns
+     - 1.34 ns
+     - 0.0050 LSB
+   * - tt, 27 C, 2.7 V
+     - 41.07 ns
+     - 57.54 ns
+     - 1.38 ns
      - 1.33 ns
      - 0.0040 LSB
    * - tt, 27 C, 3.6 V
-     - 30.50 ns
-     - 68.48 ns
-     - 1.02 ns
+     - 29.84 ns
+     - 69.14 ns
+     - 1.01 ns
      - 0.97 ns
-     - 0.0051 LSB
+     - 0.0053 LSB
    * - ff, -40 C, 2.7 V
-     - 30.27 ns
-     - 68.74 ns
+     - 29.97 ns
+     - 69.04 ns
      - 0.99 ns
      - 0.99 ns
-     - 0.0038 LSB
+     - 0.0041 LSB
    * - ff, -40 C, 3.6 V
-     - 22.07 ns
-     - 77.19 ns
-     - 0.73 ns
+     - 21.95 ns
+     - 77.32 ns
+     - 0.72 ns
      - 0.74 ns
-     - 0.0057 LSB
+     - 0.0058 LSB
 
-Every code was right at every point, and every row of the bench is met. The extraction makes the conversion 1.7 times as long as the schematic's at ss, 125 C, 2.7 V (58.77 against 34.49 ns), and CLK fall to DONE takes 60.9 ns against the plan's target of 80 ns. The ripple stages carry the bus's wiring: in the converter ZERO4 carries 97 fF and STROBE0 47 fF more than in their cells. The slower strobes leave the plates more time, so the plate figure falls from 0.0133 LSB on the schematic to 0.0057 LSB at ff, -40 C, 3.6 V.
+Every code was right at every point, and every row of the bench is met. The extraction makes the conversion 1.7 times as long as the schematic's at ss, 125 C, 2.7 V (59.34 against 34.49 ns), and CLK fall to DONE takes 61.5 ns against the plan's target of 80 ns. The ripple stages carry the bus's wiring: in the converter ZERO4 carries 97 fF and STROBE0 47 fF more than in their cells. The slower strobes leave the plates more time, so the plate figure falls from 0.0133 LSB on the schematic to 0.0058 LSB at ff, -40 C, 3.6 V.
 
 The microvolt bench (page ctl_timing, section Metastable inputs) gave the right code in every conversion at each corner's own supply, and the slowest decision at ss, 125 C, 2.7 V took 9.13 ns, in row 3 (``signoff sim signoff/ctl_adc5.toml metastable -j 2`` at the commit "Run the conversions of the timing and track benches and the rows of the microvolt bench three at a time, each ngspice process timed by its own CPU figures"). Each transition was found in 15 conversions, with no widening.
 

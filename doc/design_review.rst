@@ -26,7 +26,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - About 2,900 conversions of the extracted converter do not fit a 60-minute CI run if each runs whole and serially.
      - high
      - Conversions end at DONE, linearity runs bisect in parallel one-thread processes seeded by the model, the code bench chains a sample's conversions, and solver options are chosen by measurement.
-     - The CI budget page, with the seconds per run of the extracted comparator at each corner with and without KLU, and the time of each CI part. The seconds per run of the extracted slice, the seconds per conversion of the converter's schematic at all six points to DONE and over a whole cycle, and the CPU time of each CI part are recorded there too, with a projection of the whole plan that breaks the bound and the bench forms that must change. The converter's extracted figures follow with its layout.
+     - The CI budget page, with the seconds per run of the extracted comparator at each corner with and without KLU, and the time of each CI part. The seconds per run of the extracted slice, the seconds per conversion of the converter's schematic at all six points to DONE and over a whole cycle, and the CPU time of each CI part are recorded there too, with a projection of the whole plan that breaks the bound and the bench forms that must change. The seconds per conversion of the extracted converter at all six points and the cost of each of its benches after extraction are there as well.
    * - R4
      - Unmet rows listed under a project key leave signoff at FAIL, so nothing can land until every bench exists.
      - high
@@ -36,12 +36,12 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - A conversion of 110 ns at ss, 125 C, 2.7 V passes the 200 ns row but ends after CLK rises, so the register keeps the previous code.
      - medium
      - Design target of 80 ns from CLK fall to DONE at ss, 125 C, 2.7 V. The comparator's decision time is measured against its 6 ns share; the extracted comparator takes 6.89 ns with 10 uV at that corner, which the rows' margin must carry.
-     - The timing bench at 5 MHz and 50 % duty, whose row done_before_clock fails when DONE has not risen before CLK rises, at every corner and both supplies. It is met on the converter's schematic (page ctl_timing, section Verification). The converter is not laid out yet, so the row stands in signoff/pending as ctl_adc5:spec:done_before_clock until it is run after extraction.
+     - The timing bench at 5 MHz and 50 % duty, whose row done_before_clock fails when DONE has not risen before CLK rises, at every corner and both supplies. It is met on the extracted converter, with DONE at least 38.5 ns before CLK rises (page ctl_adc5, section Timing after extraction).
    * - R6
      - DONE one gate after comparator 0 reaches the register before D0, so odd codes read as even ones; a valid signal from complementary latch outputs is asserted in reset too.
      - medium
      - VALID comes from the StrongARM outputs, which are both high in reset, through the metastability filter of ctl_comparator. The register is clocked by an internal strobe that follows either rail of bit latch 0 through a setup delay.
-     - The comparator's metastability bench shows VALID low in reset and asserted only on a decision. The timing bench's row d0_setup measures, at every corner and both supplies including ff_cold at 3.6 V, the time by which D0 settles before the register's strobe, less the register's setup time found by bisection at the same point. Its row codes_right checks all 32 code centres, the odd ones among them, against the model. Both are met on the schematic and stand in signoff/pending until the converter is laid out. The code bench follows with it (ctl_adc5:spec:missing_codes).
+     - The comparator's metastability bench shows VALID low in reset and asserted only on a decision. The timing bench's row d0_setup measures, at every corner and both supplies including ff_cold at 3.6 V, the time by which D0 settles before the register's strobe, less the register's setup time found by bisection at the same point. Its row codes_right checks all 32 code centres, the odd ones among them, against the model. Both are met on the extracted converter, with 0.74 ns of D0 slack at least (page ctl_adc5, section Timing after extraction). The code bench is not built yet (ctl_adc5:spec:missing_codes).
    * - R7
      - Counting a sample as missing a code whenever a code centre reads a neighbour fails about 3 % of good samples.
      - low
@@ -56,12 +56,12 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - The register captures D[4:0] on the same DONE edge that the user is told to clock with, so D still shows the previous code when DONE rises.
      - medium
      - ctl_timing clocks its register with an internal strobe and delays the DONE pin past the register's slowest clock-to-output time at the rated load of 100 fF, as the page ctl_timing describes in its section Design.
-     - The timing bench's row code_before_done, the least time from the last bit of D[4:0] settling within 10 % of its rail to DONE rising, at every input, corner and supply. The register starts each conversion from a state away from the expected code, so its outputs must move. Met on the schematic, pending until the converter is laid out (ctl_adc5:spec:code_before_done).
+     - The timing bench's row code_before_done, the least time from the last bit of D[4:0] settling within 10 % of its rail to DONE rising, at every input, corner and supply. The register starts each conversion from a state away from the expected code, so its outputs must move. Met on the extracted converter, with 0.72 ns at least (page ctl_adc5, section Timing after extraction).
    * - S2
      - A gate that asserts VALID when either comparator output is low does so while both outputs linger near mid-supply with microvolt overdrive, and the ripple goes on with an undecided upper bit, giving codes wrong by 8 LSB.
      - high
      - VALID, ONE and ZERO of ctl_comparator come from a metastability filter that responds only once OUTP and OUTN differ by more than a PMOS threshold.
-     - The comparator's metastability bench (rows split_at_valid and decisions_right, with the microvolt cases placed about the comparator's own trip point). On the converter, the bench metastable bisects VIN on one transition of each row to a bracket of 4 uV about the converter's own trip point, and its row metastable_codes fails if any conversion gives a code other than the transition's two. Met on the schematic, pending until the converter is laid out (ctl_adc5:spec:metastable_codes).
+     - The comparator's metastability bench (rows split_at_valid and decisions_right, with the microvolt cases placed about the comparator's own trip point). On the converter, the bench metastable bisects VIN on one transition of each row to a bracket of 4 uV about the converter's own trip point, and its row metastable_codes fails if any conversion gives a code other than the transition's two. Met on the extracted converter at every corner (page ctl_adc5, section Timing after extraction).
    * - B1
      - The CI table was written in minutes on 8 cores; in CPU-minutes it exceeds the plan's 200, and a 2-core machine would miss the 120-minute stop.
      - high
@@ -76,7 +76,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - A chained code bench with a short track phase assumes small input steps, but the CA plates start every track phase at VSS, and the slowest step is near 20 LSB, not full scale.
      - medium
      - The code bench runs each code centre from the operating point. The timing bench measures settling through the whole 100 ns track phase from VSS to every code centre.
-     - The bench track at ss, 125 C, 2.7 V, row track_settling of at most 1/64 LSB, which prints the largest error and its input (page ctl_timing, section Track settling). The code bench follows with the converter's layout.
+     - The bench track at ss, 125 C, 2.7 V, row track_settling of at most 1/64 LSB, which prints the largest error and its input (page ctl_timing, section Track settling). It is met on the extracted converter with 0.00089 LSB, read as CLK starts to fall (page ctl_adc5, section Track settling). The code bench is not built yet.
    * - B4
      - The timing table summed to 100 ns against the 80 ns target, and its expected figure used a decision time far shorter than the drawn comparator's.
      - medium

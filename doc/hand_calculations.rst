@@ -421,4 +421,4 @@ Comparison
 
 The second simulation sums to 105.2 uA against the bench's 105.4 uA, and the estimate to 112.4 uA, 7 % above the bench. A factor of 2, the wrong sign or a window other than 16 whole periods would stand out. Part by part the estimate lies within a factor of 1.7. Less the plates' charge, the simulation gives the drivers about half of Veendrick's short-circuit charge, which holds for an unloaded inverter, and the plates load the drivers' outputs. The comparators draw 1.5 times their node charge, and the estimate leaves out the current through the latch while it regenerates. The capacitor rows' own charge is small, 2.94 pC of the 22.5 pC, 14.7 uA at 3.3 V and 16 uA at 3.6 V, against the 13 uA at 3.6 V of the charge balance in the architecture's section Power.
 
-The schematic holds no wiring. At an assumed 0.1 fF/um, the five nets HOLD, CLEAR, RST_B, SAMPLE and SAMPLE_B, which run the 428 um width of the converter's layout, would add about 43 fF each, and with the STROBE and ZERO nets and about 2 fF on each net of ctl_timing the extracted converter should draw about 8 uA more.
+The schematic holds no wiring. An estimate of the bus alone, at an assumed 0.1 fF/um on the five nets HOLD, CLEAR, RST_B, SAMPLE and SAMPLE_B across the 428 um of the layout, with the STROBE and ZERO nets and about 2 fF on each net of ctl_timing, gave about 8 uA more. The extracted converter draws 1.9 times the schematic's current instead, because the wiring inside the cells, two fifths of it on the arrays' bottom plates, carries four times the bus's charge (page ctl_adc5, section Supply current).
