@@ -250,7 +250,7 @@ A bench that ran its conversions one after another would end the signoff part wi
 Parts of this CI run
 --------------------
 
-Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page". It exited 0 with SIGNOFF OPEN. The times are those that .ci/run prints, and the benches' own cost lines split the signoff part. Up to 14 ngspice processes shared the 8 cores, so each conversion's CPU time reads 20 % to 40 % above the same bench's in section Seconds per conversion of the extracted converter.
+Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page". It exited 0 with SIGNOFF OPEN. The times are those that .ci/run prints, and the benches' own cost lines split the signoff part. Up to 14 ngspice processes shared the 8 cores, so the timing and track benches' conversions read 25 % to 39 % above the same benches' CPU time in section Seconds per conversion of the extracted converter, and the microvolt and power benches' from 1 % below to 20 % above.
 
 .. list-table::
    :header-rows: 1
