@@ -24,12 +24,17 @@ PERIOD_NS = 200.0
 LOAD = "100f"
 SOURCE_OHMS = "1k"
 STEP_NS = 0.1
+# A cap of 1 ns moved the microvolt bench's trip points by up to 6.7 mV and stopped a run at ff, -40 C
+# on a time step too small at VIN, so every conversion keeps the cap at the print step, given
+# explicitly (CI budget, section Cost of a conversion).
+MAX_STEP_NS = 0.1
 SETTLED = 0.1
 STROBE = "xdut.xtiming.ck"
 D0_INPUT = "xdut.one0"
 TIMING_TARGET = "build/extracted/ctl_timing.spice"
 EXTRACTED_TIMING = ROOT / TIMING_TARGET
 NUMBER = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
+NODE_VOLTAGE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
 TIME_OUT_S = 1800
 
 # ngspice processes that one bench run keeps going at once, each on one thread
@@ -49,6 +54,7 @@ class Conversion:
     values: dict = field(default_factory=dict)
     cpu_s: float = 0.0
     wall_s: float = 0.0
+    stepped: bool = False
 
 
 def sampling_edge_ns():
@@ -99,10 +105,8 @@ def clock(vdd, low_ns=CONVERT_NS, period_ns=PERIOD_NS):
     return f"Vclk CLK 0 PULSE({vdd} 0 {CLOCK_FALL_NS}n {EDGE_NS}n {EDGE_NS}n {low_ns - EDGE_NS}n {period_ns}n)"
 
 
-def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, stop_at_done=True, stimulus=None, measures=()):
-    high = vdd * (1 - SETTLED)
-    low = vdd * SETTLED
-    half = vdd / 2
+def elements(header, netlist, vdd, conversion, stimulus=None):
+    """The converter, its sources and its loads, for a conversion or for its operating point."""
     lines = [
         f"* ctl_adc5 conversion {conversion.label}",
         f'.include "{header}"',
@@ -114,12 +118,22 @@ def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, stop_at_done=T
         stimulus or clock(vdd),
         "Xdut VIN CLK D4 D3 D2 D1 D0 DONE VDD VSS ctl_adc5",
     ]
-    lines += [f"Cload_{pin} {pin} 0 {LOAD}" for pin in ["D4", "D3", "D2", "D1", "D0", "DONE"]]
+    return lines + [f"Cload_{pin} {pin} 0 {LOAD}" for pin in ["D4", "D3", "D2", "D1", "D0", "DONE"]]
+
+
+def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, start=None, stop_at_done=True, stimulus=None,
+         measures=()):
+    high = vdd * (1 - SETTLED)
+    low = vdd * SETTLED
+    half = vdd / 2
+    lines = elements(header, netlist, vdd, conversion, stimulus)
+    if start is not None:
+        lines.append(f'.include "{start}"')
 
     lines += [".control", "set num_threads=1"]
     if stop_at_done:
         lines.append(f"stop when v(done) > {high:.6g}")
-    lines.append(f"tran {STEP_NS}n {stop_ns}n")
+    lines.append(f"tran {STEP_NS}n {stop_ns}n 0 {MAX_STEP_NS}n")
     lines += [
         f"meas tran done_rise WHEN v(done)={half:.6g} RISE=1",
         f"meas tran strobe_rise WHEN v({node(STROBE, hierarchical)})={half:.6g} RISE=1",
@@ -154,17 +168,64 @@ def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, stop_at_done=T
     return "\n".join(lines) + "\n"
 
 
-def run(conversion, vdd, folder, header, netlist, stop_ns, stop_at_done=True, stimulus=None, measures=()):
+def run(conversion, vdd, folder, header, netlist, stop_ns, start=None, stop_at_done=True, stimulus=None, measures=()):
     """Simulate one conversion in its own ngspice process and read its measures."""
     name = re.sub(r"[^\w.+-]", "_", conversion.label)
     path = Path(folder, f"{name}.sp")
-    path.write_text(deck(header, netlist, vdd, conversion, is_hierarchical(netlist), stop_ns, stop_at_done, stimulus,
-                         measures))
+    path.write_text(deck(header, netlist, vdd, conversion, is_hierarchical(netlist), stop_ns, start, stop_at_done,
+                         stimulus, measures))
     started = time.perf_counter()
-    output, conversion.cpu_s = ngspice(path, Path(folder, f"{name}.log"), conversion.label)
+    log = Path(folder, f"{name}.log")
+    output, conversion.cpu_s = ngspice(path, log, conversion.label)
     conversion.wall_s = time.perf_counter() - started
+    conversion.stepped = "gmin stepping" in log.read_text()
     conversion.values = read_values(output, conversion.label)
     return conversion
+
+
+def start_point(folder, header, netlist, vdd, volts, stimulus=None):
+    """The node set that every conversion of a bench at one point starts from, and the CPU seconds of its run.
+
+    The converter's operating point with CLK high takes hundreds of Newton iterations with gmin
+    stepping, half of a conversion at ff, -40 C. Found once at volts and given to the others as
+    a node set, it leaves Newton only the nodes that follow VIN to move. The latches and the
+    register start in the states of that operating point.
+    """
+    path = Path(folder, "start.sp")
+    voltages = Path(folder, "start.ic")
+    voltages.unlink(missing_ok=True)
+    lines = elements(header, netlist, vdd, Conversion("start", volts), stimulus)
+    lines += [".control", "set num_threads=1", "op", f"wrnodev {voltages}", ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    cpu_s = ngspice(path, Path(folder, "start.log"), "the operating point of the node set")[1]
+    try:
+        text = voltages.read_text()
+    except OSError as error:
+        raise BenchError(f"the operating point wrote no node voltages to {voltages}: {error.strerror}") from None
+    node_set = Path(folder, "start.nodeset")
+    node_set.write_text(node_set_lines(text, voltages))
+    return node_set, cpu_s
+
+
+def node_set_lines(text, source="the node voltages"):
+    """The .nodeset lines for the .ic lines that wrnodev writes, refused unless every line is read."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = NODE_VOLTAGE.match(line.strip())
+        if not found:
+            raise BenchError(f"{source}: {line.strip()!r} is not a node voltage")
+        try:
+            volts = float(found.group(2))
+        except ValueError:
+            raise BenchError(f"{source}: {line.strip()!r} is not a number") from None
+        if not math.isfinite(volts):
+            raise BenchError(f"{source}: {line.strip()!r} is not finite")
+        lines.append(f".nodeset v({found.group(1)})={found.group(2)}")
+    if not lines:
+        raise BenchError(f"{source} holds no node voltage")
+    return "\n".join(lines) + "\n"
 
 
 def simulate(path, log, what):
@@ -226,6 +287,11 @@ def cost(seconds, what):
         raise BenchError("no run was timed")
     return (f"cost: {len(seconds)} {what}, {sum(seconds):.1f} CPU-s, {sum(seconds) / len(seconds):.2f} CPU-s each, "
             f"{max(seconds):.2f} at most")
+
+
+def stepping(conversions):
+    """The line that counts the conversions whose operating point needed gmin stepping."""
+    return f"gmin stepping: {sum(item.stepped for item in conversions)} of {len(conversions)} operating points"
 
 
 def read_values(text, label):

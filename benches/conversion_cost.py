@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import BenchError, Conversion, run  # noqa: E402
+from conversion import BenchError, Conversion, run, start_point  # noqa: E402
 
 # (label, input in LSB)
 INPUTS = [
@@ -18,13 +18,12 @@ INPUTS = [
     ("below_16", 16 - Fraction(1, 64)),
 ]
 
-# form: (ends at DONE, stop in ns)
+# form: whether it starts from the node set; every form stops once DONE passes 90 % of VDD
 FORMS = {
-    "operating_point": (False, 0.5),
-    "done": (True, 110.0),
-    "cycle": (False, 200.0),
+    "own_start": False,
+    "node_set": True,
 }
-END_TOLERANCE_NS = 1e-3
+STOP_NS = 110.0
 SUPPLY = re.compile(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$")
 
 
@@ -53,17 +52,10 @@ def read_supply(header):
     return vdd
 
 
-def check_end(conversion, form):
-    """Refuse a run that did not end where its form says."""
-    at_done, stop_ns = FORMS[form]
-    end_ns = conversion.values["end_ns"]
-    if at_done:
-        if "done_rise" not in conversion.values or end_ns >= stop_ns:
-            raise BenchError(f"{conversion.label}: DONE did not end the run before {stop_ns} ns")
-    elif abs(end_ns - stop_ns) > END_TOLERANCE_NS:
-        raise BenchError(f"{conversion.label}: the run ended at {end_ns} ns, not at {stop_ns} ns")
-    if form == "cycle" and "done_rise" not in conversion.values:
-        raise BenchError(f"{conversion.label}: DONE did not rise in the whole cycle")
+def check_end(conversion):
+    """Refuse a run that DONE did not end."""
+    if "done_rise" not in conversion.values or conversion.values["end_ns"] >= STOP_NS:
+        raise BenchError(f"{conversion.label}: DONE did not end the run before {STOP_NS} ns")
 
 
 def summary(conversions):
@@ -81,22 +73,25 @@ def measure(simulation, point, repeat, output):
     runs = {form: {} for form in FORMS}
     for form in FORMS:
         Path(output, point, form).mkdir(parents=True, exist_ok=True)
+    start = start_point(Path(output, point), header.resolve(), cells.resolve(), vdd, vdd / 2)[0]
 
     # repeats outermost, so that a change of load on the machine reaches every form alike
     for _ in range(repeat):
         for label, lsb in INPUTS:
-            for form, (at_done, stop_ns) in FORMS.items():
+            for form, from_node_set in FORMS.items():
                 conversion = Conversion(f"{point}_{label}", float(lsb * Fraction(vdd) / 32))
-                run(conversion, vdd, Path(output, point, form), header.resolve(), cells.resolve(), stop_ns, at_done)
-                check_end(conversion, form)
+                run(conversion, vdd, Path(output, point, form), header.resolve(), cells.resolve(), STOP_NS,
+                    start if from_node_set else None)
+                check_end(conversion)
                 runs[form].setdefault(label, []).append(conversion)
     return runs
 
 
-def saving(done_s, cycle_s):
-    if cycle_s <= 0:
-        raise BenchError(f"a whole cycle took {cycle_s} s")
-    return 1 - done_s / cycle_s
+def factor(cpu_s, before_s):
+    """The share of the CPU time before that a form takes."""
+    if before_s <= 0:
+        raise BenchError(f"a conversion before the change took {before_s} s")
+    return cpu_s / before_s
 
 
 def main(arguments):
@@ -119,17 +114,11 @@ def main(arguments):
         rows.append((point, {form: summary([item for items in by_input.values() for item in items])
                              for form, by_input in runs.items()}))
 
-    print("| point | form | CPU s | wall s |")
-    print("|---|---|---|---|")
-    for point, medians in rows:
-        for form, (cpu_s, wall_s) in medians.items():
-            print(f"| {point} | {form} | {cpu_s:.2f} | {wall_s:.2f} |")
-    print("| point | DONE CPU s | cycle CPU s | saving of CPU | saving of wall |")
+    print("| point | form | CPU s | wall s | share of own_start |")
     print("|---|---|---|---|---|")
     for point, medians in rows:
-        done, cycle = medians["done"], medians["cycle"]
-        print(f"| {point} | {done[0]:.2f} | {cycle[0]:.2f} | {saving(done[0], cycle[0]):.0%} "
-              f"| {saving(done[1], cycle[1]):.0%} |")
+        for form, (cpu_s, wall_s) in medians.items():
+            print(f"| {point} | {form} | {cpu_s:.2f} | {wall_s:.2f} | {factor(cpu_s, medians['own_start'][0]):.2f} |")
     return 0
 
 

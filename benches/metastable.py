@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from conversion import (BenchError, Conversion, code_of, cost, environment, in_parallel, read_supply,  # noqa: E402
-                        run)
+                        run, start_point, stepping)
 
 from ctl.model import transition  # noqa: E402
 
@@ -76,14 +76,15 @@ def main():
     folder, header, netlist = environment()
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
 
-    decisions, seconds = {}, []
+    decisions, conversions = {}, []
+    start, start_cpu_s = start_point(folder, header, netlist, vdd, vdd / 2)
 
     def convert(label, volts, codes):
-        conversion = run(Conversion(label, volts), vdd, folder, header, netlist, STOP_NS)
+        conversion = run(Conversion(label, volts), vdd, folder, header, netlist, STOP_NS, start)
         if "done_rise" not in conversion.values:
             raise BenchError(f"{label}: DONE did not rise")
         decisions[label] = decision_ns(conversion, int(label[3]))
-        seconds.append(conversion.cpu_s)
+        conversions.append(conversion)
         return code_of(conversion, vdd)
 
     # the rows' bisections are independent, so they run side by side
@@ -100,7 +101,9 @@ def main():
         for volts, found in wrong:
             all_right = 0
             print(f"wrong code: row {row} at {volts:.9f} V gave {found}, the model allows {code - 1} and {code}")
-    print(cost(seconds, "conversions from the operating point to DONE"))
+    print(cost([start_cpu_s], "operating point for the node set"))
+    print(cost([item.cpu_s for item in conversions], "conversions from the operating point to DONE"))
+    print(stepping(conversions))
     print(f"codes_right = {all_right}")
     print(f"bracket_uv = {widest * 1e6:.6g}")
     print(f"widenings = {widenings}")

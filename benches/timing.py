@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BenchError, Conversion, cost, environment, figures, in_parallel,  # noqa: E402
-                        model_code, read_supply, register_timing, run, sampling_edge_ns, settling)
+from conversion import (BenchError, Conversion, cost, environment, figures, in_parallel, model_code,  # noqa: E402
+                        read_supply, register_timing, run, sampling_edge_ns, settling, start_point, stepping)
 
 # the transitions into code 16, which the MSB row decides, and into code 1, which the LSB row decides
 BESIDE = [16, 1]
@@ -95,13 +95,15 @@ def main():
     folder, header, netlist = environment()
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
     results, seconds, parts = [], [], {}
+    start, start_cpu_s = start_point(folder, header, netlist, vdd, vdd / 2)
 
     def convert(case):
         label, lsb, _ = case
-        return run(Conversion(label, float(lsb * Fraction(vdd) / 32)), vdd, folder, header, netlist, STOP_NS)
+        return run(Conversion(label, float(lsb * Fraction(vdd) / 32)), vdd, folder, header, netlist, STOP_NS, start)
 
     found_cases = cases(vdd)
-    for (label, lsb, right), conversion in zip(found_cases, in_parallel(convert, found_cases)):
+    conversions = in_parallel(convert, found_cases)
+    for (label, lsb, right), conversion in zip(found_cases, conversions):
         found = figures(conversion, vdd)
         results.append((label, lsb, right, found))
         parts[label] = shares(conversion)
@@ -121,7 +123,9 @@ def main():
     if measured:
         slowest = max(measured, key=lambda label: parts[label][PLATES])
         print(f"slowest plates: {slowest}, {PLATES} {parts[slowest][PLATES]:.3f} ns")
+    print(cost([start_cpu_s], "operating point for the node set"))
     print(cost(seconds, "conversions from the operating point to DONE"))
+    print(stepping(conversions))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from conversion import (BITS, BenchError, Conversion, clock, cost, environment, in_parallel,  # noqa: E402
-                        is_hierarchical, model_code, node, read_supply, run)
+                        is_hierarchical, model_code, node, read_supply, run, start_point, stepping)
 
 # A convert phase of 10 ns takes every CA plate to VSS; the track phase that follows is the full 100 ns.
 CONVERT_NS = 10.0
@@ -67,18 +67,23 @@ def main():
         if model_code(volts, vdd) != code:
             raise BenchError(f"the model gives code {model_code(volts, vdd)} at the centre of code {code}")
 
+    start, start_cpu_s = start_point(folder, header, netlist, vdd, vdd / 2, stimulus)
+
     def convert(code):
         return run(Conversion(f"track_{code}", (code + 0.5) * vdd / 32), vdd, folder, header, netlist, STOP_NS,
-                   stop_at_done=False, stimulus=stimulus, measures=lines)
+                   start, stop_at_done=False, stimulus=stimulus, measures=lines)
 
-    for code, conversion in enumerate(in_parallel(convert, range(32))):
+    conversions = in_parallel(convert, range(32))
+    for code, conversion in enumerate(conversions):
         lsb = code + 0.5
         found.append((conversion.label, lsb, errors(conversion, vdd)))
         seconds.append(conversion.cpu_s)
         print(f"{conversion.label}: input {lsb} LSB, errors " + " ".join(f"{e:+.5f}" for e in found[-1][2]) + " LSB")
     label, lsb, row, error = worst(found)
     print(f"largest error at {lsb} LSB in row {row}")
+    print(cost([start_cpu_s], "operating point for the node set"))
     print(cost(seconds, "runs from the operating point through a whole track phase"))
+    print(stepping(conversions))
     print(f"settling_lsb = {abs(error):.6g}")
     print(f"settling_input_lsb = {lsb:.6g}")
 

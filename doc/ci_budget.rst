@@ -247,6 +247,140 @@ The converter's benches after extraction cost, from their own cost lines:
 
 A bench that ran its conversions one after another would end the signoff part with its ff, -40 C point, the microvolt bench's 2,534 s in one process, 42 minutes alone. The timing and track benches now run three conversions at a time, and the microvolt bench its five rows' bisections, each in its own one-thread ngspice process, and each process is timed by its own CPU figures from os.wait4.
 
+Cost of a conversion
+--------------------
+
+The plan cuts the cost of a conversion at three places: a step cap given explicitly, a start of the operating point that needs no gmin stepping, and wide devices drawn with fewer, wider fingers (Architecture, section Build and CI). A change is taken only when, at all six points, the timing bench keeps every code, its times within 1 % and its plates figure within 0.001 LSB, and the microvolt bench's five trip points move by less than 1/64 LSB at each of its three corners (Design review of the architecture, finding T5). The node set is taken, the step cap is not, and the fingers are measured but not yet drawn.
+
+The "before" runs are those of the benches at the commit "State the CI run's CPU excess bench by bench, and name the power and balance benches in the row for the converter's testbench schematics", and the "after" runs those of the same benches at the commit "Start every conversion of the converter's benches from a node set of one operating point, and give each transient its step cap". All ran on the extraction of the same layout, with ``signoff sim signoff/ctl_adc5.toml timing -j 2``, ``metastable -j 2`` (before) or ``-j 1`` (after) and ``track``.
+
+Node set
+~~~~~~~~
+
+The timing, track and microvolt benches first find the operating point once at each point, with CLK high and VIN at VDD/2, and write every node voltage with ngspice's wrnodev. Every conversion of the bench at that point includes them as .nodeset lines (benches/conversion.py). Newton then starts from a solution in which only the nodes that follow VIN have to move, and none of the 216 timing, 32 track or 225 microvolt conversions needed gmin stepping. Before, all 75 microvolt conversions at each corner and all 32 track runs did. Each bench prints that count and the CPU time of its operating point on lines of their own. The bit latches and the register start in the states of that operating point at every input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - compared
+     - before against after
+   * - timing, 216 conversions at the six points
+     - codes, the register's strobe, DONE, t_conv and the last bit settled of each conversion, and every figure
+     - every code equal, the largest change of a time 0.018 ns (0.06 %) at tt, 27 C, 2.7 V, the plates figure equal to its six printed digits at every point, t_conv within 0.0012 ns
+   * - microvolt, 225 conversions at three corners
+     - the five trip points at each corner
+     - every bracket equal to the nine printed decimals of a volt
+   * - track, 32 runs at ss, 125 C, 2.7 V
+     - the error of every row at every input
+     - every error equal to its five printed decimals
+
+The cost lines of the same runs give the benches' CPU seconds, the operating point of the node set included. The runs shared the machine with other simulations in different measure, so only the ratios at ff, -40 C stand out from the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and point
+     - before
+     - after
+   * - timing, ss, 125 C, 2.7 V and 3.6 V
+     - 609.3 s and 509.1 s
+     - 658.0 s and 576.7 s
+   * - timing, tt, 27 C, 2.7 V and 3.6 V
+     - 590.6 s and 509.5 s
+     - 516.6 s and 460.4 s
+   * - timing, ff, -40 C, 2.7 V and 3.6 V
+     - 1,003.3 s and 1,039.8 s
+     - 494.2 s and 468.8 s
+   * - timing, six points
+     - 4,262 s
+     - 3,175 s, 0.74
+   * - microvolt, ss, 125 C, tt, 27 C and ff, -40 C
+     - 1,418.1 s, 1,132.4 s and 2,535.9 s
+     - 1,525.2 s, 1,102.0 s and 963.7 s
+   * - microvolt, three corners
+     - 5,086 s
+     - 3,591 s, 0.71
+   * - track
+     - 914.7 s
+     - 633.8 s, 0.69
+
+A measure of both starts under one load runs each of four inputs (0.5, 15.5, 31.5 and 15.984375 LSB) from the bench's own operating point and from the node set, one after the other, with the six points as six processes at the same time: ``python3 benches/conversion_cost.py build/signoff/ctl_adc5.sim.timing POINT --repeat 1`` at the commit of the "after" runs. The figures are medians over the four inputs of the CPU seconds of one conversion to DONE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - own operating point
+     - node set
+     - share
+   * - ss, 125 C, 2.7 V
+     - 20.74 s
+     - 21.11 s
+     - 1.02
+   * - ss, 125 C, 3.6 V
+     - 17.98 s
+     - 18.06 s
+     - 1.00
+   * - tt, 27 C, 2.7 V
+     - 18.83 s
+     - 16.77 s
+     - 0.89
+   * - tt, 27 C, 3.6 V
+     - 15.96 s
+     - 15.59 s
+     - 0.98
+   * - ff, -40 C, 2.7 V
+     - 35.31 s
+     - 14.04 s
+     - 0.40
+   * - ff, -40 C, 3.6 V
+     - 35.77 s
+     - 14.44 s
+     - 0.40
+   * - sum of the six
+     - 144.59 s
+     - 100.01 s
+     - 0.69
+
+At ss and tt gmin stepping found the operating point in a few seconds before, and the node set saves little. There a conversion is its transient, ten time steps or more for each nanosecond under the 0.1 ns cap, and the reading of the netlist and the setup of its devices, about 3 CPU-s in every process. ngspice's rusage on one conversion from the node set at tt, 27 C, 2.7 V, 15.5 LSB, put 76 % of the analysis in the loading of the devices' equations (10.20 of 13.41 s).
+
+Step cap
+~~~~~~~~
+
+Every transient of the converter's benches now gives its cap, ``tran 0.1n STOP 0 0.1n``, which is what ngspice took from the print step before. A cap of 1 ns, with the node set, was tried in the microvolt and track benches (``signoff sim signoff/ctl_adc5.toml metastable -j 2`` on the benches of the "after" commit with the cap at 1 ns). It cut the microvolt bench's CPU time to 0.70 at ss, 125 C and 0.88 at tt, and it moved the trip points far past the tolerance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - move at ss, 125 C, 2.7 V
+     - move at tt, 27 C, 3.3 V
+   * - 4
+     - +0.80 mV, 0.6/64 LSB
+     - -2.83 mV, 1.8/64 LSB
+   * - 3
+     - -2.61 mV, 2.0/64 LSB
+     - -0.60 mV, 0.4/64 LSB
+   * - 2
+     - +4.36 mV, 3.3/64 LSB
+     - +2.11 mV, 1.3/64 LSB
+   * - 1
+     - -3.14 mV, 2.4/64 LSB
+     - -3.16 mV, 2.0/64 LSB
+   * - 0
+     - +6.66 mV, 5.0/64 LSB
+     - +2.89 mV, 1.8/64 LSB
+
+At ff, -40 C the run stopped in row 0's second conversion, 19.8 ns after the start, on a time step too small at VIN, the node that only the sampling switches' junctions load, as trapezoidal integration did in the power bench with steps over 0.1 ns (section Power bench). A single timing deck from the node set at ff, -40 C, 3.6 V, 24.5 LSB moved the C4 plates of row 3 at STROBE3 by 0.40 mV (0.0018 LSB) with the cap at 1 ns and by 0.33 mV (0.0015 LSB) at 0.25 ns, both past the plates figure's 0.001 LSB, and DONE by 0.16 ns and 0.09 ns. At tt, 27 C, 2.7 V, 15.5 LSB, Gear integration with a cap of 1 ns took 1.03 times the CPU time of the trapezoidal deck at 0.1 ns. KLU in place of Sparse, with the node set and the 0.1 ns cap, took 2.4 times as long at ff, -40 C and as long at tt, 27 C. Those decks ran outside the project and are not kept. So the benches keep the 0.1 ns cap.
+
+The 0.1 ns cap is close enough. Each trip point of the microvolt bench at ss, 125 C, 2.7 V of the "before" run, run again 1/64 LSB below and above with reltol = 1e-4 in place of the default 1e-3, gave the lower and the upper code of its transition in all ten decks, so the trip points with the tighter tolerance lie within 1/64 LSB of the bench's. These decks were the bench's own with the input and the option changed, and are not kept.
+
+Fewer fingers
+~~~~~~~~~~~~~
+
+The extracted converter holds 682 MOS devices for the 445 of the schematic, because Magic writes every finger apart, and 20 of them are the shorted end dummies. A copy of the extraction in which the parallel fingers of each device are one device of their summed width and junctions holds 482. From the node set at tt, 27 C, 2.7 V, 15.5 LSB, it took 10.91 CPU-s against 15.07 CPU-s for the extraction itself run beside it, 0.72, with DONE 0.007 ns later and the plates within 0.03 mV. That copy is no layout's extraction and only shows what the device count costs. The decks ran outside the project and are not kept. Drawing the wide devices with fewer fingers changes their drain junctions and wiring, so the timing and the supply current with them, and it comes with the supply-current work, which redraws the same devices (Architecture, section Power).
+
 Parts of this CI run
 --------------------
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan's review gave eight findings, R1 to R8, a second review of the plan gave two cases, S1 and S2, and the second round of the plan's review, on the budgets and bench forms, gave five findings, B1 to B5. This table gives each failing case in brief, its severity, what the project does about it, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and the item stands in signoff/pending.
+The plan's review gave eight findings, R1 to R8, a second review of the plan gave two cases, S1 and S2, and the second round of the plan's review, on the budgets and bench forms, gave five findings, B1 to B5. The third round, on the cost of a conversion, the linearity and code bench forms and the supply current, gave T1 to T5, and the fourth, on the CI budget measured on a second machine, gave U1 to U5. This table gives each failing case in brief, its severity, what the project does about it, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,53 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - low
      - DNL and INL come from the bracket ends in the unfavourable direction, and widened brackets are counted.
      - Tests of the linearity post script on tabulated brackets, with the linearity bench (ctl_adc5:spec:dnl in signoff/pending).
+   * - T1
+     - The slice has no CLK wire, so the sampling edge's kick shifts only the converter, and a converter bracket that merely widens when contradicted costs 3 to 4 conversions a transition and can print a DNL of 0.33 LSB as 0.52.
+     - medium
+     - The converter's bracket slides: the contradicted end becomes the other end and a new end goes 1/16 LSB beyond it, later brackets at a point start from the shift already found there, and slides are counted and printed.
+     - The linearity bench and a test of its post script with a shift of 0.05 LSB, with the linearity bench (ctl_adc5:spec:dnl in signoff/pending).
+   * - T2
+     - A code-bench conversion stopped at VALID0 reads the register's start word, read from ONE0 it reads odd codes as even, and a missing code whose transitions meet is found present by bisection.
+     - high
+     - The code bench stops at DONE and reads D[4:0], and a code counts as present only when a conversion returned it. The linearity bench reads the rails of the deciding row and the rows above.
+     - Tests of the code bench's post script, with the code bench (ctl_adc5:spec:missing_codes in signoff/pending).
+   * - T3
+     - With the serial minutes and the measured 6.2 busy cores counted, the plan at one third of the cost per conversion projects to 334 CPU-minutes and 56 minutes on 8 cores, and the cost factor was not shown.
+     - high
+     - The fixed entry factor was replaced by the rule of U1. The cost of a conversion is measured at the six points before a bench enters CI.
+     - The CI budget page, section Cost of a conversion, with the factor at the six points from one run, and section Parts of this CI run.
+   * - T4
+     - Without the capacitors on the bottom-plate nets the extracted converter still draws 39.1 pC a cycle at ff, -40 C, 3.6 V, over the 36 pC of the 180 uA target, and a hand count that ignores the reset order can't catch a factor of 2.
+     - medium
+     - A charge budget by part that sums to 36 pC, and a hand count that follows the actual reset order.
+     - The charge table by block on the schematic and the extraction, with the supply-current work (ctl_adc5:spec:idd in signoff/pending).
+   * - T5
+     - A deck change that moves row 4's trip by up to 0.38 LSB leaves every code of the timing bench right, and the plates figure had no tolerance.
+     - medium
+     - A step cap or a change of the operating point is taken only if the microvolt bench's five trip points move by less than 1/64 LSB at each of its three corners and the plates figure by less than 0.001 LSB, besides the timing bench's codes and times.
+     - The CI budget page, section Cost of a conversion. The node set passed at every point. A step cap of 1 ns moved the trip points by up to 6.7 mV at ss, 125 C, 2.7 V, five times the tolerance, and was not taken.
+   * - U1
+     - A fixed entry factor of 0.36 taken from one machine's bench-alone figures gives 69 to 85 minutes on 8 cores once the spread between machines and the cost inside CI are counted.
+     - high
+     - A landing's clean-clone run is held to 48 minutes on 8 cores, and a bench enters CI only when the projection with it, new lines times 1.29 and the later lines reserved, stays within 48 minutes.
+     - The CI budget page, sections Parts of this CI run and Projection of the whole plan.
+   * - U2
+     - A slice start of the microvolt bench saves at most 1 of its 15 converter conversions a row, and a converter run at the slice's trip would sit 4 mV from its own.
+     - high
+     - The microvolt bench keeps its converter bisection.
+     - benches/metastable.py, whose bisection runs on the converter alone.
+   * - U3
+     - After the linearity bench the plan's own lines give 227 CPU-minutes, 281 on the second machine, against its aim of 200.
+     - medium
+     - The 48-minute rule binds every landing, and the cost cut must bring the whole run under 200 CPU-minutes before the linearity bench lands.
+     - The CI budget page, section Parts of this CI run. The run of this landing is still over 200 CPU-minutes, so the linearity bench waits for the next cut, the wide devices' fewer fingers.
+   * - U4
+     - A linearity run that may stop on any failing figure can stop on INL under ct_short_msb before code 15 has two closed brackets, and the fault entry is not caught.
+     - medium
+     - Only a DNL from two closed converter brackets may stop a run, which then prints no INL.
+     - Tests of the linearity post script and the fault entry, with the linearity bench (unbuilt:ctl_adc5:fault_ct_short_msb).
+   * - U5
+     - At ff, -40 C, 3.6 V the operating point is half of a conversion, and the listed cuts give a factor of about 0.44 there at best.
+     - medium
+     - Every cut is measured at ff, -40 C first, and a start from a complete node set written from a converged operating point of the same deck is the next lever.
+     - The CI budget page, section Cost of a conversion: the converter's benches start every conversion from a complete node set, written by one operating point at each point.

@@ -362,6 +362,81 @@ def test_a_run_reads_what_ngspice_prints(tmp_path, monkeypatch):
     assert (tmp_path / "case.sp").read_text().count("stop when v(done)") == 1
 
 
+def test_a_run_gives_its_step_cap_and_its_node_set(tmp_path, monkeypatch):
+    netlist = stub_ngspice(tmp_path, monkeypatch, printed(5))
+    conversion.run(Conversion("case", 1.0), VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0,
+                   tmp_path / "start.nodeset")
+    deck = (tmp_path / "case.sp").read_text()
+    assert "\ntran 0.1n 110.0n 0 0.1n\n" in deck
+    assert f'.include "{tmp_path / "start.nodeset"}"\n.control' in deck
+
+
+def test_a_run_without_a_node_set_includes_none(tmp_path, monkeypatch):
+    netlist = stub_ngspice(tmp_path, monkeypatch, printed(5))
+    conversion.run(Conversion("case", 1.0), VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
+    assert "nodeset" not in (tmp_path / "case.sp").read_text()
+
+
+def test_a_start_by_gmin_stepping_is_counted(tmp_path, monkeypatch):
+    netlist = stub_ngspice(tmp_path, monkeypatch, "Note: Starting dynamic gmin stepping\n" + printed(5))
+    stepped = conversion.run(Conversion("stepped", 1.0), VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
+    assert stepped.stepped
+    plain = Conversion("plain", 1.0)
+    assert conversion.stepping([stepped, plain]) == "gmin stepping: 1 of 2 operating points"
+
+
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: * ctl_adc5 conversion start
+* Recorded at simulation time: 0
+.ic v(vdd) = 2.7
+.ic v(xdut.xslice0_p) = 2.699999e+00
+.ic v(xdut.one0) = -1.5e-06
+"""
+
+
+def node_voltage_ngspice(tmp_path, monkeypatch, written):
+    """An ngspice on PATH that writes written to the file that the deck's wrnodev names, or nothing if None."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    write = "" if written is None else f"cat > \"$target\" <<'END'\n{written}END\n"
+    script.write_text("#!/bin/sh\ntarget=$(sed -n 's/^wrnodev //p' \"$2\")\n" + write + "echo done\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctl_adc5 VIN\n.ends\n")
+    return netlist
+
+
+def test_the_node_set_takes_every_node_voltage_of_the_operating_point(tmp_path, monkeypatch):
+    netlist = node_voltage_ngspice(tmp_path, monkeypatch, WRNODEV)
+    path, cpu_s = conversion.start_point(tmp_path, tmp_path / "header.spice", netlist, VDD, 1.35)
+    assert path.read_text() == (".nodeset v(vdd)=2.7\n.nodeset v(xdut.xslice0_p)=2.699999e+00\n"
+                                ".nodeset v(xdut.one0)=-1.5e-06\n")
+    assert cpu_s >= 0
+    deck = (tmp_path / "start.sp").read_text()
+    assert "Vsource SOURCE 0 1.35\n" in deck
+    assert "\nop\nwrnodev " in deck and "tran" not in deck
+
+
+def test_an_operating_point_that_writes_no_voltages_is_refused(tmp_path, monkeypatch):
+    netlist = node_voltage_ngspice(tmp_path, monkeypatch, None)
+    with pytest.raises(BenchError, match="wrote no node voltages"):
+        conversion.start_point(tmp_path, tmp_path / "header.spice", netlist, VDD, 1.35)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".ic v(vdd) = 2.7\n.ic v(p) 2.7\n", "not a node voltage"),
+    (".ic v(vdd) = high\n", "not a number"),
+    (".ic v(vdd) = nan\n", "not finite"),
+    ("* Intermediate Transient Solution\n", "holds no node voltage"),
+    ("", "holds no node voltage"),
+])
+def test_garbled_node_voltages_are_refused(text, message):
+    with pytest.raises(BenchError, match=message):
+        conversion.node_set_lines(text)
+
+
 def test_a_start_by_the_transient_fallback_is_refused(tmp_path, monkeypatch):
     netlist = stub_ngspice(tmp_path, monkeypatch, "Transient op finished\n" + printed())
     with pytest.raises(BenchError, match="transient fallback"):

@@ -10,19 +10,19 @@ from conversion import BenchError, Conversion  # noqa: E402
 
 POINT = "tt_vdd_2.7"
 
-# prints what the conversion deck prints: DONE ends a run that has a stop line, the others run to their stop time
+# writes node voltages for the deck of the node set, and prints what a conversion deck to DONE prints
 FAKE = """#!{python}
 import re, sys
 deck = open(sys.argv[-1]).read()
 if {fail}:
     sys.exit(1)
-stop = float(re.search(r"^tran \\S+ (\\S+)n$", deck, re.M).group(1))
+target = re.search(r"^wrnodev (\\S+)$", deck, re.M)
+if target:
+    open(target.group(1), "w").write(".ic v(vdd) = 2.7\\n")
+    sys.exit(0)
 if "stop when" in deck:
     print("done_rise = 3.3e-08")
-    stop = 33.5
-elif stop > 50:
-    print("done_rise = 3.3e-08")
-print(f"end_ns = {{stop}}")
+print("end_ns = 33.5")
 for bit in range(5):
     print(f"d{{bit}}_final = 0")
 """
@@ -47,21 +47,31 @@ def fake_ngspice(folder, monkeypatch, fail=False):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
 
 
-def finished(form, end_ns, done=True):
+def finished(end_ns, done=True):
     values = {"end_ns": end_ns}
     if done:
         values["done_rise"] = 33e-9
-    return Conversion(form, 1.0, values)
+    return Conversion("case", 1.0, values)
 
 
 def test_every_form_runs_each_input_at_each_repeat(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch)
     runs = conversion_cost.measure(simulation(tmp_path / "sim"), POINT, 2, tmp_path / "out")
-    assert set(runs) == {"operating_point", "done", "cycle"}
+    assert set(runs) == {"own_start", "node_set"}
     for by_input in runs.values():
         assert sorted(by_input) == sorted(label for label, _ in conversion_cost.INPUTS)
         assert all(len(conversions) == 2 for conversions in by_input.values())
-    assert runs["done"]["below_16"][0].volts == pytest.approx(15.984375 * 2.7 / 32)
+    assert runs["node_set"]["below_16"][0].volts == pytest.approx(15.984375 * 2.7 / 32)
+
+
+def test_only_the_node_set_form_starts_from_the_node_set(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    conversion_cost.measure(simulation(tmp_path / "sim"), POINT, 1, tmp_path / "out")
+    point = tmp_path / "out" / POINT
+    decks = {form: (point / form / f"{POINT}_centre_0.sp").read_text() for form in conversion_cost.FORMS}
+    assert "nodeset" not in decks["own_start"]
+    assert "start.nodeset" in decks["node_set"]
+    assert (point / "start.nodeset").read_text() == ".nodeset v(vdd)=2.7\n"
 
 
 def test_a_missing_folder_fails(tmp_path):
@@ -96,23 +106,11 @@ def test_the_supply_is_read_from_the_header(tmp_path):
 
 
 def test_done_must_end_the_run_before_its_stop():
-    conversion_cost.check_end(finished("done", 109.9), "done")
+    conversion_cost.check_end(finished(109.9))
     with pytest.raises(BenchError, match="DONE did not end"):
-        conversion_cost.check_end(finished("done", 110.0), "done")
+        conversion_cost.check_end(finished(110.0))
     with pytest.raises(BenchError, match="DONE did not end"):
-        conversion_cost.check_end(finished("done", 50.0, done=False), "done")
-
-
-@pytest.mark.parametrize("form, stop_ns", [("cycle", 200.0), ("operating_point", 0.5)])
-def test_a_whole_run_must_reach_its_stop(form, stop_ns):
-    conversion_cost.check_end(finished(form, stop_ns - 0.0009), form)
-    with pytest.raises(BenchError, match="not at"):
-        conversion_cost.check_end(finished(form, stop_ns - 0.0011), form)
-
-
-def test_a_cycle_without_done_fails():
-    with pytest.raises(BenchError, match="DONE did not rise"):
-        conversion_cost.check_end(finished("cycle", 200.0, done=False), "cycle")
+        conversion_cost.check_end(finished(50.0, done=False))
 
 
 @pytest.mark.parametrize("cpu, wall", [([1.0, 5.0, 2.0], [3.0, 0.5, 9.0]), ([2.0, 5.0, 1.0], [9.0, 0.5, 3.0])])
@@ -126,10 +124,14 @@ def test_no_run_has_no_median():
         conversion_cost.summary([])
 
 
-def test_the_saving_is_against_the_whole_cycle():
-    assert conversion_cost.saving(5.0, 20.0) == pytest.approx(0.75)
+@pytest.mark.parametrize("cpu_s, before_s, share", [(5.0, 20.0, 0.25), (20.0, 5.0, 4.0)])
+def test_the_share_is_taken_of_the_time_before(cpu_s, before_s, share):
+    assert conversion_cost.factor(cpu_s, before_s) == pytest.approx(share)
+
+
+def test_no_time_before_has_no_share():
     with pytest.raises(BenchError):
-        conversion_cost.saving(5.0, 0.0)
+        conversion_cost.factor(5.0, 0.0)
 
 
 def test_repeat_below_one_refused():
