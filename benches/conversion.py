@@ -263,6 +263,9 @@ def ngspice(path, log, what):
               if re.match(r"\s*(Error|ERROR|Fatal)\b", line) and "measure" not in line]
     if errors:
         raise BenchError(f"{what}: ngspice printed {errors[0].strip()!r}; see {log}")
+    aborted = re.search(r"^.*simulation\(s\) aborted.*$", text, re.M)
+    if aborted:
+        raise BenchError(f"{what}: ngspice printed {aborted.group(0).strip()!r}; see {log}")
     if "Transient op finished" in text:
         raise BenchError(f"{what}: the operating point converged only by the transient fallback, "
                          f"so the start is not defined; see {log}")

@@ -445,6 +445,7 @@ def test_a_start_by_the_transient_fallback_is_refused(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("text, status, message", [
     ("Error: singular matrix", 0, "singular matrix"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.98e-08\ntran simulation(s) aborted", 0, "aborted"),
     ("", 1, "exited with 1"),
 ])
 def test_a_failed_simulation_is_refused(tmp_path, monkeypatch, text, status, message):
