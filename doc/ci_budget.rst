@@ -384,7 +384,7 @@ The extracted converter holds 682 MOS devices for the 445 of the schematic, beca
 Parts of this CI run
 --------------------
 
-Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page". It exited 0 with SIGNOFF OPEN. The times are those that .ci/run prints, and the benches' own cost lines split the signoff part. Up to 14 ngspice processes shared the 8 cores, so the timing and track benches' conversions read 25 % to 39 % above the same benches' CPU time in section Seconds per conversion of the extracted converter, and the microvolt and power benches' from 1 % below to 20 % above.
+Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit "Start every conversion of the converter's benches from a node set of one operating point, and give each transient its step cap". It exited 0 with SIGNOFF OPEN. The times are those that .ci/run prints, and the benches' own cost lines split the signoff part, the operating points of the node sets included. The last column is the same part in the run at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page", before the node set.
 
 .. list-table::
    :header-rows: 1
@@ -392,126 +392,84 @@ Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit
    * - part
      - wall
      - CPU
-     - plan's budget
+     - CPU before
    * - install (Debian packages and pytest)
-     - 4.9 s
+     - 4.7 s
+     - 4.3 s
      - 4.8 s
-     - 3 CPU-minutes with layouts and netlists
    * - netlists and layouts of all eight cells, and the extraction of ctl_timing
-     - 55.2 s
+     - 67.1 s
+     - 67.7 s
      - 55.7 s
-     -
    * - signoff run signoff/ctl_adc5.toml, whole
-     - 2,474.5 s
+     - 1,699.2 s
+     - 12,461.8 s
      - 15,991.5 s
-     -
    * - of which the timing bench, 6 points of 36 conversions
      -
+     - 3,421.6 s
      - 5,210.3 s
-     - 8 with the track sweep
    * - of which the track bench, 32 runs at ss, 125 C, 2.7 V
      -
+     - 750.2 s
      - 727.6 s
-     - in the 8 above
    * - of which the microvolt bench, 225 conversions at 3 corners
      -
+     - 3,209.5 s
      - 4,885.4 s
-     - not in the plan's table
    * - of which the power bench, 6 transients of 16 cycles
      -
+     - 2,545.3 s
      - 2,697.5 s
-     - 14
    * - of which the rest: drc, lvs, pex of eight cells, the comparator benches, the slice offset bench, the six balance benches and the timing bench's six searches of the register's setup time
      -
+     - 2,535.2 s
      - 2,470.7 s
-     - 10 for drc, lvs, pex, 18 for the comparator benches, 20 for the slice offset bench
    * - make test
-     - 68.9 s
+     - 81.8 s
+     - 82.2 s
      - 69.1 s
-     - 2
    * - whole run
-     - 43 min 24 s
+     - 30 min 53 s
+     - 210.3 min
      - 268.7 min
-     - 60 minutes on 8 cores, 200 CPU-minutes
 
-The run holds the 60 minutes and breaks the 200 CPU-minutes by 69. The signoff part keeps 6.5 of the 8 cores busy on average. Its last minutes run the power bench at ff, -40 C, 806 CPU-s in one transient, and the microvolt bench at ff, -40 C, whose five rows' bisections run three at a time. Against the run at the commit "Record the converter's timing, its budget, the microvolt cases and the hand checks, and print the cost of the track and microvolt benches", on the schematic, the converter's three benches take 2.6 times the CPU time, and the power bench is new.
+The run holds the 48 minutes of a landing and breaks the 200 CPU-minutes by 10. The signoff part keeps 7.3 of the 8 cores busy on average, against 6.5 before. The timing bench took 0.66 of its CPU time before and the microvolt bench 0.66, most of it at ff, -40 C, where the timing bench's two points now take 1,017.4 CPU-s and the microvolt bench's corner 911.9 CPU-s. The track bench, at ss, 125 C only, and the power bench, one transient at each point, save nothing measurable.
 
 Projection of the whole plan
 ----------------------------
 
-The projection follows the plan's CI table line by line (Architecture, section Build and CI). Parts in CI take their CPU time from the CI run above. A bench not built yet takes the number of conversions that the plan gives for it times the seconds per extracted conversion of section Seconds per conversion of the extracted converter: 18.70 s on the mean of the six points, and 13.33 s at tt, 27 C, 2.7 V for the code bench. The linearity line is given for two forms: the plan's, a whole conversion for each step, and the slice form named below, at the extracted slice's 1.4 s a transient (section Seconds per run of the slice) for the steps and a whole conversion at both ends of each final bracket.
+A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the run above, a new line its bench-alone figure times 1.29, and the lines that land later and cannot shrink are reserved. The bench-alone cost of a conversion from the node set is that of the timing bench's "after" run of section Cost of a conversion: 14.70 CPU-s on the mean of the six points and 14.35 CPU-s at tt, 27 C, 2.7 V. A slice transient takes 1.4 CPU-s (section Seconds per run of the slice). The wall time counts the serial parts of the run above, 2.6 minutes, and the signoff part at its 7.3 busy cores.
 
 .. list-table::
    :header-rows: 1
 
    * - part of CI
-     - plan's CPU-minutes
-     - projected CPU-minutes
+     - CPU-minutes
      - basis
-   * - install, layouts, netlists, extraction of ctl_timing
-     - 3
-     - 1.0
-     - measured, 60.5 s
-   * - drc, lvs, pex of eight cells, comparator benches, slice offset bench, balance benches, register searches
-     - 10, 18 and 20
-     - 41
-     - measured, 2,471 s
-   * - timing, 6 points of 36 conversions to DONE
-     - 8 with the track sweep
-     - 87
-     - measured, 5,210 s
-   * - track sweep, 32 runs at ss, 125 C, 2.7 V
-     - in the 8 above
+   * - install, layouts, netlists, extraction of ctl_timing, make test
+     - 2.6
+     - measured
+   * - drc, lvs, pex, comparator and slice benches, balance benches, register searches
+     - 42.3
+     - measured
+   * - timing, track, microvolt and power benches
+     - 165.4
+     - measured, 57.0, 12.5, 53.5 and 42.4
+   * - fault no_guard_ring with the own layout rules, and the primitives configuration
      - 12
-     - measured, 728 s
-   * - microvolt bench, 3 corners, 5 rows of 15 conversions
-     - not in the plan's table
-     - 81
-     - measured, 4,885 s
-   * - power, 6 points x 16 whole cycles
-     - 14
-     - 45
-     - measured, 2,698 s
-   * - linearity, 6 points x 31 transitions x 6 conversions
-     - 30
-     - 348, or 142 in the slice form
-     - 1,116 conversions at 18.70 s, or 1,116 slice transients at 1.4 s and 372 conversions
-   * - code bench, 40 samples x 32 conversions at tt
-     - 30
-     - 284
-     - 1,280 conversions at 13.33 s
-   * - fault ct_short_msb, rebuild, pex and one linearity run
-     - 35
-     - 353, or 147 in the slice form
-     - as linearity, and the plan's 5 for the rebuild and pex
-   * - fault no_guard_ring and the own layout rules
-     - 2
-     - 2
-     - the plan's figure
-   * - primitives configuration
-     - 10
-     - 10
-     - the plan's figure
-   * - pytest
-     - 2
-     - 1.2
-     - measured, 69.1 s
-   * - total
-     - 182
-     - 1,265, or 853 with the slice forms
-     - 158 or 107 minutes on 8 fully busy cores
+     - reserved, the plan's 2 and 10
+   * - linearity, 6 points x 31 transitions, 5 slice transients and 2.2 conversions each
+     - 157.3
+     - 930 transients at 1.4 s and 409 conversions at 14.70 s, times 1.29
+   * - fault ct_short_msb, rebuild, pex and the linearity row
+     - 162.3
+     - the plan's 5, and the linearity line as a bound, since the run may stop once DNL(15) or DNL(16) is closed
+   * - code bench, 40 samples x 32 conversions at tt, 2.7 V
+     - 394.9
+     - 1,280 conversions at 14.35 s, times 1.29
 
-The parts in CI today come to 268.7 CPU-minutes, 1.34 times the bound, before linearity, the code bench and the faults. Extraction made a conversion 2.3 times as long as the schematic's on the mean of the six points, and 3.0 times at ff, -40 C, where the operating point takes half of each conversion. Against the plan's basis of 0.043 s per simulated ns, the extracted converter takes 0.23 s per ns of conversion at ss, 125 C, 2.7 V (14.31 s for about 62 ns), operating point included, 5.4 times the plan's rate.
-
-These bench forms change before the linearity and code benches enter CI, and no limit, sample count or corner:
-
-- the operating point at ff, -40 C: a .nodeset of the register's slave latches took it from 15.0 to 10.4 CPU-s in one run. It is measured at every point, with the figures of the timing bench unchanged, before it is taken, and so are the solver and its options, which are still those measured on the comparator alone.
-- linearity and the ct_short_msb fault decide each bisection step on the slice of the row that decides the transition, with the upper rows' decisions held at the transition's code, as the offset bench does on ctl_slice0, and run the whole converter only at both ends of each final bracket, so that its codes are checked. That form projects to 142 CPU-minutes for linearity, against 348 for the plan's.
-- the microvolt bench bisects on the slice of each row in the same way and keeps its last conversions on the converter, which takes most of its 81 CPU-minutes out.
-- the timing bench's 32 code centres at tt stand in for a code bench's sample without mismatch. The code bench's 40 samples still need 1,280 conversions of the converter, 284 CPU-minutes, more than the whole bound, so it needs a form that simulates less than the whole converter per centre, such as the slices alone with the upper rows' decisions held, and its whole-converter conversions only where a slice's result lies within a bracket of its transition.
-- the power bench runs its 16 cycles as one transient from one operating point already, with Gear integration and a 2 ns step cap. Its cycles are its measurement.
-
-Even with all of these, the plan's content does not fit 200 CPU-minutes on the extracted converter, so the partition of the work changes too: the linearity bench, the code bench and the ct_short_msb fault can't all join this CI run, and the issue that adds the linearity bench decides their partition before its bench enters CI.
+With the reserved lines the run would take 222 CPU-minutes and 33 minutes on 8 cores. The linearity bench would take it to 380 CPU-minutes and 54 minutes, past the 48, so it does not enter yet. The cost of a conversion must first come down further, and the next cut is the plan's third: the wide devices drawn with fewer fingers, which a merged copy of the extraction put at 0.72 of a conversion (section Cost of a conversion). At that factor on the converter's benches and on the linearity bench's conversions, the run before the linearity bench would take about 176 CPU-minutes with the reserved lines, under the 200 that the plan asks for before that bench lands, and with it about 43 minutes on 8 cores. The fault ct_short_msb and the code bench in its planned form do not fit beside it at any factor measured so far. The code bench's form is reviewed before it is built (Architecture, section Build and CI), and the fault's run may stop early.
 
 Power bench
 -----------
