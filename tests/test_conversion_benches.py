@@ -337,17 +337,22 @@ def test_the_decision_time_of_a_row():
         metastable.decision_ns(case, 1)
 
 
-def stub_ngspice(tmp_path, monkeypatch, text, status=0):
-    """An ngspice on PATH that prints text and exits with status, in place of the simulator."""
+def shell_ngspice(tmp_path, monkeypatch, body):
+    """A shell script of body on PATH in place of the simulator, and a netlist that holds the converter."""
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {status}\n")
+    script.write_text("#!/bin/sh\n" + body)
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt ctl_adc5 VIN\n.ends\n.subckt ctl_timing A\n.ends\n")
     return netlist
+
+
+def stub_ngspice(tmp_path, monkeypatch, text, status=0):
+    """An ngspice that prints text and exits with status."""
+    return shell_ngspice(tmp_path, monkeypatch, f"cat <<'END'\n{text}\nEND\nexit {status}\n")
 
 
 def printed(code=5):
@@ -395,17 +400,9 @@ WRNODEV = """* Intermediate Transient Solution
 
 
 def node_voltage_ngspice(tmp_path, monkeypatch, written):
-    """An ngspice on PATH that writes written to the file that the deck's wrnodev names, or nothing if None."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
+    """An ngspice that writes written to the file that the deck's wrnodev names, or nothing if None."""
     write = "" if written is None else f"cat > \"$target\" <<'END'\n{written}END\n"
-    script.write_text("#!/bin/sh\ntarget=$(sed -n 's/^wrnodev //p' \"$2\")\n" + write + "echo done\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ctl_adc5 VIN\n.ends\n")
-    return netlist
+    return shell_ngspice(tmp_path, monkeypatch, "target=$(sed -n 's/^wrnodev //p' \"$2\")\n" + write + "echo done\n")
 
 
 def test_the_node_set_takes_every_node_voltage_of_the_operating_point(tmp_path, monkeypatch):
@@ -555,17 +552,9 @@ def test_the_converter_benches_probe_the_flat_names_of_the_extraction():
 
 
 def busy_ngspice(tmp_path, monkeypatch, text):
-    """An ngspice on PATH that counts to a fixed number, a set amount of CPU work, before it prints text."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 300000 ]; do i=$((i + 1)); done\n"
-                      f"cat <<'END'\n{text}\nEND\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ctl_adc5 VIN\n.ends\n")
-    return netlist
+    """An ngspice that counts to a fixed number, a set amount of CPU work, before it prints text."""
+    return shell_ngspice(tmp_path, monkeypatch, "i=0\nwhile [ $i -lt 300000 ]; do i=$((i + 1)); done\n"
+                                                f"cat <<'END'\n{text}\nEND\n")
 
 
 def test_a_run_counts_the_cpu_time_of_its_own_process_alone(tmp_path, monkeypatch):
