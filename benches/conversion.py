@@ -175,10 +175,9 @@ def run(conversion, vdd, folder, header, netlist, stop_ns, start=None, stop_at_d
     path.write_text(deck(header, netlist, vdd, conversion, is_hierarchical(netlist), stop_ns, start, stop_at_done,
                          stimulus, measures))
     started = time.perf_counter()
-    log = Path(folder, f"{name}.log")
-    output, conversion.cpu_s = ngspice(path, log, conversion.label)
+    output, conversion.cpu_s = ngspice(path, Path(folder, f"{name}.log"), conversion.label)
     conversion.wall_s = time.perf_counter() - started
-    conversion.stepped = "gmin stepping" in log.read_text()
+    conversion.stepped = "gmin stepping" in output
     conversion.values = read_values(output, conversion.label)
     return conversion
 

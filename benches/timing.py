@@ -94,7 +94,7 @@ def plate_error_lsb(conversion, code, vdd):
 def main():
     folder, header, netlist = environment()
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
-    results, seconds, parts = [], [], {}
+    results, parts = [], {}
     start, start_cpu_s = start_point(folder, header, netlist, vdd, vdd / 2)
 
     def convert(case):
@@ -108,7 +108,6 @@ def main():
         results.append((label, lsb, right, found))
         parts[label] = shares(conversion)
         found["plates_error_lsb"] = plate_error_lsb(conversion, found["code"], vdd)
-        seconds.append(conversion.cpu_s)
         print(f"{label}: input {float(lsb):.6f} LSB, code {found['code']}, strobe {found['strobe_ns']:.3f} ns, "
               f"DONE {found['done_ns']:.3f} ns, {conversion.cpu_s:.2f} CPU-s")
     values, worst, wrong = judge(results, *register_timing(folder, header, netlist))
@@ -124,7 +123,7 @@ def main():
         slowest = max(measured, key=lambda label: parts[label][PLATES])
         print(f"slowest plates: {slowest}, {PLATES} {parts[slowest][PLATES]:.3f} ns")
     print(cost([start_cpu_s], "operating point for the node set"))
-    print(cost(seconds, "conversions from the operating point to DONE"))
+    print(cost([item.cpu_s for item in conversions], "conversions from the operating point to DONE"))
     print(stepping(conversions))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -61,7 +61,7 @@ def main():
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
     stimulus = clock(vdd, low_ns=CONVERT_NS, period_ns=CONVERT_NS + TRACK_NS)
     lines = measures(vdd, is_hierarchical(netlist))
-    found, seconds = [], []
+    found = []
     for code in range(32):
         volts = (code + 0.5) * vdd / 32
         if model_code(volts, vdd) != code:
@@ -77,12 +77,12 @@ def main():
     for code, conversion in enumerate(conversions):
         lsb = code + 0.5
         found.append((conversion.label, lsb, errors(conversion, vdd)))
-        seconds.append(conversion.cpu_s)
         print(f"{conversion.label}: input {lsb} LSB, errors " + " ".join(f"{e:+.5f}" for e in found[-1][2]) + " LSB")
     label, lsb, row, error = worst(found)
     print(f"largest error at {lsb} LSB in row {row}")
     print(cost([start_cpu_s], "operating point for the node set"))
-    print(cost(seconds, "runs from the operating point through a whole track phase"))
+    print(cost([item.cpu_s for item in conversions],
+               "runs from the operating point through a whole track phase"))
     print(stepping(conversions))
     print(f"settling_lsb = {abs(error):.6g}")
     print(f"settling_input_lsb = {lsb:.6g}")
