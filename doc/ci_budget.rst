@@ -434,7 +434,7 @@ Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit
      - 210.3 min
      - 268.7 min
 
-The run holds the 48 minutes of a landing and breaks the 200 CPU-minutes by 10. The signoff part keeps 7.3 of the 8 cores busy on average, against 6.5 before. The timing bench took 0.66 of its CPU time before and the microvolt bench 0.66, most of it at ff, -40 C, where the timing bench's two points now take 1,017.4 CPU-s and the microvolt bench's corner 911.9 CPU-s. The track bench, at ss, 125 C only, and the power bench, one transient at each point, save nothing measurable.
+The run holds the 48 minutes of a landing and breaks the 200 CPU-minutes by 10. The signoff part keeps 7.3 of the 8 cores busy on average, against 6.5 before. The timing bench took 0.66 of its CPU time before and the microvolt bench 0.66, most of it at ff, -40 C, where the timing bench's two points now take 1,017.4 CPU-s and the microvolt bench's corner 911.9 CPU-s. The track bench, at ss, 125 C only, and the power bench, one transient at each point, save nothing measurable. Two more clean-clone runs on the same machine, at the commits "Write the tests' ngspice stand-ins through one helper" and "Read gmin stepping from the run's printed text and the benches' CPU times from their conversions, not from second copies", whose benches simulate the same decks, took 32 min 4 s with 216.5 CPU-minutes and 36 min 3 s with 245.0 CPU-minutes. In the last, each of the four converter benches took 1.16 to 1.20 times its CPU time above, so the machine itself ran slower, and one machine spreads by 1.17 between runs. Against the 200 CPU-minutes the run is 10 to 45 over.
 
 Projection of the whole plan
 ----------------------------
