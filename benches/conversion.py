@@ -25,8 +25,8 @@ LOAD = "100f"
 SOURCE_OHMS = "1k"
 STEP_NS = 0.1
 # A cap of 1 ns moved the microvolt bench's trip points by up to 6.7 mV and stopped a run at ff, -40 C
-# on a time step too small at VIN, so every conversion keeps the cap at the print step, given
-# explicitly (CI budget, section Cost of a conversion).
+# on a time step too small at VIN, so a conversion keeps the cap at the print step, given
+# explicitly, unless its bench chose another from a comparison (CI budget, section Cost of a conversion).
 MAX_STEP_NS = 0.1
 SETTLED = 0.1
 STROBE = "xdut.xtiming.ck"
@@ -122,18 +122,20 @@ def elements(header, netlist, vdd, conversion, stimulus=None):
 
 
 def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, start=None, stop_at_done=True, stimulus=None,
-         measures=()):
+         measures=(), max_step_ns=MAX_STEP_NS, method=None):
     high = vdd * (1 - SETTLED)
     low = vdd * SETTLED
     half = vdd / 2
     lines = elements(header, netlist, vdd, conversion, stimulus)
     if start is not None:
         lines.append(f'.include "{start}"')
+    if method is not None:
+        lines.append(f".options method={method}")
 
     lines += [".control", "set num_threads=1"]
     if stop_at_done:
         lines.append(f"stop when v(done) > {high:.6g}")
-    lines.append(f"tran {STEP_NS}n {stop_ns}n 0 {MAX_STEP_NS}n")
+    lines.append(f"tran {STEP_NS}n {stop_ns}n 0 {max_step_ns:g}n")
     lines += [
         f"meas tran done_rise WHEN v(done)={half:.6g} RISE=1",
         f"meas tran strobe_rise WHEN v({node(STROBE, hierarchical)})={half:.6g} RISE=1",
@@ -168,12 +170,13 @@ def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, start=None, st
     return "\n".join(lines) + "\n"
 
 
-def run(conversion, vdd, folder, header, netlist, stop_ns, start=None, stop_at_done=True, stimulus=None, measures=()):
+def run(conversion, vdd, folder, header, netlist, stop_ns, start=None, stop_at_done=True, stimulus=None, measures=(),
+        max_step_ns=MAX_STEP_NS, method=None):
     """Simulate one conversion in its own ngspice process and read its measures."""
     name = re.sub(r"[^\w.+-]", "_", conversion.label)
     path = Path(folder, f"{name}.sp")
     path.write_text(deck(header, netlist, vdd, conversion, is_hierarchical(netlist), stop_ns, start, stop_at_done,
-                         stimulus, measures))
+                         stimulus, measures, max_step_ns, method))
     started = time.perf_counter()
     output, conversion.cpu_s = ngspice(path, Path(folder, f"{name}.log"), conversion.label)
     conversion.wall_s = time.perf_counter() - started
@@ -194,9 +197,11 @@ def start_point(folder, header, netlist, vdd, volts, stimulus=None):
     voltages = Path(folder, "start.ic")
     voltages.unlink(missing_ok=True)
     lines = elements(header, netlist, vdd, Conversion("start", volts), stimulus)
-    lines += [".control", "set num_threads=1", "op", f"wrnodev {voltages}", ".endc", ".end"]
+    # ngspice lowers the case of a control line's file name, even quoted, so the run writes a
+    # bare lower-case name in its own folder
+    lines += [".control", "set num_threads=1", "op", f"wrnodev {voltages.name}", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
-    cpu_s = ngspice(path, Path(folder, "start.log"), "the operating point of the node set")[1]
+    cpu_s = ngspice(path, Path(folder, "start.log"), "the operating point of the node set", folder)[1]
     try:
         text = voltages.read_text()
     except OSError as error:
@@ -232,16 +237,16 @@ def simulate(path, log, what):
     return ngspice(path, log, what)[0]
 
 
-def ngspice(path, log, what):
+def ngspice(path, log, what, folder=None):
     """What one ngspice run printed and the CPU seconds of that process alone.
 
     The process is reaped by os.wait4, whose figures stay its own when other conversions of
-    the bench run at the same time.
+    the bench run at the same time. It runs in folder, if given.
     """
     with tempfile.TemporaryFile("w+") as printed:
         try:
             process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=printed, stderr=subprocess.STDOUT,
-                                       text=True)
+                                       text=True, cwd=folder)
         except FileNotFoundError:
             raise BenchError("ngspice is not installed") from None
         timer = threading.Timer(TIME_OUT_S, process.kill)

@@ -374,6 +374,16 @@ def test_a_run_gives_its_step_cap_and_its_node_set(tmp_path, monkeypatch):
     deck = (tmp_path / "case.sp").read_text()
     assert "\ntran 0.1n 110.0n 0 0.1n\n" in deck
     assert f'.include "{tmp_path / "start.nodeset"}"\n.control' in deck
+    assert "method" not in deck
+
+
+def test_a_run_takes_its_bench_s_cap_and_integration(tmp_path, monkeypatch):
+    netlist = stub_ngspice(tmp_path, monkeypatch, printed(5))
+    conversion.run(Conversion("case", 1.0), VDD, tmp_path, tmp_path / "header.spice", netlist, track.STOP_NS,
+                   max_step_ns=track.MAX_STEP_NS, method=track.METHOD)
+    deck = (tmp_path / "case.sp").read_text()
+    assert f"\ntran 0.1n {track.STOP_NS}n 0 1n\n" in deck
+    assert "\n.options method=gear\n.control\n" in deck
 
 
 def test_a_run_without_a_node_set_includes_none(tmp_path, monkeypatch):
@@ -414,6 +424,17 @@ def test_the_node_set_takes_every_node_voltage_of_the_operating_point(tmp_path, 
     deck = (tmp_path / "start.sp").read_text()
     assert "Vsource SOURCE 0 1.35\n" in deck
     assert "\nop\nwrnodev " in deck and "tran" not in deck
+
+
+def test_the_node_voltages_reach_a_folder_whose_name_has_capitals(tmp_path, monkeypatch):
+    # the stand-in lowers the case of the file name as ngspice does
+    write = f"cat > \"$target\" <<'END'\n{WRNODEV}END\n"
+    netlist = shell_ngspice(tmp_path, monkeypatch,
+                            "target=$(sed -n 's/^wrnodev //p' \"$2\" | tr A-Z a-z)\n" + write + "echo done\n")
+    folder = tmp_path / "Point"
+    folder.mkdir()
+    path, _ = conversion.start_point(folder, tmp_path / "header.spice", netlist, VDD, 1.35)
+    assert path.read_text().startswith(".nodeset v(vdd)=2.7\n")
 
 
 def test_an_operating_point_that_writes_no_voltages_is_refused(tmp_path, monkeypatch):
