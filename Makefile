@@ -23,7 +23,8 @@ netlist: $(NETLISTS)
 
 layout: $(GDS)
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+# a cell's netlist holds the subcircuits of every schematic below it, so any schematic can change it
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 	mkdir -p build/netlist $(HOME)/.xschem
 	# xschem finds the project's own symbols only in its working folder
 	cd xschem && xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o ../build/netlist -N $*.spice $*.sch

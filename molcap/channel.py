@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from molcap.route import box, pin, via_stack
@@ -7,6 +8,7 @@ TRACK_METAL = "Metal3"
 STUB_BELOW = "Metal2"
 STUB_ABOVE = "Metal4"
 DROP_METAL = "Metal5"
+GRID = 0.005
 
 
 @dataclass
@@ -96,8 +98,11 @@ def span(net, terminals):
     left, right = min(xs) - reach, max(xs) + reach
     shortest = rule("Mn_d") / rule("Mn_a")
     if right - left < shortest:
+        # two terminals an odd number of grid steps apart put the middle between grid points, so
+        # the lengthened ends step outward onto the drawing grid
         middle = (left + right) / 2
-        left, right = middle - shortest / 2, middle + shortest / 2
+        left = math.floor(round((middle - shortest / 2) / GRID, 6)) * GRID
+        right = math.ceil(round((middle + shortest / 2) / GRID, 6)) * GRID
     return round(left, 3), round(right, 3)
 
 

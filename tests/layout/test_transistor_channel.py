@@ -165,3 +165,12 @@ def test_shared_row_refuses_overlapping_tracks(layout, b):
     above = [Terminal("B", x, 8.0, "bottom") for x in b]
     with pytest.raises(LayoutError, match="overlap or end too close"):
         channel.route(top, spread("A", 0.0, 1.0), above, 2.0, [channel.Shared(("A", "B"))])
+
+
+def test_a_lengthened_track_ends_on_the_drawing_grid():
+    # terminals 15 nm apart put the middle of the track between grid points
+    left, right = channel.span("A", spread("A", 0.0, 0.015))
+    for end in (left, right):
+        assert end / 0.005 == pytest.approx(round(end / 0.005), abs=1e-6)
+    assert right - left == pytest.approx(0.725)
+    assert left <= -0.145 and right >= 0.16
