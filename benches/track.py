@@ -12,6 +12,10 @@ CONVERT_NS = 10.0
 TRACK_NS = 100.0
 STOP_NS = 1.0 + CONVERT_NS + TRACK_NS + 5.0
 START_LSB = 0.25
+# Gear integration with a 1 ns cap moved no row's error by more than 0.001 LSB from the trapezoidal
+# run at 0.1 ns, at a little over half its CPU time (CI budget, section Step cap).
+MAX_STEP_NS = 1.0
+METHOD = "gear"
 EDGE_START = 0.01
 PLATES = "xdut.xslice{row}.ba"
 
@@ -71,7 +75,8 @@ def main():
 
     def convert(code):
         return run(Conversion(f"track_{code}", (code + 0.5) * vdd / 32), vdd, folder, header, netlist, STOP_NS,
-                   start, stop_at_done=False, stimulus=stimulus, measures=lines)
+                   start, stop_at_done=False, stimulus=stimulus, measures=lines, max_step_ns=MAX_STEP_NS,
+                   method=METHOD)
 
     conversions = in_parallel(convert, range(32))
     for code, conversion in enumerate(conversions):
