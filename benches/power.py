@@ -8,7 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from conversion import (BITS, CLOCK_FALL_NS, LOAD, NUMBER, PERIOD_NS, SETTLED, SOURCE_OHMS, STEP_NS,  # noqa: E402
-                        BenchError, clock, cost, environment, model_code, ngspice, read_supply, sampling_edge_ns)
+                        BenchError, clock, cost, environment, model_code, ngspice, read_supply, sampling_edge_ns,
+                        start_point)
 
 CONVERSIONS = 16
 WINDOW_NS = (CLOCK_FALL_NS, CLOCK_FALL_NS + CONVERSIONS * PERIOD_NS)
@@ -50,12 +51,17 @@ def ramp(vdd):
     return "Vsource SOURCE 0 PWL(" + " ".join(f"{ns:.12g}n {lsb * vdd / 2 ** BITS:.12g}" for ns, lsb in points) + ")"
 
 
+def start_volts(vdd):
+    """The input where the ramp starts, at which the operating point of the node set is found."""
+    return samples(vdd)[0][1] * vdd / 2 ** BITS
+
+
 def reading_ns(conversion):
     """When the code of a conversion is read from D[4:0], just before the CLK fall that ends its period."""
     return WINDOW_NS[0] + (conversion + 1) * PERIOD_NS - READ_BEFORE_NS
 
 
-def deck(header, netlist, vdd, max_step_ns=MAX_STEP_NS):
+def deck(header, netlist, vdd, max_step_ns=MAX_STEP_NS, node_set=None):
     start, end = WINDOW_NS
     half = f"{vdd / 2:.6g}"
     lines = [
@@ -70,6 +76,8 @@ def deck(header, netlist, vdd, max_step_ns=MAX_STEP_NS):
         "Xdut VIN CLK D4 D3 D2 D1 D0 DONE VDD VSS ctl_adc5",
     ]
     lines += [f"Cload_{pin} {pin} 0 {LOAD}" for pin in OUTPUTS]
+    if node_set is not None:
+        lines.append(f'.include "{node_set}"')
     lines.append(".options method=gear")
 
     lines += [".control", "set num_threads=1", f"tran {STEP_NS}n {end:.12g}n 0 {max_step_ns:.12g}n",
@@ -149,19 +157,26 @@ def codes(values, vdd):
     return found
 
 
-def run(folder, header, netlist, vdd, max_step_ns=MAX_STEP_NS):
-    """Simulate the 16 conversions in one ngspice process and return its measures, CPU and wall seconds."""
+def run(folder, header, netlist, vdd, max_step_ns=MAX_STEP_NS, node_set=None):
+    """Simulate the 16 conversions in one ngspice process.
+
+    Returns its measures, CPU and wall seconds, and whether its operating point took gmin stepping.
+    """
     path = Path(folder, "power.sp")
-    path.write_text(deck(header, netlist, vdd, max_step_ns))
+    path.write_text(deck(header, netlist, vdd, max_step_ns, node_set))
     started = time.perf_counter()
     output, cpu = ngspice(path, Path(folder, "power.log"), "the power run")
-    return read(output), cpu, time.perf_counter() - started
+    return read(output), cpu, time.perf_counter() - started, "gmin stepping" in output
 
 
 def main():
     folder, header, netlist = environment()
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
-    values, cpu, wall = run(folder, header, netlist, vdd)
+    # At ff, -40 C the operating point takes gmin stepping, and Sparse keeps the pivot order that it
+    # chose there, with eight times the fill-in, for the whole transient. From a node set the
+    # operating point needs no stepping and the order stays that of the other corners.
+    node_set, start_cpu = start_point(folder, header, netlist, vdd, start_volts(vdd))
+    values, cpu, wall, stepped = run(folder, header, netlist, vdd, node_set=node_set)
     idd = current_ua(values)
     check_periods(values)
 
@@ -173,7 +188,9 @@ def main():
         shown = "at neither rail" if code is None else code
         print(f"conversion {conversion + 1}: input {lsb} LSB, code {shown}, model {model}")
     print(f"codes equal to the model's: {right} of {CONVERSIONS}")
+    print(cost([start_cpu], "operating point for the node set"))
     print(cost([cpu], f"transient of {CONVERSIONS} whole periods from the operating point"))
+    print(f"gmin stepping: {int(stepped)} of 1 operating points")
     print(f"wall: {wall:.1f} s")
     print(f"charge_pc = {-values['charge'] * 1e12:.6g}")
     print(f"idd_ua = {idd:.6g}")

@@ -31,13 +31,18 @@ def printed(replace=None, drop=None):
 
 
 def stub_ngspice(tmp_path, monkeypatch, text, status=0):
-    """An ngspice on PATH that prints text and exits with status, in place of the simulator."""
+    """An ngspice on PATH that prints text and exits with status, in place of the simulator.
+
+    A deck that writes node voltages gets one line of them instead.
+    """
     folder = tmp_path / "bin"
     folder.mkdir()
     output = tmp_path / "printed.txt"
     output.write_text(text)
     script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat '{output}'\nexit {status}\n")
+    script.write_text("#!/bin/sh\ntarget=$(sed -n 's/^wrnodev //p' \"$2\")\n"
+                      "if [ -n \"$target\" ]; then echo '.ic v(vdd) = 3.3' > \"$target\"; exit 0; fi\n"
+                      f"cat '{output}'\nexit {status}\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
     netlist = tmp_path / "cells.spice"
@@ -167,6 +172,12 @@ def test_the_deck_integrates_over_exactly_16_whole_periods():
     assert "stop when" not in text
 
 
+def test_the_deck_starts_from_the_node_set_only_when_given_one():
+    assert ".include" not in power.deck("header.spice", "cells.spice", VDD).split("Xdut")[1]
+    text = power.deck("header.spice", "cells.spice", VDD, node_set="start.nodeset")
+    assert '\n.include "start.nodeset"\n.options method=gear\n' in text
+
+
 def test_the_input_visits_every_odd_code_once_and_ends_where_it_starts():
     found = power.samples(VDD)
     assert [lsb for _, lsb in found] == [code + 0.5 for code in CODES]
@@ -191,6 +202,9 @@ def test_the_bench_prints_the_figure_and_fails_on_a_failed_run(tmp_path, monkeyp
     assert done.returncode == 0, done.stderr
     assert "idd_ua = 54.2\n" in done.stdout
     assert "codes equal to the model's: 16 of 16" in done.stdout
+    assert "gmin stepping: 0 of 1 operating points" in done.stdout
+    assert f'.include "{tmp_path / "start.nodeset"}"' in (tmp_path / "power.sp").read_text()
+    assert "Vsource SOURCE 0 0.1546875\n" in (tmp_path / "start.sp").read_text()
 
     (tmp_path / "printed.txt").write_text(printed(drop="done_rise9"))
     done = subprocess.run(command, capture_output=True, text=True, env=environment)
