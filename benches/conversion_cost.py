@@ -66,22 +66,39 @@ def summary(conversions):
             statistics.median(conversion.wall_s for conversion in conversions))
 
 
-def measure(simulation, point, repeat, output):
-    header, cells, spice = point_files(simulation, point)
-    vdd = read_supply(header)
-    os.environ["SPICE_USERINIT_DIR"] = str(spice.resolve())
-    runs = {form: {} for form in FORMS}
-    for form in FORMS:
-        Path(output, point, form).mkdir(parents=True, exist_ok=True)
-    start = start_point(Path(output, point), header.resolve(), cells.resolve(), vdd, vdd / 2)[0]
+def measure(simulation, point, repeat, output, against=None):
+    """The conversions of each form at one point, by form and input.
+
+    With against, the forms are the node set of that earlier run's extraction and of this one's,
+    so that a change of layout is timed under the same load.
+    """
+    if against is None:
+        forms = {form: (simulation, from_node_set) for form, from_node_set in FORMS.items()}
+    else:
+        forms = {"before": (against, True), "after": (simulation, True)}
+    files = {form: point_files(folder, point) for form, (folder, _) in forms.items()}
+    reference = files["after" if against else "node_set"][0]
+    vdd = read_supply(reference)
+    for header, _, _ in files.values():
+        if read_supply(header) != vdd:
+            raise BenchError(f"{header} sets another supply than {reference}")
+    runs = {form: {} for form in forms}
+    starts = {}
+    for form, (header, cells, spice) in files.items():
+        folder = Path(output, point, form)
+        folder.mkdir(parents=True, exist_ok=True)
+        if forms[form][1]:
+            os.environ["SPICE_USERINIT_DIR"] = str(spice.resolve())
+            starts[form] = start_point(folder, header.resolve(), cells.resolve(), vdd, vdd / 2)[0]
 
     # repeats outermost, so that a change of load on the machine reaches every form alike
     for _ in range(repeat):
         for label, lsb in INPUTS:
-            for form, from_node_set in FORMS.items():
+            for form, (header, cells, spice) in files.items():
+                os.environ["SPICE_USERINIT_DIR"] = str(spice.resolve())
                 conversion = Conversion(f"{point}_{label}", float(lsb * Fraction(vdd) / 32))
                 run(conversion, vdd, Path(output, point, form), header.resolve(), cells.resolve(), STOP_NS,
-                    start if from_node_set else None)
+                    starts.get(form))
                 check_end(conversion)
                 runs[form].setdefault(label, []).append(conversion)
     return runs
@@ -94,19 +111,27 @@ def factor(cpu_s, before_s):
     return cpu_s / before_s
 
 
+def worst(shares):
+    """The point whose share is the largest, the first by name among equals."""
+    if not shares:
+        raise BenchError("no share to pick from")
+    return max(sorted(shares), key=lambda point: shares[point])
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="CPU and wall seconds per conversion of ctl_adc5 in each form")
     parser.add_argument("simulation", help="the folder of a signoff sim of the timing bench")
     parser.add_argument("points", nargs="+", help="such as tt_vdd_2.7")
     parser.add_argument("--repeat", type=int, default=3)
     parser.add_argument("--output", default="build/conversion_cost")
+    parser.add_argument("--against", help="the folder of a signoff sim of the timing bench on an earlier layout")
     options = parser.parse_args(arguments)
     if options.repeat < 1:
         parser.error("--repeat must be 1 or more")
 
     rows = []
     for point in options.points:
-        runs = measure(options.simulation, point, options.repeat, options.output)
+        runs = measure(options.simulation, point, options.repeat, options.output, options.against)
         for form, by_input in runs.items():
             for label, conversions in by_input.items():
                 print(f"{point} {form} {label}: CPU-s " + " ".join(f"{item.cpu_s:.2f}" for item in conversions)
@@ -114,11 +139,16 @@ def main(arguments):
         rows.append((point, {form: summary([item for items in by_input.values() for item in items])
                              for form, by_input in runs.items()}))
 
-    print("| point | form | CPU s | wall s | share of own_start |")
+    first = "before" if options.against else "own_start"
+    print(f"| point | form | CPU s | wall s | share of {first} |")
     print("|---|---|---|---|---|")
+    shares = {}
     for point, medians in rows:
         for form, (cpu_s, wall_s) in medians.items():
-            print(f"| {point} | {form} | {cpu_s:.2f} | {wall_s:.2f} | {factor(cpu_s, medians['own_start'][0]):.2f} |")
+            shares[point] = factor(cpu_s, medians[first][0])
+            print(f"| {point} | {form} | {cpu_s:.2f} | {wall_s:.2f} | {shares[point]:.2f} |")
+    point = worst(shares)
+    print(f"largest share: {shares[point]:.2f} at {point}")
     return 0
 
 

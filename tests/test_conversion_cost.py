@@ -71,7 +71,37 @@ def test_only_the_node_set_form_starts_from_the_node_set(tmp_path, monkeypatch):
     decks = {form: (point / form / f"{POINT}_centre_0.sp").read_text() for form in conversion_cost.FORMS}
     assert "nodeset" not in decks["own_start"]
     assert "start.nodeset" in decks["node_set"]
-    assert (point / "start.nodeset").read_text() == ".nodeset v(vdd)=2.7\n"
+    assert (point / "node_set" / "start.nodeset").read_text() == ".nodeset v(vdd)=2.7\n"
+
+
+def test_against_an_earlier_run_times_both_from_their_own_node_sets(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    before, after = simulation(tmp_path / "before"), simulation(tmp_path / "after")
+    runs = conversion_cost.measure(after, POINT, 1, tmp_path / "out", against=before)
+    assert set(runs) == {"before", "after"}
+    for form, folder in (("before", before), ("after", after)):
+        deck = (tmp_path / "out" / POINT / form / f"{POINT}_centre_0.sp").read_text()
+        assert str(folder / "spec" / "timing" / POINT / "cells.spice") in deck
+        assert str(tmp_path / "out" / POINT / form / "start.nodeset") in deck
+
+
+def test_against_a_run_at_another_supply_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    before, after = simulation(tmp_path / "before"), simulation(tmp_path / "after")
+    (before / "spec" / "timing" / POINT / "header.spice").write_text(".param vdd=3.6\n")
+    with pytest.raises(BenchError, match="another supply"):
+        conversion_cost.measure(after, POINT, 1, tmp_path / "out", against=before)
+
+
+@pytest.mark.parametrize("shares", [{"tt_vdd_2.7": 0.81, "ff_cold_vdd_3.6": 0.86},
+                                    {"ff_cold_vdd_3.6": 0.86, "tt_vdd_2.7": 0.81}])
+def test_the_worst_share_is_the_largest_in_either_order(shares):
+    assert conversion_cost.worst(shares) == "ff_cold_vdd_3.6"
+
+
+def test_no_share_has_no_worst():
+    with pytest.raises(BenchError):
+        conversion_cost.worst({})
 
 
 def test_a_missing_folder_fails(tmp_path):
