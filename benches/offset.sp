@@ -49,7 +49,9 @@ let most_runs = 16
 while runs < most_runs
   alterparam shift = $&shift
   reset
-  tran 20p 16n
+  * a 0.1 ns cap moved no sample's transition by more than one step of the bisection, at half the
+  * CPU time of the 20 ps print step (CI budget, section Step cap)
+  tran 20p 16n 0 0.1n
 
   * rails before the strobe and at the end
   let last = length(time) - 1
