@@ -21,7 +21,7 @@ FIGURE = (r"\w+ =(?:\s|$)", r"(\w+) = (\S+)")
 FORMS = {
     "timing": {
         "conversion": (r"\w+: input\b",
-                       r"(\w+): input (\S+) LSB, code (\S+), strobe (\S+) ns, DONE (\S+) ns, (\S+) CPU-s"),
+                       r"(\w+): input (\S+) LSB, code (\S+), strobe (\S+) ns, DONE (\S+) ns(?:, (\S+) CPU-s)?"),
         "times": (r"\w+: t_conv\b", r"(\w+): t_conv (\S+) ns, last bit settled (\S+) ns"),
         "figure": FIGURE,
     },
@@ -89,9 +89,10 @@ def read_timing(path):
             continue
         items = conversions.setdefault(fields[0], {})
         if form == "conversion":
-            # the input and the CPU seconds are not compared, but a garbled one still refuses the file
+            # the input and the CPU seconds, printed by earlier runs, are not compared, but a garbled one still refuses the file
             value(fields[1], where)
-            value(fields[5], where)
+            if fields[5] is not None:
+                value(fields[5], where)
             new = {"code": code(fields[2], where), "strobe": value(fields[3], where), "DONE": value(fields[4], where)}
         else:
             new = {"t_conv": value(fields[1], where), "settled": value(fields[2], where)}

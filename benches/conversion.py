@@ -33,6 +33,7 @@ STROBE = "xdut.xtiming.ck"
 D0_INPUT = "xdut.one0"
 TIMING_TARGET = "build/extracted/ctl_timing.spice"
 EXTRACTED_TIMING = ROOT / TIMING_TARGET
+BEGIN = "begin conversion"
 NUMBER = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
 NODE_VOLTAGE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
 TIME_OUT_S = 1800
@@ -121,21 +122,12 @@ def elements(header, netlist, vdd, conversion, stimulus=None):
     return lines + [f"Cload_{pin} {pin} 0 {LOAD}" for pin in ["D4", "D3", "D2", "D1", "D0", "DONE"]]
 
 
-def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, start=None, stop_at_done=True, stimulus=None,
-         measures=(), max_step_ns=MAX_STEP_NS, method=None):
+def conversion_lines(vdd, hierarchical, stop_ns, measures=(), max_step_ns=MAX_STEP_NS):
+    """The control lines that run one conversion and print its measures."""
     high = vdd * (1 - SETTLED)
     low = vdd * SETTLED
     half = vdd / 2
-    lines = elements(header, netlist, vdd, conversion, stimulus)
-    if start is not None:
-        lines.append(f'.include "{start}"')
-    if method is not None:
-        lines.append(f".options method={method}")
-
-    lines += [".control", "set num_threads=1"]
-    if stop_at_done:
-        lines.append(f"stop when v(done) > {high:.6g}")
-    lines.append(f"tran {STEP_NS}n {stop_ns}n 0 {max_step_ns:g}n")
+    lines = [f"tran {STEP_NS}n {stop_ns}n 0 {max_step_ns:g}n"]
     lines += [
         f"meas tran done_rise WHEN v(done)={half:.6g} RISE=1",
         f"meas tran strobe_rise WHEN v({node(STROBE, hierarchical)})={half:.6g} RISE=1",
@@ -165,24 +157,79 @@ def deck(header, netlist, vdd, conversion, hierarchical, stop_ns, start=None, st
             f"let {pin}_final = v({pin})[last]",
             f"print {pin}_final",
         ]
-    lines += list(measures)
+    return lines + list(measures)
+
+
+def deck(header, netlist, vdd, conversions, hierarchical, stop_ns, start=None, stop_at_done=True, stimulus=None,
+         measures=(), max_step_ns=MAX_STEP_NS, method=None):
+    """One ngspice run of the conversions one after the other, each from the operating point at its own input.
+
+    A conversion after the first sets the source with alter and runs a new transient, so the
+    run reads the netlist and sets up its devices once for all of them.
+    """
+    if not conversions:
+        raise BenchError("a deck needs at least one conversion")
+    lines = elements(header, netlist, vdd, conversions[0], stimulus)
+    if start is not None:
+        lines.append(f'.include "{start}"')
+    if method is not None:
+        lines.append(f".options method={method}")
+
+    lines += [".control", "set num_threads=1"]
+    if stop_at_done:
+        lines.append(f"stop when v(done) > {vdd * (1 - SETTLED):.6g}")
+    for index, conversion in enumerate(conversions):
+        if index:
+            lines += ["destroy all", f"alter vsource dc={conversion.volts:.12g}"]
+        lines.append(f"echo {BEGIN} {conversion.label}")
+        lines += conversion_lines(vdd, hierarchical, stop_ns, measures, max_step_ns)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def parts_of(text, conversions):
+    """The printed text of each conversion of a run, refused unless each begins once and in order."""
+    found = re.split(rf"(?m)^{BEGIN} (\S+)\s*$", text)
+    labels = found[1::2]
+    wanted = [conversion.label for conversion in conversions]
+    if labels != wanted:
+        raise BenchError(f"the run began {', '.join(labels) or 'no conversion'}, not {', '.join(wanted)}")
+    return found[2::2]
+
+
+def run_all(conversions, vdd, folder, header, netlist, stop_ns, start=None, stop_at_done=True, stimulus=None,
+            measures=(), max_step_ns=MAX_STEP_NS, method=None):
+    """Simulate the conversions in one ngspice process and read the measures of each.
+
+    Returns the conversions and the process's CPU seconds, which they share alike.
+    """
+    name = re.sub(r"[^\w.+-]", "_", conversions[0].label)
+    path = Path(folder, f"{name}.sp")
+    path.write_text(deck(header, netlist, vdd, conversions, is_hierarchical(netlist), stop_ns, start, stop_at_done,
+                         stimulus, measures, max_step_ns, method))
+    started = time.perf_counter()
+    output, cpu_s = ngspice(path, Path(folder, f"{name}.log"), ", ".join(c.label for c in conversions))
+    wall_s = time.perf_counter() - started
+    for conversion, text in zip(conversions, parts_of(output, conversions)):
+        conversion.cpu_s = cpu_s / len(conversions)
+        conversion.wall_s = wall_s / len(conversions)
+        conversion.stepped = "gmin stepping" in text
+        conversion.values = read_values(text, conversion.label)
+    return conversions, cpu_s
 
 
 def run(conversion, vdd, folder, header, netlist, stop_ns, start=None, stop_at_done=True, stimulus=None, measures=(),
         max_step_ns=MAX_STEP_NS, method=None):
     """Simulate one conversion in its own ngspice process and read its measures."""
-    name = re.sub(r"[^\w.+-]", "_", conversion.label)
-    path = Path(folder, f"{name}.sp")
-    path.write_text(deck(header, netlist, vdd, conversion, is_hierarchical(netlist), stop_ns, start, stop_at_done,
-                         stimulus, measures, max_step_ns, method))
-    started = time.perf_counter()
-    output, conversion.cpu_s = ngspice(path, Path(folder, f"{name}.log"), conversion.label)
-    conversion.wall_s = time.perf_counter() - started
-    conversion.stepped = "gmin stepping" in output
-    conversion.values = read_values(output, conversion.label)
-    return conversion
+    return run_all([conversion], vdd, folder, header, netlist, stop_ns, start, stop_at_done, stimulus, measures,
+                   max_step_ns, method)[0][0]
+
+
+def batches(items, count=WORKERS):
+    """The items dealt into count runs in turn, so that every run takes inputs from the whole range."""
+    if count < 1:
+        raise BenchError(f"{count} runs")
+    return [items[index::count] for index in range(count) if items[index::count]]
 
 
 def start_point(folder, header, netlist, vdd, volts, stimulus=None):

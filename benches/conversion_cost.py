@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import BenchError, Conversion, run, start_point  # noqa: E402
+from conversion import BenchError, Conversion, run, run_all, start_point  # noqa: E402
 
 # (label, input in LSB)
 INPUTS = [
@@ -66,18 +66,24 @@ def summary(conversions):
             statistics.median(conversion.wall_s for conversion in conversions))
 
 
-def measure(simulation, point, repeat, output, against=None):
+def measure(simulation, point, repeat, output, against=None, batched=False):
     """The conversions of each form at one point, by form and input.
 
     With against, the forms are the node set of that earlier run's extraction and of this one's,
-    so that a change of layout is timed under the same load.
+    so that a change of layout is timed under the same load. With batched, they are the node set
+    one conversion to a process and every conversion of the repeats in one process, which runs
+    after the others and shares its CPU time among them alike.
     """
-    if against is None:
-        forms = {form: (simulation, from_node_set) for form, from_node_set in FORMS.items()}
-    else:
+    if against is not None and batched:
+        raise BenchError("compare against an earlier run or in one process, not both")
+    if against is not None:
         forms = {"before": (against, True), "after": (simulation, True)}
+    elif batched:
+        forms = {"node_set": (simulation, True), "batched": (simulation, True)}
+    else:
+        forms = {form: (simulation, from_node_set) for form, from_node_set in FORMS.items()}
     files = {form: point_files(folder, point) for form, (folder, _) in forms.items()}
-    reference = files["after" if against else "node_set"][0]
+    reference = files["after" if against is not None else "node_set"][0]
     vdd = read_supply(reference)
     for header, _, _ in files.values():
         if read_supply(header) != vdd:
@@ -92,15 +98,26 @@ def measure(simulation, point, repeat, output, against=None):
             starts[form] = start_point(folder, header.resolve(), cells.resolve(), vdd, vdd / 2)[0]
 
     # repeats outermost, so that a change of load on the machine reaches every form alike
-    for _ in range(repeat):
+    together = []
+    for index in range(repeat):
         for label, lsb in INPUTS:
             for form, (header, cells, spice) in files.items():
+                conversion = Conversion(f"{point}_{label}_{index}", float(lsb * Fraction(vdd) / 32))
+                runs[form].setdefault(label, []).append(conversion)
+                if form == "batched":
+                    together.append(conversion)
+                    continue
                 os.environ["SPICE_USERINIT_DIR"] = str(spice.resolve())
-                conversion = Conversion(f"{point}_{label}", float(lsb * Fraction(vdd) / 32))
                 run(conversion, vdd, Path(output, point, form), header.resolve(), cells.resolve(), STOP_NS,
                     starts.get(form))
                 check_end(conversion)
-                runs[form].setdefault(label, []).append(conversion)
+    if together:
+        header, cells, spice = files["batched"]
+        os.environ["SPICE_USERINIT_DIR"] = str(spice.resolve())
+        run_all(together, vdd, Path(output, point, "batched"), header.resolve(), cells.resolve(), STOP_NS,
+                starts["batched"])
+        for conversion in together:
+            check_end(conversion)
     return runs
 
 
@@ -125,13 +142,14 @@ def main(arguments):
     parser.add_argument("--repeat", type=int, default=3)
     parser.add_argument("--output", default="build/conversion_cost")
     parser.add_argument("--against", help="the folder of a signoff sim of the timing bench on an earlier layout")
+    parser.add_argument("--batched", action="store_true", help="time the conversions in one process against one each")
     options = parser.parse_args(arguments)
     if options.repeat < 1:
         parser.error("--repeat must be 1 or more")
 
     rows = []
     for point in options.points:
-        runs = measure(options.simulation, point, options.repeat, options.output, options.against)
+        runs = measure(options.simulation, point, options.repeat, options.output, options.against, options.batched)
         for form, by_input in runs.items():
             for label, conversions in by_input.items():
                 print(f"{point} {form} {label}: CPU-s " + " ".join(f"{item.cpu_s:.2f}" for item in conversions)
@@ -139,7 +157,7 @@ def main(arguments):
         rows.append((point, {form: summary([item for items in by_input.values() for item in items])
                              for form, by_input in runs.items()}))
 
-    first = "before" if options.against else "own_start"
+    first = "before" if options.against else "node_set" if options.batched else "own_start"
     print(f"| point | form | CPU s | wall s | share of {first} |")
     print("|---|---|---|---|---|")
     shares = {}

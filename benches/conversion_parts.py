@@ -2,12 +2,14 @@ import argparse
 import os
 import re
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import BITS, NUMBER, BenchError, ngspice  # noqa: E402
-from conversion_cost import point_files  # noqa: E402
+from conversion import BITS, NUMBER, BenchError, Conversion, deck, is_hierarchical, ngspice  # noqa: E402
+from conversion_cost import point_files, read_supply  # noqa: E402
+from timing import STOP_NS, cases  # noqa: E402
 
 # rusage names: what the table calls them
 COUNTS = {
@@ -141,23 +143,31 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="Where the CPU time of one conversion of ctl_adc5 goes")
     parser.add_argument("simulation", help="the folder of a signoff sim of the timing bench")
     parser.add_argument("point", help="such as tt_vdd_2.7")
-    parser.add_argument("label", help="a conversion of the bench, such as centre_15")
+    parser.add_argument("label", help="a conversion of the timing bench, such as centre_15")
     parser.add_argument("--output", default="build/conversion_parts")
     options = parser.parse_args(arguments)
 
-    _, _, spice = point_files(options.simulation, options.point)
-    source = Path(options.simulation, "spec", "timing", options.point, f"{options.label}.sp")
-    if not source.is_file():
-        raise BenchError(f"{source} does not exist")
+    header, cells, spice = point_files(options.simulation, options.point)
+    node_set = header.with_name("start.nodeset")
+    if not node_set.is_file():
+        raise BenchError(f"{node_set} does not exist")
+    vdd = read_supply(header)
+    inputs = {label: lsb for label, lsb, _ in cases(vdd)}
+    if options.label not in inputs:
+        raise BenchError(f"the timing bench has no conversion {options.label}")
+    conversion = Conversion(options.label, float(inputs[options.label] * Fraction(vdd) / 32))
+
     folder = Path(options.output, options.point).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice lowers the case of the file name that wrdata writes, so it takes a bare name in its own folder
     times = folder / "run.times"
     times.unlink(missing_ok=True)
-    deck = folder / f"{options.label}.sp"
-    deck.write_text(with_counts(source.read_text(), times.name))
+    path = folder / f"{options.label}.sp"
+    text = deck(header.resolve(), cells.resolve(), vdd, [conversion], is_hierarchical(cells), STOP_NS,
+                node_set.resolve())
+    path.write_text(with_counts(text, times.name))
     os.environ["SPICE_USERINIT_DIR"] = str(spice.resolve())
-    text, cpu_s = ngspice(deck, folder / f"{options.label}.log", f"{options.point} {options.label}", folder)
+    text, cpu_s = ngspice(path, folder / f"{options.label}.log", f"{options.point} {options.label}", folder)
 
     usage = read_usage(text)
     rows = shares(usage, cpu_s, parts(read_events(text), read_times(times)))

@@ -5,8 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BenchError, Conversion, cost, environment, figures, in_parallel, model_code,  # noqa: E402
-                        read_supply, register_timing, run, sampling_edge_ns, settling, start_point, stepping)
+from conversion import (BenchError, Conversion, batches, cost, environment, figures, in_parallel,  # noqa: E402
+                        model_code, read_supply, register_timing, run_all, sampling_edge_ns, settling, start_point,
+                        stepping)
 
 # the transitions into code 16, which the MSB row decides, and into code 1, which the LSB row decides
 BESIDE = [16, 1]
@@ -97,19 +98,19 @@ def main():
     results, parts = [], {}
     start, start_cpu_s = start_point(folder, header, netlist, vdd, vdd / 2)
 
-    def convert(case):
-        label, lsb, _ = case
-        return run(Conversion(label, float(lsb * Fraction(vdd) / 32)), vdd, folder, header, netlist, STOP_NS, start)
+    def convert(batch):
+        return run_all(batch, vdd, folder, header, netlist, STOP_NS, start)
 
     found_cases = cases(vdd)
-    conversions = in_parallel(convert, found_cases)
+    conversions = [Conversion(label, float(lsb * Fraction(vdd) / 32)) for label, lsb, _ in found_cases]
+    runs = in_parallel(convert, batches(conversions))
     for (label, lsb, right), conversion in zip(found_cases, conversions):
         found = figures(conversion, vdd)
         results.append((label, lsb, right, found))
         parts[label] = shares(conversion)
         found["plates_error_lsb"] = plate_error_lsb(conversion, found["code"], vdd)
         print(f"{label}: input {float(lsb):.6f} LSB, code {found['code']}, strobe {found['strobe_ns']:.3f} ns, "
-              f"DONE {found['done_ns']:.3f} ns, {conversion.cpu_s:.2f} CPU-s")
+              f"DONE {found['done_ns']:.3f} ns")
     values, worst, wrong = judge(results, *register_timing(folder, header, netlist))
     for label, lsb, right, found in results:
         print(f"{label}: t_conv {found['t_conv_ns']:.3f} ns, last bit settled {found['settled_ns']:.3f} ns")
@@ -123,7 +124,9 @@ def main():
         slowest = max(measured, key=lambda label: parts[label][PLATES])
         print(f"slowest plates: {slowest}, {PLATES} {parts[slowest][PLATES]:.3f} ns")
     print(cost([start_cpu_s], "operating point for the node set"))
-    print(cost([item.cpu_s for item in conversions], "conversions from the operating point to DONE"))
+    print(cost([cpu_s for _, cpu_s in runs], f"ngspice runs of {len(conversions)} conversions from the operating "
+                                             "point to DONE, each conversion from its own input"))
+    print(f"cost: {sum(cpu_s for _, cpu_s in runs) / len(conversions):.2f} CPU-s a conversion")
     print(stepping(conversions))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -4,8 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BITS, BenchError, Conversion, clock, cost, environment, in_parallel,  # noqa: E402
-                        is_hierarchical, model_code, node, read_supply, run, start_point, stepping)
+from conversion import (BITS, BenchError, Conversion, batches, clock, cost, environment, in_parallel,  # noqa: E402
+                        is_hierarchical, model_code, node, read_supply, run_all, start_point, stepping)
 
 # A convert phase of 10 ns takes every CA plate to VSS; the track phase that follows is the full 100 ns.
 CONVERT_NS = 10.0
@@ -73,12 +73,12 @@ def main():
 
     start, start_cpu_s = start_point(folder, header, netlist, vdd, vdd / 2, stimulus)
 
-    def convert(code):
-        return run(Conversion(f"track_{code}", (code + 0.5) * vdd / 32), vdd, folder, header, netlist, STOP_NS,
-                   start, stop_at_done=False, stimulus=stimulus, measures=lines, max_step_ns=MAX_STEP_NS,
-                   method=METHOD)
+    def convert(batch):
+        return run_all(batch, vdd, folder, header, netlist, STOP_NS, start, stop_at_done=False, stimulus=stimulus,
+                       measures=lines, max_step_ns=MAX_STEP_NS, method=METHOD)
 
-    conversions = in_parallel(convert, range(32))
+    conversions = [Conversion(f"track_{code}", (code + 0.5) * vdd / 32) for code in range(32)]
+    runs = in_parallel(convert, batches(conversions))
     for code, conversion in enumerate(conversions):
         lsb = code + 0.5
         found.append((conversion.label, lsb, errors(conversion, vdd)))
@@ -86,8 +86,9 @@ def main():
     label, lsb, row, error = worst(found)
     print(f"largest error at {lsb} LSB in row {row}")
     print(cost([start_cpu_s], "operating point for the node set"))
-    print(cost([item.cpu_s for item in conversions],
-               "runs from the operating point through a whole track phase"))
+    print(cost([cpu_s for _, cpu_s in runs], f"ngspice runs of {len(conversions)} conversions from the operating "
+                                             "point through a whole track phase, each from its own input"))
+    print(f"cost: {sum(cpu_s for _, cpu_s in runs) / len(conversions):.2f} CPU-s a conversion")
     print(stepping(conversions))
     print(f"settling_lsb = {abs(error):.6g}")
     print(f"settling_input_lsb = {lsb:.6g}")

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -76,6 +77,13 @@ def test_times_within_one_percent_and_plates_within_a_thousandth_lsb(tmp_path, c
     assert found == status
     assert out[-1] == ("not admitted" if status else "admitted")
     assert len([line for line in out if line.startswith("FAIL: ")]) == status
+
+
+def test_a_run_that_prints_no_cpu_time_for_each_conversion_compares_with_one_that_does(tmp_path, capsys):
+    after = re.sub(r", [0-9.]+ CPU-s", "", timing_log())
+    assert after != timing_log()
+    status, out, _ = judge(tmp_path, capsys, "timing", timing_log(), after)
+    assert status == 0 and out[-1] == "admitted"
 
 
 def test_a_settling_time_of_zero_must_stay_zero(tmp_path, capsys):

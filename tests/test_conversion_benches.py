@@ -351,8 +351,9 @@ def shell_ngspice(tmp_path, monkeypatch, body):
 
 
 def stub_ngspice(tmp_path, monkeypatch, text, status=0):
-    """An ngspice that prints text and exits with status."""
-    return shell_ngspice(tmp_path, monkeypatch, f"cat <<'END'\n{text}\nEND\nexit {status}\n")
+    """An ngspice that echoes the deck's conversion labels, prints text and exits with status."""
+    return shell_ngspice(tmp_path, monkeypatch,
+                         f"sed -n 's/^echo //p' \"$2\"\ncat <<'END'\n{text}\nEND\nexit {status}\n")
 
 
 def printed(code=5):
@@ -575,7 +576,7 @@ def test_the_converter_benches_probe_the_flat_names_of_the_extraction():
 def busy_ngspice(tmp_path, monkeypatch, text):
     """An ngspice that counts to a fixed number, a set amount of CPU work, before it prints text."""
     return shell_ngspice(tmp_path, monkeypatch, "i=0\nwhile [ $i -lt 300000 ]; do i=$((i + 1)); done\n"
-                                                f"cat <<'END'\n{text}\nEND\n")
+                                                f"sed -n 's/^echo //p' \"$2\"\ncat <<'END'\n{text}\nEND\n")
 
 
 def test_a_run_counts_the_cpu_time_of_its_own_process_alone(tmp_path, monkeypatch):
@@ -634,3 +635,55 @@ def test_the_track_plates_are_read_as_clk_starts_to_fall():
     assert len(plates) == 5
     level = f"{VDD * 0.99:.6g}"
     assert all(f"WHEN v(clk)={level} FALL=1" in line for line in plates + [lines[0]])
+
+
+BATCH_NGSPICE = """#!{python}
+import re, sys
+deck = open(sys.argv[-1]).read()
+for label in re.findall(r"^echo begin conversion (\\S+)$", deck, re.M):
+    code = int(label.split("_")[1])
+    print(f"begin conversion {{label}}")
+    if code == 6:
+        print("Note: Starting dynamic gmin stepping")
+    print("end_ns = 33.0")
+    for bit in range(5):
+        print(f"d{{bit}}_final = {{{vdd} if code >> bit & 1 else 0.0}}")
+"""
+
+
+def batch_ngspice(tmp_path, monkeypatch):
+    """An ngspice that prints the code in each conversion's label as its result, and gmin stepping for code 6."""
+    netlist = shell_ngspice(tmp_path, monkeypatch, "")
+    (tmp_path / "bin" / "ngspice").write_text(BATCH_NGSPICE.format(python=sys.executable, vdd=VDD))
+    return netlist
+
+
+def test_one_run_takes_several_conversions_each_from_its_own_input(tmp_path, monkeypatch):
+    netlist = batch_ngspice(tmp_path, monkeypatch)
+    cases = [Conversion(f"case_{code}", code * 0.1) for code in (3, 6, 29)]
+    found, cpu_s = conversion.run_all(cases, VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
+    assert [conversion.code_of(case, VDD) for case in found] == [3, 6, 29]
+    assert [case.stepped for case in found] == [False, True, False]
+    assert sum(case.cpu_s for case in found) == pytest.approx(cpu_s)
+    deck = (tmp_path / "case_3.sp").read_text()
+    assert "Vsource SOURCE 0 0.3\n" in deck
+    assert deck.count("stop when v(done)") == 1 and deck.count("\ntran ") == 3
+    assert "\ndestroy all\nalter vsource dc=0.6\necho begin conversion case_6\ntran " in deck
+    assert "\nalter vsource dc=2.9\necho begin conversion case_29\n" in deck
+
+
+@pytest.mark.parametrize("labels, message", [(["case_1", "case_2"], "not case_1, case_2, case_3"),
+                                             (["case_2", "case_1", "case_3"], "began case_2, case_1, case_3"),
+                                             ([], "began no conversion")])
+def test_a_run_that_misses_or_reorders_a_conversion_is_refused(labels, message):
+    text = "".join(f"begin conversion {label}\nend_ns = 1\n" for label in labels)
+    cases = [Conversion(f"case_{index}", 1.0) for index in (1, 2, 3)]
+    with pytest.raises(BenchError, match=message):
+        conversion.parts_of(text, cases)
+
+
+def test_conversions_are_dealt_into_runs_in_turn():
+    assert conversion.batches(list(range(7)), 3) == [[0, 3, 6], [1, 4], [2, 5]]
+    assert conversion.batches([0, 1], 3) == [[0], [1]]
+    with pytest.raises(BenchError):
+        conversion.batches([0, 1], 0)

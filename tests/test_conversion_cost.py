@@ -20,11 +20,13 @@ target = re.search(r"^wrnodev (\\S+)$", deck, re.M)
 if target:
     open(target.group(1), "w").write(".ic v(vdd) = 2.7\\n")
     sys.exit(0)
-if "stop when" in deck:
-    print("done_rise = 3.3e-08")
-print("end_ns = 33.5")
-for bit in range(5):
-    print(f"d{{bit}}_final = 0")
+for label in re.findall(r"^echo (begin conversion \\S+)$", deck, re.M):
+    print(label)
+    if "stop when" in deck:
+        print("done_rise = 3.3e-08")
+    print("end_ns = 33.5")
+    for bit in range(5):
+        print(f"d{{bit}}_final = 0")
 """
 
 
@@ -68,7 +70,7 @@ def test_only_the_node_set_form_starts_from_the_node_set(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch)
     conversion_cost.measure(simulation(tmp_path / "sim"), POINT, 1, tmp_path / "out")
     point = tmp_path / "out" / POINT
-    decks = {form: (point / form / f"{POINT}_centre_0.sp").read_text() for form in conversion_cost.FORMS}
+    decks = {form: (point / form / f"{POINT}_centre_0_0.sp").read_text() for form in conversion_cost.FORMS}
     assert "nodeset" not in decks["own_start"]
     assert "start.nodeset" in decks["node_set"]
     assert (point / "node_set" / "start.nodeset").read_text() == ".nodeset v(vdd)=2.7\n"
@@ -80,7 +82,7 @@ def test_against_an_earlier_run_times_both_from_their_own_node_sets(tmp_path, mo
     runs = conversion_cost.measure(after, POINT, 1, tmp_path / "out", against=before)
     assert set(runs) == {"before", "after"}
     for form, folder in (("before", before), ("after", after)):
-        deck = (tmp_path / "out" / POINT / form / f"{POINT}_centre_0.sp").read_text()
+        deck = (tmp_path / "out" / POINT / form / f"{POINT}_centre_0_0.sp").read_text()
         assert str(folder / "spec" / "timing" / POINT / "cells.spice") in deck
         assert str(tmp_path / "out" / POINT / form / "start.nodeset") in deck
 
@@ -167,3 +169,19 @@ def test_no_time_before_has_no_share():
 def test_repeat_below_one_refused():
     with pytest.raises(SystemExit):
         conversion_cost.main(["build/signoff/ctl_adc5.sim.timing", POINT, "--repeat", "0"])
+
+
+def test_batched_runs_every_conversion_of_the_repeats_in_one_process(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    runs = conversion_cost.measure(simulation(tmp_path / "sim"), POINT, 2, tmp_path / "out", batched=True)
+    assert set(runs) == {"node_set", "batched"}
+    decks = sorted((tmp_path / "out" / POINT / "batched").glob("*.sp"))
+    assert [deck.name for deck in decks] == ["start.sp", f"{POINT}_centre_0_0.sp"]
+    assert decks[1].read_text().count("\ntran ") == 2 * len(conversion_cost.INPUTS)
+    shares = {item.cpu_s for items in runs["batched"].values() for item in items}
+    assert len(shares) == 1
+
+
+def test_batched_and_against_together_are_refused(tmp_path):
+    with pytest.raises(BenchError, match="not both"):
+        conversion_cost.measure(tmp_path, POINT, 1, tmp_path / "out", against=tmp_path, batched=True)

@@ -118,3 +118,22 @@ def test_a_deck_without_its_control_end_is_refused():
 def test_a_missing_run_is_refused(tmp_path):
     with pytest.raises(BenchError, match="not a folder"):
         conversion_parts.main([str(tmp_path), "tt_vdd_2.7", "centre_15", "--output", str(tmp_path / "out")])
+
+
+def point(tmp_path, node_set=True):
+    folder = tmp_path / "spec" / "timing" / "tt_vdd_2.7"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(".param vdd=2.7\n")
+    (folder / "cells.spice").write_text(".subckt ctl_adc5 VIN\n.ends\n")
+    if node_set:
+        (folder / "start.nodeset").write_text(".nodeset v(vdd)=2.7\n")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("label, node_set, message", [("centre_15", False, "start.nodeset does not exist"),
+                                                      ("centre_32", True, "no conversion centre_32")])
+def test_a_run_without_its_node_set_or_with_an_unknown_conversion_is_refused(tmp_path, label, node_set, message):
+    with pytest.raises(BenchError, match=message):
+        conversion_parts.main([str(point(tmp_path, node_set)), "tt_vdd_2.7", label, "--output", str(tmp_path / "out")])
