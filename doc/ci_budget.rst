@@ -250,7 +250,7 @@ A bench that ran its conversions one after another would end the signoff part wi
 Cost of a conversion
 --------------------
 
-The plan cuts the cost of a conversion at three places: a step cap given explicitly, a start of the operating point that needs no gmin stepping, and wide devices drawn with fewer, wider fingers (Architecture, section Build and CI). A change is taken only when, at all six points, the timing bench keeps every code, its times within 1 % and its plates figure within 0.001 LSB, and the microvolt bench's five trip points move by less than 1/64 LSB at each of its three corners (Design review of the architecture, finding T5). The node set is taken, the step cap is not, and the fingers are measured but not yet drawn.
+The plan cuts the cost of a conversion at three places: a step cap given explicitly, a start of the operating point that needs no gmin stepping, and wide devices drawn with fewer, wider fingers (Architecture, section Build and CI). A change is taken only when, at all six points, the timing bench keeps every code, its times within 1 % and its plates figure within 0.001 LSB, and the microvolt bench's five trip points move by less than 1/64 LSB at each of its three corners (Design review of the architecture, finding T5). ``python3 benches/compare_benches.py BENCH BEFORE AFTER`` makes that comparison from the text that two runs of a bench printed, and also compares the track bench's errors, to 0.001 LSB, and the offset bench's samples, to 1/64 LSB. The node set is taken for every converter bench. The timing and microvolt benches keep the 0.1 ns cap, the track bench takes Gear integration at 1 ns and the slice's offset bench a cap of 0.1 ns. None of the three drawings with fewer fingers is taken. The timing and track benches run their conversions a dozen to a process.
 
 The "before" runs are those of the benches at the commit "State the CI run's CPU excess bench by bench, and name the power and balance benches in the row for the converter's testbench schematics", and the "after" runs those of the same benches at the commit "Start every conversion of the converter's benches from a node set of one operating point, and give each transient its step cap". All ran on the extraction of the same layout, with ``signoff sim signoff/ctl_adc5.toml timing -j 2``, ``metastable -j 2`` (before) or ``-j 1`` (after) and ``track``.
 
@@ -345,6 +345,39 @@ A measure of both starts under one load runs each of four inputs (0.5, 15.5, 31.
 
 At ss and tt gmin stepping found the operating point in a few seconds before, and the node set saves little. There a conversion is its transient, ten time steps or more for each nanosecond under the 0.1 ns cap, and the reading of the netlist and the setup of its devices, about 3 CPU-s in every process. ngspice's rusage on one conversion from the node set at tt, 27 C, 2.7 V, 15.5 LSB, put 76 % of the analysis in the loading of the devices' equations (10.20 of 13.41 s).
 
+The power bench ran its one transient at each point from its own operating point, which at ff, -40 C takes gmin stepping. Sparse picks its pivot order at the first factorisation and keeps it, and the order picked under gmin stepping held 25,306 fill-ins at ff, -40 C, 3.6 V against 3,270 at ss, 125 C, 2.7 V, so factorising took 550 s of the analysis's 950 s there, against 79 s of 450 s (ngspice's own times, on the wall, with other runs on the machine). That is why the bench took 700 to 840 CPU-s at ff, -40 C and 260 to 350 CPU-s elsewhere in CI. The bench now finds the operating point once at the ramp's first input, 1.5 LSB, and starts its transient from that node set. The same two decks, the bench's own with rusage added, on the extraction at the commit "Record the two later clean-clone runs of the same benches and the spread between runs on one machine":
+
+.. list-table::
+   :header-rows: 1
+
+   * - point and start
+     - fill-ins
+     - factor time
+     - iterations
+     - idd
+   * - ff, -40 C, 3.6 V, own operating point
+     - 25,306
+     - 550.5 s
+     - 43,645
+     - 230.364 uA
+   * - ff, -40 C, 3.6 V, node set
+     - 2,208
+     - 82.3 s
+     - 43,015
+     - 230.364 uA
+   * - ss, 125 C, 2.7 V, own operating point
+     - 3,270
+     - 79.1 s
+     - 41,114
+     - 157.119 uA
+   * - ss, 125 C, 2.7 V, node set
+     - 2,208
+     - 87.0 s
+     - 40,792
+     - 157.116 uA
+
+The transient's accepted and rejected time points stay within 0.1 %, and idd within 0.003 uA. These decks ran outside the project and are not kept. The power bench's CPU time at each point in CI is in section Parts of this CI run.
+
 Step cap
 ~~~~~~~~
 
@@ -372,14 +405,148 @@ Every transient of the converter's benches now gives its cap, ``tran 0.1n STOP 0
      - +6.66 mV, 5.0/64 LSB
      - +2.89 mV, 1.8/64 LSB
 
-At ff, -40 C the run stopped in row 0's second conversion, 19.8 ns after the start, on a time step too small at VIN, the node that only the sampling switches' junctions load, as trapezoidal integration did in the power bench with steps over 0.1 ns (section Power bench). A single timing deck from the node set at ff, -40 C, 3.6 V, 24.5 LSB moved the C4 plates of row 3 at STROBE3 by 0.40 mV (0.0018 LSB) with the cap at 1 ns and by 0.33 mV (0.0015 LSB) at 0.25 ns, both past the plates figure's 0.001 LSB, and DONE by 0.16 ns and 0.09 ns. At tt, 27 C, 2.7 V, 15.5 LSB, Gear integration with a cap of 1 ns took 1.03 times the CPU time of the trapezoidal deck at 0.1 ns. KLU in place of Sparse, with the node set and the 0.1 ns cap, took 2.4 times as long at ff, -40 C and as long at tt, 27 C. Those decks ran outside the project and are not kept. So the benches keep the 0.1 ns cap.
+At ff, -40 C the run stopped in row 0's second conversion, 19.8 ns after the start, on a time step too small at VIN, the node that only the sampling switches' junctions load, as trapezoidal integration did in the power bench with steps over 0.1 ns (section Power bench). A single timing deck from the node set at ff, -40 C, 3.6 V, 24.5 LSB moved the C4 plates of row 3 at STROBE3 by 0.40 mV (0.0018 LSB) with the cap at 1 ns and by 0.33 mV (0.0015 LSB) at 0.25 ns, both past the plates figure's 0.001 LSB, and DONE by 0.16 ns and 0.09 ns. At tt, 27 C, 2.7 V, 15.5 LSB, Gear integration with a cap of 1 ns took 1.03 times the CPU time of the trapezoidal deck at 0.1 ns. KLU in place of Sparse, with the node set and the 0.1 ns cap, took 2.4 times as long at ff, -40 C and as long at tt, 27 C. Those decks ran outside the project and are not kept. So the timing and microvolt benches keep the 0.1 ns cap.
 
 The 0.1 ns cap is close enough. Each trip point of the microvolt bench at ss, 125 C, 2.7 V of the "before" run, run again 1/64 LSB below and above with reltol = 1e-4 in place of the default 1e-3, gave the lower and the upper code of its transition in all ten decks, so the trip points with the tighter tolerance lie within 1/64 LSB of the bench's. These decks were the bench's own with the input and the option changed, and are not kept.
+
+The track bench needs no fine step through its 100 ns track phase, where every node settles. One of its decks, at ss, 125 C, 2.7 V and 12.5 LSB, ran from the node set with each integration and cap, all at the same time on one machine (``benches/track.py``'s deck from a Python prompt on the files of the microvolt bench's run at the commit "Record the two later clean-clone runs of the same benches and the spread between runs on one machine"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - integration and cap
+     - CPU seconds
+     - error of row 0
+     - error of row 4
+   * - trapezoidal, 0.1 ns, the bench's before
+     - 21.2
+     - +0.000587 LSB
+     - +0.000895 LSB
+   * - Gear, 0.1 ns
+     - 23.9
+     - +0.000516 LSB
+     - +0.000812 LSB
+   * - Gear, 0.5 ns
+     - 12.9
+     - +0.000492 LSB
+     - +0.000788 LSB
+   * - Gear, 1 ns
+     - 11.5
+     - +0.000480 LSB
+     - +0.000788 LSB
+   * - Gear, 2 ns
+     - 11.9
+     - +0.000480 LSB
+     - +0.000788 LSB
+   * - trapezoidal, 0.5 ns
+     - 10.9
+     - +0.000504 LSB
+     - +0.001132 LSB
+   * - trapezoidal, 1 ns
+     - 10.7
+     - +0.000456 LSB
+     - +0.000812 LSB
+
+Gear at 1 ns agrees with Gear at 0.1 ns within 0.00004 LSB, where trapezoidal integration moves row 4 by 0.0003 LSB between 0.5 and 1 ns. The bench takes Gear at 1 ns. Its whole run, ``signoff sim signoff/ctl_adc5.toml track``, with Gear at 1 ns and with the trapezoidal 0.1 ns, both at the same time on the extraction of the same layout, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU seconds of 32 runs
+     - settling_lsb
+   * - trapezoidal, 0.1 ns
+     - 955.9
+     - 0.000894815
+   * - Gear, 1 ns
+     - 487.4, 0.51
+     - 0.000886163
+
+``python3 benches/compare_benches.py track BEFORE AFTER`` admitted it: no error of any row at any of the 32 inputs moved by more than 0.00012 LSB (row 2 at 12.5 LSB), against a tolerance of 0.001 LSB, the plates figure's.
+
+The slice's offset bench is no converter bench, but its 16 ns transients took their cap from the print step of 20 ps, 838 time points each. One mismatch sample (``run.sp`` of the bench's run at tt, 27 C, 2.7 V, sample 1) took 1.40 CPU-s for one transient with a 0.1 ns cap against 2.33 CPU-s, with 224 time points. The bench's whole run, ``signoff sim signoff/ctl_adc5.toml offset -j 2``, with the cap at 0.1 ns and without, both at the same time on the extraction of the same layout at the commit "Record the two later clean-clone runs of the same benches and the spread between runs on one machine", gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - offset_sigma at 2.7 V
+     - offset_sigma at 3.6 V
+     - CPU seconds of samples 1 to 3 at 2.7 V
+   * - 20 ps print step
+     - 0.11960 LSB
+     - 0.12426 LSB
+     - 15.28, 14.42, 15.65
+   * - 0.1 ns cap
+     - 0.11931 LSB
+     - 0.12373 LSB
+     - 7.11, 7.08, 8.36
+
+``python3 benches/compare_benches.py offset BEFORE AFTER`` admitted it: 67 of the 80 samples found the same transition, and 13 moved up by one step of the bisection, 1/128 LSB, against a tolerance of 1/64 LSB. The CPU seconds are those of the three samples' decks run again with /usr/bin/time, all six at the same time. The bench takes the 0.1 ns cap.
 
 Fewer fingers
 ~~~~~~~~~~~~~
 
-The extracted converter holds 682 MOS devices for the 445 of the schematic, because Magic writes every finger apart, and 20 of them are the shorted end dummies. A copy of the extraction in which the parallel fingers of each device are one device of their summed width and junctions holds 482. From the node set at tt, 27 C, 2.7 V, 15.5 LSB, it took 10.91 CPU-s against 15.07 CPU-s for the extraction itself run beside it, 0.72, with DONE 0.007 ns later and the plates within 0.03 mV. That copy is no layout's extraction and only shows what the device count costs. The decks ran outside the project and are not kept. Drawing the wide devices with fewer fingers changes their drain junctions and wiring, so the timing and the supply current with them, and it comes with the supply-current work, which redraws the same devices (Architecture, section Power).
+The extracted converter holds 682 MOS devices for the 445 of the schematic, because Magic writes every finger apart, and 20 of them are the shorted end dummies. A copy of the extraction in which the parallel fingers of each device are one device of their summed width and junctions holds 482. From the node set at tt, 27 C, 2.7 V, 15.5 LSB, it took 10.91 CPU-s against 15.07 CPU-s for the extraction itself run beside it, 0.72, with DONE 0.007 ns later and the plates within 0.03 mV. That copy is no layout's extraction and only shows what the device count costs.
+
+Three drawings with fewer, wider fingers were laid out, passed drc, lvs and pex, and ran the timing bench at tt, 27 C, 3.6 V against the bench's run on today's layout. The input pair of each comparator keeps its four fingers a side, since its common-centroid pattern needs two runs of an even number of fingers for each device. ``python3 benches/compare_benches.py timing BEFORE AFTER`` refused all three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - extracted MOS
+     - comparison at tt, 27 C, 3.6 V
+   * - the slices' and ctl_timing's wide devices in one or two fingers: bit drivers 16 um in two and 8 um in one, latch PMOS 10 um, sampler 8 um, comparator tail 4 um in one, comparator MI pair 16 um in two, ctl_inv_x4 4 um and 8 um in one, ctl_inv_x8 8 um in one and 16 um in two
+     - 548
+     - every conversion 5.2 % to 6.3 % slower, t_conv 29.84 to 31.59 ns (+5.86 %), register setup time +14.65 %, clock-to-output +7.40 %, codes equal
+   * - the slices' wide devices as above, ctl_timing as it is
+     - 582
+     - t_conv +1.49 %, 140 of the compared times past 1 %, the last bit of centre_31 now settling after the strobe, codes equal
+   * - only the four-finger devices of the slices in two: the bit drivers' PMOS and the comparator's MI pair
+     - 632
+     - t_conv +1.29 %, 145 of the compared times past 1 %, the inputs 1/64 LSB either side of transition 16 now both code 16, not 15
+
+A device in one finger has its drain at the end of the diffusion, which the kit's PCell draws wider than an inner column, and the taller fingers lengthen every wire across the strips. The drains of the bit drivers and of ctl_timing's inverters load the ripple path, so the conversion slows. None of the three is taken, and the layout keeps its fingers. The runs were ``signoff sim signoff/ctl_adc5.toml timing --corner tt --at vdd=3.6 -j 1`` on worktrees of the commit "Record the two later clean-clone runs of the same benches and the spread between runs on one machine" with the schematics' finger counts changed, against ``signoff sim signoff/ctl_adc5.toml timing -j 1`` at that commit. The drawings are not kept.
+
+Where the time of a conversion goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/conversion_parts.py SIMULATION tt_vdd_2.7 centre_15`` types out the timing bench's deck of one conversion, on the header, extraction and node set that the bench's run left at that point, and runs it with ngspice's rusage and the times of its accepted time points. It splits the transient at STROBE4, at each row's VALID and next strobe, and at VALID0, and counts the time points in each part. ngspice times its analyses by the clock on the wall, so each part takes its share of the run's elapsed time, times the process's CPU time, and the transient's share is split by time points. The run was on the timing bench's files at the commit "Record the two later clean-clone runs of the same benches and the spread between runs on one machine", beside other simulations, which raised its CPU time to 19.68 s from the bench's 14.35 s. The shares stand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - simulated time
+     - time points
+     - share of the CPU time
+   * - reading the netlist and the models
+     -
+     -
+     - 12 %
+   * - device setup and operating point, 11 Newton iterations
+     -
+     -
+     - 9 %
+   * - track, from the start to STROBE4
+     - 8.00 ns
+     - 98
+     - 17 %
+   * - five decisions, each row's strobe to its VALID
+     - 14.35 ns
+     - 145
+     - 26 %
+   * - four ripple stages, a VALID to the next row's strobe
+     - 14.86 ns
+     - 149
+     - 26 %
+   * - register, VALID0 to DONE at 90 % of VDD
+     - 5.75 ns
+     - 58
+     - 10 %
+
+The 0.1 ns cap sets the step in every part. A hand count of simulated time over the cap gives 80, 143.5, 148.6 and 57.5 time points, within 2 % of the counted ones except in the track part, where the clock's edges add breakpoints. The 1,626 transient iterations, 3.6 for each time point, spend 72 % of their time loading the devices' equations, and at that rate the operating point's 11 iterations take about 0.1 of its 1.70 CPU-s, so the rest of that share is the setup of the PSP devices. A fifth of every conversion is thus fixed cost of its process, and four fifths are the 45 ns of the conversion at 0.1 ns, which the microvolt and timing benches need (section Step cap).
 
 Parts of this CI run
 --------------------

@@ -111,7 +111,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - A deck change that moves row 4's trip by up to 0.38 LSB leaves every code of the timing bench right, and the plates figure had no tolerance.
      - medium
      - A step cap or a change of the operating point is taken only if the microvolt bench's five trip points move by less than 1/64 LSB at each of its three corners and the plates figure by less than 0.001 LSB, besides the timing bench's codes and times.
-     - The CI budget page, section Cost of a conversion. The node set passed at every point. A step cap of 1 ns moved the trip points by up to 6.7 mV at ss, 125 C, 2.7 V, five times the tolerance, and was not taken.
+     - benches/compare_benches.py, with tests just inside and just past each tolerance, and the CI budget page, section Cost of a conversion. The node set and the runs of a dozen conversions to a process passed at every point. A step cap of 1 ns moved the trip points by up to 6.7 mV at ss, 125 C, 2.7 V, five times the tolerance, and three drawings with fewer fingers moved the times by 1.3 % to 5.9 %, and none of them was taken.
    * - U1
      - A fixed entry factor of 0.36 taken from one machine's bench-alone figures gives 69 to 85 minutes on 8 cores once the spread between machines and the cost inside CI are counted.
      - high
@@ -136,4 +136,4 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - At ff, -40 C, 3.6 V the operating point is half of a conversion, and the listed cuts give a factor of about 0.44 there at best.
      - medium
      - Every cut is measured at ff, -40 C first, and a start from a complete node set written from a converged operating point of the same deck is the next lever.
-     - The CI budget page, section Cost of a conversion: the converter's benches start every conversion from a complete node set, written by one operating point at each point.
+     - The CI budget page, section Cost of a conversion: the converter's benches start every conversion from a complete node set, written by one operating point at each point, and the power bench its one transient, where the pivot order that gmin stepping left at ff, -40 C had cost half of the bench's time there.
