@@ -1,6 +1,7 @@
 import concurrent.futures
 import math
 import os
+import queue
 import re
 import signal
 import subprocess
@@ -310,6 +311,12 @@ def ngspice(path, log, what, folder=None):
         raise BenchError(f"{what}: ngspice ran past {TIME_OUT_S / 60:.0f} minutes; see {log}")
     if process.returncode != 0:
         raise BenchError(f"{what}: ngspice exited with {process.returncode}; see {log}")
+    check_printed(text, what, log)
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def check_printed(text, what, log):
+    """Refuse what a run printed on an error, an aborted analysis or an undefined start."""
     errors = [line for line in text.split("\n")
               if re.match(r"\s*(Error|ERROR|Fatal)\b", line) and "measure" not in line]
     if errors:
@@ -320,7 +327,100 @@ def ngspice(path, log, what, folder=None):
     if "Transient op finished" in text:
         raise BenchError(f"{what}: the operating point converged only by the transient fallback, "
                          f"so the start is not defined; see {log}")
-    return text, usage.ru_utime + usage.ru_stime
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps the converter loaded and runs conversions one at a time.
+
+    A bench whose next input depends on the last code, as a bisection does, saves the reading of
+    the netlist and the setup of the devices for every conversion after the first. The
+    conversions of a session share its CPU time alike.
+    """
+
+    def __init__(self, name, vdd, folder, header, netlist, stop_ns, start=None, max_step_ns=MAX_STEP_NS):
+        self.vdd, self.stop_ns, self.max_step_ns = vdd, stop_ns, max_step_ns
+        self.hierarchical = is_hierarchical(netlist)
+        self.log = Path(folder, f"{name}.log")
+        self.count = 0
+        lines = elements(header, netlist, vdd, Conversion(name, vdd / 2))
+        if start is not None:
+            lines.append(f'.include "{start}"')
+        path = Path(folder, f"{name}.sp")
+        path.write_text("\n".join(lines + [".end"]) + "\n")
+        self.printed = open(self.log, "w")
+        self.lines = queue.Queue()
+        try:
+            # ngspice's output into a pipe is block-buffered, so stdbuf makes it flush every line
+            self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(path)], stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                            cwd=folder)
+        except FileNotFoundError:
+            self.printed.close()
+            raise BenchError("ngspice or stdbuf is not installed") from None
+        threading.Thread(target=self.read, daemon=True).start()
+        self.send(["set num_threads=1", f"stop when v(done) > {vdd * (1 - SETTLED):.6g}"])
+
+    def read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, lines):
+        try:
+            self.process.stdin.write("\n".join(lines) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice ended before it took its commands; see {self.log}") from None
+
+    def convert(self, conversion):
+        """Run one conversion from the operating point at its own input and read its measures."""
+        end = f"{BEGIN} {conversion.label} ended"
+        lines = [] if self.count == 0 else ["destroy all"]
+        lines += [f"alter vsource dc={conversion.volts:.12g}", f"echo {BEGIN} {conversion.label}"]
+        lines += conversion_lines(self.vdd, self.hierarchical, self.stop_ns, max_step_ns=self.max_step_ns)
+        self.send(lines + [f"echo {end}"])
+        text = []
+        deadline = time.monotonic() + TIME_OUT_S
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                self.process.kill()
+                raise BenchError(f"{conversion.label}: ngspice ran past {TIME_OUT_S / 60:.0f} minutes; "
+                                 f"see {self.log}") from None
+            if line is None:
+                raise BenchError(f"{conversion.label}: ngspice ended in the conversion; see {self.log}")
+            self.printed.write(line)
+            if line.rstrip("\n") == end:
+                break
+            text.append(line)
+        self.printed.flush()
+        text = "".join(text)
+        check_printed(text, conversion.label, self.log)
+        conversion.stepped = "gmin stepping" in text
+        conversion.values = read_values(text, conversion.label)
+        self.count += 1
+        return conversion
+
+    def close(self):
+        """End the process and return its CPU seconds."""
+        try:
+            self.send(["quit"])
+            self.process.stdin.close()
+        except (BenchError, OSError):
+            pass
+        timer = threading.Timer(TIME_OUT_S, self.process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(self.process.pid, 0)
+        finally:
+            timer.cancel()
+        for line in iter(self.lines.get, None):
+            self.printed.write(line)
+        self.printed.close()
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise BenchError(f"ngspice exited with {os.waitstatus_to_exitcode(status)}; see {self.log}")
+        return usage.ru_utime + usage.ru_stime
 
 
 def in_parallel(work, items):

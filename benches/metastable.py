@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BenchError, Conversion, code_of, cost, environment, in_parallel, read_supply,  # noqa: E402
-                        run, start_point, stepping)
+from conversion import (BenchError, Conversion, Session, code_of, cost, environment, in_parallel,  # noqa: E402
+                        read_supply, start_point, stepping)
 
 from ctl.model import transition  # noqa: E402
 
@@ -79,18 +79,27 @@ def main():
     decisions, conversions = {}, []
     start, start_cpu_s = start_point(folder, header, netlist, vdd, vdd / 2)
 
-    def convert(label, volts, codes):
-        conversion = run(Conversion(label, volts), vdd, folder, header, netlist, STOP_NS, start)
-        if "done_rise" not in conversion.values:
-            raise BenchError(f"{label}: DONE did not rise")
-        decisions[label] = decision_ns(conversion, int(label[3]))
-        conversions.append(conversion)
-        return code_of(conversion, vdd)
+    def bisect(row, code):
+        session = Session(f"row{row}", vdd, folder, header, netlist, STOP_NS, start)
 
-    # the rows' bisections are independent, so they run side by side
-    searches = in_parallel(lambda item: search(*item, vdd, convert), list(TRANSITIONS.items()))
+        def convert(label, volts, codes):
+            conversion = session.convert(Conversion(label, volts))
+            if "done_rise" not in conversion.values:
+                raise BenchError(f"{label}: DONE did not rise")
+            decisions[label] = decision_ns(conversion, row)
+            conversions.append(conversion)
+            return code_of(conversion, vdd)
+
+        try:
+            found = search(row, code, vdd, convert)
+        finally:
+            cpu_s = session.close()
+        return found, cpu_s
+
+    # the rows' bisections are independent, so they run side by side, each in its own ngspice process
+    searches = in_parallel(lambda item: bisect(*item), list(TRANSITIONS.items()))
     all_right, widest, widenings = 1, 0.0, 0
-    for (row, code), (lower, upper, widened, runs, wrong) in zip(TRANSITIONS.items(), searches):
+    for (row, code), ((lower, upper, widened, runs, wrong), _) in zip(TRANSITIONS.items(), searches):
         widenings += widened
         widest = max(widest, upper - lower)
         model = float(transition(vdd, code).voltage)
@@ -102,7 +111,9 @@ def main():
             all_right = 0
             print(f"wrong code: row {row} at {volts:.9f} V gave {found}, the model allows {code - 1} and {code}")
     print(cost([start_cpu_s], "operating point for the node set"))
-    print(cost([item.cpu_s for item in conversions], "conversions from the operating point to DONE"))
+    print(cost([cpu_s for _, cpu_s in searches], f"ngspice processes of {len(conversions)} conversions from the "
+                                                 "operating point to DONE, one for each row"))
+    print(f"cost: {sum(cpu_s for _, cpu_s in searches) / len(conversions):.2f} CPU-s a conversion")
     print(stepping(conversions))
     print(f"codes_right = {all_right}")
     print(f"bracket_uv = {widest * 1e6:.6g}")

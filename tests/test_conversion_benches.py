@@ -687,3 +687,77 @@ def test_conversions_are_dealt_into_runs_in_turn():
     assert conversion.batches([0, 1], 3) == [[0], [1]]
     with pytest.raises(BenchError):
         conversion.batches([0, 1], 0)
+
+
+PIPE_NGSPICE = """#!{python}
+import sys, time
+volts, commands = 0.0, open("commands.txt", "w")
+for line in sys.stdin:
+    line = line.strip()
+    commands.write(line + "\\n")
+    commands.flush()
+    print(f"ngspice 1 -> {{line}}", flush=True)
+    if line.startswith("alter vsource dc="):
+        volts = float(line.split("=")[1])
+    elif line.startswith("echo "):
+        print(line[5:], flush=True)
+    elif line.startswith("tran "):
+        code = int(round(volts * 10))
+        if code == {die}:
+            sys.exit(3)
+        if code == {hang}:
+            time.sleep(30)
+        if code == {error}:
+            print("Error: no such vector", flush=True)
+        print("done_rise = 3.3e-08")
+        print("end_ns = 33.0")
+        for bit in range(5):
+            print(f"d{{bit}}_final = {{{vdd} if code >> bit & 1 else 0.0}}", flush=True)
+    elif line == "quit":
+        sys.exit(0)
+"""
+
+
+def pipe_ngspice(tmp_path, monkeypatch, die=-1, hang=-1, error=-1):
+    """An ngspice in pipe mode that gives code 10 * VIN for each transient, and dies, hangs or errs at one code."""
+    netlist = shell_ngspice(tmp_path, monkeypatch, "")
+    (tmp_path / "bin" / "ngspice").write_text(PIPE_NGSPICE.format(python=sys.executable, vdd=VDD, die=die,
+                                                                  hang=hang, error=error))
+    return netlist
+
+
+def test_a_session_runs_conversions_one_after_another_on_one_process(tmp_path, monkeypatch):
+    netlist = pipe_ngspice(tmp_path, monkeypatch)
+    session = conversion.Session("row4", VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0,
+                                 tmp_path / "start.nodeset")
+    first = session.convert(Conversion("row4_1", 0.7))
+    second = session.convert(Conversion("row4_2", 1.2))
+    assert session.close() >= 0
+    assert [conversion.code_of(case, VDD) for case in (first, second)] == [7, 12]
+    deck = (tmp_path / "row4.sp").read_text()
+    assert f'.include "{tmp_path / "start.nodeset"}"\n.end\n' in deck and ".control" not in deck
+    commands = (tmp_path / "commands.txt").read_text().split("\n")
+    assert commands[:3] == ["set num_threads=1", "stop when v(done) > 2.43", "alter vsource dc=0.7"]
+    assert commands.count("destroy all") == 1
+    assert commands[commands.index("alter vsource dc=1.2") - 1] == "destroy all"
+    assert commands[-2:] == ["quit", ""]
+    assert "begin conversion row4_2 ended" in (tmp_path / "row4.log").read_text()
+
+
+@pytest.mark.parametrize("fault, message", [({"die": 12}, "ended in the conversion"),
+                                            ({"error": 12}, "no such vector")])
+def test_a_session_that_dies_or_errs_in_a_conversion_is_refused(tmp_path, monkeypatch, fault, message):
+    netlist = pipe_ngspice(tmp_path, monkeypatch, **fault)
+    session = conversion.Session("row4", VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
+    session.convert(Conversion("row4_1", 0.7))
+    with pytest.raises(BenchError, match=message):
+        session.convert(Conversion("row4_2", 1.2))
+    session.process.kill()
+
+
+def test_a_session_that_hangs_is_stopped(tmp_path, monkeypatch):
+    monkeypatch.setattr(conversion, "TIME_OUT_S", 1)
+    netlist = pipe_ngspice(tmp_path, monkeypatch, hang=7)
+    session = conversion.Session("row4", VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
+    with pytest.raises(BenchError, match="ran past"):
+        session.convert(Conversion("row4_1", 0.7))
