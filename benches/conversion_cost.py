@@ -70,18 +70,18 @@ def measure(simulation, point, repeat, output, against=None, batched=False):
     """The conversions of each form at one point, by form and input.
 
     With against, the forms are the node set of that earlier run's extraction and of this one's,
-    so that a change of layout is timed under the same load. With batched, they are the node set
-    one conversion to a process and every conversion of the repeats in one process, which runs
-    after the others and shares its CPU time among them alike.
+    so that a change of layout is timed under the same load. With batched, a third form runs every
+    conversion of the repeats from the node set in one process, after the others, and shares its
+    CPU time among them alike.
     """
     if against is not None and batched:
         raise BenchError("compare against an earlier run or in one process, not both")
     if against is not None:
         forms = {"before": (against, True), "after": (simulation, True)}
-    elif batched:
-        forms = {"node_set": (simulation, True), "batched": (simulation, True)}
     else:
         forms = {form: (simulation, from_node_set) for form, from_node_set in FORMS.items()}
+        if batched:
+            forms["batched"] = (simulation, True)
     files = {form: point_files(folder, point) for form, (folder, _) in forms.items()}
     reference = files["after" if against is not None else "node_set"][0]
     vdd = read_supply(reference)
@@ -157,16 +157,19 @@ def main(arguments):
         rows.append((point, {form: summary([item for items in by_input.values() for item in items])
                              for form, by_input in runs.items()}))
 
-    first = "before" if options.against else "node_set" if options.batched else "own_start"
+    first = "before" if options.against else "own_start"
     print(f"| point | form | CPU s | wall s | share of {first} |")
     print("|---|---|---|---|---|")
     shares = {}
     for point, medians in rows:
         for form, (cpu_s, wall_s) in medians.items():
-            shares[point] = factor(cpu_s, medians[first][0])
-            print(f"| {point} | {form} | {cpu_s:.2f} | {wall_s:.2f} | {shares[point]:.2f} |")
-    point = worst(shares)
-    print(f"largest share: {shares[point]:.2f} at {point}")
+            share = factor(cpu_s, medians[first][0])
+            shares.setdefault(form, {})[point] = share
+            print(f"| {point} | {form} | {cpu_s:.2f} | {wall_s:.2f} | {share:.2f} |")
+    for form, found in shares.items():
+        if form != first:
+            point = worst(found)
+            print(f"largest share of {form}: {found[point]:.2f} at {point}")
     return 0
 
 

@@ -405,7 +405,7 @@ Every transient of the converter's benches now gives its cap, ``tran 0.1n STOP 0
      - +6.66 mV, 5.0/64 LSB
      - +2.89 mV, 1.8/64 LSB
 
-At ff, -40 C the run stopped in row 0's second conversion, 19.8 ns after the start, on a time step too small at VIN, the node that only the sampling switches' junctions load, as trapezoidal integration did in the power bench with steps over 0.1 ns (section Power bench). A single timing deck from the node set at ff, -40 C, 3.6 V, 24.5 LSB moved the C4 plates of row 3 at STROBE3 by 0.40 mV (0.0018 LSB) with the cap at 1 ns and by 0.33 mV (0.0015 LSB) at 0.25 ns, both past the plates figure's 0.001 LSB, and DONE by 0.16 ns and 0.09 ns. At tt, 27 C, 2.7 V, 15.5 LSB, Gear integration with a cap of 1 ns took 1.03 times the CPU time of the trapezoidal deck at 0.1 ns. KLU in place of Sparse, with the node set and the 0.1 ns cap, took 2.4 times as long at ff, -40 C and as long at tt, 27 C. Those decks ran outside the project and are not kept. So the timing and microvolt benches keep the 0.1 ns cap.
+At ff, -40 C the run stopped in row 0's second conversion, 19.8 ns after the start, on a time step too small at VIN, the node that only the sampling switches' junctions load, as trapezoidal integration did in the power bench with steps over 0.1 ns (section Power bench). A single timing deck from the node set at ff, -40 C, 3.6 V, 24.5 LSB moved the C4 plates of row 3 at STROBE3 by 0.40 mV (0.0018 LSB) with the cap at 1 ns and by 0.33 mV (0.0015 LSB) at 0.25 ns, both past the plates figure's 0.001 LSB, and DONE by 0.16 ns and 0.09 ns. At tt, 27 C, 2.7 V, 15.5 LSB, Gear integration with a cap of 1 ns took 1.03 times the CPU time of the trapezoidal deck at 0.1 ns. KLU in place of Sparse, with the node set and the 0.1 ns cap, took 2.4 times as long at ff, -40 C and as long at tt, 27 C. Those decks ran outside the project and are not kept. A cap of 0.2 ns in the microvolt bench (``signoff sim signoff/ctl_adc5.toml metastable -j 1`` on a worktree of the commit "Record the two later clean-clone runs of the same benches and the spread between runs on one machine" with the cap changed) moved the trip points of rows 4 and 1 at tt, 27 C, 3.3 V by +3.49 mV and +3.35 mV, 2.2/64 and 2.1/64 LSB, and ``python3 benches/compare_benches.py metastable`` refused it. So the timing and microvolt benches keep the 0.1 ns cap.
 
 The 0.1 ns cap is close enough. Each trip point of the microvolt bench at ss, 125 C, 2.7 V of the "before" run, run again 1/64 LSB below and above with reltol = 1e-4 in place of the default 1e-3, gave the lower and the upper code of its transition in all ten decks, so the trip points with the tighter tolerance lie within 1/64 LSB of the bench's. These decks were the bench's own with the input and the option changed, and are not kept.
 
@@ -508,6 +508,49 @@ Three drawings with fewer, wider fingers were laid out, passed drc, lvs and pex,
      - t_conv +1.29 %, 145 of the compared times past 1 %, the inputs 1/64 LSB either side of transition 16 now both code 16, not 15
 
 A device in one finger has its drain at the end of the diffusion, which the kit's PCell draws wider than an inner column, and the taller fingers lengthen every wire across the strips. The drains of the bit drivers and of ctl_timing's inverters load the ripple path, so the conversion slows. None of the three is taken, and the layout keeps its fingers. The runs were ``signoff sim signoff/ctl_adc5.toml timing --corner tt --at vdd=3.6 -j 1`` on worktrees of the commit "Record the two later clean-clone runs of the same benches and the spread between runs on one machine" with the schematics' finger counts changed, against ``signoff sim signoff/ctl_adc5.toml timing -j 1`` at that commit. The drawings are not kept.
+
+Many conversions in one process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every conversion read the netlist and set up the devices in its own ngspice process, about a fifth of its CPU time (section Where the time of a conversion goes). The timing and track benches now deal their conversions into three runs, twelve or eleven to a run, and a conversion after the first sets the source with alter and runs its own transient from its own operating point. The microvolt bench cannot know its next input before the last code is read, so each row's bisection runs in one ngspice process in pipe mode, which keeps the converter loaded and takes one conversion at a time. The conversions of a process share its CPU time alike.
+
+Both forms print what the processes of one conversion each printed. The timing bench run so at all six points (``signoff sim signoff/ctl_adc5.toml timing -j 2`` at the commit "Record the node set of the power bench, the track and offset benches' caps, the drawings with fewer fingers that were refused, and where a conversion's time goes", before the microvolt bench's change) against its run at the commit "Record the two later clean-clone runs of the same benches and the spread between runs on one machine" changed no code, time or plates figure in any printed digit, and the track bench's 32 runs gave the same errors to the printed 0.00001 LSB.
+
+``python3 benches/conversion_cost.py build/signoff/ctl_adc5.sim.timing POINT --repeat 3 --batched`` ran each of the four inputs three times, one conversion to a process, and then the same twelve in one process, with the six points as six processes at the same time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - one to a process
+     - twelve in one process
+     - share
+   * - ss, 125 C, 2.7 V
+     - 20.88 s
+     - 17.12 s
+     - 0.82
+   * - ss, 125 C, 3.6 V
+     - 17.87 s
+     - 14.62 s
+     - 0.82
+   * - tt, 27 C, 2.7 V
+     - 17.41 s
+     - 14.07 s
+     - 0.81
+   * - tt, 27 C, 3.6 V
+     - 15.05 s
+     - 12.64 s
+     - 0.84
+   * - ff, -40 C, 2.7 V
+     - 14.79 s
+     - 13.08 s
+     - 0.88
+   * - ff, -40 C, 3.6 V
+     - 14.16 s
+     - 11.57 s
+     - 0.82
+
+The figures are medians of the CPU seconds of one conversion, with the process's time shared alike among the twelve. The largest share, 0.88, is at ff, -40 C, 2.7 V.
 
 Where the time of a conversion goes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -174,7 +174,7 @@ def test_repeat_below_one_refused():
 def test_batched_runs_every_conversion_of_the_repeats_in_one_process(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch)
     runs = conversion_cost.measure(simulation(tmp_path / "sim"), POINT, 2, tmp_path / "out", batched=True)
-    assert set(runs) == {"node_set", "batched"}
+    assert set(runs) == {"own_start", "node_set", "batched"}
     decks = sorted((tmp_path / "out" / POINT / "batched").glob("*.sp"))
     assert [deck.name for deck in decks] == ["start.sp", f"{POINT}_centre_0_0.sp"]
     assert decks[1].read_text().count("\ntran ") == 2 * len(conversion_cost.INPUTS)
