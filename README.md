@@ -26,6 +26,8 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, xsch
 
 `make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. xschem/logic.py types out the gate cells, ctl_timing, the slices' symbols and ctl_adc5 as xschem files, which are committed beside it, and a test keeps them equal to its output. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone. `make build/extracted/ctl_timing.spice` runs `signoff extract` on ctl_timing, whose register the timing bench characterises when the converter is extracted flat.
 
+A change of a bench's deck, such as its step cap or its start, is taken only when `python3 benches/compare_benches.py BENCH BEFORE AFTER` admits it, from the printed text of the bench's `signoff sim` runs before and after the change. `benches/conversion_cost.py` times the forms of one conversion side by side, and `benches/conversion_parts.py` splits one conversion's CPU time into its parts (CI budget, section Cost of a conversion).
+
 ## Continuous integration
 
 .ci/run installs what it uses (make, bc and time from Debian, pytest from PyPI for both Pythons), builds every netlist and layout from source and the extraction of ctl_timing, runs `signoff run signoff/ctl_adc5.toml` whole, prints signoff/pending and runs `make test`. It fails when signoff fails. Its time figures assume 8 cores, and the plan holds the whole run to 60 minutes there and to 200 CPU-minutes.
