@@ -39,8 +39,9 @@ NUMBER = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
 NODE_VOLTAGE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
 TIME_OUT_S = 1800
 
-# ngspice processes that one bench run keeps going at once, each on one thread
-WORKERS = 3
+# signoff already runs as many bench runs at once as the machine has cores, so a run keeps one
+# one-thread ngspice process going: more processes than cores made every one of them slower
+WORKERS = 1
 
 
 class BenchError(Exception):
