@@ -512,9 +512,9 @@ A device in one finger has its drain at the end of the diffusion, which the kit'
 Many conversions in one process
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every conversion read the netlist and set up the devices in its own ngspice process, about a fifth of its CPU time (section Where the time of a conversion goes). The timing and track benches now deal their conversions into three runs, twelve or eleven to a run, and a conversion after the first sets the source with alter and runs its own transient from its own operating point. The microvolt bench cannot know its next input before the last code is read, so each row's bisection runs in one ngspice process in pipe mode, which keeps the converter loaded and takes one conversion at a time. The conversions of a process share its CPU time alike.
+Every conversion read the netlist and set up the devices in its own ngspice process, about a fifth of its CPU time (section Where the time of a conversion goes). The timing and track benches now run all their conversions at a point in one ngspice process, and a conversion after the first sets the source with alter and runs its own transient from its own operating point. The microvolt bench cannot know its next input before the last code is read, so each row's bisection runs in one ngspice process in pipe mode, which keeps the converter loaded and takes one conversion at a time. The conversions of a process share its CPU time alike. A bench run keeps one ngspice process going, as signoff already runs one bench run on each core (section Parts of this CI run).
 
-Both forms print what the processes of one conversion each printed. The timing bench run so at all six points (``signoff sim signoff/ctl_adc5.toml timing -j 2`` at the commit "Record the node set of the power bench, the track and offset benches' caps, the drawings with fewer fingers that were refused, and where a conversion's time goes", before the microvolt bench's change) against its run at the commit "Record the two later clean-clone runs of the same benches and the spread between runs on one machine" changed no code, time or plates figure in any printed digit, and the track bench's 32 runs gave the same errors to the printed 0.00001 LSB.
+The timing bench run so at all six points, three runs of twelve conversions each (``signoff sim signoff/ctl_adc5.toml timing -j 2`` at the commit "Record the node set of the power bench, the track and offset benches' caps, the drawings with fewer fingers that were refused, and where a conversion's time goes"), against its run at the commit "Record the two later clean-clone runs of the same benches and the spread between runs on one machine" changed no code, time or plates figure in any printed digit, and the track bench's 32 runs gave the same errors to the printed 0.00001 LSB. The microvolt bench in pipe mode (``signoff sim signoff/ctl_adc5.toml metastable -j 3`` at the commit "Name the measurement scripts in the README, and make the reasons of the linearity and code rows true of the present build") found every trip point of the three corners equal to its nine printed decimals to those of the clean-clone run at the commit "Record the node set of the power bench, the track and offset benches' caps, the drawings with fewer fingers that were refused, and where a conversion's time goes". In a probe of three conversions of one session against the same decks in fresh processes, the first two printed every measure equal, and the third differed in the tenth digit of its end time and of two final bit voltages (34.705783189 ns against 34.705783192 ns).
 
 ``python3 benches/conversion_cost.py build/signoff/ctl_adc5.sim.timing POINT --repeat 3 --batched`` ran each of the four inputs three times, one conversion to a process, and then the same twelve in one process, with the six points as six processes at the same time:
 
