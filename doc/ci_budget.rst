@@ -250,9 +250,9 @@ A bench that ran its conversions one after another would end the signoff part wi
 Cost of a conversion
 --------------------
 
-The plan cuts the cost of a conversion at three places: a step cap given explicitly, a start of the operating point that needs no gmin stepping, and wide devices drawn with fewer, wider fingers (Architecture, section Build and CI). A change is taken only when, at all six points, the timing bench keeps every code, its times within 1 % and its plates figure within 0.001 LSB, and the microvolt bench's five trip points move by less than 1/64 LSB at each of its three corners (Design review of the architecture, finding T5). ``python3 benches/compare_benches.py BENCH BEFORE AFTER`` makes that comparison from the text that two runs of a bench printed, and also compares the track bench's errors, to 0.001 LSB, and the offset bench's samples, to 1/64 LSB. The node set is taken for every converter bench. The timing and microvolt benches keep the 0.1 ns cap, the track bench takes Gear integration at 1 ns and the slice's offset bench a cap of 0.1 ns. None of the three drawings with fewer fingers is taken. The timing and track benches run their conversions a dozen to a process.
+The plan cuts the cost of a conversion at three places: a step cap given explicitly, a start of the operating point that needs no gmin stepping, and wide devices drawn with fewer, wider fingers (Architecture, section Build and CI). A change is taken only when, at all six points, the timing bench keeps every code, its times within 1 % and its plates figure within 0.001 LSB, and the microvolt bench's five trip points move by less than 1/64 LSB at each of its three corners (Design review of the architecture, finding T5). ``python3 benches/compare_benches.py BENCH BEFORE AFTER`` makes that comparison from the text that two runs of a bench printed, and also compares the track bench's errors, to 0.001 LSB, and the offset bench's samples, to 1/64 LSB. The node set is taken for every converter bench. The timing and microvolt benches keep the 0.1 ns cap, the track bench takes Gear integration at 1 ns and the slice's offset bench a cap of 0.1 ns. None of the three drawings with fewer fingers is taken. The timing and track benches run all their conversions at a point in one process, and the microvolt bench each row's bisection.
 
-The "before" runs are those of the benches at the commit "State the CI run's CPU excess bench by bench, and name the power and balance benches in the row for the converter's testbench schematics", and the "after" runs those of the same benches at the commit "Start every conversion of the converter's benches from a node set of one operating point, and give each transient its step cap". All ran on the extraction of the same layout, with ``signoff sim signoff/ctl_adc5.toml timing -j 2``, ``metastable -j 2`` (before) or ``-j 1`` (after) and ``track``.
+In section Node set, the "before" runs are those of the benches at the commit "State the CI run's CPU excess bench by bench, and name the power and balance benches in the row for the converter's testbench schematics", and the "after" runs those of the same benches at the commit "Start every conversion of the converter's benches from a node set of one operating point, and give each transient its step cap". All ran on the extraction of the same layout, with ``signoff sim signoff/ctl_adc5.toml timing -j 2``, ``metastable -j 2`` (before) or ``-j 1`` (after) and ``track``.
 
 Node set
 ~~~~~~~~
@@ -377,6 +377,8 @@ The power bench ran its one transient at each point from its own operating point
      - 157.116 uA
 
 The transient's accepted and rejected time points stay within 0.1 %, and idd within 0.003 uA. These decks ran outside the project and are not kept. The power bench's CPU time at each point in CI is in section Parts of this CI run.
+
+At ff, -40 C, 3.6 V, the point where the plan measures every cut first (Design review of the architecture, finding U5), the operating point of the power bench's deck took 596 Newton iterations with gmin stepping from its own start and 13 from the node set, 18.7 s and 7.1 s of ngspice's own analysis times beside other runs. The latter includes the setup of the devices. One conversion of the timing bench there, at 15.5 LSB, from the node set (``python3 benches/conversion_parts.py build/signoff/ctl_adc5.sim.timing ff_cold_vdd_3.6 centre_15`` at the commit "Record the runs that admitted the one-process forms of the timing, track and microvolt benches") took 10.05 CPU-s, of which the device setup and its operating point of 13 iterations took 1.58 CPU-s, against 15.0 and 15.4 CPU-s for the operating point alone from its own start (section Seconds per conversion of the extracted converter).
 
 Step cap
 ~~~~~~~~
@@ -552,6 +554,57 @@ The timing bench run so at all six points, three runs of twelve conversions each
 
 The figures are medians of the CPU seconds of one conversion, with the process's time shared alike among the twelve. The largest share, 0.88, is at ff, -40 C, 2.7 V.
 
+Cost at the six points
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/conversion_cost.py build/signoff/ctl_adc5.sim.timing POINT --repeat 3 --batched`` ran each of the four inputs three times in each form, with the six points as six processes at the same time on one machine, at the commit "Keep one ngspice process going in each bench run, since signoff already runs one bench run on each core". Before is the conversion as the benches ran it before this work, from its own operating point in its own process. After is the conversion as the timing bench runs it now, from the node set and twelve to a process. The figures are medians of the CPU seconds of one conversion to DONE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - before
+     - node set alone
+     - after
+     - after / before
+   * - ss, 125 C, 2.7 V
+     - 14.21 s
+     - 14.20 s
+     - 12.33 s
+     - 0.87
+   * - ss, 125 C, 3.6 V
+     - 12.81 s
+     - 12.45 s
+     - 10.55 s
+     - 0.82
+   * - tt, 27 C, 2.7 V
+     - 13.61 s
+     - 11.84 s
+     - 10.42 s
+     - 0.77
+   * - tt, 27 C, 3.6 V
+     - 11.40 s
+     - 10.38 s
+     - 8.79 s
+     - 0.77
+   * - ff, -40 C, 2.7 V
+     - 23.17 s
+     - 10.15 s
+     - 7.81 s
+     - 0.34
+   * - ff, -40 C, 3.6 V
+     - 24.66 s
+     - 9.67 s
+     - 7.94 s
+     - 0.32
+   * - sum of the six
+     - 99.86 s
+     - 68.69 s
+     - 57.84 s
+     - 0.58
+
+The worst point is ss, 125 C, 2.7 V, at 0.87. The target of one third is met at ff, -40 C only, where the operating point was half of a conversion. Elsewhere a conversion is its 45 ns of transient under the 0.1 ns cap, which the timing and microvolt benches keep (sections Step cap and Where the time of a conversion goes), and the attempts at a coarser cap and at fewer fingers failed the comparison. The own start's figures at ss and tt are lower than the node set's table above, because the load on the machine differed between the two sessions, so only the shares within one table compare.
+
 Where the time of a conversion goes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -589,7 +642,7 @@ Where the time of a conversion goes
      - 58
      - 10 %
 
-The 0.1 ns cap sets the step in every part. A hand count of simulated time over the cap gives 80, 143.5, 148.6 and 57.5 time points, within 2 % of the counted ones except in the track part, where the clock's edges add breakpoints. The 1,626 transient iterations, 3.6 for each time point, spend 72 % of their time loading the devices' equations, and at that rate the operating point's 11 iterations take about 0.1 of its 1.70 CPU-s, so the rest of that share is the setup of the PSP devices. A fifth of every conversion is thus fixed cost of its process, and four fifths are the 45 ns of the conversion at 0.1 ns, which the microvolt and timing benches need (section Step cap).
+The 0.1 ns cap sets the step in every part. A hand count of simulated time over the cap gives 80, 143.5, 148.6 and 57.5 time points, within 2 % of the counted ones except in the track part, where the clock's edges add breakpoints. The 1,626 transient iterations, 3.6 for each time point, spend 72 % of their time loading the devices' equations, and at that rate the operating point's 11 iterations take about 0.1 of its 1.70 CPU-s, so the rest of that share is the setup of the PSP devices. A fifth of every conversion was thus fixed cost of its process, which the runs of many conversions to a process take back in part, and four fifths are the 45 ns of the conversion at 0.1 ns, which the microvolt and timing benches need (section Step cap).
 
 Parts of this CI run
 --------------------
