@@ -245,7 +245,7 @@ The converter's benches after extraction cost, from their own cost lines:
      - 255.4 to 279.9 s at ss and tt, 699.6 and 735.1 s at ff, 2,494 s in all
      - ``signoff sim signoff/ctl_adc5.toml power -j 3`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point"
 
-A bench that ran its conversions one after another would end the signoff part with its ff, -40 C point, the microvolt bench's 2,534 s in one process, 42 minutes alone. The timing and track benches now run three conversions at a time, and the microvolt bench its five rows' bisections, each in its own one-thread ngspice process, and each process is timed by its own CPU figures from os.wait4.
+A bench that ran its conversions one after another would end the signoff part with its ff, -40 C point, the microvolt bench's 2,534 s in one process, 42 minutes alone. The benches then ran three conversions at a time, each in its own one-thread ngspice process timed by its own CPU figures from os.wait4. Section Many conversions in one process gives their present form.
 
 Cost of a conversion
 --------------------
@@ -647,7 +647,7 @@ The 0.1 ns cap sets the step in every part. A hand count of simulated time over 
 Parts of this CI run
 --------------------
 
-Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit "Start every conversion of the converter's benches from a node set of one operating point, and give each transient its step cap". It exited 0 with SIGNOFF OPEN. The times are those that .ci/run prints, and the benches' own cost lines split the signoff part, the operating points of the node sets included. The last column is the same part in the run at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page", before the node set.
+Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit "Record the runs that admitted the one-process forms of the timing, track and microvolt benches". It exited 0 with SIGNOFF OPEN, every row as in the run before and the same four rows open (dnl, inl, missing_codes and idd). The times are those that .ci/run prints, and the benches' own cost lines split the signoff part, the operating points of the node sets included. The last column is the same part in the run at the commit "Start every conversion of the converter's benches from a node set of one operating point, and give each transient its step cap", at the start of this work.
 
 .. list-table::
    :header-rows: 1
@@ -657,52 +657,54 @@ Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit
      - CPU
      - CPU before
    * - install (Debian packages and pytest)
-     - 4.7 s
+     - 4.0 s
+     - 3.8 s
      - 4.3 s
-     - 4.8 s
    * - netlists and layouts of all eight cells, and the extraction of ctl_timing
-     - 67.1 s
+     - 63.8 s
+     - 64.3 s
      - 67.7 s
-     - 55.7 s
    * - signoff run signoff/ctl_adc5.toml, whole
-     - 1,699.2 s
+     - 1,989.8 s
+     - 8,848.3 s
      - 12,461.8 s
-     - 15,991.5 s
    * - of which the timing bench, 6 points of 36 conversions
      -
+     - 2,347.3 s
      - 3,421.6 s
-     - 5,210.3 s
    * - of which the track bench, 32 runs at ss, 125 C, 2.7 V
      -
+     - 309.8 s
      - 750.2 s
-     - 727.6 s
    * - of which the microvolt bench, 225 conversions at 3 corners
      -
+     - 2,962.5 s
      - 3,209.5 s
-     - 4,885.4 s
    * - of which the power bench, 6 transients of 16 cycles
      -
+     - 1,464.9 s
      - 2,545.3 s
-     - 2,697.5 s
    * - of which the rest: drc, lvs, pex of eight cells, the comparator benches, the slice offset bench, the six balance benches and the timing bench's six searches of the register's setup time
      -
+     - 1,763.8 s
      - 2,535.2 s
-     - 2,470.7 s
    * - make test
-     - 81.8 s
+     - 94.9 s
+     - 92.8 s
      - 82.2 s
-     - 69.1 s
    * - whole run
-     - 30 min 53 s
+     - 35 min 53 s
+     - 150.2 min
      - 210.3 min
-     - 268.7 min
 
-The run holds the 48 minutes of a landing and breaks the 200 CPU-minutes by 10. The signoff part keeps 7.3 of the 8 cores busy on average, against 6.5 before. The timing bench took 0.66 of its CPU time before and the microvolt bench 0.66, most of it at ff, -40 C, where the timing bench's two points now take 1,017.4 CPU-s and the microvolt bench's corner 911.9 CPU-s. The track bench, at ss, 125 C only, and the power bench, one transient at each point, save nothing measurable. Two more clean-clone runs on the same machine, at the commits "Write the tests' ngspice stand-ins through one helper" and "Read gmin stepping from the run's printed text and the benches' CPU times from their conversions, not from second copies", whose benches simulate the same decks, took 32 min 4 s with 216.5 CPU-minutes and 36 min 3 s with 245.0 CPU-minutes. In the last, each of the four converter benches took 1.16 to 1.20 times its CPU time above, so the machine itself ran slower, and one machine spreads by 1.17 between runs. Against the 200 CPU-minutes the run is 10 to 45 over.
+The run holds the 48 minutes of a landing and the 200 CPU-minutes. One conversion of the timing bench now takes 9.6 to 16.9 CPU-s in CI, and one of the microvolt bench 8.9 to 13.5 CPU-s. The power bench's points at ff, -40 C took 244 and 254 CPU-s with the node set's operating point, against 700 to 840 CPU-s in the runs before, and the slice offset bench about half its time.
+
+A run at the commit "Record the node set of the power bench, the track and offset benches' caps, the drawings with fewer fingers that were refused, and where a conversion's time goes", before the microvolt bench's pipe mode, took 30 min 22 s and 201.7 CPU-minutes. There each bench run still kept three ngspice processes going at once, while signoff ran one bench run on each core, and the load stood at 15 to 16 on the 8 cores. Its timing bench took 3,944.8 CPU-s, a conversion 15 to 22 CPU-s, though the same conversions in twelve to a process took 7.8 to 12.3 CPU-s side by side on a lighter load (section Cost of a conversion). Keeping one process to a bench run, with the microvolt bench's pipe mode, took the whole run from 201.7 to 150.2 CPU-minutes, and the wall time from 30.4 to 35.9 minutes, since the signoff part now keeps 4.4 cores busy on average, against 7.2. The microvolt bench's three corners were among the last runs to start and were the only runs left for at least the last 12 minutes, so the converter's configuration now lists that bench first. Two earlier clean-clone runs of the same benches on this machine, at the commits "Write the tests' ngspice stand-ins through one helper" and "Read gmin stepping from the run's printed text and the benches' CPU times from their conversions, not from second copies", took 216.5 and 245.0 CPU-minutes, a spread of 1.17 that would take this run to about 176 CPU-minutes.
 
 Projection of the whole plan
 ----------------------------
 
-A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the run above, a new line its bench-alone figure times 1.29, and the lines that land later and cannot shrink are reserved. The bench-alone cost of a conversion from the node set is that of the timing bench's "after" run of section Cost of a conversion: 14.70 CPU-s on the mean of the six points and 14.35 CPU-s at tt, 27 C, 2.7 V. A slice transient takes 1.4 CPU-s (section Seconds per run of the slice). The wall time counts the serial parts of the run above, 2.6 minutes, and the signoff part at its 7.3 busy cores.
+A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the run above, a new line its bench-alone figure times 1.29, and the lines that land later and cannot shrink are reserved. The bench-alone cost of a conversion is that of section Cost at the six points, twelve conversions to a process from the node set: 9.64 CPU-s on the mean of the six points and 10.42 CPU-s at tt, 27 C, 2.7 V. A slice transient takes 0.7 CPU-s with the offset bench's 0.1 ns cap, half of the 1.4 CPU-s of section Seconds per run of the slice. The wall time counts the serial parts of the run above, 2.7 minutes, and the signoff part at 7.2 busy cores, which a configuration that starts the long runs first has to reach.
 
 .. list-table::
    :header-rows: 1
@@ -711,28 +713,28 @@ A bench enters CI only when the run projected with it stays within 48 minutes on
      - CPU-minutes
      - basis
    * - install, layouts, netlists, extraction of ctl_timing, make test
-     - 2.6
+     - 2.7
      - measured
    * - drc, lvs, pex, comparator and slice benches, balance benches, register searches
-     - 42.3
+     - 29.4
      - measured
    * - timing, track, microvolt and power benches
-     - 165.4
-     - measured, 57.0, 12.5, 53.5 and 42.4
+     - 118.1
+     - measured, 39.1, 5.2, 49.4 and 24.4
    * - fault no_guard_ring with the own layout rules, and the primitives configuration
      - 12
      - reserved, the plan's 2 and 10
    * - linearity, 6 points x 31 transitions, 5 slice transients and 2.2 conversions each
-     - 157.3
-     - 930 transients at 1.4 s and 409 conversions at 14.70 s, times 1.29
+     - 98.8
+     - 930 transients at 0.7 s and 409 conversions at 9.64 s, times 1.29
    * - fault ct_short_msb, rebuild, pex and the linearity row
-     - 162.3
+     - 103.8
      - the plan's 5, and the linearity line as a bound, since the run may stop once DNL(15) or DNL(16) is closed
    * - code bench, 40 samples x 32 conversions at tt, 2.7 V
-     - 394.9
-     - 1,280 conversions at 14.35 s, times 1.29
+     - 286.8
+     - 1,280 conversions at 10.42 s, times 1.29
 
-With the reserved lines the run would take 222 CPU-minutes and 33 minutes on 8 cores. The linearity bench would take it to 380 CPU-minutes and 54 minutes, past the 48, so it does not enter yet. The cost of a conversion must first come down further, and the next cut is the plan's third: the wide devices drawn with fewer fingers, which a merged copy of the extraction put at 0.72 of a conversion (section Cost of a conversion). At that factor on the converter's benches and on the linearity bench's conversions, the run before the linearity bench would take about 176 CPU-minutes with the reserved lines, under the 200 that the plan asks for before that bench lands, and with it about 43 minutes on 8 cores. The fault ct_short_msb and the code bench in its planned form do not fit beside it at any factor measured so far. The code bench's form is reviewed before it is built (Architecture, section Build and CI), and the fault's run may stop early.
+With the reserved lines the run would take 162 CPU-minutes. The linearity bench would take it to 261 CPU-minutes, 38.6 minutes on 8 cores at 7.2 busy cores, within the 48, so by the plan's rule it may enter, and then the run is over the 200 CPU-minutes by 61. The fault ct_short_msb would take it to 365 CPU-minutes and 53 minutes, past the 48, unless its run stops once DNL is closed, as the plan allows. The code bench in its planned form does not fit beside them at any cost measured so far, and its form is reviewed before it is built (Architecture, section Build and CI). The figures assume the slice transients of the linearity bench at the offset bench's cap, which its own comparison has to admit.
 
 Power bench
 -----------

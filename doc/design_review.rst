@@ -101,7 +101,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - With the serial minutes and the measured 6.2 busy cores counted, the plan at one third of the cost per conversion projects to 334 CPU-minutes and 56 minutes on 8 cores, and the cost factor was not shown.
      - high
      - The fixed entry factor was replaced by the rule of U1. The cost of a conversion is measured at the six points before a bench enters CI.
-     - The CI budget page, section Cost of a conversion, with the factor at the six points from one run, and section Parts of this CI run.
+     - The CI budget page, section Cost at the six points, with the factor after against before at each point from one session (0.32 to 0.87, 0.58 on the sum), and section Parts of this CI run.
    * - T4
      - Without the capacitors on the bottom-plate nets the extracted converter still draws 39.1 pC a cycle at ff, -40 C, 3.6 V, over the 36 pC of the 180 uA target, and a hand count that ignores the reset order can't catch a factor of 2.
      - medium
@@ -126,7 +126,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - After the linearity bench the plan's own lines give 227 CPU-minutes, 281 on the second machine, against its aim of 200.
      - medium
      - The 48-minute rule binds every landing, and the cost cut must bring the whole run under 200 CPU-minutes before the linearity bench lands.
-     - The CI budget page, section Parts of this CI run. The run of this landing is still over 200 CPU-minutes, so the linearity bench waits for the next cut, the wide devices' fewer fingers.
+     - The CI budget page, sections Parts of this CI run and Projection of the whole plan. The clean-clone run before the linearity bench took 150.2 CPU-minutes and 35.9 minutes, and the projection with the linearity bench gives 261 CPU-minutes and 38.6 minutes on 8 cores.
    * - U4
      - A linearity run that may stop on any failing figure can stop on INL under ct_short_msb before code 15 has two closed brackets, and the fault entry is not caught.
      - medium

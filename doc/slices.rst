@@ -244,4 +244,4 @@ The first slices, whose comparator tail MT was off in reset and whose bottom-pla
 
 Two changes remove it. MT's gate is on VDD, so the tail and the pair's drains sit at VSS in reset, while MI1 and MI2 keep the pair off the regeneration nodes (ctl_comparator's page). The bottom-plate switches MH and the bit drivers are four times as wide, so that every bottom plate follows its rail closely during the kick. Each change alone left +0.36 LSB and +0.13 LSB at code 15, and both together +0.06 LSB to +0.10 LSB at the four transitions at tt, 2.7 V, and +0.07 LSB to +0.15 LSB at codes 1 and 31 at ss, 125 C, 2.7 V and tt, 3.6 V, from the same copies of the deck. A capacitance of 0.33 fF more wiring on P than on N accounts for about 0.02 LSB of it (P and N balance above).
 
-The bench's time step is 20 ps. On the first slices, a step of 5 ps read 0.024 LSB less than 20 ps, which moves every sample alike and leaves the sigma as it is.
+The bench prints every 20 ps and caps its time step at 0.1 ns. On the first slices, a step of 5 ps read 0.024 LSB less than 20 ps, which moves every sample alike and leaves the sigma as it is. The cap of 0.1 ns, against a step of 20 ps, moved 13 of the 80 samples by one step of the bisection, 1/128 LSB, and offset_sigma from 0.11960 to 0.11931 LSB at 2.7 V and from 0.12426 to 0.12373 LSB at 3.6 V, at half the CPU time (page CI budget, section Step cap).
