@@ -699,12 +699,12 @@ Run: ``bash .ci/run`` on a clean clone of main with an empty HOME, at the commit
 
 The run holds the 48 minutes of a landing and the 200 CPU-minutes. One conversion of the timing bench now takes 9.6 to 16.9 CPU-s in CI, and one of the microvolt bench 8.9 to 13.5 CPU-s. The power bench's points at ff, -40 C took 244 and 254 CPU-s with the node set's operating point, against 700 to 840 CPU-s in the runs before, and the slice offset bench about half its time.
 
-A run at the commit "Record the node set of the power bench, the track and offset benches' caps, the drawings with fewer fingers that were refused, and where a conversion's time goes", before the microvolt bench's pipe mode, took 30 min 22 s and 201.7 CPU-minutes. There each bench run still kept three ngspice processes going at once, while signoff ran one bench run on each core, and the load stood at 15 to 16 on the 8 cores. Its timing bench took 3,944.8 CPU-s, a conversion 15 to 22 CPU-s, though the same conversions in twelve to a process took 7.8 to 12.3 CPU-s side by side on a lighter load (section Cost of a conversion). Keeping one process to a bench run, with the microvolt bench's pipe mode, took the whole run from 201.7 to 150.2 CPU-minutes, and the wall time from 30.4 to 35.9 minutes, since the signoff part now keeps 4.4 cores busy on average, against 7.2. The microvolt bench's three corners were among the last runs to start and were the only runs left for at least the last 12 minutes, so the converter's configuration now lists that bench first. Two earlier clean-clone runs of the same benches on this machine, at the commits "Write the tests' ngspice stand-ins through one helper" and "Read gmin stepping from the run's printed text and the benches' CPU times from their conversions, not from second copies", took 216.5 and 245.0 CPU-minutes, a spread of 1.17 that would take this run to about 176 CPU-minutes.
+A run at the commit "Record the node set of the power bench, the track and offset benches' caps, the drawings with fewer fingers that were refused, and where a conversion's time goes", before the microvolt bench's pipe mode, took 30 min 22 s and 201.7 CPU-minutes. There each bench run still kept three ngspice processes going at once, while signoff ran one bench run on each core, and the load stood at 15 to 16 on the 8 cores. Its timing bench took 3,944.8 CPU-s, a conversion 15 to 22 CPU-s, though the same conversions in twelve to a process took 7.8 to 12.3 CPU-s side by side on a lighter load (section Cost of a conversion). Keeping one process to a bench run, with the microvolt bench's pipe mode, took the whole run from 201.7 to 150.2 CPU-minutes, and the wall time from 30.4 to 35.9 minutes, since the signoff part now keeps 4.4 cores busy on average, against 7.2. The microvolt bench's three corners were among the last runs to start and were the only runs left for at least the last 12 minutes, so the converter's configuration now lists that bench first. The run after that change, at the commit "List the microvolt bench first in the converter's configuration, so that its three long runs are not the last to start", started the microvolt bench 12 minutes into the signoff part instead of about 22, since signoff still ran the benches of the locked specification's rows first, and took 35 min 37 s and 174.1 CPU-minutes in all: 1,966.9 s of wall time and 10,279.9 CPU-s for the signoff part, of which the timing bench took 3,009.8 CPU-s, the track bench 328.4, the microvolt bench 2,975.3, the power bench 1,876.8 and the rest 2,089.6. The timing and power benches, which now overlapped more of the other runs, took 1.28 times their CPU time above. Two earlier clean-clone runs of the same benches on this machine, at the commits "Write the tests' ngspice stand-ins through one helper" and "Read gmin stepping from the run's printed text and the benches' CPU times from their conversions, not from second copies", took 216.5 and 245.0 CPU-minutes, a spread of 1.17 like the 1.16 between the two runs here.
 
 Projection of the whole plan
 ----------------------------
 
-A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the run above, a new line its bench-alone figure times 1.29, and the lines that land later and cannot shrink are reserved. The bench-alone cost of a conversion is that of section Cost at the six points, twelve conversions to a process from the node set: 9.64 CPU-s on the mean of the six points and 10.42 CPU-s at tt, 27 C, 2.7 V. A slice transient takes 0.7 CPU-s with the offset bench's 0.1 ns cap, half of the 1.4 CPU-s of section Seconds per run of the slice. The wall time counts the serial parts of the run above, 2.7 minutes, and the signoff part at 7.2 busy cores, which a configuration that starts the long runs first has to reach.
+A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from a clean-clone run, here the later and dearer of the two above, at the commit "List the microvolt bench first in the converter's configuration, so that its three long runs are not the last to start". A new line takes its bench-alone figure times 1.29, and the lines that land later and cannot shrink are reserved. The bench-alone cost of a conversion is that of section Cost at the six points, twelve conversions to a process from the node set: 9.64 CPU-s on the mean of the six points and 10.42 CPU-s at tt, 27 C, 2.7 V. A slice transient takes 0.7 CPU-s with the offset bench's 0.1 ns cap, half of the 1.4 CPU-s of section Seconds per run of the slice. The wall time counts the serial parts of that run, 2.8 minutes, and the signoff part at its 5.2 busy cores.
 
 .. list-table::
    :header-rows: 1
@@ -713,14 +713,14 @@ A bench enters CI only when the run projected with it stays within 48 minutes on
      - CPU-minutes
      - basis
    * - install, layouts, netlists, extraction of ctl_timing, make test
-     - 2.7
+     - 2.8
      - measured
    * - drc, lvs, pex, comparator and slice benches, balance benches, register searches
-     - 29.4
+     - 34.8
      - measured
    * - timing, track, microvolt and power benches
-     - 118.1
-     - measured, 39.1, 5.2, 49.4 and 24.4
+     - 136.5
+     - measured, 50.2, 5.5, 49.6 and 31.3
    * - fault no_guard_ring with the own layout rules, and the primitives configuration
      - 12
      - reserved, the plan's 2 and 10
@@ -734,7 +734,7 @@ A bench enters CI only when the run projected with it stays within 48 minutes on
      - 286.8
      - 1,280 conversions at 10.42 s, times 1.29
 
-With the reserved lines the run would take 162 CPU-minutes. The linearity bench would take it to 261 CPU-minutes, 38.6 minutes on 8 cores at 7.2 busy cores, within the 48, so by the plan's rule it may enter, and then the run is over the 200 CPU-minutes by 61. The fault ct_short_msb would take it to 365 CPU-minutes and 53 minutes, past the 48, unless its run stops once DNL is closed, as the plan allows. The code bench in its planned form does not fit beside them at any cost measured so far, and its form is reviewed before it is built (Architecture, section Build and CI). The figures assume the slice transients of the linearity bench at the offset bench's cap, which its own comparison has to admit.
+With the reserved lines the run would take 186 CPU-minutes and 38 minutes on 8 cores. The linearity bench would take it to 285 CPU-minutes and 57 minutes at 5.2 busy cores, past the 48, so it does not enter yet. At the 7.2 busy cores of the run that still kept three processes to a bench run, it would take 42 minutes, so the next step for that bench is a schedule that keeps the cores busy without more processes than cores, rather than a cheaper conversion alone. The fault ct_short_msb and the code bench in its planned form do not fit beside it at any cost measured so far. The code bench's form is reviewed before it is built (Architecture, section Build and CI), and the fault's run may stop early. The figures assume the slice transients of the linearity bench at the offset bench's cap, which its own comparison has to admit.
 
 Power bench
 -----------

@@ -126,7 +126,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - After the linearity bench the plan's own lines give 227 CPU-minutes, 281 on the second machine, against its aim of 200.
      - medium
      - The 48-minute rule binds every landing, and the cost cut must bring the whole run under 200 CPU-minutes before the linearity bench lands.
-     - The CI budget page, sections Parts of this CI run and Projection of the whole plan. The clean-clone run before the linearity bench took 150.2 CPU-minutes and 35.9 minutes, and the projection with the linearity bench gives 261 CPU-minutes and 38.6 minutes on 8 cores.
+     - The CI budget page, sections Parts of this CI run and Projection of the whole plan. Two clean-clone runs before the linearity bench took 150.2 and 174.1 CPU-minutes and 35.9 and 35.6 minutes. The projection with the linearity bench gives 285 CPU-minutes and 57 minutes on 8 cores at the 5.2 busy cores of the later run, so that bench waits for a schedule that keeps more cores busy.
    * - U4
      - A linearity run that may stop on any failing figure can stop on INL under ct_short_msb before code 15 has two closed brackets, and the fault entry is not caught.
      - medium
