@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import BITS, NUMBER, BenchError, Conversion, deck, is_hierarchical, ngspice  # noqa: E402
+from conversion import BITS, BenchError, Conversion, deck, is_hierarchical, ngspice, read_values  # noqa: E402
 from conversion_cost import point_files, read_supply  # noqa: E402
 from timing import STOP_NS, cases  # noqa: E402
 
@@ -22,6 +22,7 @@ COUNTS = {
     "Transient analysis time": "transient_s",
     "Transient load time": "transient_load_s",
 }
+END_TOLERANCE_NS = 1e-6
 USAGE = re.compile(r"^(?P<name>[A-Z][\w ()]*?)\s+=\s+(?P<value>\S+)\s*$", re.M)
 EVENTS = [f"{kind}{row}_rise" for row in range(BITS - 1, -1, -1) for kind in ("strobe", "valid")]
 
@@ -54,13 +55,8 @@ def read_usage(text):
 
 def read_events(text):
     """The times in ns of the strobe and VALID rises of every row and of DONE, in the order they must follow."""
-    values = {}
-    for name, number in NUMBER.findall(text):
-        try:
-            values[name.lower()] = float(number)
-        except ValueError:
-            raise BenchError(f"{name} = {number!r} is not a number") from None
-    wanted = EVENTS + ["done_rise", "end_ns"]
+    values = read_values(text, "the run")
+    wanted = EVENTS + ["done_rise"]
     missing = [name for name in wanted if name not in values]
     if missing:
         raise BenchError(f"the run did not measure {', '.join(missing)}")
@@ -97,7 +93,8 @@ def parts(events, times):
     Track runs to STROBE4, each decision from a row's strobe to its VALID, each ripple from a
     VALID to the next row's strobe, and the register from VALID0 to the end.
     """
-    bounds = [0.0] + events
+    # the run prints its end from the last time point, which may come back a rounding step apart
+    bounds = [0.0] + events[:-1] + [events[-1] + END_TOLERANCE_NS]
     names = ["track"]
     for row in range(BITS - 1, -1, -1):
         names.append("decision")
@@ -106,9 +103,10 @@ def parts(events, times):
     for name, start, end in zip(names, bounds, bounds[1:]):
         found.append((name, start, end, sum(1 for t in times if start < t <= end)))
     counted = sum(points for *_, points in found)
-    if counted != sum(1 for t in times if t > 0):
-        raise BenchError(f"{counted} of {len(times)} time points fall in a part")
-    return found
+    after_start = sum(1 for t in times if t > 0)
+    if counted != after_start:
+        raise BenchError(f"{counted} of the {after_start} time points after the start fall in a part")
+    return [(name, start, min(end, events[-1]), points) for name, start, end, points in found]
 
 
 def shares(usage, cpu_s, found):

@@ -27,7 +27,8 @@ EVENTS = {f"{kind}{row}_rise": 2 + 2 * (4 - row) + (kind == "valid") for row in 
 def events_text(**changes):
     values = {**EVENTS, **changes}
     lines = [f"{name} = {value * 1e-9:.6e}" for name, value in values.items() if value is not None]
-    return "\n".join(lines + ["done_rise = 1.3e-08", "end_ns = 14"]) + "\n"
+    finals = [f"d{bit}_final = 0" for bit in range(5)]
+    return "\n".join(lines + ["done_rise = 1.3e-08", "end_ns = 14"] + finals) + "\n"
 
 
 def test_usage_reads_every_count():
@@ -137,3 +138,11 @@ def point(tmp_path, node_set=True):
 def test_a_run_without_its_node_set_or_with_an_unknown_conversion_is_refused(tmp_path, label, node_set, message):
     with pytest.raises(BenchError, match=message):
         conversion_parts.main([str(point(tmp_path, node_set)), "tt_vdd_2.7", label, "--output", str(tmp_path / "out")])
+
+
+def test_the_last_time_point_counts_within_rounding_of_the_end_and_not_beyond(tmp_path):
+    events = conversion_parts.read_events(events_text())
+    found = conversion_parts.parts(events, [0.0, 1.0, 14.000000000000002])
+    assert sum(points for *_, points in found) == 2 and found[-1][2] == 14
+    with pytest.raises(BenchError, match="1 of the 2 time points"):
+        conversion_parts.parts(events, [0.0, 1.0, 14.01])
