@@ -96,7 +96,7 @@ def main():
             cpu_s = session.close()
         return found, cpu_s
 
-    # the rows' bisections are independent, so they run side by side, each in its own ngspice process
+    # each row's bisection keeps its own ngspice process
     searches = in_parallel(lambda item: bisect(*item), list(TRANSITIONS.items()))
     all_right, widest, widenings = 1, 0.0, 0
     for (row, code), ((lower, upper, widened, runs, wrong), _) in zip(TRANSITIONS.items(), searches):
