@@ -61,7 +61,7 @@ def reading_ns(conversion):
     return WINDOW_NS[0] + (conversion + 1) * PERIOD_NS - READ_BEFORE_NS
 
 
-def deck(header, netlist, vdd, max_step_ns=MAX_STEP_NS, node_set=None):
+def deck(header, netlist, vdd, max_step_ns=MAX_STEP_NS, node_set=None, measures=()):
     start, end = WINDOW_NS
     half = f"{vdd / 2:.6g}"
     lines = [
@@ -82,6 +82,7 @@ def deck(header, netlist, vdd, max_step_ns=MAX_STEP_NS, node_set=None):
 
     lines += [".control", "set num_threads=1", f"tran {STEP_NS}n {end:.12g}n 0 {max_step_ns:.12g}n",
               f"meas tran charge INTEG i(vdd) FROM={start:.12g}n TO={end:.12g}n"]
+    lines += list(measures)
     lines += [f"meas tran done_rise{rise} WHEN v(done)={half} RISE={rise}" for rise in range(1, CONVERSIONS + 1)]
     for conversion in range(CONVERSIONS):
         lines += [f"meas tran d{bit}_code{conversion} FIND v(d{bit}) AT={reading_ns(conversion):.12g}n"
