@@ -13,6 +13,8 @@ from molcap.transistor import Terminal
 NAME = "ctl_adc5"
 SUPPLIES = ("VDD", "VSS")
 INPUTS = ("VIN", "CLK")
+FALLING = {"SAMPLE", "CLEAR", "CLK"}
+QUIET = {"VIN"}
 
 SLICE_GAP = 3.0
 CELL_CLEARANCE = 1.0
@@ -158,6 +160,12 @@ def search(obstacles, track, end, width, target, allowed=lambda x: True, stubs=(
     return None, None
 
 
+def phase(row):
+    """Rows of nets that fall at the sampling edge first, then the input, then the nets that rise."""
+    nets = set(row)
+    return 0 if nets & FALLING else 1 if nets & QUIET else 2
+
+
 def spread(left, right, pitch):
     count = max(2, int((right - left) / pitch) + 1)
     return [left + index * (right - left) / (count - 1) for index in range(count)]
@@ -259,7 +267,7 @@ def build(layout, text, folder):
     single = [net for net in nets if len({t.x for t in terminals if t.net == net}) < 2]
     if single:
         raise LayoutError(f"{NAME}: nets {', '.join(single)} reach one place only")
-    rows = channel.pack(nets, terminals)
+    rows = sorted(channel.pack(nets, terminals), key=phase)
     step = ROW_SPACING * channel.pitch()
     rows_height = (len(rows) + 1) * step
     strap_room = 2 * STRAP_WIDTH + rule("TM1_b") + 2 * STRAP_MARGIN

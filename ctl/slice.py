@@ -243,12 +243,15 @@ def draw(layout, text, name):
 
 
 def channel_rows(devices, ports, dropped):
-    """Tracks from the pmos side up: the top-plate pair between quiet supplies, the latch last."""
+    """Tracks from the pmos side up: the top-plate pair between quiet supplies, the latch last.
+
+    Between them the nets that fall at the sampling edge lie together, then those that rise at it
+    or later, so that few neighbours swing against each other.
+    """
     nets = {n for d in devices.values() for n in (d.drain, d.gate, d.source)} | set(ports) | set(dropped)
     upper = sorted((n for n in nets if re.fullmatch(r"Z\d+", n)), key=lambda n: -int(n[1:]))
-    first = ["VDD", ("N", "P"), "VDD.1", "RST_B", "VIN", "BA", "SAMPLE", "SAMPLE_B", "HOLD", "BT"]
-    first += [net for z in upper for net in (z, "B" + z[1:])]
-    first += ["CLEAR", "SET_ONE", "SET_ZERO"]
+    first = ["VDD", ("N", "P"), "VDD.1", "VIN", "BA", "BT", "SAMPLE", "CLEAR"] + ["B" + z[1:] for z in upper]
+    first += ["RST_B", "SAMPLE_B", "HOLD"] + upper + ["SET_ONE", "SET_ZERO"]
     last = ["ONE", "ZERO", "STROBE", "VALID", "VSS"]
     placed = {n for entry in first + last for n in ([entry] if isinstance(entry, str) else entry)}
     inner = sorted(n for n in nets - placed if n not in ("VDD", "VSS"))

@@ -255,11 +255,12 @@ def cap_array(layout, name, weights, nets, top, dummy="VSS", rows=None, pitch=No
     trunk_span = {net: [] for net in order}
     for r in range(rows_):
         present = sorted({net_of[g] for g in assignment.grid[r]}, key=order.index)
-        if len(present) * TRACK_PITCH > 2 * plate - 2 * wire:
+        spacing = track_spacing(pitch, len(present))
+        if (len(present) - 1) / 2 * spacing > plate - reach:
             raise LayoutError(f"{name}: {len(present)} nets in one row don't fit under a {2 * plate} um plate")
         _, y_row = centre(r + 1, 0)
         for slot, net in enumerate(present):
-            y = round(y_row + (slot - (len(present) - 1) / 2) * TRACK_PITCH, 3)
+            y = round(y_row + (slot - (len(present) - 1) / 2) * spacing, 3)
             xs = [centre(r + 1, c + 1)[0] for c, found in enumerate(assignment.grid[r]) if net_of[found] == net]
             for x in xs:
                 box(cell, "Via4", x - cut, y - cut, x + cut, y + cut)
@@ -284,6 +285,24 @@ def cap_array(layout, name, weights, nets, top, dummy="VSS", rows=None, pitch=No
     if pins:
         pin(cell, "Metal5", exit_x - pad, exit_y - pad, exit_x + pad, exit_y + pad, top)
     return CapArray(cell, terminals, assignment)
+
+
+def track_spacing(pitch, count):
+    """Spacing of the bottom-plate tracks of one unit row, as wide as the row allows.
+
+    The tracks of groups that switch at different times couple less the farther apart they run,
+    so they spread over the unit pitch and keep a track pitch from the tracks of the next row and
+    from the ring's tie. The spacing is a multiple of 10 nm, which keeps every track on the grid.
+    """
+    if count < 1:
+        raise LayoutError("a unit row needs at least one track")
+    if count == 1:
+        return 0.0
+    widest = min(pitch / count, (pitch - 2 * TRACK_PITCH) / (count - 1))
+    spacing = math.floor(round(widest / 0.01, 6)) * 0.01
+    if spacing < TRACK_PITCH:
+        raise LayoutError(f"{count} tracks don't fit in a unit row of {pitch} um")
+    return round(spacing, 2)
 
 
 def spread(count, wanted):

@@ -47,7 +47,9 @@ def slice_netlist(row):
     bottoms = [net for net, _ in plus] + ["BT"]
     lines = [f".subckt ctl_slice{row.bit} {' '.join(CONTROLS + zeros + OUTPUTS)}"]
     lines.append(f"Xrow P N {' '.join(bottoms)} VSS ctl_row{row.bit}")
-    lines.append("Xreset P N RST_B VDD ctl_top_reset")
+    # N is released by SAMPLE_B, so that its CT plates return to VDD before it is reset (page ctl_adc5,
+    # section Supply current)
+    lines.append("Xreset P N RST_B SAMPLE_B VDD ctl_top_reset")
     lines.append("Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD VSS ctl_sampler")
     lines.append("Xdriver_T HOLD BT VDD VSS ctl_bit_driver")
     lines += [f"Xdriver_{j} Z{j} B{j} VDD VSS ctl_bit_driver" for j in upper]

@@ -1,6 +1,6 @@
 import pytest
 
-from molcap.cap_array import DUMMY, Assignment, assign, fill, least_pitch
+from molcap.cap_array import DUMMY, Assignment, assign, fill, least_pitch, track_spacing
 from molcap.tech import LayoutError
 
 ROWS_OF_FIVE_BITS = [[32], [32, 16], [32, 16, 8], [32, 16, 8, 4], [32, 16, 8, 4, 2],
@@ -91,3 +91,20 @@ def test_bad_rows_refused(rows):
 
 def test_least_pitch_from_the_kit_rules():
     assert least_pitch() == pytest.approx(3.64)
+
+
+@pytest.mark.parametrize("count, expected", [(1, 0.0), (2, 1.82), (3, 1.21), (6, 0.56), (7, 0.46)])
+def test_bottom_plate_tracks_spread_over_the_unit_row(count, expected):
+    assert track_spacing(3.64, count) == expected
+
+
+def test_tracks_keep_a_track_pitch_from_the_next_row():
+    for count in range(2, 8):
+        spacing = track_spacing(3.64, count)
+        assert 3.64 - (count - 1) * spacing >= 2 * 0.42 - 1e-9
+
+
+@pytest.mark.parametrize("count", [0, 8])
+def test_too_many_or_no_tracks_refused(count):
+    with pytest.raises(LayoutError):
+        track_spacing(3.64, count)

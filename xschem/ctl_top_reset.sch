@@ -20,6 +20,7 @@ N 220 -60 460 -60 {}
 C {opin.sym} -240 -80 0 0 {name=p1 lab=P}
 C {opin.sym} -240 -40 0 0 {name=p2 lab=N}
 C {ipin.sym} -200 0 0 0 {name=p3 lab=RST_B}
+C {ipin.sym} -200 80 0 0 {name=p5 lab=RST_N_B}
 C {iopin.sym} -200 40 0 0 {name=p4 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MRP
 l=0.45u
@@ -40,7 +41,7 @@ spiceprefix=X
 C {lab_pin.sym} 140 0 0 0 {name=l1 sig_type=std_logic lab=RST_B}
 C {lab_pin.sym} 240 0 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 60 0 0 {name=l3 sig_type=std_logic lab=P}
-C {lab_pin.sym} 540 0 0 1 {name=l4 sig_type=std_logic lab=RST_B}
+C {lab_pin.sym} 540 0 0 1 {name=l4 sig_type=std_logic lab=RST_N_B}
 C {lab_pin.sym} 440 0 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 60 0 0 {name=l6 sig_type=std_logic lab=N}
 C {lab_pin.sym} 160 -60 0 0 {name=l7 sig_type=std_logic lab=VDD}

@@ -70,3 +70,9 @@ def test_group_on_the_dummy_net_shares_its_trunk(layout):
     found = cap_array(layout, "row_zero_n", [31, 31], ["BT", "VSS"], "N")
     assert texts(found.cell, "Metal3") == ["BT", "VSS"]
     assert region(found.cell, "Metal3").count() == 2
+
+
+def test_bottom_plate_tracks_of_two_groups_run_far_apart(layout):
+    found = cap_array(layout, "row_zero_n", [31, 31], ["BT", "VSS"], "N")
+    tracks = region(found.cell, "Metal4")
+    assert tracks.space_check(round(0.6 / layout.dbu)).is_empty()
