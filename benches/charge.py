@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = "ctl_adc5"
 BLOCKS = ["arrays", "comparators", "timing"]
 SCHEMATIC = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in [TOP] + [f"ctl_slice{k}" for k in range(5)]]
-CELLS = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in [f"ctl_slice{k}" for k in range(5)] + ["ctl_timing"]]
+CELLS = [f"ctl_slice{k}" for k in range(5)] + ["ctl_timing"]
 TRANSISTORS = ("sg13_hv_nmos", "sg13_hv_pmos")
 CAPACITORS = ("cap_cmim",)
 SUPPLY = "vdd"
@@ -328,6 +328,7 @@ def main(arguments):
     parser.add_argument("point", help="such as ff_cold_vdd_3.6")
     parser.add_argument("--forms", default="schematic,cells,extracted")
     parser.add_argument("--output", default="build/charge")
+    parser.add_argument("--cells", default="build/extracted", help="the folder of signoff's extractions of the cells")
     options = parser.parse_args(arguments)
     forms = options.forms.split(",")
     unknown = [form for form in forms if form not in ("schematic", "cells", "extracted")]
@@ -344,7 +345,8 @@ def main(arguments):
     paths = {"schematic": SCHEMATIC, "cells": SCHEMATIC, "extracted": [cells]}
     output = Path(options.output, options.point)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(forms)) as pool:
-        futures = {form: pool.submit(measure, form, paths[form], CELLS, header, spice, vdd, output) for form in forms}
+        cells = [Path(options.cells, f"{cell}.spice") for cell in CELLS]
+        futures = {form: pool.submit(measure, form, paths[form], cells, header, spice, vdd, output) for form in forms}
         concurrent.futures.wait(futures.values())
     print(report({form: future.result() for form, future in futures.items()}))
     return 0
