@@ -403,6 +403,12 @@ class Session:
         self.count += 1
         return conversion
 
+    def abandon(self):
+        """Kill the process after a failed conversion, so that its exit does not hide the failure."""
+        self.process.kill()
+        self.process.wait()
+        self.printed.close()
+
     def close(self):
         """End the process and return its CPU seconds."""
         try:
@@ -422,6 +428,16 @@ class Session:
         if os.waitstatus_to_exitcode(status) != 0:
             raise BenchError(f"ngspice exited with {os.waitstatus_to_exitcode(status)}; see {self.log}")
         return usage.ru_utime + usage.ru_stime
+
+
+def within(session, work):
+    """What work() returns and the session's CPU seconds, the session killed and the error kept if work fails."""
+    try:
+        found = work()
+    except BaseException:
+        session.abandon()
+        raise
+    return found, session.close()
 
 
 def in_parallel(work, items):

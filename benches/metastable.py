@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BenchError, Conversion, Session, code_of, cost, environment, in_parallel,  # noqa: E402
+from conversion import (BenchError, Conversion, Session, code_of, cost, environment, in_parallel, within,  # noqa: E402
                         read_supply, start_point, stepping)
 
 from ctl.model import transition  # noqa: E402
@@ -90,11 +90,7 @@ def main():
             conversions.append(conversion)
             return code_of(conversion, vdd)
 
-        try:
-            found = search(row, code, vdd, convert)
-        finally:
-            cpu_s = session.close()
-        return found, cpu_s
+        return within(session, lambda: search(row, code, vdd, convert))
 
     # each row's bisection keeps its own ngspice process
     searches = in_parallel(lambda item: bisect(*item), list(TRANSITIONS.items()))

@@ -755,6 +755,19 @@ def test_a_session_that_dies_or_errs_in_a_conversion_is_refused(tmp_path, monkey
     session.process.kill()
 
 
+def test_a_failed_conversion_in_a_session_keeps_its_own_error(tmp_path, monkeypatch):
+    netlist = pipe_ngspice(tmp_path, monkeypatch, die=12)
+    session = conversion.Session("row4", VDD, tmp_path, tmp_path / "header.spice", netlist, 110.0)
+
+    def work():
+        session.convert(Conversion("row4_1", 0.7))
+        session.convert(Conversion("row4_2", 1.2))
+
+    with pytest.raises(BenchError, match="row4_2: ngspice ended in the conversion"):
+        conversion.within(session, work)
+    assert session.process.poll() is not None
+
+
 def test_a_session_that_hangs_is_stopped(tmp_path, monkeypatch):
     monkeypatch.setattr(conversion, "TIME_OUT_S", 1)
     netlist = pipe_ngspice(tmp_path, monkeypatch, hang=7)
