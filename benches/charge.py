@@ -301,24 +301,30 @@ def measure(form, paths, cells, header, spice, vdd, output):
 
 
 def report(results):
-    """The table of charge by block and form, the bus as the extraction less the cells, and the largest blocks."""
+    """The table of charge a cycle by block and form, the bus as the extraction less the cells, and the largest blocks."""
     forms = list(results)
-    lines = ["| block | " + " | ".join(f"{form}, pC" for form in forms) + " |", "|---|" + "---|" * len(forms)]
+    cycles = power.CONVERSIONS
+
+    def row(name, values):
+        return f"| {name} | " + " | ".join(f"{value / cycles:.2f}" for value in values) + " |"
+
+    lines = ["| block | " + " | ".join(f"{form}, pC a cycle" for form in forms) + " |", "|---|" + "---|" * len(forms)]
     for block in BLOCKS:
-        lines.append(f"| {block} | " + " | ".join(f"{results[form][0][block]:.2f}" for form in forms) + " |")
-    lines.append("| rest, through the supply's own wiring | "
-                 + " | ".join(f"{results[form][1] - sum(results[form][0].values()):.2f}" for form in forms) + " |")
-    lines.append("| total | " + " | ".join(f"{results[form][1]:.2f}" for form in forms) + " |")
+        lines.append(row(block, [results[form][0][block] for form in forms]))
+    lines.append(row("rest, through the supply's own wiring",
+                     [results[form][1] - sum(results[form][0].values()) for form in forms]))
+    lines.append(row("total", [results[form][1] for form in forms]))
     for form in forms:
         charges, total, share, right, cpu, transistors = results[form]
         lines.append(f"{form}: {transistors} transistors in blocks, closure {100 * share:.2f} %, "
-                     f"{right} of {power.CONVERSIONS} codes equal to the model's, {cpu:.1f} CPU-s, "
+                     f"{right} of {cycles} codes equal to the model's, {cpu:.1f} CPU-s, "
                      f"largest block {largest(charges)}")
     if "cells" in results and "extracted" in results:
         bus = results["extracted"][1] - results["cells"][1]
-        lines.append(f"bus, the extraction less the cells: {bus:.2f} pC")
+        lines.append(f"bus, the extraction less the cells: {bus / cycles:.2f} pC a cycle")
         for block in BLOCKS:
-            lines.append(f"  of it through {block}: {results['extracted'][0][block] - results['cells'][0][block]:.2f} pC")
+            extra = results["extracted"][0][block] - results["cells"][0][block]
+            lines.append(f"  of it through {block}: {extra / cycles:.2f} pC a cycle")
     return "\n".join(lines)
 
 

@@ -178,3 +178,15 @@ def test_the_largest_block_is_named_in_either_order(blocks, expected):
 def test_no_block_to_pick_is_refused():
     with pytest.raises(BenchError):
         charge.largest({})
+
+
+def test_the_report_gives_the_charge_a_cycle_and_the_bus():
+    results = {"cells": ({"arrays": 160.0, "comparators": 192.0, "timing": 256.0}, 609.6, 0.0, 16, 1.0, 662),
+               "extracted": ({"arrays": 176.0, "comparators": 208.0, "timing": 288.0}, 673.6, 0.0, 16, 1.0, 662)}
+    text = charge.report(results)
+    assert "| arrays | 10.00 | 11.00 |" in text
+    assert "| total | 38.10 | 42.10 |" in text
+    assert "| rest, through the supply's own wiring | 0.10 | 0.10 |" in text
+    assert "bus, the extraction less the cells: 4.00 pC a cycle" in text
+    assert "  of it through timing: 2.00 pC a cycle" in text
+    assert "largest block timing" in text
