@@ -203,60 +203,200 @@ With the plates read as CLK falls through VDD/2, as the track bench first did, t
 Supply current
 --------------
 
-The power bench (page Hand calculations, section Supply current) gives, from ``signoff sim signoff/ctl_adc5.toml power -j 3`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point":
+The power bench (page Hand calculations, section Supply current) integrates the supply current over 16 whole cycles of a ramp through the centres of the odd codes. The first column is ``signoff sim signoff/ctl_adc5.toml power -j 3`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point", whose layout the later cost work left as it was. The second is ``signoff run signoff/ctl_adc5.toml`` at the commit "Spread the arrays' bottom-plate tracks over each unit row, group the tracks of the slices' channels and the bus by the edge at which they switch, and release N with SAMPLE_B so that its CT plates return to VDD before it is reset".
 
 .. list-table::
    :header-rows: 1
 
    * - point
-     - idd, extracted
-     - idd, schematic
+     - idd, first layout
+     - idd, leaner layout
    * - ss, 125 C, 2.7 V
      - 157.1 uA
-     - 79.2 uA
+     - 146.9 uA
    * - ss, 125 C, 3.6 V
      - 226.5 uA
-     - 117.9 uA
+     - 212.2 uA
    * - tt, 27 C, 2.7 V
      - 156.3 uA
-     - 79.3 uA
+     - 146.2 uA
    * - tt, 27 C, 3.6 V
      - 226.6 uA
-     - 119.2 uA
+     - 212.0 uA
    * - ff, -40 C, 2.7 V
      - 158.6 uA
-     - 81.7 uA
+     - 148.2 uA
    * - ff, -40 C, 3.6 V
      - 230.4 uA
-     - 123.4 uA
+     - 215.7 uA
 
-The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 30.4 uA. It stands in signoff/pending with these figures. The schematic column is the bench's own run on the schematic at the same commit.
+The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 15.7 uA, and it stays in signoff/pending with these figures. The plan's design target of 180 uA is missed at 3.6 V by up to 35.7 uA and met at 2.7 V. The same run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows, which their bench will measure.
 
-The extraction nearly doubles the charge per cycle. One whole cycle at ff, -40 C, 3.6 V with VIN at 1.74 V, in plain decks of the same kind as the peak run above, shares it out:
+Charge by block
+~~~~~~~~~~~~~~~
+
+``python3 benches/charge.py SIMULATION POINT`` runs the power bench's deck on a flat netlist in which the transistors of each block draw through a 0 V source of their own: the arrays (the top-plate resets, the sampling switches and the bottom-plate drivers), the comparators with their bit latches, and ctl_timing. It takes each extracted transistor's block from the schematic transistor with the same gate, channel ends and body, and refuses a transistor that matches none or transistors of two blocks. Dummies, whose gate, drain and source share one net, carry no channel current and stay in no block. The script runs three netlists: the schematic, the extracted cells joined by ideal wires, and the whole extraction. The bus is the whole extraction less the cells. The blocks must add up to the total drawn from VDD within 5 %, and what they leave is the charge through the capacitance of the supply's own wiring.
+
+At ff, -40 C, 3.6 V the blocks drew, in pC a cycle:
 
 .. list-table::
    :header-rows: 1
 
-   * - netlist
-     - charge per cycle
-     - as a current
+   * - block
+     - schematic, before
+     - cells, before
+     - whole, before
+     - schematic, after
+     - cells, after
+     - whole, after
+   * - arrays
+     - 6.81
+     - 12.39
+     - 13.31
+     - 6.35
+     - 10.59
+     - 11.44
+   * - comparators and bit latches
+     - 5.99
+     - 12.15
+     - 13.31
+     - 6.01
+     - 11.98
+     - 13.12
+   * - ctl_timing
+     - 11.82
+     - 16.99
+     - 19.44
+     - 11.82
+     - 16.45
+     - 18.56
+   * - supply wiring
+     - 0.00
+     - 0.01
+     - 0.02
+     - 0.00
+     - 0.01
+     - 0.01
+   * - total
+     - 24.63
+     - 41.54
+     - 46.07
+     - 24.19
+     - 39.03
+     - 43.13
+
+These are from ``python3 benches/charge.py build/signoff/ctl_adc5.sim.power ff_cold_vdd_3.6`` at the commit "Print the charge by block a cycle, as the plan's budget gives it", run on a tree of the first layout, the commit "Say what the microvolt bench's rows now share and what they do not", for before, and of that commit for after, each after ``signoff sim signoff/ctl_adc5.toml power --corner ff_cold --at vdd=3.6 -j 1`` and ``signoff extract signoff/ctl_adc5.toml`` of the five slices and ctl_timing on the same tree. The bus drew 4.54 pC a cycle before and 4.09 pC after, of which ctl_timing's drivers carry 2.44 and 2.11 pC, the bit latches 1.16 and 1.14 pC and the arrays 0.93 and 0.84 pC. The blocks close on the total within 0.04 % in every run. The whole extraction's totals over the 16 cycles, 737.17 pC and 690.03 pC, agree within 0.03 % with the power bench's own runs on the same extractions, 737.16 pC and 690.18 pC, a second simulation of the figure.
+
+By the parts of the plan's budget (Architecture, section Power), the arrays' part is the arrays' block on the cells less the same block on the schematic, the other cell wiring that of the other two blocks, and the bus the whole extraction less the cells. The plan's first-layout column split the same cycle another way, by taking the capacitors of the bottom-plate nets out of the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - plan, first layout
+     - before
+     - after
+     - budget
    * - schematic
      - 24.9 pC
-     - 125 uA
-   * - the extracted cells joined by ideal wires
-     - 41.8 pC
-     - 209 uA
-   * - the same, without the capacitors on the arrays' bottom-plate nets
-     - 34.7 pC
-     - 173 uA
-   * - the whole extraction, bus rows one pitch apart
-     - 50.2 pC
-     - 251 uA
-   * - the whole extraction, bus rows two pitches apart
+     - 24.63 pC
+     - 24.19 pC
+     - 23.0 pC
+   * - wiring of the arrays
+     - 7.1 pC
+     - 5.58 pC
+     - 4.24 pC
+     - 3.0 pC
+   * - other wiring of the cells
+     - 9.8 pC
+     - 11.33 pC
+     - 10.60 pC
+     - 7.5 pC
+   * - bus
+     - 4.4 pC
+     - 4.54 pC
+     - 4.09 pC
+     - 2.5 pC
+   * - total
      - 46.2 pC
-     - 231 uA
+     - 46.07 pC
+     - 43.13 pC
+     - 36.0 pC
 
-The cells' own wiring adds 16.9 pC to the schematic's 24.9 pC, of which 7.1 pC sit on the bottom-plate nets of the arrays. There the Metal4 tracks that join each group's plates run side by side, 0.42 um apart, under the plates of the other groups, so BA couples 85 to 93 fF to B4 and BT 156 fF to VSS in row 0, as much again as the CA and CT units themselves. The bus adds 4.4 pC after its rows were spaced, down from 8.4 pC. Even the cells alone draw 209 uA at this point, so the row can't be met at 3.6 V by the converter's own wiring. The arrays' bottom-plate routing and the wiring of the slices' strips are where the charge has to come out. These decks ran on the extractions of the commits "Lay out ctl_adc5 whole: the slices in a row over a bus channel with supply straps on TopMetal1, ctl_timing under it" and "Space the converter's bus rows two pitches apart, which cuts the bus's share of the supply charge, and build the extracted ctl_timing in CI", and are not kept.
+Hand counts
+~~~~~~~~~~~
+
+The counts scale those of the page Hand calculations, section Supply current, made at tt, 27 C, 3.3 V, to ff, -40 C, 3.6 V: every charge C VDD by 3.6/3.3, and the plates' charge also by the 0.9 of the kit's best-case MIM capacitance, which makes the unit 6.85 fF. The drivers' short-circuit charge is taken at half of the page's estimate at tt, 3.3 V, unscaled, since the faster corner shortens the edges and raises the currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - count
+     - measured on the schematic
+   * - arrays
+     - 5.59 pC: the CT plates 1.83 pC, the Cj plates 0.99 pC and the drivers' short-circuit charge 2.77 pC
+     - 6.35 pC
+   * - comparators and bit latches
+     - 4.23 pC
+     - 6.01 pC
+   * - ctl_timing, with the loads on D[4:0] and DONE
+     - 11.06 pC
+     - 11.82 pC
+   * - total
+     - 20.88 pC
+     - 24.19 pC
+
+The count follows the reset order. At the start of the track phase HOLD now falls before SAMPLE_B, so each CT driver lifts BT while N floats, N returns from VN to VDD, and the driver draws CT VN, where VN = VDD (1 - CT/C_N) is 0.565 VDD in row 0 to 0.613 VDD in row 4 with the 64 fF of comparator input on N. The five rows then draw 1.83 pC. Before, RST_B reset N first, and a reset complete before the CT plates rose would have drawn CT VDD, 3.18 pC. The change saved 0.46 pC a cycle on the schematic, a third of the 1.35 pC between the two, so in the old order N had covered about a third of its way from VN to VDD when the plates rose. The comparators draw 1.4 times their node charge, against 1.5 times at tt in the page, because the count leaves out the current through the latch while it regenerates.
+
+The arrays' wiring on the cells, 5.58 pC before the change and 4.24 pC after, compares with VDD (C_BT + C_Bj / 2) over the five slices, 5.32 pC and 4.61 pC, where C_BT is the extracted capacitance of the five BT nets, which swing in every cycle, 828 fF before and 714 fF after, and C_Bj that of the Cj nets, which swing in half of them, 1,298 fF and 1,131 fF (signoff's extractions of the cells in the runs above). The count takes no credit for neighbours that swing together.
+
+The extracted ctl_adc5 holds 1,532 devices before and after the change, 682 transistors and 850 unit capacitors, and 2,956 and 2,962 parasitic capacitors in signoff's netlists of the two extractions.
+
+Changes and attempts
+~~~~~~~~~~~~~~~~~~~~
+
+Each line is the power bench at ff, -40 C, 3.6 V (``signoff sim signoff/ctl_adc5.toml power --corner ff_cold --at vdd=3.6 -j 1``) on the named layout, one run each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - idd
+     - area of ctl_adc5
+     - taken
+   * - first layout, the commit "Say what the microvolt bench's rows now share and what they do not"
+     - 230.364 uA
+     - 57,098 um2
+     -
+   * - the bottom-plate tracks of each unit row spread over its pitch, 0.42 um apart before, and the tracks of the slices' channels and the bus rows grouped by the edge at which they switch
+     - 218.478 uA
+     - 57,098 um2
+     - yes
+   * - and N released and reset by SAMPLE_B, so that the CT plates return before N is reset
+     - 215.681 uA
+     - 57,098 um2
+     - yes
+   * - and two inverters of 1 um and 2 um before each bit driver, for sharper input edges
+     - 237.817 uA
+     - 60,579 um2
+     - no
+   * - and the unit pitch 4.0 um in place of 3.64 um
+     - 213.144 uA
+     - 63,041 um2
+     - no
+   * - and the slices' channel rows two track pitches apart
+     - 213.932 uA
+     - 63,311 um2
+     - no
+
+The first line ran on that commit, the second on it with the layout changes applied, the third on the commit "Spread the arrays' bottom-plate tracks over each unit row, group the tracks of the slices' channels and the bus by the edge at which they switch, and release N with SAMPLE_B so that its CT plates return to VDD before it is reset", and the last three on the third line's layout with the change applied. The worktrees of the second and the last three lines are not kept.
+
+In the slices' channels the nets that fall at the sampling edge, BA, BT, SAMPLE, CLEAR and the Cj nets, now lie together, apart from those that rise at it or later, RST_B, SAMPLE_B, HOLD and the ZERO rails. SAMPLE and SAMPLE_B, and HOLD and BT, which swing against each other, no longer run side by side. In the bus the rows of SAMPLE, CLEAR and CLK come first and VIN's row next. In the whole first extraction SAMPLE and SAMPLE_B had coupled 84.5 fF, which draws up to four times C VDD a cycle.
+
+The buffered drivers moved 1.87 pC a cycle into the arrays on the schematic while the ZERO rails and HOLD lost their loads, and the schematic's total stayed at 24.18 pC against 24.19 pC, so the drivers' short-circuit charge is not where the schematic's charge goes. On the extracted cells the arrays' block rose by 5.69 pC a cycle, 3.82 pC of it wiring (``python3 benches/charge.py`` on that layout, at ff, -40 C, 3.6 V). The wider pitch and the wider channel took 10.4 % and 10.9 % more area for 1.2 % and 0.8 % less current. Two changes were not drawn: isolation devices MI1 and MI2 of a quarter of the gate area would take about 0.9 pC a cycle off the STROBE nets, but the offset sigma with mismatch on those devices alone was 13.3 mV when they were small (page Hand calculations, section Sizing), and narrower bit drivers would let the comparator's kick move the plates again, which the slice's offset fix made them four times as wide to stop.
+
+The row idd therefore stays in signoff/pending with its best figure. The design target of 180 uA, 36 pC a cycle, is 7.1 pC below the charge of the present layout at ff, -40 C, 3.6 V, and the row's 200 uA is 3.1 pC below it. Only nearly all of the bus's charge and the arrays' wiring together, 8.33 pC, would reach the target, so the charge has to come from the schematic's 24.19 pC and the other cells' wiring, 10.60 pC, as well. On the schematic the comparators' STROBE gates take about 3.3 pC, and the drivers, latches and phases the rest.
 
 P and N balance
 ---------------

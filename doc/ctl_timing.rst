@@ -17,12 +17,12 @@ CLK high is the track phase, and its falling edge is the sampling instant. Two s
      - at the start of track
    * - RST_B
      - inverse of TRACK
-     - rises first, releasing the top plates
-     - falls first, resetting the top plates to VDD
+     - rises first, releasing P
+     - falls first, resetting P to VDD
    * - SAMPLE, SAMPLE_B
      - AND of TRACK_1 and TRACK_2, and its inverse
-     - SAMPLE falls once TRACK_1 falls, after RST_B
-     - SAMPLE rises once TRACK_2 rises, after HOLD has fallen
+     - SAMPLE falls once TRACK_1 falls, after RST_B, and SAMPLE_B releases N
+     - SAMPLE rises once TRACK_2 rises, after HOLD has fallen, and SAMPLE_B resets N to VDD
    * - HOLD
      - NOR of TRACK_1 and TRACK_2
      - rises once TRACK_2 falls, after the input switch has opened

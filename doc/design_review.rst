@@ -105,8 +105,8 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
    * - T4
      - Without the capacitors on the bottom-plate nets the extracted converter still draws 39.1 pC a cycle at ff, -40 C, 3.6 V, over the 36 pC of the 180 uA target, and a hand count that ignores the reset order can't catch a factor of 2.
      - medium
-     - A charge budget by part that sums to 36 pC, and a hand count that follows the actual reset order.
-     - The charge table by block on the schematic and the extraction, with the supply-current work (ctl_adc5:spec:idd in signoff/pending).
+     - A charge budget by part that sums to 36 pC, and a hand count that follows the actual reset order. N is now released and reset by SAMPLE_B, so the CT plates return to VDD before N is reset.
+     - benches/charge.py and its tests, and the page ctl_adc5, section Supply current: the charge by block on the schematic, the extracted cells and the whole extraction at ff, -40 C, 3.6 V before and after the leaner layout, 46.07 and 43.13 pC a cycle, with hand counts that follow the reset order and the attempts that were not taken. The row idd stays in signoff/pending (ctl_adc5:spec:idd) with its best figure.
    * - T5
      - A deck change that moves row 4's trip by up to 0.38 LSB leaves every code of the timing bench right, and the plates figure had no tolerance.
      - medium

@@ -70,7 +70,7 @@ Capacitor arrays
 
 ``cap_array.cap_array`` draws the units at the pitch, 3.64 um by default, which is the unit of 2.2 um plus twice the Metal5 enclosure of MIM.c and the wide-metal space Mn.e. A ring of dummy units surrounds the grid. Its Metal5 plates are merged, a TopMetal1 ring covers its top plates and ties them to the Metal5 through TopVia1 between units, and both plates go to the dummy net. Inner dummies have their top plates on the shared top plate and their bottom plates on the dummy net, so an array with inner dummies carries a fixed capacitance from the top plate to the dummy net.
 
-Every column of active units is covered by a TopMetal1 strap of 1.64 um, and the straps are joined by a bar along the first row. The top plate leaves over the ring's lowest row on TopMetal2, from the last column, and comes down through TopVia2 and TopVia1 to a Metal5 pad 3.5 um below the centre of the lowest ring row. Every unit's bottom plate drops through Via4 to a Metal4 track of its group under its row of units, and the tracks end on Metal3 trunks left of the ring, one per net, which end at the same height as the top plate's pad. A group may name the dummy net, and then shares its trunk.
+Every column of active units is covered by a TopMetal1 strap of 1.64 um, and the straps are joined by a bar along the first row. The top plate leaves over the ring's lowest row on TopMetal2, from the last column, and comes down through TopVia2 and TopVia1 to a Metal5 pad 3.5 um below the centre of the lowest ring row. Every unit's bottom plate drops through Via4 to a Metal4 track of its group under its row of units, and the tracks end on Metal3 trunks left of the ring, one per net, which end at the same height as the top plate's pad. The tracks of a row spread over the unit pitch as far apart as they can while they keep a track pitch, 0.42 um, from the tracks of the next row and from the ring's tie, in steps of 10 nm, so that groups that switch at different times couple as little as the row allows. Two tracks run 1.82 um apart and six 0.56 um apart, against 0.42 um before (page ctl_adc5, section Supply current). A group may name the dummy net, and then shares its trunk.
 
 Pair patterns
 -------------

@@ -112,7 +112,7 @@ Circuit
      - the units of both arrays, the inner dummies and the two dummy rings
    * - Xreset
      - ctl_top_reset
-     - MRP and MRN, PMOS 1 um / 0.45 um from P and N to VDD, gate RST_B
+     - MRP from P and MRN from N to VDD, PMOS 1 um / 0.45 um, gates RST_B and SAMPLE_B
    * - Xsampler
      - ctl_sampler
      - MSN 2 um and MSP 4 um / 0.45 um from VIN to BA, and MH 8 um / 0.45 um in two fingers from BA to VSS, gate HOLD
@@ -126,7 +126,7 @@ Circuit
      - ctl_bit_latch
      - per rail a set NOR and an output NOR, so that a rail rises with its SET input, holds after SET falls, and falls only when CLEAR rises
 
-The slice expects the phases in this order at the sampling edge: RST_B rises, then SAMPLE falls and SAMPLE_B rises, then HOLD rises and CLEAR falls. A Zj may rise only after HOLD, because the charge equations need the Cj plates at VDD while the top plates are released. STROBE rises once BA has settled at VSS. ctl_timing makes these phases, as its page describes.
+The slice expects the phases in this order at the sampling edge: RST_B rises and releases P, then SAMPLE falls and SAMPLE_B rises, which releases N, then HOLD rises and CLEAR falls. At the start of the track phase HOLD falls before SAMPLE_B, so the CT plates return to VDD while N still floats, and the reset of N only tops it up. N released with RST_B and reset before the CT plates rose drew up to CT VDD a cycle instead of CT VN (page ctl_adc5, section Supply current). A Zj may rise only after HOLD, because the charge equations need the Cj plates at VDD while the top plates are released. STROBE rises once BA has settled at VSS. ctl_timing makes these phases, as its page describes.
 
 Layout
 ------

@@ -11,7 +11,7 @@
 
 .subckt part_slice4 VIN RST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
 Xrow P N BA BT VSS ctl_row4
-Xreset P N RST_B VDD_RESET ctl_top_reset
+Xreset P N RST_B SAMPLE_B VDD_RESET ctl_top_reset
 Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD_SAMPLER VSS ctl_sampler
 Xdriver_T HOLD BT VDD_CT VSS ctl_bit_driver
 Xcomparator N P STROBE OUTP OUTN SET_ONE SET_ZERO VALID VDD_COMPARATOR VSS ctl_comparator
@@ -20,7 +20,7 @@ Xlatch SET_ONE SET_ZERO CLEAR ONE ZERO VDD_LATCH VSS ctl_bit_latch
 
 .subckt part_slice3 VIN RST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
 Xrow P N BA B4 BT VSS ctl_row3
-Xreset P N RST_B VDD_RESET ctl_top_reset
+Xreset P N RST_B SAMPLE_B VDD_RESET ctl_top_reset
 Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD_SAMPLER VSS ctl_sampler
 Xdriver_T HOLD BT VDD_CT VSS ctl_bit_driver
 Xdriver_4 Z4 B4 VDD_CJ VSS ctl_bit_driver
@@ -30,7 +30,7 @@ Xlatch SET_ONE SET_ZERO CLEAR ONE ZERO VDD_LATCH VSS ctl_bit_latch
 
 .subckt part_slice2 VIN RST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
 Xrow P N BA B4 B3 BT VSS ctl_row2
-Xreset P N RST_B VDD_RESET ctl_top_reset
+Xreset P N RST_B SAMPLE_B VDD_RESET ctl_top_reset
 Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD_SAMPLER VSS ctl_sampler
 Xdriver_T HOLD BT VDD_CT VSS ctl_bit_driver
 Xdriver_4 Z4 B4 VDD_CJ VSS ctl_bit_driver
@@ -41,7 +41,7 @@ Xlatch SET_ONE SET_ZERO CLEAR ONE ZERO VDD_LATCH VSS ctl_bit_latch
 
 .subckt part_slice1 VIN RST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 Z2 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
 Xrow P N BA B4 B3 B2 BT VSS ctl_row1
-Xreset P N RST_B VDD_RESET ctl_top_reset
+Xreset P N RST_B SAMPLE_B VDD_RESET ctl_top_reset
 Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD_SAMPLER VSS ctl_sampler
 Xdriver_T HOLD BT VDD_CT VSS ctl_bit_driver
 Xdriver_4 Z4 B4 VDD_CJ VSS ctl_bit_driver
@@ -53,7 +53,7 @@ Xlatch SET_ONE SET_ZERO CLEAR ONE ZERO VDD_LATCH VSS ctl_bit_latch
 
 .subckt part_slice0 VIN RST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 Z2 Z1 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
 Xrow P N BA B4 B3 B2 B1 BT VSS ctl_row0
-Xreset P N RST_B VDD_RESET ctl_top_reset
+Xreset P N RST_B SAMPLE_B VDD_RESET ctl_top_reset
 Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD_SAMPLER VSS ctl_sampler
 Xdriver_T HOLD BT VDD_CT VSS ctl_bit_driver
 Xdriver_4 Z4 B4 VDD_CJ VSS ctl_bit_driver
