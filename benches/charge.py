@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import power  # noqa: E402
 from conversion import BenchError, ngspice, start_point  # noqa: E402
 from conversion_cost import read_supply  # noqa: E402
+from ctl.netlist import NetlistError, joined_lines  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "ctl_adc5"
@@ -70,8 +71,12 @@ def read_subcircuits(paths):
             text = Path(path).read_text()
         except OSError as error:
             raise BenchError(f"{path}: {error.strerror}") from None
+        try:
+            joined = joined_lines(text)
+        except NetlistError as error:
+            raise BenchError(f"{path}: {error}") from None
         name, ports, lines = None, None, []
-        for line in joined_lines(text):
+        for line in joined:
             words = line.lower().split()
             if words[0] == ".subckt":
                 if name is not None:
@@ -95,22 +100,6 @@ def read_subcircuits(paths):
     if not found:
         raise BenchError(f"no subcircuit in {', '.join(map(str, paths))}")
     return found
-
-
-def joined_lines(text):
-    """The lines of a netlist with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError("a continuation line comes first")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def replaced(base, cells):

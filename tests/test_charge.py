@@ -190,3 +190,8 @@ def test_the_report_gives_the_charge_a_cycle_and_the_bus():
     assert "bus, the extraction less the cells: 4.00 pC a cycle" in text
     assert "  of it through timing: 2.00 pC a cycle" in text
     assert "largest block timing" in text
+
+
+def test_a_garbled_netlist_is_refused(tmp_path):
+    with pytest.raises(BenchError, match="continuation line comes first"):
+        charge.read_subcircuits([written(tmp_path, "e.spice", "+ X0 a b c d sg13_hv_nmos\n" + EXTRACTED)])
