@@ -45,8 +45,7 @@ class Leaf:
 
         No current flows through its channel, so it stays on its nets in no block.
         """
-        drain, gate, source, _ = self.nets
-        return self.is_transistor and drain == gate == source
+        return self.is_transistor and self.nets[0] == self.nets[1] == self.nets[2]
 
     def key(self):
         """What names a transistor in any netlist of the converter: model, gate, the pair of channel ends and body."""
@@ -262,7 +261,8 @@ def largest(blocks):
 
 
 def measure(form, paths, cells, header, spice, vdd, output):
-    """The charge of every block and the total over the power bench's window, in pC, and the run's CPU seconds."""
+    """One form's run: the charge of every block and the total over the power bench's window in pC, the
+    blocks' closure, the codes equal to the model's, the CPU seconds and the count of transistors in blocks."""
     known = known_blocks(flatten(read_subcircuits(SCHEMATIC))[1])
     subcircuits = read_subcircuits(paths)
     if form == "cells":
@@ -286,7 +286,7 @@ def measure(form, paths, cells, header, spice, vdd, output):
     right = sum(code == model for _, code, model in power.codes(values, vdd))
     charges = read_blocks(printed)
     total = -values["charge"] * 1e12
-    return charges, total, closure(charges, total), right, start_cpu + cpu, sum(id(l) in blocks for l in leaves)
+    return charges, total, closure(charges, total), right, start_cpu + cpu, sum(id(leaf) in blocks for leaf in leaves)
 
 
 def report(results):
