@@ -342,7 +342,7 @@ Supply current
 
 The power bench gives idd_ua = 105.36 uA at tt, 27 C, 3.3 V on the schematic of ctl_adc5, from ``signoff sim signoff/ctl_adc5.toml power --schematic --corner tt --at vdd=3.3 -j 1`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point". Its 16 conversions sample the centres of the odd codes, each once, so bits 4 to 1 take each of their 16 values once and bit 0 is always 1. The estimate below counts the charge that each part of the converter draws from VDD in one cycle of 200 ns, averaged over these codes.
 
-tests/cases/power/split_supply.sp is a second simulation. It runs the bench's input, clock, loads and transient on a copy of the converter in which the top-plate resets, the sampling switches, the CT drivers, the Cj drivers, the comparators, the bit latches and ctl_timing each have their own supply, and it integrates each supply's current over the same window. Run with the kit's .spiceinit in the working folder, ``ngspice -b tests/cases/power/split_supply.sp`` in that folder gives the last column of the table below, 135 CPU-s, on the netlists of the same commit. The deck has since taken the top-plate reset of the commit "Spread the arrays' bottom-plate tracks over each unit row, group the tracks of the slices' channels and the bus by the edge at which they switch, and release N with SAMPLE_B so that its CT plates return to VDD before it is reset", which gives MRN its own gate, and the table stays that of the earlier commit. At ff, -40 C, 3.6 V, benches/charge.py shares the charge among the same blocks on the schematic and the extraction (page ctl_adc5, section Supply current).
+tests/cases/power/split_supply.sp is a second simulation. It runs the bench's input, clock, loads and transient on a copy of the converter in which the top-plate resets, the sampling switches, the CT drivers, the Cj drivers, the comparators, the bit latches and ctl_timing each have their own supply, and it integrates each supply's current over the same window. Run with the kit's .spiceinit in the working folder, ``ngspice -b tests/cases/power/split_supply.sp`` in that folder gives the last column of the table below, 135 CPU-s, on the netlists of the same commit. The deck has since taken the top-plate reset of the commit "Spread the arrays' bottom-plate tracks over each unit row, group the tracks of the slices' channels and the bus by the edge at which they switch, and release N with SAMPLE_B so that its CT plates return to VDD before it is reset", which gives MRN its own gate, and the table stays that of the earlier commit. Run as above on the netlists of that later commit, the deck gives the CT drivers 13.37 uA against the table's 15.3 uA and the top-plate resets 0.17 uA against 0.30 uA, because the CT plates now return to VDD before N is reset, and the Cj drivers 13.24 uA against 13.2 uA. At ff, -40 C, 3.6 V, benches/charge.py shares the charge among the same blocks on the schematic and the extraction (page ctl_adc5, section Supply current).
 
 Capacitor rows
 ~~~~~~~~~~~~~~
