@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from ctl import adc, slice, timing
-from molcap import LayoutError, tech
+from molcap import LayoutError, channel, tech
 from molcap.tech import rule
 from conftest import texts
 
@@ -423,3 +423,16 @@ def test_read_refuses_a_missing_slice_netlist(tmp_path):
             shutil.copy(path, tmp_path)
     with pytest.raises(LayoutError, match="ctl_slice2.spice is missing"):
         adc.read((CASES / "complete.spice").read_text(), tmp_path)
+
+
+@pytest.mark.parametrize("row, expected", [(("SAMPLE",), 0), (("STROBE2", "CLEAR"), 0), (("CLK",), 0),
+                                           (("VIN",), 1), (("HOLD", "VIN"), 1), (("HOLD",), 2), (("ZERO4", "D0"), 2)])
+def test_bus_rows_that_fall_at_the_sampling_edge_come_first(row, expected):
+    assert adc.phase(channel.Shared(row)) == expected
+
+
+def test_bus_rows_sort_falling_then_the_input_then_rising():
+    rows = [channel.Shared(("HOLD",)), channel.Shared(("VIN",)), channel.Shared(("SAMPLE_B",)),
+            channel.Shared(("CLEAR",)), channel.Shared(("SAMPLE",))]
+    assert [row.nets for row in sorted(rows, key=adc.phase)] == [("CLEAR",), ("SAMPLE",), ("VIN",), ("HOLD",),
+                                                                 ("SAMPLE_B",)]
