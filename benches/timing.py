@@ -1,32 +1,67 @@
 import os
+import re
 import sys
 from fractions import Fraction
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BenchError, Conversion, batches, cost, environment, figures, in_parallel,  # noqa: E402
-                        model_code, read_supply, register_timing, run_all, sampling_edge_ns, settling, start_point,
-                        stepping)
+from conversion import (SETTLED, BenchError, Conversion, batches, cost, environment, figures,  # noqa: E402
+                        in_parallel, model_code, read_supply, register_timing, run_all, sampling_edge_ns, settling,
+                        start_point, stepping)
 
 # the transitions into code 16, which the MSB row decides, and into code 1, which the LSB row decides
 BESIDE = [16, 1]
 NEAR = Fraction(1, 64)
+# Above 16 was the slowest input at all six points of the 36-input bench on the layout of the commit
+# "Test the bus's row order: rows of nets that fall at the sampling edge first, then the input's, then
+# the rest", and these were the slowest code centres there (page ctl_timing, section Inputs of the timing bench).
+SLOWEST_CENTRES = [9, 10]
+# The linearity bench's slowest conversions on that layout lay 1/8 LSB below the transitions into codes
+# 11 and 6, at four and at two of the six points.
+EIGHTH_BELOW = [11, 6]
+EIGHTH = Fraction(1, 8)
 STOP_NS = 110.0
 PLATES = "C4 plates of row 3 within VDD/1024 of VSS, after VALID4"
 
 
-def cases(vdd):
-    """(label, input in LSB, codes that are right) for every code centre and beside the two transitions."""
-    found = [(f"centre_{code}", Fraction(2 * code + 1, 2), {code}) for code in range(32)]
+def cases(vdd, start):
+    """(label, input in LSB, codes that are right) for the inputs whose conversions t_conv is taken from.
+
+    They lie beside the two transitions, at the slowest inputs found before, and at the centre whose
+    code differs in every bit from the register's start word.
+    """
+    found = []
     for code in BESIDE:
         for sign, side in ((-1, "below"), (1, "above")):
             found.append((f"{side}_{code}", code + sign * NEAR, {code - 1, code}))
+    for code in EIGHTH_BELOW:
+        found.append((f"eighth_below_{code}", code - EIGHTH, {code - 1, code}))
+    for code in dict.fromkeys(SLOWEST_CENTRES + [start ^ 31]):
+        found.append((f"centre_{code}", Fraction(2 * code + 1, 2), {code}))
     for label, lsb, right in found:
         model = model_code(lsb * Fraction(vdd) / 32, vdd)
         if model not in right:
             raise BenchError(f"{label}: the model gives code {model}, not one of {sorted(right)}")
     return found
+
+
+def start_word(node_set, vdd):
+    """The register's code in the operating point that every conversion starts from, read from its D pins."""
+    try:
+        text = Path(node_set).read_text()
+    except OSError as error:
+        raise BenchError(f"{node_set}: {error.strerror}") from None
+    word = 0
+    for bit in range(5):
+        found = re.findall(rf"(?m)^\.nodeset v\(d{bit}\)=(\S+)$", text)
+        if len(found) != 1:
+            raise BenchError(f"{node_set} holds {len(found)} voltages of D{bit}")
+        level = float(found[0]) / vdd
+        if SETTLED <= level <= 1 - SETTLED:
+            raise BenchError(f"{node_set}: D{bit} starts at {level:.3f} VDD, at neither rail")
+        word |= (level > 0.5) << bit
+    return word
 
 
 def judge(results, setup_ns, clock_to_output_ns):
@@ -101,7 +136,9 @@ def main():
     def convert(batch):
         return run_all(batch, vdd, folder, header, netlist, STOP_NS, start)
 
-    found_cases = cases(vdd)
+    word = start_word(start, vdd)
+    print(f"register start word: {word}")
+    found_cases = cases(vdd, word)
     conversions = [Conversion(label, float(lsb * Fraction(vdd) / 32)) for label, lsb, _ in found_cases]
     runs = in_parallel(convert, batches(conversions))
     for (label, lsb, right), conversion in zip(found_cases, conversions):
@@ -116,6 +153,8 @@ def main():
         print(f"{label}: t_conv {found['t_conv_ns']:.3f} ns, last bit settled {found['settled_ns']:.3f} ns")
     for label, lsb, right, found in wrong:
         print(f"wrong code: {label} at {float(lsb):.6f} LSB gave {found['code']}, the model allows {sorted(right)}")
+    if wrong:
+        raise BenchError(f"{len(wrong)} conversions gave a code that the model does not allow, so t_conv is not measured")
     print(f"slowest: {worst[0]} at {float(worst[1]):.6f} LSB")
     for part, value in parts[worst[0]].items():
         print(f"share of {worst[0]}: {part} {value:.3f} ns")

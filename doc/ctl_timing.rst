@@ -128,7 +128,7 @@ ctl/timing.py flattens the 41 gate instances into their 196 devices and lays the
 Verification
 ------------
 
-The converter's schematic ctl_adc5 holds the five slices and ctl_timing. Three command benches run it, each conversion in its own one-thread ngspice process (benches/conversion.py). A conversion starts from the operating point with CLK high and VIN applied through 1 kOhm, so the track phase has settled at t = 0. CLK falls at 1 ns, at 5 MHz and 50 % duty, and rises again at 101.05 ns. D4 to D0 and DONE each carry the rated load, and the run stops once DONE has risen. The time step is capped at 0.1 ns. Each bench finds the operating point once at each corner and supply, with VIN at VDD/2, and every conversion starts Newton from its node voltages, so the bit latches and the register start in the same states at every input and no conversion needs gmin stepping (page CI budget, section Cost of a conversion).
+The converter's schematic ctl_adc5 holds the five slices and ctl_timing. Four command benches run it (benches/conversion.py). A conversion starts from the operating point with CLK high and VIN applied through 1 kOhm, so the track phase has settled at t = 0. CLK falls at 1 ns, at 5 MHz and 50 % duty, and rises again at 101.05 ns. D4 to D0 and DONE each carry the rated load, and the run stops once DONE has risen. The time step is capped at 0.1 ns. Each bench finds the operating point once at each corner and supply, with VIN at VDD/2, and every conversion starts Newton from its node voltages, so the bit latches and the register start in the same states at every input and no conversion needs gmin stepping (page CI budget, section Cost of a conversion). Each bench runs its conversions at a point in one one-thread ngspice process.
 
 .. list-table::
    :header-rows: 1
@@ -136,9 +136,12 @@ The converter's schematic ctl_adc5 holds the five slices and ctl_timing. Three c
    * - bench
      - inputs
      - rows
+   * - linearity (benches/linearity.py)
+     - both ends of a bracket on each of the 31 transitions, slid or halved where the bracket needs it (page ctl_adc5, section Linearity)
+     - dnl, inl, done_before_clock, code_before_done, d0_setup, plates_before_strobe, codes_right
    * - timing (benches/timing.py)
-     - the 32 code centres, and 1/64 LSB either side of the transition into code 16, which the MSB row decides, and of the transition into code 1, which the LSB row decides
-     - t_conv, done_before_clock, code_before_done, d0_setup, plates_before_strobe, codes_right
+     - 1/64 LSB either side of the transition into code 16, which the MSB row decides, and of the transition into code 1, which the LSB row decides, 1/8 LSB below the transitions into codes 11 and 6, the centres of codes 9 and 10, and the centre of the code that differs in every bit from the register's start word
+     - t_conv
    * - track (benches/track.py)
      - the 32 code centres, at ss, 125 C, 2.7 V only
      - track_settling
@@ -146,9 +149,14 @@ The converter's schematic ctl_adc5 holds the five slices and ctl_timing. Three c
      - a bisection on one transition of each row, into codes 16, 24, 20, 18 and 17
      - metastable_codes
 
-t_conv runs from CLK falling through VDD/2 to the last bit of D[4:0] settling within 10 % of its rail. The register holds a state from the operating point, which may already equal some bits of the new code, so the code counts as settled no earlier than the register's strobe plus its clock-to-output time. The timing bench finds the register's setup time and clock-to-output time at the rated load by a bisection on the arrival of D4 (benches/register.sp) at the same corner and supply, on the ctl_timing of the converter's schematic, or on signoff's extraction of ctl_timing alone once the converter is extracted flat (page ctl_adc5, section Timing after extraction). d0_setup is the time by which D0 settles within 10 % of VDD before the strobe, less that setup time. plates_before_strobe is the time from the C4 plates of row 0 settling within VDD/1024 of VSS, which is 1/64 LSB at P, to STROBE3. codes_right requires every code centre to give the model's code, and each input beside a transition one of its two codes, because the converter's own offset of up to about 0.1 LSB may fall either side of 1/64 LSB.
+t_conv runs from CLK falling through VDD/2 to the last bit of D[4:0] settling within 10 % of its rail. The register holds a state from the operating point, which may already equal some bits of the new code, so the code counts as settled no earlier than the register's strobe plus its clock-to-output time. The timing and linearity benches each find the register's setup time and clock-to-output time at the rated load by a bisection on the arrival of D4 (benches/register.sp) at their own corner and supply, on the ctl_timing of the converter's schematic, or on signoff's extraction of ctl_timing alone once the converter is extracted flat (page ctl_adc5, section Timing after extraction). d0_setup is the time by which D0 settles within 10 % of VDD before the strobe, less that setup time. plates_before_strobe is the largest distance of the plates of bit k + 1 in row k from their rail as STROBEk passes 10 % of VDD, in LSB at P. codes_right requires every conversion of the linearity bench to return one of the two codes of the transition that it brackets. The timing bench refuses a conversion whose code the model does not allow, so t_conv is never taken from a wrong code.
 
-The figures below are those of the schematic. The rows are now judged on the extracted converter, whose figures are on the page ctl_adc5. The schematic's come from ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit "Read the plates as the strobe starts, before the comparator's own kick reaches them".
+Inputs of the timing bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The timing bench ran 36 inputs at each point until the linearity bench took over its own rows: the 32 code centres and the four inputs beside the transitions into codes 16 and 1. On the extraction of the layout of the commit "Test the bus's row order: rows of nets that fall at the sampling edge first, then the input's, then the rest" (``signoff sim signoff/ctl_adc5.toml timing -j 6`` on that commit), the input 1/64 LSB above the transition into code 16 was the slowest at all six points, and the centre of code 10, or of code 9 at ff, -40 C, 3.6 V, the slowest centre. The linearity bench on the same layout (``signoff sim signoff/ctl_adc5.toml linearity -j 6`` on that commit with the bench added) found its slowest conversion 1/8 LSB below the transition into code 11 at four points and below the transition into code 6 at the other two, 0.13 ns slower than the timing bench's slowest at ss, 125 C, 2.7 V and at ff, -40 C, 3.6 V. The bench now keeps the four inputs beside the two transitions, those two inputs of the linearity bench, the two centres, and the centre of the code that differs in every bit from the register's start word, which the bench reads from the D pins of its node set, so that the register changes every bit. The start word was 31 at three points and 18, 0 and 3 at the others, so the bench runs nine conversions at each point. The linearity bench prints the input and t_conv of its own slowest conversion as information (page ctl_adc5, section Linearity).
+
+The figures below are those of the schematic, from the timing bench with its 36 inputs, before the linearity bench took over its own rows. The rows are now judged on the extracted converter, whose figures are on the page ctl_adc5. The schematic's come from ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit "Read the plates as the strobe starts, before the comparator's own kick reaches them".
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan's review gave eight findings, R1 to R8, a second review of the plan gave two cases, S1 and S2, and the second round of the plan's review, on the budgets and bench forms, gave five findings, B1 to B5. The third round, on the cost of a conversion, the linearity and code bench forms and the supply current, gave T1 to T5, and the fourth, on the CI budget measured on a second machine, gave U1 to U5. This table gives each failing case in brief, its severity, what the project does about it, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and the item stands in signoff/pending.
+The plan's review gave eight findings, R1 to R8, a second review of the plan gave two cases, S1 and S2, and the second round of the plan's review, on the budgets and bench forms, gave five findings, B1 to B5. The third round, on the cost of a conversion, the linearity and code bench forms and the supply current, gave T1 to T5, the fourth, on the CI budget measured on a second machine, gave U1 to U5, and the fifth, on linearity in brackets on the model, the code bench and cheaper conversions, gave V1 to V5. This table gives each failing case in brief, its severity, what the project does about it, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -90,13 +90,13 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
    * - T1
      - The slice has no CLK wire, so the sampling edge's kick shifts only the converter, and a converter bracket that merely widens when contradicted costs 3 to 4 conversions a transition and can print a DNL of 0.33 LSB as 0.52.
      - medium
-     - The converter's bracket slides: the contradicted end becomes the other end and a new end goes 1/16 LSB beyond it, later brackets at a point start from the shift already found there, and slides are counted and printed.
-     - The linearity bench and a test of its post script with a shift of 0.05 LSB, with the linearity bench (ctl_adc5:spec:dnl in signoff/pending).
+     - The converter's bracket slides: the contradicted end becomes the other end and a new end goes beyond it, and slides are counted and printed. The plan's fifth round replaced the slice's transition by the model's and the slide of 1/16 LSB by 1/8 LSB, and every bracket starts on the model's transition, without the shift found at earlier brackets.
+     - benches/linearity.py and its tests in tests/test_linearity.py, among them brackets that slide up twice and down once. The linearity bench prints its slides at every point (page ctl_adc5, section Linearity).
    * - T2
      - A code-bench conversion stopped at VALID0 reads the register's start word, read from ONE0 it reads odd codes as even, and a missing code whose transitions meet is found present by bisection.
      - high
-     - The code bench stops at DONE and reads D[4:0], and a code counts as present only when a conversion returned it. The linearity bench reads the rails of the deciding row and the rows above.
-     - Tests of the code bench's post script, with the code bench (ctl_adc5:spec:missing_codes in signoff/pending).
+     - The code bench stops at DONE and reads D[4:0], and a code counts as present only when a conversion returned it. The linearity bench, in the plan's fifth round, also runs every conversion to DONE and reads D[4:0].
+     - The linearity bench reads D[4:0] after DONE in every conversion (benches/linearity.py). The code bench's tests wait for that bench (ctl_adc5:spec:missing_codes in signoff/pending).
    * - T3
      - With the serial minutes and the measured 6.2 busy cores counted, the plan at one third of the cost per conversion projects to 334 CPU-minutes and 56 minutes on 8 cores, and the cost factor was not shown.
      - high
@@ -131,9 +131,34 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - A linearity run that may stop on any failing figure can stop on INL under ct_short_msb before code 15 has two closed brackets, and the fault entry is not caught.
      - medium
      - Only a DNL from two closed converter brackets may stop a run, which then prints no INL.
-     - Tests of the linearity post script and the fault entry, with the linearity bench (unbuilt:ctl_adc5:fault_ct_short_msb).
+     - tests/test_linearity.py, with T16 at 15.1 LSB (the run closes T15 before it stops, and prints no INL) and with T16 on T15 as under the fault, and the fault ct_short_msb in the converter's configuration, caught by spec:dnl.
    * - U5
      - At ff, -40 C, 3.6 V the operating point is half of a conversion, and the listed cuts give a factor of about 0.44 there at best.
      - medium
      - Every cut is measured at ff, -40 C first, and a start from a complete node set written from a converged operating point of the same deck is the next lever.
      - The CI budget page, section Cost of a conversion: the converter's benches start every conversion from a complete node set, written by one operating point at each point, and the power bench its one transient, where the pivot order that gmin stepping left at ff, -40 C had cost half of the bench's time there.
+   * - V1
+     - The projection broke its own rule, priced new lines below the bench-alone cost times 1.29 and the merged extraction at one conversion's 0.72.
+     - high
+     - The plan's table is on the developers' machine, prices new lines by the rule and the merge at 0.8. The code bench enters only when the projection from a clean-clone run that holds the leaner converter, the timing trim, the microvolt split and the merged extraction stays within 48 minutes.
+     - The CI budget page, section Projection of the whole plan, from the clean-clone run with the linearity bench and the timing trim.
+   * - V2
+     - The charge amplifier and the variants were not reserved, and the 6-bit variant's code bench alone would take about 300 CPU-minutes at today's cost.
+     - medium
+     - The plan is reviewed again with measured costs before the specifications of steps 6 and 7 are written.
+     - The review before step 6, with the variants and the charge amplifier in signoff/pending (unbuilt:charge_amplifier:cell, unbuilt:ctl_adc6:variant, unbuilt:ctl_adc4:variant).
+   * - V3
+     - The linearity bench cannot keep to 5 CPU-minutes a run, and the bench forms passed results between benches, which signoff cannot do.
+     - medium
+     - The linearity bench is exempt, its longest run counts as a floor of the signoff time, and it is listed first in the converter's configuration. The timing bench keeps t_conv on its trimmed inputs and its own search of the register. The linearity bench prints the own rows of single conversions with its own search of the register's setup time.
+     - benches/linearity.py and benches/timing.py, each with its own operating point and register search, and the CI budget page, section Linearity and the timing trim.
+   * - V4
+     - An early stop on the unfavourable DNL bound fails a passing converter: with T15 at 14.87 LSB and T16 at 16.26 LSB the true DNL(15) is 0.39, but slid brackets of 1/8 LSB give 0.625.
+     - medium
+     - A run stops early only when the least DNL that two closed brackets allow exceeds the limit, and otherwise it halves the brackets.
+     - tests/test_linearity.py with those transitions (the run halves, does not stop, and prints 0.39 to 0.5 LSB), and the fault ct_short_msb in CI.
+   * - V5
+     - With T16 at 16.40 LSB the true INL is 0.40, but brackets of 1/8 LSB on T1 and T31 hold the bound at 0.525 or more.
+     - low
+     - Halving near a limit takes in T1 and T31 for INL, down to 1/64 LSB, and a bound still undecided there is printed as it stands.
+     - tests/test_linearity.py with T16 at 16.40 LSB and T1 and T31 on the model (T1 and T31 are halved and INL closes at 0.40 to 0.5 LSB).

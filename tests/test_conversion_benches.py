@@ -143,13 +143,40 @@ def test_a_netlist_without_the_converter_is_refused(tmp_path):
         conversion.is_hierarchical(tmp_path / "missing.spice")
 
 
-def test_the_timing_inputs():
-    found = timing.cases(VDD)
-    assert len(found) == 36
-    assert [lsb for _, lsb, _ in found[:32]] == [Fraction(2 * code + 1, 2) for code in range(32)]
-    beside = {label: (lsb, right) for label, lsb, right in found[32:]}
+@pytest.mark.parametrize("start, complement", [(31, 0), (18, 13), (21, 10)])
+def test_the_timing_inputs(start, complement):
+    found = timing.cases(VDD, start)
+    labels = [label for label, _, _ in found]
+    assert labels[:6] == ["below_16", "above_16", "below_1", "above_1", "eighth_below_11", "eighth_below_6"]
+    assert labels[6:] == [f"centre_{code}" for code in dict.fromkeys([9, 10, complement])]
+    beside = {label: (lsb, right) for label, lsb, right in found}
     assert beside["below_16"] == (16 - Fraction(1, 64), {15, 16})
     assert beside["above_1"] == (1 + Fraction(1, 64), {0, 1})
+    assert beside["eighth_below_11"] == (11 - Fraction(1, 8), {10, 11})
+    assert beside[f"centre_{complement}"] == (Fraction(2 * complement + 1, 2), {complement})
+
+
+def node_set(tmp_path, levels):
+    path = tmp_path / "start.nodeset"
+    path.write_text("".join(f".nodeset v(d{bit})={level}\n" for bit, level in levels.items()) + ".nodeset v(vin)=1.35\n")
+    return path
+
+
+@pytest.mark.parametrize("levels, word", [({0: 2.7, 1: 0.0, 2: 2.7, 3: 0.0, 4: 1e-9}, 5),
+                                         ({0: 1e-9, 1: 2.7, 2: 0.0, 3: 2.7, 4: 2.7}, 26)])
+def test_the_start_word_is_read_from_the_node_set(tmp_path, levels, word):
+    assert timing.start_word(node_set(tmp_path, levels), VDD) == word
+
+
+def test_a_start_word_off_the_rails_or_missing_is_refused(tmp_path):
+    levels = {0: 2.7, 1: 0.0, 2: 2.7, 3: 0.0, 4: 0.0}
+    with pytest.raises(BenchError, match="D3 starts at 0.500 VDD"):
+        timing.start_word(node_set(tmp_path, {**levels, 3: 1.35}), VDD)
+    del levels[2]
+    with pytest.raises(BenchError, match="0 voltages of D2"):
+        timing.start_word(node_set(tmp_path, levels), VDD)
+    with pytest.raises(BenchError, match="No such file"):
+        timing.start_word(tmp_path / "missing.nodeset", VDD)
 
 
 def result(label, settled, margin=50.0, done=32.0, setup=None, code=3, right=(3,), strobe=29.0, plates=0.001):

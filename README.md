@@ -26,6 +26,8 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, xsch
 
 `make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. xschem/logic.py types out the gate cells, ctl_timing, the slices' symbols and ctl_adc5 as xschem files, which are committed beside it, and a test keeps them equal to its output. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone. `make build/extracted/ctl_timing.spice` runs `signoff extract` on ctl_timing, whose register the timing bench characterises when the converter is extracted flat.
 
+The linearity bench, benches/linearity.py, holds each of the converter's 31 transitions in a bracket on the transition of ctl/model.py and prints DNL and INL from the bracket ends, with the own rows that its conversions give (page ctl_adc5, section Linearity). `signoff sim signoff/ctl_adc5.toml linearity --corner tt --at vdd=2.7` runs it at one point.
+
 A change of a bench's deck, such as its step cap or its start, is taken only when `python3 benches/compare_benches.py BENCH BEFORE AFTER` admits it, from the printed text of the bench's `signoff sim` runs before and after the change. `benches/conversion_cost.py` times the forms of one conversion side by side, and `benches/conversion_parts.py` splits one conversion's CPU time into its parts (CI budget, section Cost of a conversion). `python3 benches/charge.py SIMULATION POINT` shares the supply charge of the power bench's 16 cycles out among the arrays, the comparators with their bit latches, and ctl_timing, on the schematic, on the extracted cells joined by ideal wires and on the whole extraction, and gives the bus as the difference of the last two (page ctl_adc5, section Supply current).
 
 ## Continuous integration
