@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from conversion import BITS, BenchError, Conversion, deck, is_hierarchical, ngspice, read_values  # noqa: E402
 from conversion_cost import point_files, read_supply  # noqa: E402
-from timing import STOP_NS, cases  # noqa: E402
+from timing import STOP_NS, cases, start_word  # noqa: E402
 
 # rusage names: what the table calls them
 COUNTS = {
@@ -141,7 +141,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="Where the CPU time of one conversion of ctl_adc5 goes")
     parser.add_argument("simulation", help="the folder of a signoff sim of the timing bench")
     parser.add_argument("point", help="such as tt_vdd_2.7")
-    parser.add_argument("label", help="a conversion of the timing bench, such as centre_15")
+    parser.add_argument("label", help="a code centre, such as centre_15, or another input of the timing bench")
     parser.add_argument("--output", default="build/conversion_parts")
     options = parser.parse_args(arguments)
 
@@ -150,7 +150,9 @@ def main(arguments):
     if not node_set.is_file():
         raise BenchError(f"{node_set} does not exist")
     vdd = read_supply(header)
-    inputs = {label: lsb for label, lsb, _ in cases(vdd)}
+    # every code centre, as the timing bench ran them before its trim, and the bench's inputs at this point
+    inputs = {f"centre_{code}": Fraction(2 * code + 1, 2) for code in range(32)}
+    inputs |= {label: lsb for label, lsb, _ in cases(vdd, start_word(node_set, vdd))}
     if options.label not in inputs:
         raise BenchError(f"the timing bench has no conversion {options.label}")
     conversion = Conversion(options.label, float(inputs[options.label] * Fraction(vdd) / 32))

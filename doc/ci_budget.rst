@@ -701,10 +701,156 @@ The run holds the 48 minutes of a landing and the 200 CPU-minutes. One conversio
 
 A run at the commit "Record the node set of the power bench, the track and offset benches' caps, the drawings with fewer fingers that were refused, and where a conversion's time goes", before the microvolt bench's pipe mode, took 30 min 22 s and 201.7 CPU-minutes. There each bench run still kept three ngspice processes going at once, while signoff ran one bench run on each core, and the load stood at 15 to 16 on the 8 cores. Its timing bench took 3,944.8 CPU-s, a conversion 15 to 22 CPU-s, though the same conversions in twelve to a process took 7.8 to 12.3 CPU-s side by side on a lighter load (section Cost of a conversion). Keeping one process to a bench run, with the microvolt bench's pipe mode, took the whole run from 201.7 to 150.2 CPU-minutes, and the wall time from 30.4 to 35.9 minutes, since the signoff part now keeps 4.4 cores busy on average, against 7.2. The microvolt bench's three corners were among the last runs to start and were the only runs left for at least the last 12 minutes, so the converter's configuration now lists that bench first. The run after that change, at the commit "List the microvolt bench first in the converter's configuration, so that its three long runs are not the last to start", started the microvolt bench 12 minutes into the signoff part instead of about 22, since signoff still ran the benches of the locked specification's rows first, and took 35 min 37 s and 174.1 CPU-minutes in all: 1,966.9 s of wall time and 10,279.9 CPU-s for the signoff part, of which the timing bench took 3,009.8 CPU-s, the track bench 328.4, the microvolt bench 2,975.3, the power bench 1,876.8 and the rest 2,089.6. The timing and power benches, which now overlapped more of the other runs, took 1.28 times their CPU time above. Two earlier clean-clone runs of the same benches on this machine, at the commits "Write the tests' ngspice stand-ins through one helper" and "Read gmin stepping from the run's printed text and the benches' CPU times from their conversions, not from second copies", took 216.5 and 245.0 CPU-minutes, a spread of 1.17 like the 1.16 between the two runs here.
 
+Linearity and the timing trim
+-----------------------------
+
+The linearity bench entered CI with the commit "Add the linearity bench: 31 converter brackets on the model's transitions, slid where a conversion contradicts them and halved where a bound does not clear its limit, with the own rows of its conversions, the fault ct_short_msb, and the timing bench trimmed to t_conv's slowest inputs". The run below is ``bash .ci/run`` on a clean clone of that commit with an empty HOME. Its signoff part exited with SIGNOFF OPEN, the rows dnl and inl met at every point and the fault caught, but ``make test`` then failed on one test of benches/conversion_parts.py, which still called the timing bench's inputs without the register's start word. The next commit mended it. The bench's own cost lines give the CPU time of each run, its operating point included and the register's setup search left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - conversions, slides, halvings
+     - CPU
+     - CPU a conversion
+     - wall in CI
+   * - ss, 125 C, 2.7 V
+     - 62, 0, 0
+     - 874.0 s
+     - 14.02 s
+     - 15.4 min
+   * - ss, 125 C, 3.6 V
+     - 62, 0, 0
+     - 760.0 s
+     - 12.18 s
+     - 13.4 min
+   * - tt, 27 C, 2.7 V
+     - 62, 0, 0
+     - 732.1 s
+     - 11.73 s
+     - 13.1 min
+   * - tt, 27 C, 3.6 V
+     - 62, 0, 0
+     - 646.5 s
+     - 10.36 s
+     - 11.6 min
+   * - ff, -40 C, 2.7 V
+     - 62, 0, 0
+     - 640.1 s
+     - 10.19 s
+     - 11.4 min
+   * - ff, -40 C, 3.6 V
+     - 62, 0, 0
+     - 606.9 s
+     - 9.67 s
+     - 10.8 min
+   * - sum
+     - 372, 0, 0
+     - 4,259.6 s, 71.0 CPU-minutes
+     -
+     -
+
+The plan's table counts 65 CPU-minutes for the bench with 5 % slides. No bracket slid, and the bench took 71.0, since a conversion in CI costs more than the plan's 9.64 CPU-s alone. The longest run, 15.4 minutes at ss, 125 C, 2.7 V, is the floor of the signoff part, and the bench starts first, being the first in the converter's configuration. The fault ct_short_msb took 138 s of the faults check: the rebuild of the patched netlists, layouts and extraction, signoff's extraction of the patched cells, and six linearity runs of two conversions each, every one stopped on DNL(15).
+
+The timing bench before the trim is ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit "Test the bus's row order: rows of nets that fall at the sampling edge first, then the input's, then the rest", its 36 inputs at each point in one process, six processes side by side. After the trim it runs nine inputs at each point (page ctl_timing, section Inputs of the timing bench), from the CI run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - 36 inputs, alone
+     - 9 inputs, in CI
+   * - ss, 125 C, 2.7 V
+     - 493.0 s
+     - 133.9 s
+   * - ss, 125 C, 3.6 V
+     - 409.4 s
+     - 112.8 s
+   * - tt, 27 C, 2.7 V
+     - 394.8 s
+     - 109.1 s
+   * - tt, 27 C, 3.6 V
+     - 350.2 s
+     - 92.2 s
+   * - ff, -40 C, 2.7 V
+     - 335.8 s
+     - 102.3 s
+   * - ff, -40 C, 3.6 V
+     - 318.8 s
+     - 104.1 s
+   * - sum
+     - 2,302.0 s, 38.4 CPU-minutes
+     - 654.4 s, 10.9 CPU-minutes
+
+The trimmed bench gave the same t_conv to its printed digits at the four points where its slowest input is one of the 36, and 0.13 ns more at ss, 125 C, 2.7 V and at ff, -40 C, 3.6 V, from the two inputs of the linearity bench. The plan counts 6.4 CPU-minutes for eight conversions a point. The bench runs nine, and in CI a conversion costs more.
+
+The whole run against the last one before the linearity bench, at the commit "Test the bus's row order: rows of nets that fall at the sampling edge first, then the input's, then the rest", from the times that .ci/run prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - before, wall
+     - before, CPU
+     - with linearity, wall
+     - with linearity, CPU
+   * - install
+     -
+     -
+     - 5.8 s
+     - 5.4 s
+   * - netlists, layouts and the extraction of ctl_timing
+     -
+     -
+     - 54.5 s
+     - 55.2 s
+   * - signoff run signoff/ctl_adc5.toml, whole
+     - 1,402 s
+     - 7,483 s
+     - 2,121.9 s
+     - 11,803.6 s
+   * - of which the linearity bench
+     -
+     -
+     -
+     - 4,259.6 s
+   * - of which the timing bench
+     -
+     -
+     -
+     - 654.4 s
+   * - of which the microvolt bench
+     -
+     -
+     -
+     - 2,475.8 s
+   * - of which the power bench
+     -
+     -
+     -
+     - 1,463.4 s
+   * - of which the track bench
+     -
+     -
+     -
+     - 289.6 s
+   * - of which the rest, with the fault ct_short_msb and twelve register searches
+     -
+     -
+     -
+     - 2,660.8 s
+   * - whole run
+     - 25 min 44 s
+     - 127 CPU-minutes
+     - about 38 min
+     - about 199 CPU-minutes
+
+The run before split its time by part as the run in section Parts of this CI run does, and only its totals are given here. In the run with the linearity bench, ``make test`` stopped at the failed test, so its whole-run figures count the 95 s and 93 CPU-s of the complete ``make test`` of section Parts of this CI run. The signoff part kept 5.56 cores busy on average, against 5.34 before. The linearity bench's six runs ended 10.8 to 15.4 minutes into the signoff part, the microvolt bench's three corners then ran their five rows one after another for 11.3 to 17.5 minutes, and its ss, 125 C corner was the only run left for the last 4.9 minutes before the faults check, which took 2.3 minutes.
+
 Projection of the whole plan
 ----------------------------
 
-A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from a clean-clone run, here the later and dearer of the two above, at the commit "List the microvolt bench first in the converter's configuration, so that its three long runs are not the last to start". A new line takes its bench-alone figure times 1.29, and the lines that land later and cannot shrink are reserved. The bench-alone cost of a conversion is that of section Cost at the six points, twelve conversions to a process from the node set: 9.64 CPU-s on the mean of the six points and 10.42 CPU-s at tt, 27 C, 2.7 V. A slice transient takes 0.7 CPU-s with the offset bench's 0.1 ns cap, half of the 1.4 CPU-s of section Seconds per run of the slice. The wall time counts the serial parts of that run, 2.8 minutes, and the signoff part at its 5.2 busy cores.
+A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the last clean-clone run, the run with the linearity bench above. A new line takes its bench-alone figure times 1.29, and the lines that land later are reserved at the plan's figures. The wall time counts about 2.6 serial minutes, install, build and ``make test``, and the signoff part at that run's 5.56 busy cores.
 
 .. list-table::
    :header-rows: 1
@@ -712,29 +858,20 @@ A bench enters CI only when the run projected with it stays within 48 minutes on
    * - part of CI
      - CPU-minutes
      - basis
-   * - install, layouts, netlists, extraction of ctl_timing, make test
-     - 2.8
+   * - install, netlists, layouts, extraction of ctl_timing, make test
+     - 2.6
      - measured
-   * - drc, lvs, pex, comparator and slice benches, balance benches, register searches
-     - 34.8
+   * - signoff run signoff/ctl_adc5.toml, with the linearity bench and the fault ct_short_msb
+     - 196.7
      - measured
-   * - timing, track, microvolt and power benches
-     - 136.5
-     - measured, 50.2, 5.5, 49.6 and 31.3
    * - fault no_guard_ring with the own layout rules, and the primitives configuration
      - 12
      - reserved, the plan's 2 and 10
-   * - linearity, 6 points x 31 transitions, 5 slice transients and 2.2 conversions each
-     - 98.8
-     - 930 transients at 0.7 s and 409 conversions at 9.64 s, times 1.29
-   * - fault ct_short_msb, rebuild, pex and the linearity row
-     - 103.8
-     - the plan's 5, and the linearity line as a bound, since the run may stop once DNL(15) or DNL(16) is closed
    * - code bench, 40 samples x 32 conversions at tt, 2.7 V
-     - 286.8
-     - 1,280 conversions at 10.42 s, times 1.29
+     - 156
+     - 1,280 conversions at the 11.73 CPU-s that a linearity conversion took in CI at that point, times the trapezoidal cap's 0.78 and the merged extraction's 0.8
 
-With the reserved lines the run would take 186 CPU-minutes and 38 minutes on 8 cores. The linearity bench would take it to 285 CPU-minutes and 57 minutes at 5.2 busy cores, past the 48, so it does not enter yet. At the 7.2 busy cores of the run that still kept three processes to a bench run, it would take 42 minutes, so the next step for that bench is a schedule that keeps the cores busy without more processes than cores, rather than a cheaper conversion alone. The fault ct_short_msb and the code bench in its planned form do not fit beside it at any cost measured so far. The code bench's form is reviewed before it is built (Architecture, section Build and CI), and the fault's run may stop early. The figures assume the slice transients of the linearity bench at the offset bench's cap, which its own comparison has to admit.
+Without the code bench the run would take 211 CPU-minutes and about 40 minutes on 8 cores, within the 48. With it, 367 CPU-minutes would take about 68 minutes at 5.56 busy cores and 55 minutes at 7, so the code bench does not enter on these figures. It waits for the leaner converter, whose conversion at 0.6 of today's cost would take the signoff part to about 150 CPU-minutes without the code bench and the code bench to about 94, about 245 in all and about 46 minutes at 5.56 busy cores, and for the microvolt bench's split, which takes away the serial tail of the signoff part. The plan reviews the charge amplifier and the variants with the measured cost of a conversion before their specifications are written.
 
 Power bench
 -----------

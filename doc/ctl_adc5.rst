@@ -143,7 +143,7 @@ The extraction holds 682 MOS devices for the 445 of the schematic, because Magic
 Timing after extraction
 -----------------------
 
-The timing bench of ctl_timing (page ctl_timing, section Verification) runs unchanged on the flat extraction. The register's setup time and clock-to-output time come from signoff's extraction of ctl_timing alone, build/extracted/ctl_timing.spice, which ``signoff extract`` writes in the build, because the flat converter holds no subcircuit of the register. From the CI run (``bash .ci/run`` on a clean clone) at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page":
+The timing bench of ctl_timing (page ctl_timing, section Verification) runs unchanged on the flat extraction. The figures below are those of its 36 inputs, before the linearity bench took over its own rows (section Linearity). The register's setup time and clock-to-output time come from signoff's extraction of ctl_timing alone, build/extracted/ctl_timing.spice, which ``signoff extract`` writes in the build, because the flat converter holds no subcircuit of the register. From the CI run (``bash .ci/run`` on a clean clone) at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page":
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +200,147 @@ Track settling
 
 With the plates read as CLK falls through VDD/2, as the track bench first did, the extraction gave 0.049 LSB in row 4 at 0.5 LSB, three times the row's 1/64 LSB, and the error was positive at every input and every row. A probe of that run's first deck showed the cause. 0.1 ns before CLK starts to fall, the CA plates of row 4 equal the input within 0.1 uV. By the middle of the edge, the edge has pulled VIN down by 16.6 mV through the 4 fF between the CLK and VIN wires, against about 200 fF on VIN that the input switches do not yet hide, and the plates have followed by 4.1 mV. That is the sampling edge's kick and not track settling, so the bench now reads the plates as CLK leaves VDD by 1 % of its swing. The kick itself reaches the sampled charge, where the linearity and offset benches measure it with the rest of the sampling edge. Read so, the largest error is 0.00089 LSB, at 12.5 LSB, against the row's 0.015625 LSB (``signoff sim signoff/ctl_adc5.toml track`` at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page").
 
+Linearity
+---------
+
+The linearity bench (benches/linearity.py) measures the rows dnl and inl on the flat extraction at the three corners and at 2.7 V and 3.6 V. It holds each of the 31 transitions in a bracket of 1/8 LSB either side of the transition of ctl/model.py and converts both ends. A conversion that contradicts its bracket slides it: the contradicted end becomes the other end, and a new end goes 1/8 LSB beyond it. The brackets close in the order 16, 15, 17, 14, 18 and onward. Each conversion runs to DONE and reads D[4:0], and all of them run in one ngspice process from the node set of one operating point at VIN = VDD/2, so an input converted twice is converted once.
+
+DNL of codes 1 to 30 is taken against the ideal LSB, VDD/32, and INL of each transition against the line through T1 and T31. Both are printed from the bracket ends in the unfavourable direction, so two closed brackets of 1/4 LSB on their ideal places bound a code's DNL by 0.25 LSB. A bound that does not clear its limit while the least bound that its brackets allow does not exceed it has the brackets that it rests on halved, T1 and T31 among them for INL, down to 1/64 LSB. A bound still undecided there is printed as it stands. A run stops early only when the least |DNL| that two closed brackets allow exceeds the limit. It then prints that DNL as the bound and no INL. The bench prints its conversions, slides and halvings, the offset and the gain error against the ideal transitions k/32 VDD as the ranges that the brackets allow, and the input and t_conv of its slowest conversion.
+
+The same conversions give the own rows done_before_clock, code_before_done, d0_setup, plates_before_strobe and codes_right. codes_right requires every conversion to return one of the two codes of the transition that it brackets. The bench runs its own search of the register's setup time at its corner and supply. The timing bench keeps t_conv (page ctl_timing, section Inputs of the timing bench).
+
+Results
+~~~~~~~
+
+From the CI run (``bash .ci/run`` on a clean clone) at the commit "Add the linearity bench: 31 converter brackets on the model's transitions, slid where a conversion contradicts them and halved where a bound does not clear its limit, with the own rows of its conversions, the fault ct_short_msb, and the timing bench trimmed to t_conv's slowest inputs". ``signoff sim signoff/ctl_adc5.toml linearity -j 6`` on the same layout, before the commit, printed the same brackets and figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - DNL
+     - INL
+     - conversions, slides, halvings
+     - slowest conversion
+     - DONE before CLK
+     - code before DONE
+     - D0 slack
+     - plates
+   * - ss, 125 C, 2.7 V
+     - 0.25 LSB
+     - 0.25 LSB
+     - 62, 0, 0
+     - 10.875 LSB, 58.60 ns
+     - 39.32 ns
+     - 2.01 ns
+     - 1.90 ns
+     - 0.0041 LSB
+   * - ss, 125 C, 3.6 V
+     - 0.25 LSB
+     - 0.25 LSB
+     - 62, 0, 0
+     - 10.875 LSB, 43.46 ns
+     - 55.08 ns
+     - 1.40 ns
+     - 1.33 ns
+     - 0.0051 LSB
+   * - tt, 27 C, 2.7 V
+     - 0.25 LSB
+     - 0.25 LSB
+     - 62, 0, 0
+     - 10.875 LSB, 40.75 ns
+     - 57.85 ns
+     - 1.39 ns
+     - 1.33 ns
+     - 0.0040 LSB
+   * - tt, 27 C, 3.6 V
+     - 0.25 LSB
+     - 0.25 LSB
+     - 62, 0, 0
+     - 5.875 LSB, 30.04 ns
+     - 68.93 ns
+     - 1.02 ns
+     - 0.97 ns
+     - 0.0053 LSB
+   * - ff, -40 C, 2.7 V
+     - 0.25 LSB
+     - 0.25 LSB
+     - 62, 0, 0
+     - 10.875 LSB, 29.78 ns
+     - 69.23 ns
+     - 1.00 ns
+     - 0.98 ns
+     - 0.0041 LSB
+   * - ff, -40 C, 3.6 V
+     - 0.25 LSB
+     - 0.25 LSB
+     - 62, 0, 0
+     - 5.875 LSB, 22.18 ns
+     - 77.09 ns
+     - 0.71 ns
+     - 0.74 ns
+     - 0.0059 LSB
+
+Every transition lay inside its first bracket at every point, so no bracket slid and no bound needed halving, and every conversion returned one of its transition's two codes. The rows dnl and inl are met with the bound of the first brackets, 0.25 LSB against 0.5 LSB, and the offset and the gain error lie within -0.125 to +0.125 LSB and -0.25 to +0.25 LSB, the ranges that those brackets allow. Against the 36-input timing bench on the same layout, code before DONE and the D0 slack agree within 0.005 ns and the plates within 0.0001 LSB, and DONE before CLK is up to 0.36 ns longer, since the linearity bench has no input 1/64 LSB from the MSB's transition, where DONE came latest. Its slowest conversion is 0.13 ns slower than that bench's slowest input at ss, 125 C, 2.7 V and at ff, -40 C, 3.6 V, so the timing bench now converts those two inputs too.
+
+Transitions against the model and the capacitances
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thresholds of a row follow from the capacitances on its P and N nodes. With C_P and C_N the whole capacitance of each node, units and wiring, a row sets its bit when VA exceeds VDD (CT C_P / C_N - F) / CA, where CT, CA and the feedback F are in units (Architecture, section Threshold equations). ctl/model.py takes C_P = C_N, so every transition of a row moves by 32 CT / CA (C_P / C_N - 1) LSB once the extraction adds wiring. At ss, 125 C, 2.7 V the kit's worst-case MIM is 1.1 times the typical unit of 7.612 fF, 8.373 fF. The extracted converter of the CI run above holds 32 units on each of P and N in row 4, and 63 on each in row 0, with the wiring capacitances that the bench balance reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row, transition
+     - P, N wiring
+     - C_P, C_N
+     - hand
+     - microvolt trip point
+     - trip less hand
+     - linearity bracket
+   * - 4, T16
+     - 30.25, 30.05 fF
+     - 298.20, 297.99 fF
+     - 16.0109 LSB
+     - 16.0296 LSB
+     - +0.0187 LSB
+     - 15.875 to 16.125 LSB
+   * - 3, T24
+     - 36.72, 36.43 fF
+     - 438.63, 438.34 fF
+     - 24.0161 LSB
+     - 24.0178 LSB
+     - +0.0018 LSB
+     - 23.875 to 24.125 LSB
+   * - 2, T20
+     - 39.95, 39.65 fF
+     - 508.84, 508.55 fF
+     - 20.0162 LSB
+     - 20.0002 LSB
+     - -0.0160 LSB
+     - 19.875 to 20.125 LSB
+   * - 1, T18
+     - 41.69, 41.38 fF
+     - 544.08, 543.77 fF
+     - 18.0169 LSB
+     - 17.9790 LSB
+     - -0.0379 LSB
+     - 17.875 to 18.125 LSB
+   * - 0, T17
+     - 42.83, 42.53 fF
+     - 570.34, 570.04 fF
+     - 17.0161 LSB
+     - 16.9746 LSB
+     - -0.0415 LSB
+     - 16.875 to 17.125 LSB
+
+The model's transitions are the whole numbers. The trip points are the middles of the microvolt bench's final brackets of 2.6 uV at the same point in the same CI run, a second simulation finer than the linearity bench's brackets. The hand calculation and the trip points agree within 0.042 LSB, 0.25 % of each transition, and every hand value and trip point lies inside the linearity bracket, so a factor of 2 in any ratio of the row, which would move its transitions by whole LSB, or a swapped sense of P and N, which would turn the row's bit over, would stand out at once. The wiring moves the thresholds up by only 0.011 to 0.017 LSB, less than the spread of the trip points about the hand values, so the sign of that small shift is not resolved here. The rest, -0.042 to +0.019 LSB, is the sampling edge's charge on the plates and the comparators' own systematic offset, which the hand calculation leaves out. Under the fault ct_short_msb, row 4 holds 15 CT units and 17 CD units, and the same formula puts T16 at 15.01 LSB, inside the fault run's bracket of 14.875 to 15.125 LSB (section The fault ct_short_msb).
+
+The fault ct_short_msb
+~~~~~~~~~~~~~~~~~~~~~~
+
+tests/faults/ct_short_msb.patch takes one CT unit from the MSB row in ctl/weights.py, and the balance moves CD to 17. The fault's build remakes the rows, netlists and layouts from the patched weights, and signoff extracts the patched converter and runs the row dnl at every corner and supply. The patched model puts T15 and T16 both at 15 LSB, so both brackets are 14.875 to 15.125 LSB. Their two conversions gave codes 14 and 16 at every point, so code 15 lies in no conversion's result, and the least |DNL(15)| that the brackets allow is 0.75 LSB. Each run stops there and prints dnl_max_lsb = 0.75 against the limit of 0.5 LSB, so spec:dnl fails as the plan requires.
+
 Supply current
 --------------
 
@@ -230,7 +371,7 @@ The power bench (page Hand calculations, section Supply current) integrates the 
      - 230.4 uA
      - 215.7 uA
 
-The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 15.7 uA, and it stays in signoff/pending with these figures. The plan's design target of 180 uA is missed at 3.6 V by up to 35.7 uA and met at 2.7 V. The same run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows, which their bench will measure.
+The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 15.7 uA, and it stays in signoff/pending with these figures. The plan's design target of 180 uA is missed at 3.6 V by up to 35.7 uA and met at 2.7 V. The same run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows (section Linearity).
 
 Charge by block
 ~~~~~~~~~~~~~~~

@@ -299,4 +299,4 @@ The bench metastable bisects VIN on one transition of each row, into codes 16, 2
      - 1.73, 1.51, 1.63, 1.65, 1.24 ns
      - +10.8, +15.4, +8.7, +7.5, +5.3 mV
 
-Every conversion of the three runs gave one of its transition's two codes, so no undecided upper bit reached a lower row. The trip points lie above the model's by 0.05 to 0.15 LSB, most in the upper rows, whose nodes carry the fewest units. This is the converter's systematic offset on the schematic, which the linearity bench will measure after extraction.
+Every conversion of the three runs gave one of its transition's two codes, so no undecided upper bit reached a lower row. The trip points lie above the model's by 0.05 to 0.15 LSB, most in the upper rows, whose nodes carry the fewest units. This is the converter's systematic offset on the schematic. After extraction the trip points lie within 0.03 LSB of the model at ss, 125 C, 2.7 V (page ctl_adc5, section Transitions against the model and the capacitances).

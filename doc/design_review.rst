@@ -21,7 +21,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - With CD copied from CT, the planted CT(4) = 15 fault moves V(N) with it and DNL stays under 0.5 LSB, so the fault is not caught.
      - high
      - CD is computed from the balance CA + sum Cj - CT, so the fault moves the MSB transition by 1 LSB and code 15 goes missing.
-     - tests/test_weights.py checks CA + sum Cj = CT + CD in every row for N = 4, 5 and 6, and tests/test_model.py shows that CT(4) = 15 makes CD 17 and loses code 15. The row netlists and the slice layouts are built from ctl/weights.py at every build, so a patched weight reaches both. The [[fault]] entry ct_short_msb failing spec:dnl needs ctl_adc5 (unbuilt:ctl_adc5:fault_ct_short_msb).
+     - tests/test_weights.py checks CA + sum Cj = CT + CD in every row for N = 4, 5 and 6, and tests/test_model.py shows that CT(4) = 15 makes CD 17 and loses code 15. The row netlists and the slice layouts are built from ctl/weights.py at every build, so a patched weight reaches both. The [[fault]] entry ct_short_msb rebuilds the converter from the patched weights and fails spec:dnl at every point, with DNL(15) at least 0.75 LSB (page ctl_adc5, section The fault ct_short_msb).
    * - R3
      - About 2,900 conversions of the extracted converter do not fit a 60-minute CI run if each runs whole and serially.
      - high
@@ -36,12 +36,12 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - A conversion of 110 ns at ss, 125 C, 2.7 V passes the 200 ns row but ends after CLK rises, so the register keeps the previous code.
      - medium
      - Design target of 80 ns from CLK fall to DONE at ss, 125 C, 2.7 V. The comparator's decision time is measured against its 6 ns share; the extracted comparator takes 6.89 ns with 10 uV at that corner, which the rows' margin must carry.
-     - The timing bench at 5 MHz and 50 % duty, whose row done_before_clock fails when DONE has not risen before CLK rises, at every corner and both supplies. It is met on the extracted converter, with DONE at least 38.5 ns before CLK rises (page ctl_adc5, section Timing after extraction).
+     - The row done_before_clock at 5 MHz and 50 % duty, which fails when DONE has not risen before CLK rises, at every corner and both supplies, now over the linearity bench's conversions. It is met on the extracted converter, with DONE at least 39.3 ns before CLK rises (page ctl_adc5, section Linearity).
    * - R6
      - DONE one gate after comparator 0 reaches the register before D0, so odd codes read as even ones; a valid signal from complementary latch outputs is asserted in reset too.
      - medium
      - VALID comes from the StrongARM outputs, which are both high in reset, through the metastability filter of ctl_comparator. The register is clocked by an internal strobe that follows either rail of bit latch 0 through a setup delay.
-     - The comparator's metastability bench shows VALID low in reset and asserted only on a decision. The timing bench's row d0_setup measures, at every corner and both supplies including ff_cold at 3.6 V, the time by which D0 settles before the register's strobe, less the register's setup time found by bisection at the same point. Its row codes_right checks all 32 code centres, the odd ones among them, against the model. Both are met on the extracted converter, with 0.74 ns of D0 slack at least (page ctl_adc5, section Timing after extraction). The code bench is not built yet (ctl_adc5:spec:missing_codes).
+     - The comparator's metastability bench shows VALID low in reset and asserted only on a decision. The row d0_setup measures, over the linearity bench's conversions at every corner and both supplies including ff_cold at 3.6 V, the time by which D0 settles before the register's strobe, less the register's setup time found by bisection in the same run. The row codes_right requires every one of those conversions, 31 of them on odd codes, to return one of the two codes of its transition. Both are met on the extracted converter, with 0.74 ns of D0 slack at least (page ctl_adc5, section Linearity). The code bench is not built yet (ctl_adc5:spec:missing_codes).
    * - R7
      - Counting a sample as missing a code whenever a code centre reads a neighbour fails about 3 % of good samples.
      - low
@@ -56,7 +56,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - The register captures D[4:0] on the same DONE edge that the user is told to clock with, so D still shows the previous code when DONE rises.
      - medium
      - ctl_timing clocks its register with an internal strobe and delays the DONE pin past the register's slowest clock-to-output time at the rated load of 100 fF, as the page ctl_timing describes in its section Design.
-     - The timing bench's row code_before_done, the least time from the last bit of D[4:0] settling within 10 % of its rail to DONE rising, at every input, corner and supply. The register starts each conversion from a state away from the expected code, so its outputs must move. Met on the extracted converter, with 0.72 ns at least (page ctl_adc5, section Timing after extraction).
+     - The row code_before_done, the least time from the last bit of D[4:0] settling within 10 % of its rail to DONE rising, over the linearity bench's conversions at every corner and supply. The code counts as settled no earlier than the register's strobe plus its clock-to-output time, so a bit that the start word already holds does not shorten it. Met on the extracted converter, with 0.71 ns at least (page ctl_adc5, section Linearity).
    * - S2
      - A gate that asserts VALID when either comparator output is low does so while both outputs linger near mid-supply with microvolt overdrive, and the ripple goes on with an undecided upper bit, giving codes wrong by 8 LSB.
      - high
@@ -71,7 +71,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - The fault ct_short_msb repeats the whole linearity row at three corners and two supplies, which the first count of conversions left out.
      - high
      - The fault has its own budget line and its conversions are counted.
-     - The projection line of the fault in the CI budget page. The fault itself needs the linearity bench (unbuilt:ctl_adc5:fault_ct_short_msb).
+     - The fault's run stops on DNL(15) after two conversions at each point and took 138 s of the clean-clone run (CI budget, section Linearity and the timing trim).
    * - B3
      - A chained code bench with a short track phase assumes small input steps, but the CA plates start every track phase at VSS, and the slowest step is near 20 LSB, not full scale.
      - medium
@@ -81,12 +81,12 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - The timing table summed to 100 ns against the 80 ns target, and its expected figure used a decision time far shorter than the drawn comparator's.
      - medium
      - Each row gets 14 ns, a 6 ns decision and 8 ns for the bit driver and settling, 80 ns in all.
-     - The timing bench prints the share of each part of CLK fall to DONE for its slowest input, and the page ctl_timing records them at ss, 125 C, 2.7 V against the plan's table.
+     - The timing bench prints the share of each part of CLK fall to DONE for its slowest input, and the page ctl_timing records them at ss, 125 C, 2.7 V against the plan's table, from the bench's 36 inputs before its trim.
    * - B5
      - Transitions resolved to 1/32 LSB and reported at bracket midpoints can print a DNL of 0.500 where the true width error is 0.529 LSB.
      - low
      - DNL and INL come from the bracket ends in the unfavourable direction, and widened brackets are counted.
-     - Tests of the linearity post script on tabulated brackets, with the linearity bench (ctl_adc5:spec:dnl in signoff/pending).
+     - tests/test_linearity.py on tabulated brackets: a code 0.53 LSB wider than the LSB whose bracket midpoints give 0.50 fails, and slid brackets are counted.
    * - T1
      - The slice has no CLK wire, so the sampling edge's kick shifts only the converter, and a converter bracket that merely widens when contradicted costs 3 to 4 conversions a transition and can print a DNL of 0.33 LSB as 0.52.
      - medium
@@ -126,7 +126,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - After the linearity bench the plan's own lines give 227 CPU-minutes, 281 on the second machine, against its aim of 200.
      - medium
      - The 48-minute rule binds every landing, and the cost cut must bring the whole run under 200 CPU-minutes before the linearity bench lands.
-     - The CI budget page, sections Parts of this CI run and Projection of the whole plan. Two clean-clone runs before the linearity bench took 150.2 and 174.1 CPU-minutes and 35.9 and 35.6 minutes. The projection with the linearity bench gives 285 CPU-minutes and 57 minutes on 8 cores at the 5.2 busy cores of the later run, so that bench waits for a schedule that keeps more cores busy.
+     - The CI budget page, sections Parts of this CI run and Projection of the whole plan. Two clean-clone runs before the linearity bench took 150.2 and 174.1 CPU-minutes and 35.9 and 35.6 minutes. After the cost cut and the timing bench's trim, the clean-clone run with the linearity bench and the fault ct_short_msb took about 199 CPU-minutes and about 38 minutes (section Linearity and the timing trim).
    * - U4
      - A linearity run that may stop on any failing figure can stop on INL under ct_short_msb before code 15 has two closed brackets, and the fault entry is not caught.
      - medium

@@ -127,7 +127,7 @@ def point(tmp_path, node_set=True):
     (folder / "header.spice").write_text(".param vdd=2.7\n")
     (folder / "cells.spice").write_text(".subckt ctl_adc5 VIN\n.ends\n")
     if node_set:
-        (folder / "start.nodeset").write_text(".nodeset v(vdd)=2.7\n")
+        (folder / "start.nodeset").write_text(".nodeset v(vdd)=2.7\n" + "".join(f".nodeset v(d{bit})=0\n" for bit in range(5)))
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\n")
     return tmp_path
