@@ -90,6 +90,12 @@ def judge(results, setup_ns, clock_to_output_ns):
     }, worst, wrong
 
 
+def refuse_wrong(wrong):
+    """t_conv is taken only from conversions that gave a code that the model allows."""
+    if wrong:
+        raise BenchError(f"{len(wrong)} conversions gave a code that the model does not allow, so t_conv is not measured")
+
+
 def shares(conversion):
     """The parts of CLK fall to DONE, in ns, from the measures of one conversion."""
     values = {name: value * 1e9 for name, value in conversion.values.items() if name.endswith(("_rise", "_settled"))}
@@ -153,8 +159,7 @@ def main():
         print(f"{label}: t_conv {found['t_conv_ns']:.3f} ns, last bit settled {found['settled_ns']:.3f} ns")
     for label, lsb, right, found in wrong:
         print(f"wrong code: {label} at {float(lsb):.6f} LSB gave {found['code']}, the model allows {sorted(right)}")
-    if wrong:
-        raise BenchError(f"{len(wrong)} conversions gave a code that the model does not allow, so t_conv is not measured")
+    refuse_wrong(wrong)
     print(f"slowest: {worst[0]} at {float(worst[1]):.6f} LSB")
     for part, value in parts[worst[0]].items():
         print(f"share of {worst[0]}: {part} {value:.3f} ns")

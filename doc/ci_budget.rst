@@ -704,7 +704,7 @@ A run at the commit "Record the node set of the power bench, the track and offse
 Linearity and the timing trim
 -----------------------------
 
-The linearity bench entered CI with the commit "Add the linearity bench: 31 converter brackets on the model's transitions, slid where a conversion contradicts them and halved where a bound does not clear its limit, with the own rows of its conversions, the fault ct_short_msb, and the timing bench trimmed to t_conv's slowest inputs". The run below is ``bash .ci/run`` on a clean clone of that commit with an empty HOME. Its signoff part exited with SIGNOFF OPEN, the rows dnl and inl met at every point and the fault caught, but ``make test`` then failed on one test of benches/conversion_parts.py, which still called the timing bench's inputs without the register's start word. The next commit mended it. The bench's own cost lines give the CPU time of each run, its operating point included and the register's setup search left out.
+The linearity bench entered CI with the commit "Add the linearity bench: 31 converter brackets on the model's transitions, slid where a conversion contradicts them and halved where a bound does not clear its limit, with the own rows of its conversions, the fault ct_short_msb, and the timing bench trimmed to t_conv's slowest inputs". ``bash .ci/run`` on a clean clone of that commit, with an empty HOME, ended its signoff part with SIGNOFF OPEN, the rows dnl and inl met at every point and the fault caught, in 2,121.9 s and 11,803.6 CPU-s, but ``make test`` then failed on one test of benches/conversion_parts.py, which still called the timing bench's inputs without the register's start word. The next commit, "Give the timing-profile script every code centre and the trimmed timing bench's inputs, and record the linearity bench's figures, its hand comparison, the fault's catch and the cost of the run with it", mended it, and the same run on a clean clone of it exited 0 with SIGNOFF OPEN and the same rows. The figures below are from that second run. The bench's own cost lines give the CPU time of each run, its operating point included and the register's setup search left out.
 
 .. list-table::
    :header-rows: 1
@@ -716,41 +716,41 @@ The linearity bench entered CI with the commit "Add the linearity bench: 31 conv
      - wall in CI
    * - ss, 125 C, 2.7 V
      - 62, 0, 0
-     - 874.0 s
-     - 14.02 s
-     - 15.4 min
+     - 902.1 s
+     - 14.46 s
+     - 15.9 min
    * - ss, 125 C, 3.6 V
      - 62, 0, 0
-     - 760.0 s
-     - 12.18 s
-     - 13.4 min
+     - 744.1 s
+     - 11.95 s
+     - 13.3 min
    * - tt, 27 C, 2.7 V
      - 62, 0, 0
-     - 732.1 s
-     - 11.73 s
-     - 13.1 min
+     - 702.9 s
+     - 11.25 s
+     - 12.6 min
    * - tt, 27 C, 3.6 V
      - 62, 0, 0
-     - 646.5 s
-     - 10.36 s
-     - 11.6 min
+     - 612.2 s
+     - 9.78 s
+     - 10.9 min
    * - ff, -40 C, 2.7 V
      - 62, 0, 0
-     - 640.1 s
-     - 10.19 s
-     - 11.4 min
+     - 612.6 s
+     - 9.73 s
+     - 11.0 min
    * - ff, -40 C, 3.6 V
      - 62, 0, 0
-     - 606.9 s
-     - 9.67 s
-     - 10.8 min
+     - 567.5 s
+     - 9.03 s
+     - 10.2 min
    * - sum
      - 372, 0, 0
-     - 4,259.6 s, 71.0 CPU-minutes
+     - 4,141.4 s, 69.0 CPU-minutes
      -
      -
 
-The plan's table counts 65 CPU-minutes for the bench with 5 % slides. No bracket slid, and the bench took 71.0, since a conversion in CI costs more than the plan's 9.64 CPU-s alone. The longest run, 15.4 minutes at ss, 125 C, 2.7 V, is the floor of the signoff part, and the bench starts first, being the first in the converter's configuration. The fault ct_short_msb took 138 s of the faults check: the rebuild of the patched netlists, layouts and extraction, signoff's extraction of the patched cells, and six linearity runs of two conversions each, every one stopped on DNL(15).
+The plan's table counts 65 CPU-minutes for the bench with 5 % slides. No bracket slid, and the bench took 69.0, since a conversion in CI costs more than the plan's 9.64 CPU-s alone. The longest run, 15.9 minutes at ss, 125 C, 2.7 V, is the floor of the signoff part, and the bench starts first. The fault ct_short_msb took 160 s of the faults check: the rebuild of the patched netlists, layouts and extraction, signoff's extraction of the patched cells, and six linearity runs of two conversions each, every one stopped on DNL(15).
 
 The timing bench before the trim is ``signoff sim signoff/ctl_adc5.toml timing -j 6`` at the commit "Test the bus's row order: rows of nets that fall at the sampling edge first, then the input's, then the rest", its 36 inputs at each point in one process, six processes side by side. After the trim it runs nine inputs at each point (page ctl_timing, section Inputs of the timing bench), from the CI run above.
 
@@ -762,25 +762,25 @@ The timing bench before the trim is ``signoff sim signoff/ctl_adc5.toml timing -
      - 9 inputs, in CI
    * - ss, 125 C, 2.7 V
      - 493.0 s
-     - 133.9 s
+     - 128.2 s
    * - ss, 125 C, 3.6 V
      - 409.4 s
-     - 112.8 s
+     - 105.7 s
    * - tt, 27 C, 2.7 V
      - 394.8 s
-     - 109.1 s
+     - 110.0 s
    * - tt, 27 C, 3.6 V
      - 350.2 s
-     - 92.2 s
+     - 95.8 s
    * - ff, -40 C, 2.7 V
      - 335.8 s
-     - 102.3 s
+     - 103.1 s
    * - ff, -40 C, 3.6 V
      - 318.8 s
-     - 104.1 s
+     - 83.2 s
    * - sum
      - 2,302.0 s, 38.4 CPU-minutes
-     - 654.4 s, 10.9 CPU-minutes
+     - 626.0 s, 10.4 CPU-minutes
 
 The trimmed bench gave the same t_conv to its printed digits at the four points where its slowest input is one of the 36, and 0.13 ns more at ss, 125 C, 2.7 V and at ff, -40 C, 3.6 V, from the two inputs of the linearity bench. The plan counts 6.4 CPU-minutes for eight conversions a point. The bench runs nine, and in CI a conversion costs more.
 
@@ -797,60 +797,65 @@ The whole run against the last one before the linearity bench, at the commit "Te
    * - install
      -
      -
-     - 5.8 s
-     - 5.4 s
+     - 4.8 s
+     - 4.5 s
    * - netlists, layouts and the extraction of ctl_timing
      -
      -
-     - 54.5 s
-     - 55.2 s
+     - 61.4 s
+     - 62.0 s
    * - signoff run signoff/ctl_adc5.toml, whole
      - 1,402 s
      - 7,483 s
-     - 2,121.9 s
-     - 11,803.6 s
+     - 2,201.7 s
+     - 11,950.1 s
    * - of which the linearity bench
      -
      -
      -
-     - 4,259.6 s
+     - 4,141.4 s
    * - of which the timing bench
      -
      -
      -
-     - 654.4 s
+     - 626.0 s
    * - of which the microvolt bench
      -
      -
      -
-     - 2,475.8 s
+     - 2,615.3 s
    * - of which the power bench
      -
      -
      -
-     - 1,463.4 s
+     - 1,593.0 s
    * - of which the track bench
      -
      -
      -
-     - 289.6 s
+     - 303.5 s
    * - of which the rest, with the fault ct_short_msb and twelve register searches
      -
      -
      -
-     - 2,660.8 s
+     - 2,670.9 s
+   * - make test
+     -
+     -
+     - 89.1 s
+     - 87.0 s
    * - whole run
      - 25 min 44 s
      - 127 CPU-minutes
-     - about 38 min
-     - about 199 CPU-minutes
+     - 39 min 17 s
+     - 201.7 CPU-minutes
 
-The run before split its time by part as the run in section Parts of this CI run does, and only its totals are given here. In the run with the linearity bench, ``make test`` stopped at the failed test, so its whole-run figures count the 95 s and 93 CPU-s of the complete ``make test`` of section Parts of this CI run. The signoff part kept 5.56 cores busy on average, against 5.34 before. The linearity bench's six runs ended 10.8 to 15.4 minutes into the signoff part, the microvolt bench's three corners then ran their five rows one after another for 11.3 to 17.5 minutes, and its ss, 125 C corner was the only run left for the last 4.9 minutes before the faults check, which took 2.3 minutes.
+Only the totals of the run before are given here. The signoff part kept 5.43 cores busy on average, against 5.34 before. The linearity bench's six runs ended 10.2 to 15.9 minutes into the signoff part. signoff starts the benches of the locked specification's rows first, so the microvolt bench's three corners started only then and ran their five rows one after another for 12.2 to 18.4 minutes, and its ss, 125 C corner was the only run left for the last 5.4 minutes before the faults check, which took 2.7 minutes.
 
 Projection of the whole plan
 ----------------------------
 
-A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the last clean-clone run, the run with the linearity bench above. A new line takes its bench-alone figure times 1.29, and the lines that land later are reserved at the plan's figures. The wall time counts about 2.6 serial minutes, install, build and ``make test``, and the signoff part at that run's 5.56 busy cores.
+A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the last clean-clone run, the run with the linearity bench above. A new line takes its bench-alone figure times 1.29, and the lines that land later are reserved at the plan's figures. The wall time counts the 2.6 serial minutes of that run, install, build and ``make test``, and the signoff part at its 5.43 busy cores.
 
 .. list-table::
    :header-rows: 1
@@ -862,16 +867,16 @@ A bench enters CI only when the run projected with it stays within 48 minutes on
      - 2.6
      - measured
    * - signoff run signoff/ctl_adc5.toml, with the linearity bench and the fault ct_short_msb
-     - 196.7
+     - 199.2
      - measured
    * - fault no_guard_ring with the own layout rules, and the primitives configuration
      - 12
      - reserved, the plan's 2 and 10
    * - code bench, 40 samples x 32 conversions at tt, 2.7 V
-     - 156
-     - 1,280 conversions at the 11.73 CPU-s that a linearity conversion took in CI at that point, times the trapezoidal cap's 0.78 and the merged extraction's 0.8
+     - 150
+     - 1,280 conversions at the 11.25 CPU-s that a linearity conversion took in CI at that point, times the trapezoidal cap's 0.78 and the merged extraction's 0.8
 
-Without the code bench the run would take 211 CPU-minutes and about 40 minutes on 8 cores, within the 48. With it, 367 CPU-minutes would take about 68 minutes at 5.56 busy cores and 55 minutes at 7, so the code bench does not enter on these figures. It waits for the leaner converter, whose conversion at 0.6 of today's cost would take the signoff part to about 150 CPU-minutes without the code bench and the code bench to about 94, about 245 in all and about 46 minutes at 5.56 busy cores, and for the microvolt bench's split, which takes away the serial tail of the signoff part. The plan reviews the charge amplifier and the variants with the measured cost of a conversion before their specifications are written.
+Without the code bench the run would take 214 CPU-minutes and about 42 minutes on 8 cores, within the 48. With it, 364 CPU-minutes would take about 69 minutes at 5.43 busy cores and 54 minutes at 7, so the code bench does not enter on these figures. It waits for the leaner converter, whose conversion at 0.6 of today's cost would take the signoff part with the reserved lines to about 149 CPU-minutes and the code bench to about 90, about 242 CPU-minutes in all and about 47 minutes at 5.43 busy cores, and for the microvolt bench's split, which takes away the serial tail of the signoff part. The table leaves nothing for the charge amplifier and the variants, whose specifications the plan writes only after a further review with the measured cost of a conversion (Architecture, section Budget).
 
 Power bench
 -----------

@@ -203,16 +203,16 @@ With the plates read as CLK falls through VDD/2, as the track bench first did, t
 Linearity
 ---------
 
-The linearity bench (benches/linearity.py) measures the rows dnl and inl on the flat extraction at the three corners and at 2.7 V and 3.6 V. It holds each of the 31 transitions in a bracket of 1/8 LSB either side of the transition of ctl/model.py and converts both ends. A conversion that contradicts its bracket slides it: the contradicted end becomes the other end, and a new end goes 1/8 LSB beyond it. The brackets close in the order 16, 15, 17, 14, 18 and onward. Each conversion runs to DONE and reads D[4:0], and all of them run in one ngspice process from the node set of one operating point at VIN = VDD/2, so an input converted twice is converted once.
+The linearity bench (benches/linearity.py) measures the rows dnl and inl on the flat extraction at the three corners and at 2.7 V and 3.6 V. It holds each of the 31 transitions in a bracket of 1/8 LSB either side of the transition of ctl/model.py and converts both ends. A conversion that contradicts its bracket slides it: the contradicted end becomes the other end, and a new end goes 1/8 LSB beyond it. The brackets close in the order 16, 15, 17, 14, 18 and onward. Each conversion runs to DONE and reads D[4:0], and all of them run in one ngspice process from the node set of one operating point at VIN = VDD/2. An input that two brackets share is converted once, since a second conversion from the same node set gives the same code.
 
-DNL of codes 1 to 30 is taken against the ideal LSB, VDD/32, and INL of each transition against the line through T1 and T31. Both are printed from the bracket ends in the unfavourable direction, so two closed brackets of 1/4 LSB on their ideal places bound a code's DNL by 0.25 LSB. A bound that does not clear its limit while the least bound that its brackets allow does not exceed it has the brackets that it rests on halved, T1 and T31 among them for INL, down to 1/64 LSB. A bound still undecided there is printed as it stands. A run stops early only when the least |DNL| that two closed brackets allow exceeds the limit. It then prints that DNL as the bound and no INL. The bench prints its conversions, slides and halvings, the offset and the gain error against the ideal transitions k/32 VDD as the ranges that the brackets allow, and the input and t_conv of its slowest conversion.
+DNL of codes 1 to 30 is taken against the ideal LSB, VDD/32, and INL of each transition against the line through T1 and T31. Both are printed from the bracket ends in the unfavourable direction, so two closed brackets of 1/4 LSB on their ideal places bound a code's DNL by 0.25 LSB. A bound clears its limit when it lies below it. A bound that does not clear its limit while the least bound that its brackets allow does not exceed it has the brackets that it rests on halved, T1 and T31 among them for INL, down to 1/64 LSB. A bound still undecided there is printed as it stands. A run stops early only when the least |DNL| that two closed brackets allow exceeds the limit. It then prints that DNL as the bound and no INL. The bench prints its conversions, slides and halvings, the offset and the gain error against the ideal transitions k/32 VDD as the ranges that the brackets allow, and the input and t_conv of its slowest conversion.
 
 The same conversions give the own rows done_before_clock, code_before_done, d0_setup, plates_before_strobe and codes_right. codes_right requires every conversion to return one of the two codes of the transition that it brackets. The bench runs its own search of the register's setup time at its corner and supply. The timing bench keeps t_conv (page ctl_timing, section Inputs of the timing bench).
 
 Results
 ~~~~~~~
 
-From the CI run (``bash .ci/run`` on a clean clone) at the commit "Add the linearity bench: 31 converter brackets on the model's transitions, slid where a conversion contradicts them and halved where a bound does not clear its limit, with the own rows of its conversions, the fault ct_short_msb, and the timing bench trimmed to t_conv's slowest inputs". ``signoff sim signoff/ctl_adc5.toml linearity -j 6`` on the same layout, before the commit, printed the same brackets and figures.
+The figures come from the CI run (``bash .ci/run`` on a clean clone) at the commit "Add the linearity bench: 31 converter brackets on the model's transitions, slid where a conversion contradicts them and halved where a bound does not clear its limit, with the own rows of its conversions, the fault ct_short_msb, and the timing bench trimmed to t_conv's slowest inputs". ``signoff sim signoff/ctl_adc5.toml linearity -j 6`` on the same layout, before the commit, printed the same brackets and figures.
 
 .. list-table::
    :header-rows: 1

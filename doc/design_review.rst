@@ -126,7 +126,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - After the linearity bench the plan's own lines give 227 CPU-minutes, 281 on the second machine, against its aim of 200.
      - medium
      - The 48-minute rule binds every landing, and the cost cut must bring the whole run under 200 CPU-minutes before the linearity bench lands.
-     - The CI budget page, sections Parts of this CI run and Projection of the whole plan. Two clean-clone runs before the linearity bench took 150.2 and 174.1 CPU-minutes and 35.9 and 35.6 minutes. After the cost cut and the timing bench's trim, the clean-clone run with the linearity bench and the fault ct_short_msb took about 199 CPU-minutes and about 38 minutes (section Linearity and the timing trim).
+     - The CI budget page, sections Parts of this CI run and Projection of the whole plan. Two clean-clone runs before the linearity bench took 150.2 and 174.1 CPU-minutes and 35.9 and 35.6 minutes. After the cost cut and the timing bench's trim, the clean-clone run with the linearity bench and the fault ct_short_msb took 201.7 CPU-minutes and 39.3 minutes (section Linearity and the timing trim).
    * - U4
      - A linearity run that may stop on any failing figure can stop on INL under ct_short_msb before code 15 has two closed brackets, and the fault entry is not caught.
      - medium
@@ -145,8 +145,8 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
    * - V2
      - The charge amplifier and the variants were not reserved, and the 6-bit variant's code bench alone would take about 300 CPU-minutes at today's cost.
      - medium
-     - The plan is reviewed again with measured costs before the specifications of steps 6 and 7 are written.
-     - The review before step 6, with the variants and the charge amplifier in signoff/pending (unbuilt:charge_amplifier:cell, unbuilt:ctl_adc6:variant, unbuilt:ctl_adc4:variant).
+     - The plan's fifth round requires that the plan be reviewed again with the measured cost of a conversion before the specifications of steps 6 and 7 are written.
+     - Not covered yet, since step 6 has not started. The charge amplifier and the variants stand in signoff/pending (unbuilt:charge_amplifier:cell, unbuilt:ctl_adc6:variant, unbuilt:ctl_adc4:variant), and the CI budget page, section Projection of the whole plan, leaves nothing for them at today's cost.
    * - V3
      - The linearity bench cannot keep to 5 CPU-minutes a run, and the bench forms passed results between benches, which signoff cannot do.
      - medium

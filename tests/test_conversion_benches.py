@@ -203,6 +203,13 @@ def test_one_wrong_code_clears_codes_right():
     assert values["codes_right"] == 0 and [w[0] for w in wrong] == ["b"]
 
 
+def test_a_wrong_code_refuses_t_conv():
+    _, _, wrong = timing.judge([result("a", 30.0, setup=1.0), result("b", 30.0, code=5, right=(3, 4))], 0.3, 0.5)
+    with pytest.raises(BenchError, match="1 conversions gave a code"):
+        timing.refuse_wrong(wrong)
+    timing.refuse_wrong([])
+
+
 def test_timing_without_any_d0_setup_or_any_run_is_refused():
     with pytest.raises(BenchError, match="setup of D0"):
         timing.judge([result("a", 30.0)], 0.3, 0.5)

@@ -7,7 +7,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import conversion  # noqa: E402
 import linearity  # noqa: E402
 from conversion import BenchError  # noqa: E402
 from linearity import Bracket, Search  # noqa: E402
@@ -89,6 +88,22 @@ def test_a_search_on_a_code_just_inside_the_limit_passes():
     search = searched({code: code + F("0.46") for code in range(11, 32)})
     found = figures(search)
     assert search.stopped is None and F("0.46") <= found["dnl_max_lsb"] < F(1, 2)
+
+
+def bowed(peak):
+    """Transitions bowed up by peak LSB at T16, falling off linearly to none at T7 and T25, so no code is far off."""
+    return {code: code + F(peak) * (1 - F(abs(code - 16), 9)) for code in range(8, 25)}
+
+
+def test_an_inl_just_past_the_limit_fails_without_stopping():
+    search = searched(bowed("0.55"))
+    found = figures(search)
+    assert search.stopped is None and found["inl_max_lsb"] > F(1, 2) and found["dnl_max_lsb"] < F(1, 2)
+
+
+def test_an_inl_just_inside_the_limit_passes():
+    search = searched(bowed("0.45"))
+    assert F("0.45") <= figures(search)["inl_max_lsb"] < F(1, 2)
 
 
 @pytest.mark.parametrize("widths, worst", [({5: F("1.3"), 20: F("0.6")}, 20), ({5: F("0.6"), 20: F("1.3")}, 5)])
@@ -201,13 +216,6 @@ def test_a_failed_conversion_ends_the_search():
 
     with pytest.raises(BenchError, match="no d0_final"):
         Search(convert, LIMITS).run()
-
-
-def test_a_garbled_conversion_output_is_refused():
-    with pytest.raises(BenchError, match="is not a number"):
-        conversion.read_values("end_ns = 40.0\nd0_final = nan(x)\n", "t16_1")
-    with pytest.raises(BenchError, match="printed no d1_final"):
-        conversion.read_values("end_ns = 40.0\nd0_final = 0\n", "t16_1")
 
 
 def test_a_bound_is_printed_rounded_away_from_its_limit():
