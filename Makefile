@@ -15,7 +15,7 @@ CONFIGURATIONS := signoff/ctl_adc5.toml
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice) $(SLICES:%=build/netlist/%.spice) $(LOGIC:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout signoff test test-python test-layout clean
+.PHONY: all netlist layout rules signoff test test-python test-layout clean
 
 all: signoff
 
@@ -51,8 +51,12 @@ build/extracted/ctl_timing.spice: build/gds/ctl_timing.gds build/netlist/ctl_tim
 	signoff extract signoff/ctl_adc5.toml ctl_timing
 	test -s $@
 
+# the check reads the layouts as built, so that a fault's build decides what it judges
+rules:
+	LAYOUTS="$(GDS)" klayout -zz -r ctl/own_rules.py
+
 signoff: build/extracted/ctl_timing.spice
-signoff: netlist layout
+signoff: netlist layout rules
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
 
 test: test-python test-layout

@@ -82,6 +82,61 @@ Drops
 
 A drop is a Metal5 wire from a point far above a channel, such as a trunk of a capacitor array or a track of another cell's channel, straight down to a track. ``channel.land`` draws the vias from a Metal3 track up to Metal5 on a narrow Metal4 pad, and ``Channel.clear`` tells whether a drop can land on a net's track at a given x, clear of every Metal4 wire from above. A drop's Metal4 pad is kept one track pitch from every wire from above.
 
+Own layout rules
+----------------
+
+Three rules are measured besides the kit's deck by ``molcap.rules``, which ctl/own_rules.py runs under ``klayout -zz -r`` on every layout that ``LAYOUTS`` names. ``make rules`` names every layout of the Makefile, and .ci/run runs it after the build and fails on any violation. The values come from the rule values of the kit's DRC deck through ``molcap.tech.deck_rule(NAME)``, because the technology file lacks TM2.bR, and a test keeps them equal to the plan's statement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - statement
+     - SG13G2 Layout Rules
+   * - LU.b
+     - every part of an N+ active area outside an N-well lies within 20 um of a substrate tie
+     - section 7.2, Latch-up Guidelines
+   * - M1.e, M1.f
+     - Metal1 wider than 0.3 um needs 0.22 um beside it over a run above 1 um, and 0.6 um where width and run pass 10 um
+     - section 5.16, Metal1
+   * - M2.e to M5.e, M2.f to M5.f
+     - Metal2 to Metal5 wider than 0.39 um need 0.24 um over a run above 1 um, and 0.6 um where width and run pass 10 um
+     - section 5.17, Metal(n=2-5)
+   * - TM2.bR
+     - TopMetal2 wider than 5 um needs 5 um over a run above 50 um
+     - section 5.25, TopMetal2
+   * - guard ring
+     - every matched pair and every comparator is enclosed by a closed ring of substrate or N-well ties
+     - the plan's own rule
+
+The values and section numbers were compared with the rule table of the kit's KLayout DRC documentation, which quotes the sections of SG13G2 Layout Rules, and they agree. The text of the rule document itself was not read, as the machine has no PDF reader.
+
+LU.b takes N+ active as Activ under neither pSD nor NWell, and a substrate tie as Activ under pSD and outside NWell that holds a contact. Each tie is grown by a polygon of 256 sides drawn round the 20 um disc, and every piece of N+ active left outside is a violation. The polygon holds the whole disc, so a flagged point lies past 20 um, and a point less than 2 nm past it can pass. The figure of a piece is the Euclidean distance from its farthest corner to the nearest tie.
+
+A spacing rule opens the metal by half its width, which leaves the parts wider than the width, and measures every edge of the metal that faces such a part within the space, where the two edges overlap by more than the run. A notch in one shape counts as a space. The figure is the space found. TopMetal1 has no rule in the plan's statement and is not measured.
+
+A closed ring is a merged shape of contacted substrate or N-well ties with a hole, and the hole's outline is the ring's opening. A gate is GatPoly over Activ. The project names the guarded cells by name. A cell whose name ends in ``_pair``, as the pair generator's cells do, needs all its gates inside one opening. ctl_comparator needs each of its gates inside some opening, since it draws its input pair, each half of its NMOS and its PMOS each in a ring of its own and no ring round the whole. The figure is the number of gates outside. Each layout must hold the number of guarded placements below, and a layout that holds another number fails, so that a renamed cell can't pass unchecked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - guarded placements
+   * - ctl_comparator, ctl_slice0 to ctl_slice4
+     - 2, a comparator and its input pair
+   * - ctl_timing
+     - 0
+   * - ctl_adc5
+     - 10
+
+Each violation prints a line with the cell, the rule, its place in the cell's um and the figure against the limit, and each layout ends with the worst violation of each family of rules and a verdict. A missing or unreadable layout, a layout with another number of top cells or of guarded placements, and a guarded cell without gates fail. The script exits 1 on any failure.
+
+The tests in tests/layout/test_rules.py draw small layouts for each limit: N+ active 19.9 um and 20.1 um from a tie, corners 14 um and 15 um across and up from one (19.80 um and 21.21 um, which a square reach would pass), gaps of 0.21 um and 0.23 um beside a 0.31 um Metal1 line over 1.1 um, the same gap over 0.9 um, Metal2 lines 10.1 um and 9.9 um wide over runs of 10.1 um and 9.9 um at 0.5 um, TopMetal2 at 4.9 um and 5.1 um over 50.1 um and 49.9 um, a ring with one gap, a pair split over two rings, and two violations of unequal size in both orders. The printed figures match the distances drawn to 1 nm.
+
+``make rules`` on the layouts built from the commit "Record the cost of the green clean-clone run with the linearity bench, test the timing bench's refusal of a wrong code and an INL just inside and just past its limit, and drop a test that repeated one of the conversion tests", whose generators this change leaves as they were, found every layout clean, with the guarded placements of the table above, in 8.4 s. No generator needed a change.
+
+The fault no_guard_ring, tests/faults/no_guard_ring.patch, makes the comparator generator draw no ring round the input pair and keeps the pair's place and its thick-oxide cover. On the comparator so built the check prints that 10 of the 46 comparator gates and all 10 of the pair's gates lie outside a ring. signoff runs it as a ``[[fault]]`` entry, which rebuilds the comparator's layout and runs ``make rules``, and a test in tests/layout/test_rules.py does the same on a copy.
+
 Examples
 --------
 

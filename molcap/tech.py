@@ -56,6 +56,21 @@ def layer_numbers():
     return found
 
 
+@lru_cache(maxsize=None)
+def deck_rules():
+    path = klayout_path() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    return json.loads(path.read_text())["drc_rules"]
+
+
+def deck_rule(name):
+    """A rule value in um from the rule values of the kit's DRC deck, which also hold the rules
+    that the technology file leaves out, TM2.bR among them."""
+    values = deck_rules()
+    if name not in values:
+        raise LayoutError(f"rule {name} is not in the kit's DRC rule values")
+    return float(values[name])
+
+
 def layer(layout, name, purpose="drawing"):
     """Index of a kit layer such as ('Metal1', 'pin') in the layout."""
     key = f"{name}.{purpose}"

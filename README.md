@@ -8,7 +8,7 @@ The converter decides one bit per row. Each row compares the input, sampled on a
 
 | part | contents | state |
 |---|---|---|
-| molcap | devices, route, guard_ring, transistor, diff_pair, channel, cap_array | built |
+| molcap | devices, route, guard_ring, transistor, diff_pair, channel, cap_array, and the own layout rules | built |
 | ctl/weights.py, ctl/model.py | unit counts of every row from the threshold equations, and the behavioural model | built |
 | ctl_comparator | StrongARM latch with isolation devices, PMOS precharge, metastability filter, ONE, ZERO and VALID outputs | built, laid out |
 | ctl_slice0 to ctl_slice4 | one row each: mirrored P and N arrays, top-plate reset, input switch, bottom-plate drivers, comparator and bit latch | built, laid out |
@@ -21,10 +21,11 @@ The documents in doc/ are molcap (the generators and their limits), ctl_comparat
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, xschem, ngspice, Magic and Netgen on the PATH, and the sign-off command `signoff`. `signoff` is a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-    make          # netlists from xschem, layouts from klayout -zz -r, then signoff run on every configuration
+    make          # netlists from xschem, layouts from klayout -zz -r, the own layout rules, then signoff run on every configuration
+    make rules    # the own layout rules on every built layout
     make test     # pytest on the scripts, and pytest under klayout -zz -r on the layout generators
 
-`make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. xschem/logic.py types out the gate cells, ctl_timing, the slices' symbols and ctl_adc5 as xschem files, which are committed beside it, and a test keeps them equal to its output. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone. `make build/extracted/ctl_timing.spice` runs `signoff extract` on ctl_timing, whose register the timing bench characterises when the converter is extracted flat.
+`make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. xschem/logic.py types out the gate cells, ctl_timing, the slices' symbols and ctl_adc5 as xschem files, which are committed beside it, and a test keeps them equal to its output. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone against the kit's deck, and `make rules` runs ctl/own_rules.py under `klayout -zz -r` on every layout for the project's own rules LU.b, wide-metal spacing and guard rings (page molcap, section Own layout rules). `make build/extracted/ctl_timing.spice` runs `signoff extract` on ctl_timing, whose register the timing bench characterises when the converter is extracted flat.
 
 The linearity bench, benches/linearity.py, holds each of the converter's 31 transitions in a bracket on the transition of ctl/model.py and prints DNL and INL from the bracket ends, with the own rows that its conversions give (page ctl_adc5, section Linearity). `signoff sim signoff/ctl_adc5.toml linearity --corner tt --at vdd=2.7` runs it at one point.
 
@@ -32,7 +33,7 @@ A change of a bench's deck, such as its step cap or its start, is taken only whe
 
 ## Continuous integration
 
-.ci/run installs what it uses (make, bc and time from Debian, pytest from PyPI for both Pythons), builds every netlist and layout from source and the extraction of ctl_timing, runs `signoff run signoff/ctl_adc5.toml` whole, prints signoff/pending and runs `make test`. It fails when signoff fails. Its time figures assume 8 cores, and the plan holds the whole run to 60 minutes there and to 200 CPU-minutes.
+.ci/run installs what it uses (make, bc and time from Debian, pytest from PyPI for both Pythons), builds every netlist and layout from source and the extraction of ctl_timing, runs `make rules`, runs `signoff run signoff/ctl_adc5.toml` whole, prints signoff/pending and runs `make test`. It fails on any violation of the own layout rules and when signoff fails. Its time figures assume 8 cores, and the plan holds the whole run to 60 minutes there and to 200 CPU-minutes.
 
 ## Open items
 
