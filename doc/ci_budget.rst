@@ -852,10 +852,86 @@ The whole run against the last one before the linearity bench, at the commit "Te
 
 Only the totals of the run before are given here. The signoff part kept 5.43 cores busy on average, against 5.34 before. The linearity bench's six runs ended 10.2 to 15.9 minutes into the signoff part. signoff starts the benches of the locked specification's rows first, so the microvolt bench's three corners started only then and ran their five rows one after another for 12.2 to 18.4 minutes, and its ss, 125 C corner was the only run left for the last 5.4 minutes before the faults check, which took 2.7 minutes.
 
+Own layout rules
+----------------
+
+The own layout rules entered CI with the commit "Add the own layout rules LU.b, wide-metal spacing and closed guard rings as a KLayout check run on every layout in CI, with the fault no_guard_ring on the comparator's input pair". ``bash .ci/run`` on a clean clone of it, with an empty HOME, exited 0 with SIGNOFF OPEN, the same two open rows and both faults caught. The run before it is the same run on a clean clone of the commit "Record the cost of the green clean-clone run with the linearity bench, test the timing bench's refusal of a wrong code and an INL just inside and just past its limit, and drop a test that repeated one of the conversion tests", which changed no bench. The benches' CPU times are the sums of their cost lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - before, wall
+     - before, CPU
+     - with the own rules, wall
+     - with the own rules, CPU
+   * - install
+     - 8.4 s
+     - 6.2 s
+     - 4.4 s
+     - 3.8 s
+   * - netlists, layouts and the extraction of ctl_timing
+     - 52.3 s
+     - 50.8 s
+     - 40.9 s
+     - 41.3 s
+   * - make rules
+     -
+     -
+     - 4.0 s
+     - 4.0 s
+   * - signoff run signoff/ctl_adc5.toml, whole
+     - 1,976.7 s
+     - 10,903.0 s
+     - 1,827.3 s
+     - 10,043.5 s
+   * - of which the linearity bench
+     -
+     - 4,272.5 s
+     -
+     - 3,769.3 s
+   * - of which the timing bench
+     -
+     - 677.1 s
+     -
+     - 526.7 s
+   * - of which the microvolt bench
+     -
+     - 2,237.0 s
+     -
+     - 2,098.2 s
+   * - of which the power bench
+     -
+     - 1,430.7 s
+     -
+     - 1,360.3 s
+   * - of which the track bench
+     -
+     - 269.9 s
+     -
+     - 232.4 s
+   * - of which the rest, with the faults
+     -
+     - 2,015.8 s
+     -
+     - 2,056.6 s
+   * - make test
+     - 52.1 s
+     - 50.0 s
+     - 74.9 s
+     - 72.8 s
+   * - whole run
+     - 34 min 50 s
+     - 183.5 CPU-minutes
+     - 32 min 32 s
+     - 169.4 CPU-minutes
+
+The check itself takes 4 s, and the fault no_guard_ring less than a minute of the faults check, which took 148.5 s with both faults against 100 s with ct_short_msb alone. The benches did the same work in both runs and took 10 % less CPU time in the second, so the machine's load moved them more than the change did. The three green runs with the linearity bench took 201.7, 183.5 and 169.4 CPU-minutes, a spread of 1.19. The signoff part kept 5.50 cores busy on average, against 5.52 before.
+
 Projection of the whole plan
 ----------------------------
 
-A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the last clean-clone run, the run with the linearity bench above. A new line takes its bench-alone figure times 1.29, and the lines that land later are reserved at the plan's figures. The wall time counts the 2.6 serial minutes of that run, install, build and ``make test``, and the signoff part at its 5.43 busy cores.
+A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the last clean-clone run, the run with the own rules above. A new line takes its bench-alone figure times 1.29, and the lines that land later are reserved at the plan's figures. The wall time counts the 2.1 serial minutes of that run, install, build, ``make rules`` and ``make test``, and the signoff part at its 5.50 busy cores.
 
 .. list-table::
    :header-rows: 1
@@ -863,20 +939,20 @@ A bench enters CI only when the run projected with it stays within 48 minutes on
    * - part of CI
      - CPU-minutes
      - basis
-   * - install, netlists, layouts, extraction of ctl_timing, make test
-     - 2.6
+   * - install, netlists, layouts, extraction of ctl_timing, make rules, make test
+     - 2.0
      - measured
-   * - signoff run signoff/ctl_adc5.toml, with the linearity bench and the fault ct_short_msb
-     - 199.2
+   * - signoff run signoff/ctl_adc5.toml, with the linearity bench and the faults ct_short_msb and no_guard_ring
+     - 167.4
      - measured
-   * - fault no_guard_ring with the own layout rules, and the primitives configuration
-     - 12
-     - reserved, the plan's 2 and 10
+   * - the primitives configuration
+     - 10
+     - reserved, the plan's figure
    * - code bench, 40 samples x 32 conversions at tt, 2.7 V
-     - 150
-     - 1,280 conversions at the 11.25 CPU-s that a linearity conversion took in CI at that point, times the trapezoidal cap's 0.78 and the merged extraction's 0.8
+     - 138
+     - 1,280 conversions at the 10.36 CPU-s that a linearity conversion took in CI at that point, times the trapezoidal cap's 0.78 and the merged extraction's 0.8
 
-Without the code bench the run would take 214 CPU-minutes and about 42 minutes on 8 cores, within the 48. With it, 364 CPU-minutes would take about 69 minutes at 5.43 busy cores and 54 minutes at 7, so the code bench does not enter on these figures. It waits for the leaner converter, whose conversion at 0.6 of today's cost would take the signoff part with the reserved lines to about 149 CPU-minutes and the code bench to about 90, about 242 CPU-minutes in all and about 47 minutes at 5.43 busy cores, and for the microvolt bench's split, which takes away the serial tail of the signoff part. The table leaves nothing for the charge amplifier and the variants, whose specifications the plan writes only after a further review with the measured cost of a conversion (Architecture, section Budget).
+Without the code bench the run would take 179 CPU-minutes and about 34 minutes on 8 cores, within the 48. With it, 317 CPU-minutes would take about 59 minutes at 5.50 busy cores and 47 minutes at 7, so the code bench does not enter on these figures. It waits for the leaner converter, whose conversion at 0.6 of today's cost would take the signoff part with the reserved line to about 124 CPU-minutes and the code bench to about 83, about 209 CPU-minutes in all and about 40 minutes at 5.50 busy cores, and for the microvolt bench's split, which takes away the serial tail of the signoff part. On the figures of the slowest of the three green runs with the linearity bench, 201.7 CPU-minutes, the code bench would take the run to about 69 minutes. The table leaves nothing for the charge amplifier and the variants, whose specifications the plan writes only after a further review with the measured cost of a conversion (Architecture, section Budget).
 
 Power bench
 -----------

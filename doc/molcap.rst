@@ -133,9 +133,9 @@ Each violation prints a line with the cell, the rule, its place in the cell's um
 
 The tests in tests/layout/test_rules.py draw small layouts for each limit: N+ active 19.9 um and 20.1 um from a tie, corners 14 um and 15 um across and up from one (19.80 um and 21.21 um, which a square reach would pass), gaps of 0.21 um and 0.23 um beside a 0.31 um Metal1 line over 1.1 um, the same gap over 0.9 um, Metal2 lines 10.1 um and 9.9 um wide over runs of 10.1 um and 9.9 um at 0.5 um, TopMetal2 at 4.9 um and 5.1 um over 50.1 um and 49.9 um, a ring with one gap, a pair split over two rings, and two violations of unequal size in both orders. The printed figures match the distances drawn to 1 nm.
 
-``make rules`` on the layouts built from the commit "Record the cost of the green clean-clone run with the linearity bench, test the timing bench's refusal of a wrong code and an INL just inside and just past its limit, and drop a test that repeated one of the conversion tests", whose generators this change leaves as they were, found every layout clean, with the guarded placements of the table above, in 8.4 s. No generator needed a change.
+In the clean-clone run of the commit "Add the own layout rules LU.b, wide-metal spacing and closed guard rings as a KLayout check run on every layout in CI, with the fault no_guard_ring on the comparator's input pair", ``make rules`` found every layout clean, with the guarded placements of the table above, in 4.0 s. The same check on the layouts of the commit before it, which draws them alike, found them clean too, so no generator needed a change.
 
-The fault no_guard_ring, tests/faults/no_guard_ring.patch, makes the comparator generator draw no ring round the input pair and keeps the pair's place and its thick-oxide cover. On the comparator so built the check prints that 10 of the 46 comparator gates and all 10 of the pair's gates lie outside a ring. signoff runs it as a ``[[fault]]`` entry, which rebuilds the comparator's layout and runs ``make rules``, and a test in tests/layout/test_rules.py does the same on a copy.
+The fault no_guard_ring, tests/faults/no_guard_ring.patch, makes the comparator generator draw no ring round the input pair and keeps the pair's place and its thick-oxide cover. On the comparator so built the check prints that 10 of the 46 comparator gates and all 10 of the pair's gates lie outside a ring. signoff runs it as a ``[[fault]]`` entry, which rebuilds the comparator's layout and runs ``make rules``, and in that run it caught the fault, as ``make rules`` exited 2 with the message. A test in tests/layout/test_rules.py does the same on a copy.
 
 Examples
 --------
