@@ -111,7 +111,7 @@ Three rules are measured besides the kit's deck by ``molcap.rules``, which ctl/o
 
 The values and section numbers were compared with the rule table of the kit's KLayout DRC documentation, which quotes the sections of SG13G2 Layout Rules, and they agree. The text of the rule document itself was not read, as the machine has no PDF reader.
 
-LU.b takes N+ active as Activ under neither pSD nor NWell, and a substrate tie as Activ under pSD and outside NWell that holds a contact. Each tie is grown by a polygon of 256 sides drawn round the 20 um disc, and every piece of N+ active left outside is a violation. The polygon holds the whole disc, so a flagged point lies past 20 um, and a point less than 2 nm past it can pass. The figure of a piece is the Euclidean distance from its farthest corner to the nearest tie.
+LU.b takes N+ active as Activ under neither pSD nor NWell, and a substrate tie as Activ under pSD and outside NWell that holds a contact. Each tie is grown by a polygon of 256 sides drawn round the 20 um disc, and every piece of N+ active left outside is a violation. The polygon holds the whole disc, so a flagged point lies past 20 um, and a point less than 4 nm past it can pass. The figure of a piece is the Euclidean distance from its farthest corner to the nearest tie.
 
 A spacing rule opens the metal by half its width, which leaves the parts wider than the width, and measures every edge of the metal that faces such a part within the space, where the two edges overlap by more than the run. A notch in one shape counts as a space. The figure is the space found. TopMetal1 has no rule in the plan's statement and is not measured.
 
@@ -131,7 +131,7 @@ A closed ring is a merged shape of contacted substrate or N-well ties with a hol
 
 Each violation prints a line with the cell, the rule, its place in the cell's um and the figure against the limit, and each layout ends with the worst violation of each family of rules and a verdict. A missing or unreadable layout, a layout with another number of top cells or of guarded placements, and a guarded cell without gates fail. The script exits 1 on any failure.
 
-The tests in tests/layout/test_rules.py draw small layouts for each limit: N+ active 19.9 um and 20.1 um from a tie, corners 14 um and 15 um across and up from one (19.80 um and 21.21 um, which a square reach would pass), gaps of 0.21 um and 0.23 um beside a 0.31 um Metal1 line over 1.1 um, the same gap over 0.9 um, Metal2 lines 10.1 um and 9.9 um wide over runs of 10.1 um and 9.9 um at 0.5 um, TopMetal2 at 4.9 um and 5.1 um over 50.1 um and 49.9 um, a ring with one gap, a pair split over two rings, and two violations of unequal size in both orders. The printed figures match the distances drawn to 1 nm.
+The tests in tests/layout/test_rules.py draw small layouts for each limit: N+ active 19.9 um and 20.1 um from a tie, N+ active 19 um and 50 um inside a ring of 100 um, corners 14 um and 15 um across and up from one (19.80 um and 21.21 um, which a square reach would pass), gaps of 0.21 um and 0.23 um beside a 0.31 um Metal1 line over 1.1 um, the same gap over 0.9 um, Metal2 lines 10.1 um and 9.9 um wide over runs of 10.1 um and 9.9 um at 0.5 um, TopMetal2 at 4.9 um and 5.1 um over 50.1 um and 49.9 um, a ring with one gap, a pair split over two rings, and two violations of unequal size in both orders. The printed figures match the distances drawn to 1 nm.
 
 In the clean-clone run of the commit "Add the own layout rules LU.b, wide-metal spacing and closed guard rings as a KLayout check run on every layout in CI, with the fault no_guard_ring on the comparator's input pair", ``make rules`` found every layout clean, with the guarded placements of the table above, in 4.0 s. The same check on the layouts of the commit before it, which draws them alike, found them clean too, so no generator needed a change.
 

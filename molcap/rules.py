@@ -96,8 +96,9 @@ def well_ties(cell):
 
 
 def disc(radius):
-    """A polygon about the origin that holds the whole disc of the radius."""
-    outer = radius / math.cos(math.pi / CIRCLE_POINTS)
+    """A polygon about the origin that holds the whole disc of the radius, in database units."""
+    # one unit more than the circumscribed polygon keeps the disc inside once the corners are rounded
+    outer = radius / math.cos(math.pi / CIRCLE_POINTS) + 1
     points = [db.Point(round(outer * math.cos(2 * math.pi * i / CIRCLE_POINTS)),
                        round(outer * math.sin(2 * math.pi * i / CIRCLE_POINTS)))
               for i in range(CIRCLE_POINTS)]

@@ -60,6 +60,25 @@ def test_latch_up_measures_the_diagonal(cell, step, flagged):
         assert found[0].figure == pytest.approx(math.hypot(step, step), abs=1e-3)
 
 
+def test_latch_up_inside_a_large_ring(cell):
+    guard_ring(cell, (0.0, 0.0, 100.0, 100.0), "ptap")
+    box(cell, "Activ", 19.0, 50.0, 20.0, 51.0)
+    box(cell, "Activ", 50.0, 50.0, 51.0, 51.0)
+    found = rules.latch_up(cell)
+    assert len(found) == 1
+    assert found[0].figure == pytest.approx(50.0, abs=1e-3)
+
+
+def test_disc_holds_the_whole_circle():
+    radius = 20000
+    polygon = rules.disc(radius)
+    for index in range(3600):
+        angle = 2 * math.pi * index / 3600
+        point = db.Point(round(radius * math.cos(angle)), round(radius * math.sin(angle)))
+        assert polygon.inside(point)
+    assert max(math.hypot(point.x, point.y) for point in polygon.each_point_hull()) < radius + 4
+
+
 def test_latch_up_ignores_n_plus_in_a_well_and_p_plus(cell):
     tie(cell, 0.0, 0.0)
     box(cell, "Activ", 30.0, 0.0, 31.0, 1.0)
