@@ -159,33 +159,47 @@ def changed_codes(point, codes):
                      for place in changed]
 
 
-def compare_timing(point, before_path, after_path):
-    """The summary line and the failures of one point of the timing bench."""
+def compare_timing(point, before_path, after_path, moved=False):
+    """The summary line and the failures of one point of the timing bench.
+
+    With moved, the change is a circuit change meant to move the times and the plates figure, which
+    signoff's rows then hold to their limits. Only the codes of the conversions that both runs made
+    are compared, and a conversion that one run alone made, such as the centre that the register's
+    start word picks, is named and left out.
+    """
     before, before_figures = read_timing(before_path)
     after, after_figures = read_timing(after_path)
-    same_names(before, after, "conversions", before_path, after_path)
+    if moved:
+        shared = sorted(set(before) & set(after))
+        alone = sorted(set(before) ^ set(after))
+        if not shared:
+            raise BenchError(f"{before_path} and {after_path} share no conversion")
+    else:
+        same_names(before, after, "conversions", before_path, after_path)
+        shared, alone = sorted(before), []
     same_names(before_figures, after_figures, "figures", before_path, after_path)
 
-    times = {f"{label} {item}": (before[label][item], after[label][item]) for label in before for item in TIMES}
+    times = {f"{label} {item}": (before[label][item], after[label][item]) for label in shared for item in TIMES}
     times.update({name: (before_figures[name], after_figures[name]) for name in before_figures if name.endswith("_ns")})
     changes = {place: relative(*pair) for place, pair in times.items()}
-    fails = [f"FAIL: {point} {place}: {times[place][0]:g} ns before, {times[place][1]:g} ns after, "
-             f"{changes[place] * 100:+.2f} %, past {TIME_SHARE * 100:g} %"
-             for place in sorted(changes) if abs(changes[place]) > TIME_SHARE]
+    fails = [] if moved else [f"FAIL: {point} {place}: {times[place][0]:g} ns before, {times[place][1]:g} ns after, "
+                              f"{changes[place] * 100:+.2f} %, past {TIME_SHARE * 100:g} %"
+                              for place in sorted(changes) if abs(changes[place]) > TIME_SHARE]
 
-    codes = {f"{label} code": (before[label]["code"], after[label]["code"]) for label in before}
+    codes = {f"{label} code": (before[label]["code"], after[label]["code"]) for label in shared}
     codes["codes_right"] = (before_figures["codes_right"], after_figures["codes_right"])
     changed, code_fails = changed_codes(point, codes)
     fails += code_fails
 
     plates = after_figures["plates_error_lsb"] - before_figures["plates_error_lsb"]
-    if abs(plates) >= PLATES_LSB:
+    if abs(plates) >= PLATES_LSB and not moved:
         fails.append(f"FAIL: {point} plates_error_lsb: {before_figures['plates_error_lsb']:g} before, "
                      f"{after_figures['plates_error_lsb']:g} after, {plates:+.6f} LSB, not under {PLATES_LSB:g} LSB")
 
     place = largest(changes)
     summary = (f"{point}: largest time change {changes[place] * 100:.2f} % ({place}), plates {plates:.6f} LSB, "
-               + (f"codes changed ({', '.join(changed)})" if changed else "codes equal"))
+               + (f"codes changed ({', '.join(changed)})" if changed else "codes equal")
+               + (f", not compared ({', '.join(alone)})" if alone else ""))
     return summary, fails
 
 
@@ -287,7 +301,7 @@ def points(folder, log):
     return found
 
 
-def compare(bench, before_run, after_run):
+def compare(bench, before_run, after_run, moved=False):
     """The summary lines and the failures of every point of two runs of a bench."""
     before_folder, after_folder = Path(before_run, "spec", bench), Path(after_run, "spec", bench)
     log = LOGS.get(bench, "command.log")
@@ -299,7 +313,7 @@ def compare(bench, before_run, after_run):
     summaries, fails = [], []
     for point in before:
         logs = before_folder / point / log, after_folder / point / log
-        summary, found = COMPARE[bench](point, *logs)
+        summary, found = COMPARE[bench](point, *logs, moved=True) if moved else COMPARE[bench](point, *logs)
         summaries.append(summary)
         fails += found
     return summaries, fails
@@ -311,10 +325,14 @@ def main(arguments):
     parser.add_argument("before", help="the folder of a signoff sim before the change, "
                                           "such as build/signoff/ctl_adc5.sim.timing")
     parser.add_argument("after", help="the folder of a signoff sim after the change")
+    parser.add_argument("--moved", action="store_true",
+                        help="timing only: a circuit change meant to move the times, which signoff's rows hold to their limits")
     options = parser.parse_args(arguments)
+    if options.moved and options.bench != "timing":
+        parser.error("--moved applies to the timing bench only")
 
     try:
-        summaries, fails = compare(options.bench, options.before, options.after)
+        summaries, fails = compare(options.bench, options.before, options.after, options.moved)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

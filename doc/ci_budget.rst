@@ -952,7 +952,7 @@ A bench enters CI only when the run projected with it stays within 48 minutes on
      - 138
      - 1,280 conversions at the 10.36 CPU-s that a linearity conversion took in CI at that point, times the trapezoidal cap's 0.78 and the merged extraction's 0.8
 
-Without the code bench the run would take 179 CPU-minutes and about 34 minutes on 8 cores, within the 48. With it, 317 CPU-minutes would take about 59 minutes at 5.50 busy cores and 47 minutes at 7, so the code bench does not enter on these figures. It waits for the leaner converter, whose conversion at 0.6 of today's cost would take the signoff part with the reserved line to about 124 CPU-minutes and the code bench to about 83, about 209 CPU-minutes in all and about 40 minutes at 5.50 busy cores, and for the microvolt bench's split, which takes away the serial tail of the signoff part. On the figures of the slowest of the three green runs with the linearity bench, 201.7 CPU-minutes, the code bench would take the run to about 69 minutes. The table leaves nothing for the charge amplifier and the variants, whose specifications the plan writes only after a further review with the measured cost of a conversion (Architecture, section Budget).
+Without the code bench the run would take 179 CPU-minutes and about 34 minutes on 8 cores, within the 48. With it, 317 CPU-minutes would take about 59 minutes at 5.50 busy cores and 47 minutes at 7, so the code bench does not enter on these figures. The plan counted on the leaner converter, whose conversion at 0.6 of today's cost would have taken the signoff part with the reserved line to about 124 CPU-minutes and the code bench to about 83, about 209 CPU-minutes in all and about 40 minutes at 5.50 busy cores. The leaner drawings cut a conversion to 0.87 to 0.95 of its cost, and the plan's comparison admitted none of them (page ctl_adc5, section Leaner converter), so the code bench waits for the merged extraction and for the microvolt bench's split, which takes away the serial tail of the signoff part. On the figures of the slowest of the three green runs with the linearity bench, 201.7 CPU-minutes, the code bench would take the run to about 69 minutes. The table leaves nothing for the charge amplifier and the variants, whose specifications the plan writes only after a further review with the measured cost of a conversion (Architecture, section Budget).
 
 Power bench
 -----------

@@ -352,26 +352,40 @@ The power bench (page Hand calculations, section Supply current) integrates the 
    * - point
      - idd, first layout
      - idd, leaner layout
+     - drawing A, not taken
+     - drawing E, not taken
    * - ss, 125 C, 2.7 V
      - 157.1 uA
      - 146.9 uA
+     - 133.5 uA
+     - 145.7 uA
    * - ss, 125 C, 3.6 V
      - 226.5 uA
      - 212.2 uA
+     - 190.9 uA
+     - 211.0 uA
    * - tt, 27 C, 2.7 V
      - 156.3 uA
      - 146.2 uA
+     - 132.8 uA
+     - 144.9 uA
    * - tt, 27 C, 3.6 V
      - 226.6 uA
      - 212.0 uA
+     - 190.4 uA
+     - 210.3 uA
    * - ff, -40 C, 2.7 V
      - 158.6 uA
      - 148.2 uA
+     - 134.3 uA
+     - 146.9 uA
    * - ff, -40 C, 3.6 V
      - 230.4 uA
      - 215.7 uA
+     - 193.1 uA
+     - 213.7 uA
 
-The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 15.7 uA, and it stays in signoff/pending with these figures. The plan's design target of 180 uA is missed at 3.6 V by up to 35.7 uA and met at 2.7 V. The same run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows (section Linearity).
+The last two columns are two drawings of a leaner converter from ``signoff run signoff/ctl_adc5.toml`` on each, which the plan's comparison did not admit (section Leaner converter). The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 15.7 uA, and it stays in signoff/pending with these figures. The plan's design target of 180 uA is missed at 3.6 V by up to 35.7 uA and met at 2.7 V. The same run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows (section Linearity).
 
 Charge by block
 ~~~~~~~~~~~~~~~
@@ -538,6 +552,160 @@ In the slices' channels the nets that fall at the sampling edge, BA, BT, SAMPLE,
 The buffered drivers moved 1.87 pC a cycle into the arrays on the schematic while the ZERO rails and HOLD lost their loads, and the schematic's total stayed at 24.18 pC against 24.19 pC, so the drivers' short-circuit charge is not where the schematic's charge goes. On the extracted cells the arrays' block rose by 5.69 pC a cycle, 3.82 pC of it wiring (``python3 benches/charge.py`` on that layout, at ff, -40 C, 3.6 V). The wider pitch and the wider channel took 10.4 % and 10.9 % more area for 1.2 % and 0.8 % less current. Two changes were not drawn: isolation devices MI1 and MI2 of a quarter of the gate area would take about 0.9 pC a cycle off the STROBE nets, but the offset sigma with mismatch on those devices alone was 13.3 mV when they were small (page Hand calculations, section Sizing), and narrower bit drivers would let the comparator's kick move the plates again, which the slice's offset fix made them four times as wide to stop.
 
 The row idd therefore stays in signoff/pending with its best figure. The design target of 180 uA, 36 pC a cycle, is 7.1 pC below the charge of the present layout at ff, -40 C, 3.6 V, and the row's 200 uA is 3.1 pC below it. Only nearly all of the bus's charge and the arrays' wiring together, 8.33 pC, would reach the target, so the charge has to come from the schematic's 24.19 pC and the other cells' wiring, 10.60 pC, as well. On the schematic the comparators' STROBE gates take about 3.3 pC, and the drivers, latches and phases the rest.
+
+Leaner converter
+~~~~~~~~~~~~~~~~
+
+The plan's second attempt at the row idd cuts the schematic's charge, and with it the cost of every conversion (Architecture, sections Power and Cheaper conversions). Five drawings were made on the commit "Keep the whole 20 um disc inside the latch-up reach's polygon after its corners are rounded, and test N+ active deep inside a large ring", each in a worktree of its own that is not kept. A change is taken only when the plan's comparison admits it, ``python3 benches/compare_benches.py`` on the timing, microvolt and track benches before and after, with the times that the change is meant to move held to their limits by signoff's rows (``--moved`` on the timing bench). None of the five was admitted, so none is taken, and the converter stays as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - change
+   * - A
+     - The bit drivers' PMOS is 8 um in two fingers in place of 16 um in four. Each rail of the bit latch is an OAI gate and an inverter of NMOS 2 um and PMOS 4 um, which HOLD low clears, so that CLEAR, its two inverters in ctl_timing and its tracks in the slices and the bus go. The register drops its output inverters, and the slave's forward inverter of 2 um and 4 um drives Q.
+   * - B
+     - the bit latch, the removal of CLEAR and the register of A, with the bit drivers as drawn
+   * - C
+     - the bit drivers' PMOS of A alone
+   * - D
+     - the PMOS of the CT drivers alone halved, in a driver cell of their own, with the bit latch of A sized so that its SET inputs carry the gate area of the drawn latch, the removal of CLEAR and the register of A
+   * - E
+     - ctl_timing alone: the register of A, CLEAR driven by a 4x inverter in place of the 8x one, and the four ripple delays of ctl_delay, 2 um long, in place of 2.5 um
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - schematic charge at ff, -40 C, 3.6 V
+     - idd at ff, -40 C, 3.6 V after extraction
+     - largest move of a microvolt trip point
+     - timing bench's codes
+   * - as drawn
+     - 24.19 pC
+     - 215.7 uA
+     -
+     -
+   * - A
+     - 20.07 pC
+     - 193.1 uA
+     - -3.14/64 LSB, row 4 at ff, -40 C
+     - five of six points change the code 1/64 LSB beside the transition into 16
+   * - B
+     - not run
+     - 206.3 uA
+     - -1.65/64 LSB, row 4 at tt, 27 C
+     - not run
+   * - C
+     - 21.79 pC
+     - not run
+     - -3.96/64 LSB, row 4 at tt, 27 C
+     - not run
+   * - D
+     - 21.78 pC
+     - not laid out
+     - -1.53/64 LSB, row 4 at tt, 27 C, on the schematic
+     - not run
+   * - E
+     - 23.96 pC
+     - 213.7 uA
+     - -1.56/64 LSB, row 0 at ff, -40 C
+     - tt, 27 C, 3.6 V changes the code 1/64 LSB above the transition into 16
+
+A and E ran ``signoff run signoff/ctl_adc5.toml`` whole and were compared with the clean-clone CI run of the commit above. In both runs every row of the specification but missing_codes, whose bench is not built, and every row of the project's own was met, except idd at 3.6 V in E, with DNL and INL bounds of 0.25 LSB at all six points, and both faults were caught. A's plates figure rose from 0.0059 LSB to 0.0088 LSB and E's to 0.0080 LSB, against 1/64 LSB, and E's t_conv fell from 58.60 ns to 53.47 ns at ss, 125 C, 2.7 V. The track bench admitted both, with the largest move 0.00035 LSB. The microvolt bench moved row 4 of A by -3.14/64, -3.08/64 and -2.41/64 LSB at ff, -40 C, tt, 27 C and ss, 125 C, and rows 1 and 0 by +1.18/64 to +1.35/64 LSB, and moved rows 4 and 0 of E by +1.05/64 and -1.56/64 LSB at ff, -40 C. B and C ran ``signoff sim signoff/ctl_adc5.toml metastable --corner tt`` on their extraction and, as D did, with ``--schematic``, against the same bench on the commit's schematic, and B ran the power bench at ff, -40 C, 3.6 V. The schematic charges of C and D come from a flat copy of the schematic with a supply for each instance, under the power bench's deck, a study script that is not kept.
+
+On the schematic the bit latch of B moved row 4 by -1.92/64 LSB, and the drivers' PMOS of C moved rows 3 to 0 by +1.76/64 to +3.56/64 LSB, so the latch and the drivers each move the trip points before any wiring does. A copy of the commit with the register's change alone left every trip point within 0.01/64 LSB on the schematic. The slice's offset bench on the schematic without mismatch (``signoff sim signoff/ctl_adc5.toml offset --schematic --samples 0``) put the transition into code 15 at +0.090 LSB as drawn and at +0.113 LSB with A, at tt, 27 C, 3.3 V. Halving the drivers' NMOS as well gave +0.168 LSB, and halving MH too gave +0.199 LSB, which is why every drawing keeps the NMOS. As drawn, row 4's trip point lies +1.68/64 LSB above the model's transition at tt, 27 C, 3.3 V, so the timing bench's input 1/64 LSB above that transition changes its code for a move of less than 1/64 LSB.
+
+Charge by block of the leaner drawings
+""""""""""""""""""""""""""""""""""""""
+
+``python3 benches/charge.py SIMULATION ff_cold_vdd_3.6`` on the whole run of each drawing, with the cells extracted from the same tree, gives in pC a cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - as drawn: schematic, cells, whole
+     - A: schematic, cells, whole
+     - E: schematic, cells, whole
+   * - arrays
+     - 6.35, 10.59, 11.44
+     - 4.75, 9.23, 9.81
+     - 6.39, 10.62, 11.49
+   * - comparators and bit latches
+     - 6.01, 11.98, 13.12
+     - 4.90, 11.02, 12.22
+     - 6.07, 12.03, 13.25
+   * - ctl_timing
+     - 11.82, 16.45, 18.56
+     - 10.42, 14.89, 16.56
+     - 11.50, 15.94, 17.96
+   * - bus
+     - 4.09
+     - 3.44
+     - 4.11
+   * - total
+     - 24.19, 39.03, 43.13
+     - 20.07, 35.16, 38.60
+     - 23.96, 38.60, 42.71
+
+The blocks close on the total within 0.04 % in every run. The hand counts below use the gate and drain capacitances of the page Hand calculations, section Supply current, at 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block and drawing
+     - count
+     - measured on the schematic
+   * - ctl_timing, A
+     - -1.48 pC: CLEAR's 311 fF of latch gates and 4.6 fF of drains, the 62.7 fF gate of its 8x inverter and the 31.4 fF gate of its 4x inverter on HOLD_B, each once a cycle; on HOLD the latches' 105 fF of new gates and the 103 fF that the drivers' PMOS loses cancel
+     - -1.40 pC
+   * - comparators and bit latches, A
+     - -0.89 pC: the latch's swinging gate node and rail, 48.7 fF before and 24.9 fF after in each slice, once a cycle, -0.43 pC; the ZERO rails' 20.6 fF less PMOS gate on each of the ten Cj drivers in half of the cycles, -0.37 pC; the SET inputs' 4.8 fF less gate in each slice, -0.09 pC
+     - -1.11 pC
+   * - arrays, A
+     - -1.39 pC: half of the drivers' short-circuit charge of 2.77 pC (section Hand counts), since the crossing current scales with the PMOS
+     - -1.60 pC
+   * - ctl_timing, E
+     - -0.21 pC: the 4x inverter's 31.3 fF less gate on CLEAR_N and 2.3 fF less drain on CLEAR, -0.12 pC; the ripple delays' second stages, 3.7 fF less gate each, -0.05 pC; the register's slave nodes, about 8.5 fF less for each swing of some 1.25 swings a cycle, -0.04 pC
+     - -0.32 pC
+
+A factor of 2 or a wrong sign in any line would stand out. E also takes 3.7 fF of gate off each VALID input of the ripple delays, -0.05 pC in the comparators' block by count, where the run shows +0.06 pC, and the arrays' block rose by 0.04 pC. The count explains neither rise, and both are under a fifth of E's cut in ctl_timing.
+
+Transistors and cost of a conversion
+""""""""""""""""""""""""""""""""""""
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - transistors, schematic
+     - transistors, extraction
+     - CPU of a conversion at ff, -40 C, 3.6 V
+     - at tt, 27 C, 2.7 V
+   * - as drawn
+     - 476
+     - 682
+     - 1
+     - 1
+   * - A
+     - 462
+     - 612
+     - 0.91
+     - 0.87
+   * - E
+     - 466
+     - 670
+     - 0.95
+     - 0.88
+
+The schematic counts are charge.py's transistors in blocks, and the extraction's count every sg13_hv device of signoff's netlist, dummies included, which also holds 850 unit capacitors in each drawing and 2,962, 2,772 and 2,936 wiring capacitors. The costs are shares of the CPU seconds of one conversion as drawn, medians of the four inputs of ``python3 benches/conversion_cost.py SIMULATION POINT --repeat 3 --against BEFORE`` with each drawing's timing run against a timing run of the commit, both at that point and alternating in one process. A conversion as drawn took 8.41 and 10.58 CPU-s in A's run and 8.59 and 11.23 CPU-s in E's. Neither comes near the plan's 0.6: A takes 10 % of the transistors out and E 5 ns of the slowest conversion, and each buys about a tenth of the cost.
+
+What stays open
+"""""""""""""""
+
+Drawing A meets the row idd at every corner and supply, with 193.1 uA at the worst point, and every other row of the specification, but it misses the design target of 180 uA by 13.1 uA, and the plan's comparison does not admit it, nor any of the others. Each drawing moved its largest microvolt trip point by 1.5/64 LSB to 4/64 LSB, the latch and the drivers already on the schematic, and even E, which leaves the slices as drawn, moved two. The row idd therefore stays in signoff/pending with the figure of the converter as drawn, and the leaner converter waits for the plan to say how a circuit change's move of the trip points is judged.
 
 P and N balance
 ---------------

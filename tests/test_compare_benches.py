@@ -127,6 +127,47 @@ def test_the_largest_trip_move_is_named_in_either_order(tmp_path, capsys, moves,
     assert out[0] == f"tt: largest trip move {largest}, codes equal"
 
 
+def judge_moved(tmp_path, capsys, before, after, bench="timing"):
+    write(tmp_path / "before", bench, before)
+    write(tmp_path / "after", bench, after)
+    status = compare_benches.main([bench, str(tmp_path / "before"), str(tmp_path / "after"), "--moved"])
+    return status, capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("changes", [{"done_1": "44.000"}, {"done_0": "36.000"}, {"plates": "0.015"}])
+def test_a_change_meant_to_move_the_times_leaves_times_and_plates_to_the_rows(tmp_path, capsys, changes):
+    status, out = judge_moved(tmp_path, capsys, timing_log(), timing_log(**changes))
+    assert status == 0 and out[-1] == "admitted"
+
+
+@pytest.mark.parametrize("after", [timing_log(code_1="2"), timing_log().replace("codes_right = 1", "codes_right = 0")])
+def test_a_change_meant_to_move_the_times_keeps_every_code(tmp_path, capsys, after):
+    status, out = judge_moved(tmp_path, capsys, timing_log(), after)
+    assert status == 1 and out[-1] == "not admitted"
+    assert "codes changed" in out[0]
+
+
+@pytest.mark.parametrize("before, after, alone", [
+    (timing_log(), timing_log().replace("centre_1", "centre_7"), "centre_1, centre_7"),
+    (timing_log().replace("centre_1", "centre_7"), timing_log(), "centre_1, centre_7")])
+def test_a_conversion_of_one_run_alone_is_named_and_left_out(tmp_path, capsys, before, after, alone):
+    status, out = judge_moved(tmp_path, capsys, before, after)
+    assert status == 0
+    assert out[0].endswith(f"codes equal, not compared ({alone})")
+
+
+def test_runs_that_share_no_conversion_are_an_error(tmp_path, capsys):
+    after = timing_log().replace("centre_0", "centre_8").replace("centre_1", "centre_9")
+    status, out = judge_moved(tmp_path, capsys, timing_log(), after)
+    assert status == 2 and out == []
+
+
+def test_a_moved_comparison_of_another_bench_is_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        judge_moved(tmp_path, capsys, metastable_log(), metastable_log(), bench="metastable")
+    assert stop.value.code == 2
+
+
 def test_a_point_missing_after_is_an_error(tmp_path, capsys):
     write(tmp_path / "before", "timing", timing_log(), "ss_hot_vdd_3.6")
     status, _, error = judge(tmp_path, capsys, "timing", timing_log(), timing_log())
