@@ -72,7 +72,22 @@ def decision_ns(conversion, row):
     return (values[f"valid{row}_rise"] - values[f"strobe{row}_rise"]) * 1e9
 
 
-def main():
+def rows_of(arguments):
+    """The rows that a bench run bisects, from its command's arguments, each once."""
+    if not arguments:
+        raise BenchError(f"name the rows to bisect, of {', '.join(map(str, TRANSITIONS))}")
+    found = []
+    for word in arguments:
+        if not word.isdigit() or int(word) not in TRANSITIONS:
+            raise BenchError(f"{word!r} is no row of {', '.join(map(str, TRANSITIONS))}")
+        if int(word) in found:
+            raise BenchError(f"row {word} named twice")
+        found.append(int(word))
+    return found
+
+
+def main(arguments):
+    rows = rows_of(arguments)
     folder, header, netlist = environment()
     vdd = read_supply(os.environ.get("SIGNOFF_VDD"))
 
@@ -93,9 +108,10 @@ def main():
         return within(session, lambda: search(row, code, vdd, convert))
 
     # each row's bisection keeps its own ngspice process
-    searches = in_parallel(lambda item: bisect(*item), list(TRANSITIONS.items()))
+    chosen = [(row, TRANSITIONS[row]) for row in rows]
+    searches = in_parallel(lambda item: bisect(*item), chosen)
     all_right, widest, widenings = 1, 0.0, 0
-    for (row, code), ((lower, upper, widened, runs, wrong), _) in zip(TRANSITIONS.items(), searches):
+    for (row, code), ((lower, upper, widened, runs, wrong), _) in zip(chosen, searches):
         widenings += widened
         widest = max(widest, upper - lower)
         model = float(transition(vdd, code).voltage)
@@ -118,6 +134,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except BenchError as error:
         sys.exit(f"error: {error}")

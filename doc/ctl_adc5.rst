@@ -390,7 +390,7 @@ The last two columns are two drawings of a leaner converter from ``signoff run s
 Charge by block
 ~~~~~~~~~~~~~~~
 
-``python3 benches/charge.py SIMULATION POINT`` runs the power bench's deck on a flat netlist in which the transistors of each block draw through a 0 V source of their own: the arrays (the top-plate resets, the sampling switches and the bottom-plate drivers), the comparators with their bit latches, and ctl_timing. It takes each extracted transistor's block from the schematic transistor with the same gate, channel ends and body, and refuses a transistor that matches none or transistors of two blocks. Dummies, whose gate, drain and source share one net, carry no channel current and stay in no block. The script runs three netlists: the schematic, the extracted cells joined by ideal wires, and the whole extraction. The bus is the whole extraction less the cells. The blocks must add up to the total drawn from VDD within 5 %, and what they leave is the charge through the capacitance of the supply's own wiring.
+``python3 studies/charge.py SIMULATION POINT`` runs the power bench's deck on a flat netlist in which the transistors of each block draw through a 0 V source of their own: the arrays (the top-plate resets, the sampling switches and the bottom-plate drivers), the comparators with their bit latches, and ctl_timing. It takes each extracted transistor's block from the schematic transistor with the same gate, channel ends and body, and refuses a transistor that matches none or transistors of two blocks. Dummies, whose gate, drain and source share one net, carry no channel current and stay in no block. The script runs three netlists: the schematic, the extracted cells joined by ideal wires, and the whole extraction. The bus is the whole extraction less the cells. The blocks must add up to the total drawn from VDD within 5 %, and what they leave is the charge through the capacitance of the supply's own wiring.
 
 At ff, -40 C, 3.6 V the blocks drew, in pC a cycle:
 

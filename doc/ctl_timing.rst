@@ -145,9 +145,9 @@ The converter's schematic ctl_adc5 holds the five slices and ctl_timing. Four co
    * - track (benches/track.py)
      - the 32 code centres, at ss, 125 C, 2.7 V only
      - track_settling
-   * - metastable (benches/metastable.py)
-     - a bisection on one transition of each row, into codes 16, 24, 20, 18 and 17
-     - metastable_codes
+   * - metastable4 to metastable0 (benches/metastable.py ROW)
+     - a bisection on the transition of its row, into codes 16, 24, 20, 18 and 17 for rows 4 to 0
+     - metastable_codes4 to metastable_codes0
 
 t_conv runs from CLK falling through VDD/2 to the last bit of D[4:0] settling within 10 % of its rail. The register holds a state from the operating point, which may already equal some bits of the new code, so the code counts as settled no earlier than the register's strobe plus its clock-to-output time. The timing and linearity benches each find the register's setup time and clock-to-output time at the rated load by a bisection on the arrival of D4 (benches/register.sp) at their own corner and supply, on the ctl_timing of the converter's schematic, or on signoff's extraction of ctl_timing alone once the converter is extracted flat (page ctl_adc5, section Timing after extraction). d0_setup is the time by which D0 settles within 10 % of VDD before the strobe, less that setup time. plates_before_strobe is the largest distance of the plates of bit k + 1 in row k from their rail as STROBEk passes 10 % of VDD, in LSB at P. codes_right requires every conversion of the linearity bench to return one of the two codes of the transition that it brackets. The timing bench refuses a conversion whose code the model does not allow, so t_conv is never taken from a wrong code.
 
@@ -269,7 +269,7 @@ The track bench gives each code centre a convert phase of 10 ns, in which HOLD t
 Metastable inputs
 -----------------
 
-The bench metastable bisects VIN on one transition of each row, into codes 16, 24, 20, 18 and 17, from a bracket of 1/8 LSB either side of the model's transition, widened by 1/4 LSB at a time when the converter's own offset lies outside it, down to a bracket of 4 uV. Every conversion runs to DONE, and the row metastable_codes fails if any of them gives a code other than the transition's two. The last conversions at both ends of each bracket lie within a few microvolts of that row's own trip point, where its comparator decides most slowly. At each corner's own supply (``signoff sim signoff/ctl_adc5.toml metastable -j 2`` at the commit "Judge the C4 plates by their level as STROBE3 rises, because later switching kicks them across the band after they first settle"):
+The microvolt bench bisects VIN on one transition of each row, into codes 16, 24, 20, 18 and 17, from a bracket of 1/8 LSB either side of the model's transition, widened by 1/4 LSB at a time when the converter's own offset lies outside it, down to a bracket of 4 uV. Every conversion runs to DONE, and the row's metastable_codes fails if any of them gives a code other than the transition's two. Each row is a bench of its own, metastable4 to metastable0, which runs ``python3 benches/metastable.py`` with the row as its argument, so that signoff runs the fifteen bisections of the three corners side by side. The runs named below ran the five rows of a corner as one bench. The last conversions at both ends of each bracket lie within a few microvolts of that row's own trip point, where its comparator decides most slowly. At each corner's own supply (``signoff sim signoff/ctl_adc5.toml metastable -j 2`` at the commit "Judge the C4 plates by their level as STROBE3 rises, because later switching kicks them across the band after they first settle"):
 
 .. list-table::
    :header-rows: 1

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "studies"))
 
 import compare_benches  # noqa: E402
 from conversion import BenchError  # noqa: E402
@@ -125,6 +126,33 @@ def test_the_largest_trip_move_is_named_in_either_order(tmp_path, capsys, moves,
     status, out, _ = judge(tmp_path, capsys, "metastable", metastable_log(), metastable_log(moves))
     assert status == 0
     assert out[0] == f"tt: largest trip move {largest}, codes equal"
+
+
+def row_log(row, move=0.0):
+    lines = [line for line in metastable_log({row: move}).splitlines() if not line.startswith("row ")
+             or line.startswith(f"row {row}:")]
+    return "\n".join(lines) + "\n"
+
+
+def judge_row(tmp_path, capsys, row, before, after):
+    bench = f"metastable{row}"
+    write(tmp_path / "before", bench, before, point="tt")
+    write(tmp_path / "after", bench, after, point="tt")
+    status = compare_benches.main([bench, str(tmp_path / "before"), str(tmp_path / "after")])
+    return status, capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("move, status", [(0.00161, 0), (-0.00162, 1)])
+def test_the_bench_of_one_row_compares_that_row(tmp_path, capsys, move, status):
+    found, out = judge_row(tmp_path, capsys, 3, row_log(3), row_log(3, move))
+    assert found == status
+    assert "(row 3)" in out[0]
+
+
+@pytest.mark.parametrize("after", [metastable_log(), row_log(2)])
+def test_the_bench_of_one_row_refuses_a_log_of_other_rows(tmp_path, capsys, after):
+    status, out = judge_row(tmp_path, capsys, 3, row_log(3), after)
+    assert status == 2 and out == []
 
 
 def judge_moved(tmp_path, capsys, before, after, bench="timing"):

@@ -307,6 +307,18 @@ def test_a_code_off_by_more_than_one_is_listed():
     assert len(wrong) == 1 and wrong[0][1] == 8
 
 
+def test_a_bench_run_bisects_the_rows_that_its_command_names():
+    assert metastable.rows_of(["4"]) == [4]
+    assert metastable.rows_of(["0", "3"]) == [0, 3]
+
+
+@pytest.mark.parametrize("arguments, message", [([], "name the rows"), (["5"], "no row"), (["x"], "no row"),
+                                                (["-1"], "no row"), (["2", "2"], "named twice")])
+def test_a_missing_unknown_or_repeated_row_is_refused(arguments, message):
+    with pytest.raises(BenchError, match=message):
+        metastable.rows_of(arguments)
+
+
 def tracked(errors_lsb, start=0.0):
     values = {"track_end": 111e-9, "plates_start": start}
     volts = 1.0

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).parents[1] / "studies"))
 
 from solver_cost import CostError, check_log, main, solver_deck  # noqa: E402
 

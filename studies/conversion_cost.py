@@ -6,6 +6,8 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
+# the study scripts import the sign-off benches' own modules
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from conversion import BenchError, Conversion, run, run_all, start_point  # noqa: E402

@@ -1,9 +1,12 @@
 import argparse
+import functools
 import math
 import re
 import sys
 from pathlib import Path
 
+# the study scripts import the sign-off benches' own modules
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from conversion_cost import BenchError, read_supply  # noqa: E402
@@ -113,8 +116,9 @@ def read_timing(path):
     return conversions, figures
 
 
-def read_metastable(path):
-    """({row: (code, trip point in volts)}, {figure: value}) from the text the microvolt bench printed at one corner."""
+def read_metastable(path, expected=ROWS):
+    """({row: (code, trip point in volts)}, {figure: value}) from the text the microvolt bench printed at one corner,
+    which must hold the rows expected and no other."""
     rows, figures = {}, {}
     for form, fields, where in matches(path, "metastable"):
         if form == "figure":
@@ -123,11 +127,13 @@ def read_metastable(path):
         row = int(fields[0])
         if row not in ROWS:
             raise BenchError(f"{where}: the converter has no row {row}")
+        if row not in expected:
+            raise BenchError(f"{where}: row {row} in a run of rows {', '.join(map(str, expected))}")
         if row in rows:
             raise BenchError(f"{where}: row {row} a second time")
         rows[row] = code(fields[1], where), (value(fields[2], where) + value(fields[3], where)) / 2
 
-    missing = [str(row) for row in reversed(ROWS) if row not in rows]
+    missing = [str(row) for row in reversed(ROWS) if row in expected and row not in rows]
     if missing:
         raise BenchError(f"{path}: no line for row {', '.join(missing)}")
     if "codes_right" not in figures:
@@ -209,22 +215,22 @@ def supply(header):
     return read_supply(header)
 
 
-def compare_metastable(point, before_path, after_path):
-    """The summary line and the failures of one corner of the microvolt bench."""
+def compare_metastable(point, before_path, after_path, rows=ROWS):
+    """The summary line and the failures of one corner of the microvolt bench, or of its bench for one row."""
     before_header, after_header = before_path.with_name("header.spice"), after_path.with_name("header.spice")
     vdd = supply(before_header)
     if supply(after_header) != vdd:
         raise BenchError(f"{before_header} sets vdd {vdd:g} but {after_header} sets {supply(after_header):g}")
-    before, before_figures = read_metastable(before_path)
-    after, after_figures = read_metastable(after_path)
+    before, before_figures = read_metastable(before_path, rows)
+    after, after_figures = read_metastable(after_path, rows)
     same_names(before_figures, after_figures, "figures", before_path, after_path)
 
     step = vdd / 32 * TRIP_LSB
-    moves = {row: after[row][1] - before[row][1] for row in reversed(ROWS)}
+    moves = {row: after[row][1] - before[row][1] for row in reversed(ROWS) if row in rows}
     fails = [f"FAIL: {point} row {row}: trip point {before[row][1]:.9f} V before, {after[row][1]:.9f} V after, "
              f"{moves[row] / step:+.4f}/64 LSB, not under 1/64 LSB" for row in moves if abs(moves[row]) >= step]
 
-    codes = {f"row {row} code": (before[row][0], after[row][0]) for row in reversed(ROWS)}
+    codes = {f"row {row} code": (before[row][0], after[row][0]) for row in reversed(ROWS) if row in rows}
     codes["codes_right"] = (before_figures["codes_right"], after_figures["codes_right"])
     changed, code_fails = changed_codes(point, codes)
     fails += code_fails
@@ -285,6 +291,8 @@ def compare_offset(point, before_path, after_path):
 
 COMPARE = {"timing": compare_timing, "metastable": compare_metastable, "track": compare_track,
            "offset": compare_offset}
+# the microvolt bench as signoff runs it, one bench for each row
+COMPARE |= {f"metastable{row}": functools.partial(compare_metastable, rows=(row,)) for row in ROWS}
 LOGS = {"offset": "run.log"}
 
 

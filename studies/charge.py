@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+# the study scripts import the sign-off benches' own modules
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import power  # noqa: E402
