@@ -928,10 +928,88 @@ The own layout rules entered CI with the commit "Add the own layout rules LU.b, 
 
 The check itself takes 4 s, and the fault no_guard_ring less than a minute of the faults check, which took 148.5 s with both faults against 100 s with ct_short_msb alone. The benches did the same work in both runs and took 10 % less CPU time in the second, so the machine's load moved them more than the change did. The three green runs with the linearity bench took 201.7, 183.5 and 169.4 CPU-minutes, a spread of 1.19. The signoff part kept 5.50 cores busy on average, against 5.52 before.
 
+Microvolt bench by row
+----------------------
+
+The microvolt bench ran the five bisections of a corner one after another in one bench run, so its three corners were the last runs of signoff. It now runs as five benches, metastable4 to metastable0, each bisecting the transition of its own row at the three corners, and signoff runs the fifteen side by side. ``signoff sim signoff/ctl_adc5.toml metastableK -j 3`` for each row at the commit "Run the microvolt bench as one bench for each row, so that signoff runs its fifteen bisections side by side, and move the scripts that only study cost or charge into studies/" printed every row's line at every corner as the bench run as one printed it in the first run below, character for character: the same bracket, conversions and slowest decision.
+
+Both runs are ``bash .ci/run`` on a clean clone with an empty HOME, which exited 0 with SIGNOFF OPEN, the same two open rows and both faults caught. The first is at the commit "Compare a circuit change meant to move the times by the codes of the conversions that both runs made, and record the five leaner drawings of the converter, their charge, cost and trip-point moves, none of which the plan's comparison admits", whose benches are those of the run with the own rules above, and the second at the commit of the split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - before the split, wall
+     - before the split, CPU
+     - split, wall
+     - split, CPU
+   * - install
+     - 5.3 s
+     - 4.6 s
+     - 3.1 s
+     - 3.0 s
+   * - netlists, layouts and the extraction of ctl_timing
+     - 54.2 s
+     - 54.2 s
+     - 45.9 s
+     - 46.5 s
+   * - make rules
+     - 5.9 s
+     - 5.9 s
+     - 4.7 s
+     - 4.7 s
+   * - signoff run signoff/ctl_adc5.toml, whole
+     - 2,377.3 s
+     - 12,316.3 s
+     - 1,281.4 s
+     - 8,770.3 s
+   * - of which the linearity bench
+     -
+     - 4,851.1 s
+     -
+     - 3,193.2 s
+   * - of which the timing bench
+     -
+     - 698.7 s
+     -
+     - 483.3 s
+   * - of which the microvolt bench
+     -
+     - 2,442.3 s
+     -
+     - 1,993.2 s
+   * - of which the power bench
+     -
+     - 1,859.7 s
+     -
+     - 1,231.8 s
+   * - of which the track bench
+     -
+     - 332.3 s
+     -
+     - 158.1 s
+   * - of which the rest, with the faults
+     -
+     - 2,132.2 s
+     -
+     - 1,710.7 s
+   * - make test
+     - 77.0 s
+     - 73.9 s
+     - 59.5 s
+     - 57.6 s
+   * - whole run
+     - 42 min 0 s
+     - 207.6 CPU-minutes
+     - 23 min 15 s
+     - 148.0 CPU-minutes
+
+The signoff part kept 5.18 cores busy before the split and 6.84 after it. The machine ran slower during the first run: a linearity conversion at tt, 27 C, 2.7 V took 13.50 CPU-s there against 8.53 CPU-s in the run with the own rules at the commit "Keep the whole 20 um disc inside the latch-up reach's polygon after its corners are rounded, and test N+ active deep inside a large ring", which did the same simulation work, and 8.86 CPU-s in the second run, so the two runs differ by the machine's load as much as by the split. The first run's 42 minutes for the work that took 27 minutes in the earlier run are a spread of 1.56 on one machine, past the 1.24 on which the plan's 48 minutes rest.
+
 Projection of the whole plan
 ----------------------------
 
-A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the last clean-clone run, the run with the own rules above. A new line takes its bench-alone figure times 1.29, and the lines that land later are reserved at the plan's figures. The wall time counts the 2.1 serial minutes of that run, install, build, ``make rules`` and ``make test``, and the signoff part at its 5.50 busy cores.
+A bench enters CI only when the run projected with it stays within 48 minutes on 8 cores (Architecture, section Build and CI). Lines already in CI take their CPU time from the last clean-clone run, the run with the split above. A new line takes its bench-alone figure times 1.29, and the lines that land later are reserved at the plan's figures. The wall time counts the 1.9 serial minutes of that run, install, build, ``make rules`` and ``make test``, and the signoff part at its 6.84 busy cores.
 
 .. list-table::
    :header-rows: 1
@@ -940,19 +1018,19 @@ A bench enters CI only when the run projected with it stays within 48 minutes on
      - CPU-minutes
      - basis
    * - install, netlists, layouts, extraction of ctl_timing, make rules, make test
-     - 2.0
+     - 1.9
      - measured
-   * - signoff run signoff/ctl_adc5.toml, with the linearity bench and the faults ct_short_msb and no_guard_ring
-     - 167.4
+   * - signoff run signoff/ctl_adc5.toml, with the linearity bench, the microvolt bench by row and the faults ct_short_msb and no_guard_ring
+     - 146.2
      - measured
    * - the primitives configuration
      - 10
      - reserved, the plan's figure
    * - code bench, 40 samples x 32 conversions at tt, 2.7 V
-     - 138
-     - 1,280 conversions at the 10.36 CPU-s that a linearity conversion took in CI at that point, times the trapezoidal cap's 0.78 and the merged extraction's 0.8
+     - 118.0
+     - 1,280 conversions at the 8.86 CPU-s that a linearity conversion took in that run at that point, times the trapezoidal cap's 0.78 and the merged extraction's 0.8
 
-Without the code bench the run would take 179 CPU-minutes and about 34 minutes on 8 cores, within the 48. With it, 317 CPU-minutes would take about 59 minutes at 5.50 busy cores and 47 minutes at 7, so the code bench does not enter on these figures. The plan counted on the leaner converter, whose conversion at 0.6 of today's cost would have taken the signoff part with the reserved line to about 124 CPU-minutes and the code bench to about 83, about 209 CPU-minutes in all and about 40 minutes at 5.50 busy cores. The leaner drawings cut a conversion to 0.87 to 0.95 of its cost, and the plan's comparison admitted none of them (page ctl_adc5, section Leaner converter), so the code bench waits for the merged extraction and for the microvolt bench's split, which takes away the serial tail of the signoff part. On the figures of the slowest of the three green runs with the linearity bench, 201.7 CPU-minutes, the code bench would take the run to about 69 minutes. The table leaves nothing for the charge amplifier and the variants, whose specifications the plan writes only after a further review with the measured cost of a conversion (Architecture, section Budget).
+Without the code bench the run would take 158 CPU-minutes and about 25 minutes on 8 cores. With it, 276 CPU-minutes would take about 42 minutes at 6.84 busy cores, and about 46 minutes without the merged extraction's 0.8, which is not built yet. Both lie within the 48 minutes on this run's figures, but the run before the split took 1.40 times the CPU of the signoff part for the same work, and at that machine's pace either would pass 55 minutes. The plan counted on the leaner converter, whose conversion at 0.6 of the cost would have taken the code bench to about 83 CPU-minutes. The leaner drawings cut a conversion to 0.87 to 0.95 of its cost, and the plan's comparison admitted none of them (page ctl_adc5, section Leaner converter). The code bench therefore waits for the merged extraction, and the projection is made again from the clean-clone run that holds it. The table leaves nothing for the charge amplifier and the variants, whose specifications the plan writes only after a further review with the measured cost of a conversion (Architecture, section Budget).
 
 Power bench
 -----------

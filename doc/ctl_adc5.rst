@@ -205,7 +205,7 @@ Linearity
 
 The linearity bench (benches/linearity.py) measures the rows dnl and inl on the flat extraction at the three corners and at 2.7 V and 3.6 V. It holds each of the 31 transitions in a bracket of 1/8 LSB either side of the transition of ctl/model.py and converts both ends. A conversion that contradicts its bracket slides it: the contradicted end becomes the other end, and a new end goes 1/8 LSB beyond it. The brackets close in the order 16, 15, 17, 14, 18 and onward. Each conversion runs to DONE and reads D[4:0], and all of them run in one ngspice process from the node set of one operating point at VIN = VDD/2. An input that two brackets share is converted once, since a second conversion from the same node set gives the same code.
 
-DNL of codes 1 to 30 is taken against the ideal LSB, VDD/32, and INL of each transition against the line through T1 and T31. Both are printed from the bracket ends in the unfavourable direction, so two closed brackets of 1/4 LSB on their ideal places bound a code's DNL by 0.25 LSB. A bound clears its limit when it lies below it. A bound that does not clear its limit while the least bound that its brackets allow does not exceed it has the brackets that it rests on halved, T1 and T31 among them for INL, down to 1/64 LSB. A bound still undecided there is printed as it stands. A run stops early only when the least |DNL| that two closed brackets allow exceeds the limit. It then prints that DNL as the bound and no INL. The bench prints its conversions, slides and halvings, the offset and the gain error against the ideal transitions k/32 VDD as the ranges that the brackets allow, and the input and t_conv of its slowest conversion.
+DNL of codes 1 to 30 is taken against the ideal LSB, VDD/32, and INL of each transition against the line through T1 and T31. Both are printed from the bracket ends in the unfavourable direction, so two closed brackets of 1/4 LSB on their ideal places bound a code's DNL by 0.25 LSB. A bound clears its limit when it lies below it. A bound that does not clear its limit while the least bound that its brackets allow does not exceed it has the brackets that it rests on halved, T1 and T31 among them for INL, down to 1/64 LSB. A bound still undecided there is printed as it stands. A run stops early only when the least \|DNL\| that two closed brackets allow exceeds the limit. It then prints that DNL as the bound and no INL. The bench prints its conversions, slides and halvings, the offset and the gain error against the ideal transitions k/32 VDD as the ranges that the brackets allow, and the input and t_conv of its slowest conversion.
 
 The same conversions give the own rows done_before_clock, code_before_done, d0_setup, plates_before_strobe and codes_right. codes_right requires every conversion to return one of the two codes of the transition that it brackets. The bench runs its own search of the register's setup time at its corner and supply. The timing bench keeps t_conv (page ctl_timing, section Inputs of the timing bench).
 
@@ -339,7 +339,7 @@ The model's transitions are the whole numbers. The trip points are the middles o
 The fault ct_short_msb
 ~~~~~~~~~~~~~~~~~~~~~~
 
-tests/faults/ct_short_msb.patch takes one CT unit from the MSB row in ctl/weights.py, and the balance moves CD to 17. The fault's build remakes the rows, netlists and layouts from the patched weights, and signoff extracts the patched converter and runs the row dnl at every corner and supply. The patched model puts T15 and T16 both at 15 LSB, so both brackets are 14.875 to 15.125 LSB. Their two conversions gave codes 14 and 16 at every point, so code 15 lies in no conversion's result, and the least |DNL(15)| that the brackets allow is 0.75 LSB. Each run stops there and prints dnl_max_lsb = 0.75 against the limit of 0.5 LSB, so spec:dnl fails as the plan requires.
+tests/faults/ct_short_msb.patch takes one CT unit from the MSB row in ctl/weights.py, and the balance moves CD to 17. The fault's build remakes the rows, netlists and layouts from the patched weights, and signoff extracts the patched converter and runs the row dnl at every corner and supply. The patched model puts T15 and T16 both at 15 LSB, so both brackets are 14.875 to 15.125 LSB. Their two conversions gave codes 14 and 16 at every point, so code 15 lies in no conversion's result, and the least \|DNL(15)\| that the brackets allow is 0.75 LSB. Each run stops there and prints dnl_max_lsb = 0.75 against the limit of 0.5 LSB, so spec:dnl fails as the plan requires.
 
 Supply current
 --------------

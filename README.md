@@ -29,7 +29,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, xsch
 
 The linearity bench, benches/linearity.py, holds each of the converter's 31 transitions in a bracket on the transition of ctl/model.py and prints DNL and INL from the bracket ends, with the own rows that its conversions give (page ctl_adc5, section Linearity). `signoff sim signoff/ctl_adc5.toml linearity --corner tt --at vdd=2.7` runs it at one point.
 
-benches/ holds what signoff runs. studies/ holds the scripts that only study the benches' cost, their changes and the supply charge, and their tests run in `make test` with the rest. They stood in benches/ until the commit that moved them, so the pages name them there for older runs.
+benches/ holds what signoff runs. studies/ holds the scripts that only study the benches' cost, their changes and the supply charge, and their tests run in `make test` with the rest. They stood in benches/ before the commit "Run the microvolt bench as one bench for each row, so that signoff runs its fifteen bisections side by side, and move the scripts that only study cost or charge into studies/", so the pages name them there for the runs before it.
 
 A change of a bench's deck, such as its step cap or its start, is taken only when `python3 studies/compare_benches.py BENCH BEFORE AFTER` admits it, from the printed text of the bench's `signoff sim` runs before and after the change. A circuit change that is meant to move the converter's times is compared with `--moved` on the timing bench, which compares the codes of the conversions that both runs made and leaves the times and the plates figure to signoff's rows. `studies/conversion_cost.py` times the forms of one conversion side by side, and `studies/conversion_parts.py` splits one conversion's CPU time into its parts (CI budget, section Cost of a conversion). `python3 studies/charge.py SIMULATION POINT` shares the supply charge of the power bench's 16 cycles out among the arrays, the comparators with their bit latches, and ctl_timing, on the schematic, on the extracted cells joined by ideal wires and on the whole extraction, and gives the bus as the difference of the last two (page ctl_adc5, section Supply current).
 
