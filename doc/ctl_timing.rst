@@ -128,7 +128,7 @@ ctl/timing.py flattens the 41 gate instances into their 196 devices and lays the
 Verification
 ------------
 
-The converter's schematic ctl_adc5 holds the five slices and ctl_timing. Four command benches run it (benches/conversion.py). A conversion starts from the operating point with CLK high and VIN applied through 1 kOhm, so the track phase has settled at t = 0. CLK falls at 1 ns, at 5 MHz and 50 % duty, and rises again at 101.05 ns. D4 to D0 and DONE each carry the rated load, and the run stops once DONE has risen. The time step is capped at 0.1 ns. Each bench finds the operating point once at each corner and supply, with VIN at VDD/2, and every conversion starts Newton from its node voltages, so the bit latches and the register start in the same states at every input and no conversion needs gmin stepping (page CI budget, section Cost of a conversion). Each bench runs its conversions at a point in one one-thread ngspice process.
+The converter's schematic ctl_adc5 holds the five slices and ctl_timing. The command benches of the table below run it (benches/conversion.py). A conversion starts from the operating point with CLK high and VIN applied through 1 kOhm, so the track phase has settled at t = 0. CLK falls at 1 ns, at 5 MHz and 50 % duty, and rises again at 101.05 ns. D4 to D0 and DONE each carry the rated load, and the run stops once DONE has risen. The time step is capped at 0.1 ns. Each bench finds the operating point once at each corner and supply, with VIN at VDD/2, and every conversion starts Newton from its node voltages, so the bit latches and the register start in the same states at every input and no conversion needs gmin stepping (page CI budget, section Cost of a conversion). Each bench runs its conversions at a point in one one-thread ngspice process.
 
 .. list-table::
    :header-rows: 1
