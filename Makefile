@@ -51,6 +51,14 @@ build/extracted/ctl_timing.spice: build/gds/ctl_timing.gds build/netlist/ctl_tim
 	signoff extract signoff/ctl_adc5.toml ctl_timing
 	test -s $@
 
+# the converter's extraction with its parallel fingers merged, which its benches do not use (page CI budget, section Merged fingers)
+build/extracted/ctl_adc5.spice: build/gds/ctl_adc5.gds $(NETLISTS) signoff/ctl_adc5.toml
+	signoff extract signoff/ctl_adc5.toml ctl_adc5
+	test -s $@
+
+build/merged/ctl_adc5.spice: build/extracted/ctl_adc5.spice ctl/fingers.py ctl/netlist.py
+	python3 -m ctl.fingers ctl_adc5 $< $@
+
 # the check reads the layouts as built, so that a fault's build decides what it judges
 rules:
 	LAYOUTS="$(GDS)" klayout -zz -r ctl/own_rules.py

@@ -1006,6 +1006,138 @@ Both runs are ``bash .ci/run`` on a clean clone with an empty HOME, which exited
 
 The signoff part kept 5.18 cores busy before the split and 6.84 after it. The machine ran slower during the first run: a linearity conversion at tt, 27 C, 2.7 V took 13.50 CPU-s there against 8.53 CPU-s in the run with the own rules at the commit "Keep the whole 20 um disc inside the latch-up reach's polygon after its corners are rounded, and test N+ active deep inside a large ring", which did the same simulation work, and 8.86 CPU-s in the second run, so the two runs differ by the machine's load as much as by the split. The first run's 42 minutes for the work that took 27 minutes in the earlier run are a spread of 1.56 on one machine, past the 1.24 on which the plan's 48 minutes rest.
 
+Merged fingers
+--------------
+
+The converter's benches could run on an extraction in which the parallel fingers of each device are one device (Architecture, section Build and CI, Cheaper conversions). ``python3 -m ctl.fingers ctl_adc5 EXTRACTED MERGED``, which ``make build/merged/ctl_adc5.spice`` runs on signoff's extraction, writes that netlist. The plan's comparison refused it, so the benches stay on Magic's extraction.
+
+Merge
+~~~~~
+
+Fingers are parallel when they have the same kind, gate, body, width and length and the same pair of channel nets, in either order. Each such set becomes m copies of one finger, with the junctions that the fingers hold on each channel net summed net by net and divided by m. Every capacitor and cap_cmim line is kept as it is. The 682 MOS fingers of the converter become 482 devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - written as
+   * - w, l
+     - the width and length of one finger
+   * - m
+     - the number of fingers
+   * - ad, pd
+     - the mean junction area and perimeter on the first finger's drain net
+   * - as, ps
+     - the mean junction area and perimeter on the first finger's source net
+   * - pre_layout
+     - 0, as Magic writes it
+
+The kit's model card of sg13_hv_nmos and sg13_hv_pmos declares all of them and hands m to the PSP model as the multiplier of the whole device, junctions included. A test reads the card and checks the names, the defaults z1, z2 and wmin, and the two branches of the card that the merge relies on. Fingers of unequal width stay apart. ng was tried first: at tt, 27 C, with the gate at 1.4 V and the drain at 1.7 V, one device of two fingers written with ng = 2 drew the same drain current as the two fingers apart and had 1.5 % more drain capacitance. m gives the same currents and capacitance as the separate fingers to six digits (tests/test_fingers.py, two small circuits against their merged copies in ngspice with the kit's models).
+
+Magic writes a shorted dummy with its whole diffusion as drain and ``as=0``. The kit reads a source area at or under 1e-50 as none given and then computes all four junctions from its own formula for one finger, so the extraction simulates each comparator's tail dummy with 1.4 to 2.0 um² more junction on the tail net than Magic measured. The merge takes those computed junctions, so that the merged netlist simulates as the extraction does.
+
+In an operating point the leakage of a merged device differs in the femtoamperes. Two off PMOS fingers at ff, -40 C with 0.9 V across their junctions leaked 3.14 fA, and the same fingers written with m = 2 leaked 2.24 fA, as if the model added a conductance of 1e-15 S once for each instance, whatever its m. The operating point of the converter at ff, -40 C therefore puts the stack nodes of the five bit latches at 3.11 V on the merged netlist and 2.53 V on Magic's, and every other node within 1 uV.
+
+With ``extracted = "build/merged/ctl_adc5.spice"`` on ctl_adc5's ``[[cell]]``, ``signoff run signoff/ctl_adc5.toml --only drc,lvs,pex`` passed: lvs matched 1,326 devices and 10 ports and pex counted the 6,573 fF of wiring that Magic's extraction holds.
+
+Comparison
+~~~~~~~~~~
+
+Both netlists ran side by side on this machine, ``signoff sim signoff/ctl_adc5.toml BENCH -j 3`` for the timing bench and for metastable4 to metastable0 at the commit "Say that the converter's command benches are those of the table, now that the microvolt bench is five", once as committed and once with the merged netlist as ctl_adc5's extraction, compared by ``python3 studies/compare_benches.py``. The microvolt bench's trip points moved as follows, in 64ths of an LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss, 125 C
+     - ff, -40 C
+   * - 4
+     - +0.033
+     - +0.102
+     - +1.844
+   * - 3
+     - -0.190
+     - +0.020
+     - -1.465
+   * - 2
+     - +0.084
+     - -0.053
+     - +0.002
+   * - 1
+     - +0.025
+     - -0.002
+     - -0.654
+   * - 0
+     - +0.006
+     - +0.022
+     - -1.125
+
+Every code of the bisections was kept, and rows 4, 3 and 0 at ff, -40 C are past the 1/64 LSB. The timing bench failed at tt, 27 C, 2.7 V on the merged netlist, because its operating point left all five register bits at 0.287 VDD and the bench refuses a start at neither rail. At the other points the register started from other words than on Magic's extraction, 1, 0, 31, 31 and 0 against 31, 3, 0, 18 and 31 in the order tt 3.6 V, ss 3.6 V, ss 2.7 V, ff 3.6 V and ff 2.7 V, so the bench chose other centre conversions and the two runs could not be compared.
+
+``python3 studies/shared_start.py`` then ran the timing bench on the merged netlist from the node sets of a run on Magic's extraction, made beside it, so that the register started from the same words. Four points kept every code, their times within 0.71 % and the plates figure within 0.0006 LSB. At tt, 3.6 V the input 1/64 LSB above transition 16 gave code 16, not 15, its times moved by +1.17 % to +1.35 % and the plates figure by +0.0010 LSB, and at ff, 3.6 V the same input gave 15, not 16, with the plates figure 0.0023 LSB lower.
+
+Cause
+~~~~~
+
+A copy of the merged netlist with the bit latches' stack devices left unmerged has an operating point at ff, -40 C within 1 uV of Magic's at every node, and it still put row 4's trip point at 1.802858 V, beside the merged netlist's 1.802872 V and not Magic's 1.799631 V. The stack nodes are therefore not the cause.
+
+Row 4 at ff, -40 C was run again on both netlists from the same node set by ``python3 studies/shared_start.py``, with ``.option reltol=1e-4 chgtol=1e-16`` added to a copy of the point's header in place of ngspice's 1e-3 and 1e-14:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - ngspice's tolerances
+     - reltol 1e-4, chgtol 1e-16
+   * - Magic's extraction
+     - 1.799631 V
+     - 1.801080 V
+   * - merged
+     - 1.802872 V
+     - 1.801076 V
+
+At the tighter tolerances the two netlists agree within 4 uV, 0.002/64 LSB, and they lie 0.8/64 LSB above Magic's and 1.0/64 LSB below the merged netlist's figure at ngspice's tolerances. The merged netlist at reltol 1e-5 and chgtol 1e-17 gave 1.801069 V, 7 uV from its figure at 1e-4. The timing bench at tt, 27 C, 3.6 V, run the same way on both netlists at reltol 1e-4 and chgtol 1e-16, kept every code, every time within 0.01 % and the plates figure within 0.000001 LSB, and the input 1/64 LSB above transition 16 gave code 15 on both. So at the bench's tolerances each netlist carries a numerical error of the trip points of about 1/64 LSB at ff, -40 C, and the merge moved them within that error. A conversion took about five times the CPU time at the tighter tolerances, 42.4 CPU-s on Magic's extraction and 26.1 CPU-s on the merged netlist at tt, 3.6 V. The issue's rule holds, so the merged netlist is not taken. Whether the comparison should be made at tighter tolerances, or allow the bench's own numerical error, is for the plan to decide.
+
+Cost
+~~~~
+
+The timing bench's side-by-side run above gave the CPU time of a conversion at the six points, with the merged netlist started from the node sets of the run on Magic's extraction so that both ran the same conversions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - Magic's extraction
+     - merged
+     - factor
+   * - tt, 27 C, 2.7 V
+     - 9.05 CPU-s
+     - 6.85 CPU-s
+     - 0.76
+   * - tt, 27 C, 3.6 V
+     - 8.57 CPU-s
+     - 6.23 CPU-s
+     - 0.73
+   * - ss, 125 C, 2.7 V
+     - 12.39 CPU-s
+     - 8.10 CPU-s
+     - 0.65
+   * - ss, 125 C, 3.6 V
+     - 11.47 CPU-s
+     - 6.79 CPU-s
+     - 0.59
+   * - ff, -40 C, 2.7 V
+     - 8.53 CPU-s
+     - 5.49 CPU-s
+     - 0.64
+   * - ff, -40 C, 3.6 V
+     - 6.77 CPU-s
+     - 5.09 CPU-s
+     - 0.75
+
+Over the six points the factor is 0.68. The microvolt bench's side-by-side runs gave 0.69 at tt, 0.70 at ss, 125 C and 0.70 at ff, -40 C over their five rows, where the bisections took the same inputs.
+
 Projection of the whole plan
 ----------------------------
 
@@ -1027,10 +1159,10 @@ A bench enters CI only when the run projected with it stays within 48 minutes on
      - 10
      - reserved, the plan's figure
    * - code bench, 40 samples x 32 conversions at tt, 2.7 V
-     - 118.0
-     - 1,280 conversions at the 8.86 CPU-s that a linearity conversion took in that run at that point, times the trapezoidal cap's 0.78 and the merged extraction's 0.8
+     - 147.5
+     - 1,280 conversions at the 8.86 CPU-s that a linearity conversion took in that run at that point, times the trapezoidal cap's 0.78
 
-Without the code bench the run would take 158 CPU-minutes and about 25 minutes on 8 cores. With it, 276 CPU-minutes would take about 42 minutes at 6.84 busy cores, and about 46 minutes without the merged extraction's 0.8, which is not built yet. Both lie within the 48 minutes on this run's figures, but the run before the split took 1.40 times the CPU of the signoff part for the same work, and at that machine's pace either would pass 55 minutes. The plan counted on the leaner converter, whose conversion at 0.6 of the cost would have taken the code bench to about 83 CPU-minutes. The leaner drawings cut a conversion to 0.87 to 0.95 of its cost, and the plan's comparison admitted none of them (page ctl_adc5, section Leaner converter). The code bench therefore waits for the merged extraction, and the projection is made again from the clean-clone run that holds it. The table leaves nothing for the charge amplifier and the variants, whose specifications the plan writes only after a further review with the measured cost of a conversion (Architecture, section Budget).
+Without the code bench the run would take 158 CPU-minutes and about 25 minutes on 8 cores. With it, 305 CPU-minutes would take about 46 minutes at 6.84 busy cores. That lies within the 48 minutes on this run's figures, but the run before the split took 1.40 times the CPU of the signoff part for the same work, and at that machine's pace it would pass 55 minutes. The plan counted on two cuts. The leaner converter, whose conversion at 0.6 of the cost would have taken the code bench to about 89 CPU-minutes, cut a conversion only to 0.87 to 0.95 of its cost, and the plan's comparison admitted none of its drawings (page ctl_adc5, section Leaner converter). The merged extraction cut a conversion at tt, 2.7 V to 0.76 of its cost, which would have taken the code bench to 112 CPU-minutes and the run to about 41 minutes, and the plan's comparison refused it too (section Merged fingers). The table leaves nothing for the charge amplifier and the variants, whose specifications the plan writes only after a further review with the measured cost of a conversion (Architecture, section Budget).
 
 Power bench
 -----------

@@ -138,7 +138,7 @@ The benches run on signoff's extraction with parasitics = "c". One conversion wa
 
 "rc" moves t_conv by 1.6 %, under the 2 % of the issue, and the plates before the strobe by more. It takes 58 times as long for one conversion at ss, 125 C, and at ff, -40 C it finds no operating point at all ("Transient op failed, timestep too small", trouble with node VIN). The timing bench alone would take about 28 CPU-hours with "rc", against the 200 CPU-minutes of all CI, so ctl_adc5 keeps "c". The first point's decks are on the extraction of the commit "Space the converter's bus rows two pitches apart, which cuts the bus's share of the supply charge, and build the extracted ctl_timing in CI", the second's on that of the commit named in section Layout. Neither is kept. The largest plate figure of the timing bench with "c" is 0.0058 LSB, at ff, -40 C, 3.6 V (section Timing after extraction). Scaled by the 2.5 of the first point it would be 0.0145 LSB against the row's 0.015625, which no "rc" run has confirmed.
 
-The extraction holds 682 MOS devices for the 445 of the schematic, because Magic writes each finger of a device apart, and 20 of them are the shorted end dummies of the comparators' input pairs and tails. Three drawings with fewer, wider fingers held 548, 582 and 632 and passed drc, lvs and pex, but each moved the timing bench's times by more than 1 %, so the layout keeps its fingers and its 682 devices (page CI budget, section Fewer fingers).
+The extraction holds 682 MOS devices for the 445 of the schematic, because Magic writes each finger of a device apart, and 20 of them are the shorted end dummies of the comparators' input pairs and tails. Three drawings with fewer, wider fingers held 548, 582 and 632 and passed drc, lvs and pex, but each moved the timing bench's times by more than 1 %, so the layout keeps its fingers and its 682 devices (page CI budget, section Fewer fingers). The same extraction with the parallel fingers of each device merged holds 482 devices and ran a conversion at 0.59 to 0.76 of the cost, but the plan's comparison refused it, so the benches run on Magic's extraction (page CI budget, section Merged fingers).
 
 Timing after extraction
 -----------------------

@@ -141,7 +141,7 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - The projection broke its own rule, priced new lines below the bench-alone cost times 1.29 and the merged extraction at one conversion's 0.72.
      - high
      - The plan's table is on the developers' machine, prices new lines by the rule and the merge at 0.8. The code bench enters only when the projection from a clean-clone run that holds the leaner converter, the timing trim, the microvolt split and the merged extraction stays within 48 minutes.
-     - The CI budget page, section Projection of the whole plan, from the clean-clone run with the linearity bench and the timing trim.
+     - The CI budget page, section Projection of the whole plan, from the clean-clone run with the linearity bench and the timing trim, and later from the run with the microvolt bench by row. The merged extraction ran a conversion at 0.59 to 0.76 of its cost, and the plan's comparison refused it at ff, -40 C (section Merged fingers), so the projection holds no cut for it.
    * - V2
      - The charge amplifier and the variants were not reserved, and the 6-bit variant's code bench alone would take about 300 CPU-minutes at today's cost.
      - medium

@@ -1,0 +1,180 @@
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ctl.netlist import MODELS, NetlistError, joined_lines
+
+# the kit's defaults of sg13_hv_nmos and sg13_hv_pmos, which a test compares with its model cards
+Z1 = 0.34e-6
+Z2 = 0.38e-6
+WMIN = 0.15e-6
+
+MAGIC_PARAMETERS = ("ad", "pd", "as", "ps", "w", "l", "pre_layout")
+# A merged device is m copies of one finger with the mean junctions of its fingers, since the kit hands m to the model as
+# the multiplier of the whole device. Written with ng instead, two fingers of 2 um at tt with the channel on had 1.5 %
+# more drain capacitance than the same fingers apart.
+WRITTEN_PARAMETERS = ("w", "l", "m", "ad", "as", "pd", "ps", "pre_layout")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+# The kit reads a source area at or under this as none given and computes all four junctions itself. A finger that
+# Magic writes with as=0 is therefore summed with the junctions that the kit gives it, and no merged source area is
+# left at or under it.
+GIVEN = 1e-50
+
+
+def value(text, name):
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise NetlistError(f"{name}: {text!r} is not a number with a SPICE scale")
+    number = float(match.group(1)) * SCALE[match.group(2)]
+    if number < 0:
+        raise NetlistError(f"{name}: {text!r} is negative")
+    return number
+
+
+@dataclass
+class Junction:
+    area: float = 0.0
+    perimeter: float = 0.0
+
+    def add(self, other):
+        self.area += other.area
+        self.perimeter += other.perimeter
+
+
+@dataclass
+class Finger:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    drain_junction: Junction
+    source_junction: Junction
+
+    @property
+    def key(self):
+        return self.model, self.gate, self.bulk, round(self.l, 12), round(self.w, 12), tuple(sorted((self.drain, self.source)))
+
+
+@dataclass
+class Merged:
+    first: Finger
+    fingers: int = 0
+    on_drain: Junction = field(default_factory=Junction)
+    on_source: Junction = field(default_factory=Junction)
+
+    def add(self, finger):
+        self.fingers += 1
+        if finger.drain in (finger.source, self.first.drain):
+            self.on_drain.add(finger.drain_junction)
+            self.on_source.add(finger.source_junction)
+        else:
+            self.on_drain.add(finger.source_junction)
+            self.on_source.add(finger.drain_junction)
+
+    def line(self):
+        first, count = self.first, self.fingers
+        return (f"{first.name} {first.drain} {first.gate} {first.source} {first.bulk} {first.model}"
+                f" w={number(first.w, 'u')} l={number(first.l, 'u')} m={count}"
+                f" ad={number(self.on_drain.area / count, 'p')} as={number(self.on_source.area / count, 'p')}"
+                f" pd={number(self.on_drain.perimeter / count, 'u')} ps={number(self.on_source.perimeter / count, 'u')}"
+                f" pre_layout=0")
+
+
+def number(amount, unit):
+    return f"{amount / SCALE[unit]:.9g}{unit}"
+
+
+def kit_junction(w):
+    """Drain or source junction that the kit computes for one finger given no areas."""
+    width = max(w, WMIN)
+    return Junction(width * Z1, 2 * (width + Z1))
+
+
+def read_finger(words):
+    plain = [word for word in words if "=" not in word]
+    pairs = [word.split("=", 1) for word in words if "=" in word]
+    parameters = dict(pairs)
+    name = plain[0]
+    if len(plain) != 6 or plain[5] not in MODELS:
+        raise NetlistError(f"line {' '.join(words)!r} is no sg13_hv transistor with four nets")
+    if len(parameters) != len(pairs) or set(parameters) != set(MAGIC_PARAMETERS):
+        raise NetlistError(f"{name}: parameters {sorted(parameters)} are not Magic's {sorted(MAGIC_PARAMETERS)}")
+    if parameters["pre_layout"] != "0":
+        raise NetlistError(f"{name}: pre_layout={parameters['pre_layout']} on an extracted device")
+    w = value(parameters["w"], name)
+    l = value(parameters["l"], name)
+    if w <= 0 or l <= 0:
+        raise NetlistError(f"{name}: w={parameters['w']} l={parameters['l']}")
+    drain_junction = Junction(value(parameters["ad"], name), value(parameters["pd"], name))
+    source_junction = Junction(value(parameters["as"], name), value(parameters["ps"], name))
+    if source_junction.area <= GIVEN:
+        drain_junction = source_junction = kit_junction(w)
+    return Finger(name, plain[5], *plain[1:5], w, l, drain_junction, source_junction)
+
+
+def merge(text, cell):
+    """The netlist with each set of parallel fingers written as one device."""
+    lines = joined_lines(text)
+    starts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or len(ends) != 1 or not starts[0] < ends[0]:
+        raise NetlistError(f"the netlist holds {len(starts)} .subckt and {len(ends)} .ends lines, not one of each")
+    head, inside, tail = lines[:starts[0] + 1], lines[starts[0] + 1:ends[0]], lines[ends[0]:]
+    if len(head[-1].split()) < 2:
+        raise NetlistError("the .subckt line has no name")
+    if head[-1].split()[1] != cell:
+        raise NetlistError(f"the netlist's subcircuit is {head[-1].split()[1]}, not {cell}")
+    if any(not line.startswith(".") for line in head[:-1] + tail[1:]):
+        raise NetlistError("the netlist has devices outside its subcircuit")
+
+    merged, body, names = {}, [], set()
+    for line in inside:
+        words = line.split()
+        if words[0] in names:
+            raise NetlistError(f"{words[0]} appears twice")
+        names.add(words[0])
+        plain = [word for word in words if "=" not in word]
+        if words[0][0].lower() == "x" and plain[-1] in MODELS:
+            finger = read_finger(words)
+            if finger.key not in merged:
+                merged[finger.key] = Merged(finger)
+                body.append(merged[finger.key])
+            merged[finger.key].add(finger)
+        elif words[0][0].lower() in "xc":
+            body.append(line)
+        else:
+            raise NetlistError(f"line {line!r} is neither a transistor, a capacitor nor a subcircuit")
+
+    fingers = sum(item.fingers for item in merged.values())
+    out = [f"* {cell}, signoff's extraction with parallel fingers merged by ctl/fingers.py",
+           f"* {fingers} MOS fingers written as {len(merged)} devices"]
+    out += head
+    out += [item.line() if isinstance(item, Merged) else item for item in body]
+    out += tail
+    return "\n".join(out) + "\n", fingers, len(merged)
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise SystemExit("usage: python3 -m ctl.fingers CELL EXTRACTED MERGED")
+    cell, source, target = argv[1:]
+    path = Path(source)
+    if not path.is_file():
+        raise SystemExit(f"no extraction {source}")
+    try:
+        text, fingers, devices = merge(path.read_text(), cell)
+    except NetlistError as error:
+        raise SystemExit(f"{source}: {error}")
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text(text)
+    print(f"{target}: {fingers} fingers as {devices} devices")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

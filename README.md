@@ -25,13 +25,13 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, xsch
     make rules    # the own layout rules on every built layout
     make test     # pytest on the scripts, and pytest under klayout -zz -r on the layout generators
 
-`make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. xschem/logic.py types out the gate cells, ctl_timing, the slices' symbols and ctl_adc5 as xschem files, which are committed beside it, and a test keeps them equal to its output. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone against the kit's deck, and `make rules` runs ctl/own_rules.py under `klayout -zz -r` on every layout for the project's own rules LU.b, wide-metal spacing and guard rings (page molcap, section Own layout rules). `make build/extracted/ctl_timing.spice` runs `signoff extract` on ctl_timing, whose register the timing bench characterises when the converter is extracted flat.
+`make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. xschem/logic.py types out the gate cells, ctl_timing, the slices' symbols and ctl_adc5 as xschem files, which are committed beside it, and a test keeps them equal to its output. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone against the kit's deck, and `make rules` runs ctl/own_rules.py under `klayout -zz -r` on every layout for the project's own rules LU.b, wide-metal spacing and guard rings (page molcap, section Own layout rules). `make build/extracted/ctl_timing.spice` runs `signoff extract` on ctl_timing, whose register the timing bench characterises when the converter is extracted flat. `make build/merged/ctl_adc5.spice` writes signoff's extraction of the converter with the parallel fingers of each device merged by ctl/fingers.py. The converter's benches do not run on it, because the plan's comparison refused it (CI budget, section Merged fingers).
 
 The linearity bench, benches/linearity.py, holds each of the converter's 31 transitions in a bracket on the transition of ctl/model.py and prints DNL and INL from the bracket ends, with the own rows that its conversions give (page ctl_adc5, section Linearity). `signoff sim signoff/ctl_adc5.toml linearity --corner tt --at vdd=2.7` runs it at one point.
 
 benches/ holds what signoff runs. studies/ holds the scripts that only study the benches' cost, their changes and the supply charge, and their tests run in `make test` with the rest. They stood in benches/ before the commit "Run the microvolt bench as one bench for each row, so that signoff runs its fifteen bisections side by side, and move the scripts that only study cost or charge into studies/", so the pages name them there for the runs before it.
 
-A change of a bench's deck, such as its step cap or its start, is taken only when `python3 studies/compare_benches.py BENCH BEFORE AFTER` admits it, from the printed text of the bench's `signoff sim` runs before and after the change. A circuit change that is meant to move the converter's times is compared with `--moved` on the timing bench, which compares the codes of the conversions that both runs made and leaves the times and the plates figure to signoff's rows. `studies/conversion_cost.py` times the forms of one conversion side by side, and `studies/conversion_parts.py` splits one conversion's CPU time into its parts (CI budget, section Cost of a conversion). `python3 studies/charge.py SIMULATION POINT` shares the supply charge of the power bench's 16 cycles out among the arrays, the comparators with their bit latches, and ctl_timing, on the schematic, on the extracted cells joined by ideal wires and on the whole extraction, and gives the bus as the difference of the last two (page ctl_adc5, section Supply current).
+A change of a bench's deck, such as its step cap or its start, is taken only when `python3 studies/compare_benches.py BENCH BEFORE AFTER` admits it, from the printed text of the bench's `signoff sim` runs before and after the change. A circuit change that is meant to move the converter's times is compared with `--moved` on the timing bench, which compares the codes of the conversions that both runs made and leaves the times and the plates figure to signoff's rows. `studies/conversion_cost.py` times the forms of one conversion side by side, and `studies/conversion_parts.py` splits one conversion's CPU time into its parts (CI budget, section Cost of a conversion). `python3 studies/shared_start.py NODESET POINT SPICE OUT BENCH` runs the timing bench or one row of the microvolt bench on the netlist of one point of a `signoff sim` run, starting every conversion from the node set of another run. `python3 studies/charge.py SIMULATION POINT` shares the supply charge of the power bench's 16 cycles out among the arrays, the comparators with their bit latches, and ctl_timing, on the schematic, on the extracted cells joined by ideal wires and on the whole extraction, and gives the bus as the difference of the last two (page ctl_adc5, section Supply current).
 
 ## Continuous integration
 
