@@ -1097,7 +1097,7 @@ Row 4 at ff, -40 C was run again on both netlists from the same node set by ``py
      - 1.802872 V
      - 1.801076 V
 
-At the tighter tolerances the two netlists agree within 4 uV, 0.002/64 LSB, and they lie 0.8/64 LSB above Magic's and 1.0/64 LSB below the merged netlist's figure at ngspice's tolerances. The merged netlist at reltol 1e-5 and chgtol 1e-17 gave 1.801069 V, 7 uV from its figure at 1e-4. The timing bench at tt, 27 C, 3.6 V, run the same way on both netlists at reltol 1e-4 and chgtol 1e-16, kept every code, every time within 0.01 % and the plates figure within 0.000001 LSB, and the input 1/64 LSB above transition 16 gave code 15 on both. So at the bench's tolerances each netlist carries a numerical error of the trip points of about 1/64 LSB at ff, -40 C, and the merge moved them within that error. A conversion took about five times the CPU time at the tighter tolerances, 42.4 CPU-s on Magic's extraction and 26.1 CPU-s on the merged netlist at tt, 3.6 V. The issue's rule holds, so the merged netlist is not taken. Whether the comparison should be made at tighter tolerances, or allow the bench's own numerical error, is for the plan to decide.
+At the tighter tolerances the two netlists agree within 4 uV, 0.002/64 LSB, and they lie 0.8/64 LSB above Magic's and 1.0/64 LSB below the merged netlist's figure at ngspice's tolerances. At reltol 1e-5 and chgtol 1e-17 both netlists gave the same bracket, 1.801067734 V to 1.801071167 V, within 11 uV of their figures at 1e-4. The timing bench at tt, 27 C, 3.6 V, run the same way on both netlists at reltol 1e-4 and chgtol 1e-16, kept every code, every time within 0.01 % and the plates figure within 0.000001 LSB, and the input 1/64 LSB above transition 16 gave code 15 on both. So at the bench's tolerances each netlist carries a numerical error of the trip points of about 1/64 LSB at ff, -40 C, and the merge moved them within that error. A conversion took about five times the CPU time at the tighter tolerances, 42.4 CPU-s on Magic's extraction and 26.1 CPU-s on the merged netlist at tt, 3.6 V. The issue's rule holds, so the merged netlist is not taken. Whether the comparison should be made at tighter tolerances, or allow the bench's own numerical error, is for the plan to decide.
 
 Cost
 ~~~~
