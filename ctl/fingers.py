@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ctl.netlist import MODELS, NetlistError, joined_lines
+from ctl.netlist import MODELS, Device, NetlistError, joined_lines, read_device
 
 # the kit's defaults of sg13_hv_nmos and sg13_hv_pmos, which a test compares with its model cards
 Z1 = 0.34e-6
@@ -45,20 +45,14 @@ class Junction:
 
 @dataclass
 class Finger:
-    name: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    w: float
-    l: float
+    device: Device
     drain_junction: Junction
     source_junction: Junction
 
     @property
     def key(self):
-        return self.model, self.gate, self.bulk, round(self.l, 12), round(self.w, 12), tuple(sorted((self.drain, self.source)))
+        device = self.device
+        return device.model, device.gate, device.bulk, device.l, device.w, tuple(sorted((device.drain, device.source)))
 
 
 @dataclass
@@ -70,7 +64,7 @@ class Merged:
 
     def add(self, finger):
         self.fingers += 1
-        if finger.drain in (finger.source, self.first.drain):
+        if finger.device.drain in (finger.device.source, self.first.device.drain):
             self.on_drain.add(finger.drain_junction)
             self.on_source.add(finger.source_junction)
         else:
@@ -78,9 +72,9 @@ class Merged:
             self.on_source.add(finger.drain_junction)
 
     def line(self):
-        first, count = self.first, self.fingers
-        return (f"{first.name} {first.drain} {first.gate} {first.source} {first.bulk} {first.model}"
-                f" w={number(first.w, 'u')} l={number(first.l, 'u')} m={count}"
+        first, count = self.first.device, self.fingers
+        return (f"X{first.name} {first.drain} {first.gate} {first.source} {first.bulk} {first.model}"
+                f" w={first.w:g}u l={first.l:g}u m={count}"
                 f" ad={number(self.on_drain.area / count, 'p')} as={number(self.on_source.area / count, 'p')}"
                 f" pd={number(self.on_drain.perimeter / count, 'u')} ps={number(self.on_source.perimeter / count, 'u')}"
                 f" pre_layout=0")
@@ -97,25 +91,19 @@ def kit_junction(w):
 
 
 def read_finger(words):
-    plain = [word for word in words if "=" not in word]
-    pairs = [word.split("=", 1) for word in words if "=" in word]
-    parameters = dict(pairs)
-    name = plain[0]
-    if len(plain) != 6 or plain[5] not in MODELS:
-        raise NetlistError(f"line {' '.join(words)!r} is no sg13_hv transistor with four nets")
-    if len(parameters) != len(pairs) or set(parameters) != set(MAGIC_PARAMETERS):
-        raise NetlistError(f"{name}: parameters {sorted(parameters)} are not Magic's {sorted(MAGIC_PARAMETERS)}")
+    parameters = dict(word.split("=", 1) for word in words if "=" in word)
+    if len(parameters) != sum("=" in word for word in words) or set(parameters) != set(MAGIC_PARAMETERS):
+        raise NetlistError(f"{words[0]}: parameters {sorted(parameters)} are not Magic's {sorted(MAGIC_PARAMETERS)}")
     if parameters["pre_layout"] != "0":
-        raise NetlistError(f"{name}: pre_layout={parameters['pre_layout']} on an extracted device")
-    w = value(parameters["w"], name)
-    l = value(parameters["l"], name)
-    if w <= 0 or l <= 0:
-        raise NetlistError(f"{name}: w={parameters['w']} l={parameters['l']}")
-    drain_junction = Junction(value(parameters["ad"], name), value(parameters["pd"], name))
-    source_junction = Junction(value(parameters["as"], name), value(parameters["ps"], name))
+        raise NetlistError(f"{words[0]}: pre_layout={parameters['pre_layout']} on an extracted device")
+    device = read_device(words)
+    if device.w <= 0 or device.l <= 0:
+        raise NetlistError(f"{words[0]}: w={parameters['w']} l={parameters['l']}")
+    drain_junction = Junction(value(parameters["ad"], words[0]), value(parameters["pd"], words[0]))
+    source_junction = Junction(value(parameters["as"], words[0]), value(parameters["ps"], words[0]))
     if source_junction.area <= GIVEN:
-        drain_junction = source_junction = kit_junction(w)
-    return Finger(name, plain[5], *plain[1:5], w, l, drain_junction, source_junction)
+        drain_junction = source_junction = kit_junction(device.w * 1e-6)
+    return Finger(device, drain_junction, source_junction)
 
 
 def merge(text, cell):
