@@ -1032,11 +1032,11 @@ Fingers are parallel when they have the same kind, gate, body, width and length 
    * - pre_layout
      - 0, as Magic writes it
 
-The kit's model card of sg13_hv_nmos and sg13_hv_pmos declares all of them and hands m to the PSP model as the multiplier of the whole device, junctions included. A test reads the card and checks the names, the defaults z1, z2 and wmin, and the two branches of the card that the merge relies on. Fingers of unequal width stay apart. ng was tried first: at tt, 27 C, with the gate at 1.4 V and the drain at 1.7 V, one device of two fingers written with ng = 2 drew the same drain current as the two fingers apart and had 1.5 % more drain capacitance. m gives the same currents and capacitance as the separate fingers to six digits (tests/test_fingers.py, two small circuits against their merged copies in ngspice with the kit's models).
+The kit's model card of sg13_hv_nmos and sg13_hv_pmos declares all of them and hands m to the PSP model as the multiplier of the whole device, junctions included. A test reads the card and checks the names, the defaults z1, z2 and wmin, and the two branches of the card that the merge relies on. Fingers of unequal width stay apart. ng was tried first: in a deck run by hand and not kept, at tt, 27 C, with the gate at 1.4 V and the drain at 1.7 V, one device of two fingers written with ng = 2 drew the same drain current as the two fingers apart and had 1.5 % more drain capacitance. m gives the same channel currents and capacitance as the separate fingers to six digits, and leakage within 0.1 fA (tests/test_fingers.py, two small circuits against their merged copies in ngspice with the kit's models).
 
 Magic writes a shorted dummy with its whole diffusion as drain and ``as=0``. The kit reads a source area at or under 1e-50 as none given and then computes all four junctions from its own formula for one finger, so the extraction simulates each comparator's tail dummy with 1.4 to 2.0 um² more junction on the tail net than Magic measured. The merge takes those computed junctions, so that the merged netlist simulates as the extraction does.
 
-In an operating point the leakage of a merged device differs in the femtoamperes. Two off PMOS fingers at ff, -40 C with 0.9 V across their junctions leaked 3.14 fA, and the same fingers written with m = 2 leaked 2.24 fA, as if the model added a conductance of 1e-15 S once for each instance, whatever its m. The operating point of the converter at ff, -40 C therefore puts the stack nodes of the five bit latches at 3.11 V on the merged netlist and 2.53 V on Magic's, and every other node within 1 uV.
+In an operating point the leakage of a merged device differs in the femtoamperes. In another deck run by hand, two off PMOS fingers at ff, -40 C with 0.9 V across their junctions leaked 3.14 fA, and the same fingers written with m = 2 leaked 2.24 fA, as if the model added a conductance of 1e-15 S once for each instance, whatever its m. The operating point of the converter at ff, -40 C therefore puts the stack nodes of the five bit latches at 3.11 V on the merged netlist and 2.53 V on Magic's, and every other node within 1 uV.
 
 With ``extracted = "build/merged/ctl_adc5.spice"`` on ctl_adc5's ``[[cell]]``, ``signoff run signoff/ctl_adc5.toml --only drc,lvs,pex`` passed: lvs matched 1,326 devices and 10 ports and pex counted the 6,573 fF of wiring that Magic's extraction holds.
 
