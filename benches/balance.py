@@ -8,10 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ctl.netlist import SCALE, NetlistError, joined_lines  # noqa: E402
+from ctl.netlist import NetlistError, joined_lines, to_si  # noqa: E402
 from molcap.tech import rules  # noqa: E402
 
-NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([fpnum]?)")
 PIECE = re.compile(r"__[0-9]+$")
 CONVERTER = "ctl_adc5"
 ROWS = 5
@@ -22,10 +21,10 @@ class BalanceError(ValueError):
 
 
 def value(text):
-    match = NUMBER.fullmatch(text.strip().lower())
-    if not match:
-        raise BalanceError(f"{text!r} is not a number with a SPICE scale")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    try:
+        return to_si(text)
+    except NetlistError as error:
+        raise BalanceError(str(error)) from None
 
 
 def node(net):

@@ -1,9 +1,8 @@
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ctl.netlist import MODELS, Device, NetlistError, joined_lines, read_device
+from ctl.netlist import MODELS, SCALE, Device, NetlistError, joined_lines, read_device, to_si
 
 # the kit's defaults of sg13_hv_nmos and sg13_hv_pmos, which a test compares with its model cards
 Z1 = 0.34e-6
@@ -15,7 +14,6 @@ MAGIC_PARAMETERS = ("ad", "pd", "as", "ps", "w", "l", "pre_layout")
 # the multiplier of the whole device. Written with ng instead, two fingers of 2 um at tt with the channel on had 1.5 %
 # more drain capacitance than the same fingers apart.
 WRITTEN_PARAMETERS = ("w", "l", "m", "ad", "as", "pd", "ps", "pre_layout")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 # The kit reads a source area at or under this as none given and computes all four junctions itself. A finger that
 # Magic writes with as=0 is therefore summed with the junctions that the kit gives it, and no merged source area is
@@ -24,10 +22,10 @@ GIVEN = 1e-50
 
 
 def value(text, name):
-    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([fpnum]?)", text.lower())
-    if not match:
-        raise NetlistError(f"{name}: {text!r} is not a number with a SPICE scale")
-    number = float(match.group(1)) * SCALE[match.group(2)]
+    try:
+        number = to_si(text)
+    except NetlistError as error:
+        raise NetlistError(f"{name}: {error}") from None
     if number < 0:
         raise NetlistError(f"{name}: {text!r} is negative")
     return number

@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([fpnum]?)")
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
 
@@ -26,11 +27,21 @@ class Device:
         return MODELS[self.model]
 
 
-def to_um(text):
-    match = re.fullmatch(r"((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
+def to_si(text):
+    match = NUMBER.fullmatch(text.strip().lower())
     if not match:
-        raise NetlistError(f"size {text!r} is not a number with a SPICE scale")
-    return round(float(match.group(1)) * SCALE[match.group(2)] / 1e-6, 4)
+        raise NetlistError(f"{text!r} is not a number with a SPICE scale")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def to_um(text):
+    try:
+        metres = to_si(text)
+    except NetlistError as error:
+        raise NetlistError(f"size {error}") from None
+    if metres < 0:
+        raise NetlistError(f"size {text!r} is negative")
+    return round(metres / 1e-6, 4)
 
 
 def joined_lines(text):

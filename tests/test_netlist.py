@@ -21,7 +21,7 @@ def test_sizes(text, um):
     assert to_um(text) == pytest.approx(um)
 
 
-@pytest.mark.parametrize("text", ["2x", "u", "", "1..2u"])
+@pytest.mark.parametrize("text", ["2x", "u", "", "1..2u", "-2u"])
 def test_garbled_size_refused(text):
     with pytest.raises(NetlistError):
         to_um(text)
