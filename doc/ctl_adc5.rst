@@ -29,11 +29,11 @@ Ports
    * - CLK
      - input
      - Metal4, left
-     - sample clock, high is track, falling edge samples
+     - sample clock, 5 MHz at 50 % duty, high is track, falling edge samples. CLK must stay low until DONE has risen.
    * - D4 to D0
      - output
      - Metal4, right
-     - output code, valid from DONE to the next DONE, rated load 100 fF
+     - output code, valid from DONE rising until the register takes the next code, shortly before the next DONE rises, rated load 100 fF
    * - DONE
      - output
      - Metal4, right

@@ -55,7 +55,7 @@ Ports
      - description
    * - CLK
      - input
-     - sample clock, high is track, falling edge samples
+     - sample clock, 5 MHz at 50 % duty, high is track, falling edge samples. CLK must stay low until DONE has risen.
    * - VALID4 to VALID1
      - input
      - VALID of the comparators of rows 4 to 1
@@ -73,7 +73,7 @@ Ports
      - the strobes of the comparators of rows 4 to 0
    * - D4 to D0
      - output
-     - output code, valid from DONE rising to the next DONE rising
+     - output code, valid from DONE rising until the register takes the next code, shortly before the next DONE rises
    * - DONE
      - output
      - rises when the code is ready

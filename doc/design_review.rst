@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan's review gave eight findings, R1 to R8, a second review of the plan gave two cases, S1 and S2, and the second round of the plan's review, on the budgets and bench forms, gave five findings, B1 to B5. The third round, on the cost of a conversion, the linearity and code bench forms and the supply current, gave T1 to T5, the fourth, on the CI budget measured on a second machine, gave U1 to U5, and the fifth, on linearity in brackets on the model, the code bench and cheaper conversions, gave V1 to V5. This table gives each failing case in brief, its severity, what the project does about it, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and the item stands in signoff/pending.
+The plan's review gave eight findings, R1 to R8, a second review of the plan gave two cases, S1 and S2, and the second round of the plan's review, on the budgets and bench forms, gave five findings, B1 to B5. The third round, on the cost of a conversion, the linearity and code bench forms and the supply current, gave T1 to T5, the fourth, on the CI budget measured on a second machine, gave U1 to U5, and the fifth, on linearity in brackets on the model, the code bench and cheaper conversions, gave V1 to V5. Findings on the built converter since then are W1 onward. This table gives each failing case in brief, its severity, what the project does about it, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,8 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - low
      - Halving near a limit takes in T1 and T31 for INL, down to 1/64 LSB, and a bound still undecided there is printed as it stands.
      - tests/test_linearity.py with T16 at 16.40 LSB and T1 and T31 on the model (T1 and T31 are halved and INL closes at 0.40 to 0.5 LSB).
+   * - W1
+     - D4 to D0 were called valid until the next DONE, and no page gave CLK's duty cycle.
+     - medium
+     - The ports tables say when the code changes and that CLK stays low until DONE rises.
+     - Pages ctl_adc5 and ctl_timing, section Ports.
