@@ -1233,3 +1233,8 @@ At that commit, ``signoff sim signoff/ctl_adc5.toml power --schematic --corner t
    * - ff, -40 C, 3.6 V
      - 123.43 uA
      - 222.7 s
+
+Overvoltage bench
+-----------------
+
+The overvoltage bench runs its six conversions as one trapezoidal transient of 1.2 us under the 0.1 ns cap of the conversions, from the node set of one operating point, one ngspice process for each point (page ctl_adc5, section Top-plate voltages). In its run of that section, beside the other benches of a whole signoff run, the six transients took 152.2 to 170.8 CPU-s and the six operating points 29.5 CPU-s in all, 16.6 CPU-minutes. At the factor of 1.29 for a new line it adds about 21 CPU-minutes to CI, about 3 minutes at 6.84 busy cores, and each run stays under the plan's 5 CPU-minutes.

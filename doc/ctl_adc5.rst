@@ -200,6 +200,68 @@ Track settling
 
 With the plates read as CLK falls through VDD/2, as the track bench first did, the extraction gave 0.049 LSB in row 4 at 0.5 LSB, three times the row's 1/64 LSB, and the error was positive at every input and every row. A probe of that run's first deck showed the cause. 0.1 ns before CLK starts to fall, the CA plates of row 4 equal the input within 0.1 uV. By the middle of the edge, the edge has pulled VIN down by 16.6 mV through the 4 fF between the CLK and VIN wires, against about 200 fF on VIN that the input switches do not yet hide, and the plates have followed by 4.1 mV. That is the sampling edge's kick and not track settling, so the bench now reads the plates as CLK leaves VDD by 1 % of its swing. The kick itself reaches the sampled charge, where the linearity and offset benches measure it with the rest of the sampling edge. Read so, the largest error is 0.00089 LSB, at 12.5 LSB, against the row's 0.015625 LSB (``signoff sim signoff/ctl_adc5.toml track`` at the commit "Read the track bench's plates as CLK starts to fall, before its edge couples into VIN, and list the converter's page").
 
+Top-plate voltages
+------------------
+
+The overvoltage bench (benches/overvoltage.py) holds the converter to the rating of its devices. It converts six inputs at 5 MS/s and 50 % duty through 1 kOhm, 0, 32, 0, 32, 15.5 and 32 LSB, with 100 fF on D4 to D0 and DONE. Each input is held through its conversion and steps to the next 10 ns before CLK rises, so that the track phases start from full-scale rises and falls and from a rise from mid-scale. The six whole periods run as one transient under a 0.1 ns cap, from the node set of the operating point at 0 LSB. The bench takes the highest voltage of P and of N in every row, and of P less the comparator's tail, which is the gate-to-source voltage of the input device M2 that P drives. It takes each twice, over the track phases while CLK is high and over the conversion phases while CLK is low, which begin with the sampling edge. A run is refused unless DONE rose in every period and every code equals the model's. The project's rows plate_peak and gate_peak hold P and M2's gate to 3.6 V, the most that the supply range lets a device see, at every corner and both supplies.
+
+``signoff sim signoff/ctl_adc5.toml overvoltage -j 6`` on the converter of the commit "Read a SPICE number with a scale in one place, ctl/netlist.py, for the finger merge, the balance bench and the layout's sizes" gave, in V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - P, track
+     - P, conversion
+     - M2 gate to tail, track
+     - M2 gate to tail, conversion
+     - N, track
+     - N, conversion
+   * - ss, 125 C, 2.7 V
+     - 3.7724
+     - 2.8010
+     - 3.7260
+     - 2.7683
+     - 2.7433
+     - 2.7276
+   * - ss, 125 C, 3.6 V
+     - 4.9698
+     - 3.7489
+     - 4.9129
+     - 3.6941
+     - 3.6611
+     - 3.6348
+   * - tt, 27 C, 2.7 V
+     - 3.7845
+     - 2.8088
+     - 3.7511
+     - 2.7680
+     - 2.7467
+     - 2.7291
+   * - tt, 27 C, 3.6 V
+     - 4.9900
+     - 3.7649
+     - 4.9525
+     - 3.6956
+     - 3.6631
+     - 3.6359
+   * - ff, -40 C, 2.7 V
+     - 3.7696
+     - 2.8190
+     - 3.7452
+     - 2.7673
+     - 2.7484
+     - 2.7292
+   * - ff, -40 C, 3.6 V
+     - 4.9912
+     - 3.7860
+     - 4.9601
+     - 3.6943
+     - 3.6609
+     - 3.6360
+
+P passes 3.6 V at every point. Its highest peaks lie in rows 1 and 2, 2 to 6 ns after CLK rises into a track phase after a step from 0 to 32 LSB. There RST_B has reset P to VDD before its plates return, and the Cj plates and the CA plates then rise under P while MRP holds it, so that P is driven above VDD until MRP, conducting backwards, and its forward-biased drain bleed the charge off. Both rows stay in signoff/pending until the reset is mended.
+
 Linearity
 ---------
 

@@ -27,7 +27,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, xsch
 
 `make netlist` writes build/netlist/CELL.spice and `make layout` writes build/gds/CELL.gds. The layout generator reads each cell's devices and sizes from its netlist, so the schematic is the one source of sizes. The capacitor rows and the slice tops are typed out by spice/rows.py from ctl/weights.py. The committed copies in spice/ are its output, and the build writes them again into build/generated, so that a change of weights reaches the netlists and the layouts. xschem/logic.py types out the gate cells, ctl_timing, the slices' symbols and ctl_adc5 as xschem files, which are committed beside it, and a test keeps them equal to its output. `signoff run signoff/ctl_adc5.toml --only drc,lvs,pex` checks the layouts alone against the kit's deck, and `make rules` runs ctl/own_rules.py under `klayout -zz -r` on every layout for the project's own rules LU.b, wide-metal spacing and guard rings (page molcap, section Own layout rules). `make build/extracted/ctl_timing.spice` runs `signoff extract` on ctl_timing, whose register the timing bench characterises when the converter is extracted flat. `make build/merged/ctl_adc5.spice` writes signoff's extraction of the converter with the parallel fingers of each device merged by ctl/fingers.py. The converter's benches do not run on it, because the plan's comparison refused it (CI budget, section Merged fingers).
 
-The linearity bench, benches/linearity.py, holds each of the converter's 31 transitions in a bracket on the transition of ctl/model.py and prints DNL and INL from the bracket ends, with the own rows that its conversions give (page ctl_adc5, section Linearity). `signoff sim signoff/ctl_adc5.toml linearity --corner tt --at vdd=2.7` runs it at one point.
+The linearity bench, benches/linearity.py, holds each of the converter's 31 transitions in a bracket on the transition of ctl/model.py and prints DNL and INL from the bracket ends, with the own rows that its conversions give (page ctl_adc5, section Linearity). `signoff sim signoff/ctl_adc5.toml linearity --corner tt --at vdd=2.7` runs it at one point. The overvoltage bench, benches/overvoltage.py, converts full-scale input steps at 5 MS/s and prints the peaks of each row's P and N and of the gate of its comparator's input device against the device's tail, in the track phase and in the conversion phase (page ctl_adc5, section Top-plate voltages).
 
 benches/ holds what signoff runs. studies/ holds the scripts that only study the benches' cost, their changes and the supply charge, and their tests run in `make test` with the rest. They stood in benches/ before the commit "Run the microvolt bench as one bench for each row, so that signoff runs its fifteen bisections side by side, and move the scripts that only study cost or charge into studies/", so the pages name them there for the runs before it.
 
