@@ -6,7 +6,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
-SCHEMATICS := ctl_comparator ctl_sampler ctl_top_reset ctl_bit_driver ctl_bit_latch
+SCHEMATICS := ctl_comparator ctl_sampler ctl_top_reset ctl_bit_driver ctl_bit_latch ctl_inv
 LOGIC := ctl_timing ctl_adc5
 SLICES := ctl_slice0 ctl_slice1 ctl_slice2 ctl_slice3 ctl_slice4
 LAYOUTS := ctl_comparator $(SLICES) ctl_timing ctl_adc5

@@ -9,7 +9,7 @@ Vss VSS 0 0
 Vclk CLK 0 PULSE({vdd} 0 1n 100p 100p 99.9n 200n)
 Vzero ZERO0 0 PULSE(0 {vdd} 10n 200p 200p 50n 100n)
 Vone ONE4 0 PULSE(0 {vdd} {10n + arrival * 10p} 200p 200p 50n 100n)
-Xdut CLK VSS VSS VSS VSS ONE4 VSS VSS VSS VSS ZERO0 RST_B SAMPLE SAMPLE_B HOLD CLEAR
+Xdut CLK VSS VSS VSS VSS ONE4 VSS VSS VSS VSS ZERO0 RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD CLEAR
 + STROBE4 STROBE3 STROBE2 STROBE1 STROBE0 D4 D3 D2 D1 D0 DONE VDD VSS ctl_timing
 
 * rated load on every output of the code and on DONE

@@ -13,7 +13,7 @@ from molcap.tech import LayoutError, layer, rule
 from molcap.transistor import Terminal, place
 
 PATTERN = re.compile(r"ctl_slice(\d+)$")
-LEAVES = ("ctl_top_reset", "ctl_sampler", "ctl_bit_driver", "ctl_bit_latch")
+LEAVES = ("ctl_top_reset", "ctl_sampler", "ctl_bit_driver", "ctl_bit_latch", "ctl_inv")
 UNIT = {"w": "2.2e-6", "l": "2.2e-6"}
 
 # comparator ports whose tracks the strip reaches by drops, besides the top plates on INP and INN
@@ -146,7 +146,7 @@ def draw(layout, text, name):
         if "P" in (device.drain, device.source):
             return False
         instance = key.split("_M")[0]
-        return instance in ("sampler", "driver_T") or (instance == "latch" and "ZERO" not in key)
+        return instance in ("sampler", "driver_T", "clear_b") or (instance == "latch" and "ZERO" not in key)
 
     def ordered(group, left):
         keys = [k for k in group if on_left(k) == left]
@@ -238,7 +238,10 @@ def draw(layout, text, name):
     supply = ["VDD", "VDD.1"] * (RING_TIES // 2)
     below += ties(p_region, p_outer, "top", supply, [t.x for t in below])
 
-    routed_channel = channel.route(top, below, above, bottom, rows, 0.0, ports, full=("VSS", "VDD"), drops=drops)
+    # EQUALIZE_B runs the whole width, so that its drop to the bus lands clear of the top-plate tracks
+    # and leaves the axis to RST_B
+    routed_channel = channel.route(top, below, above, bottom, rows, 0.0, ports, full=("VSS", "VDD", "EQUALIZE_B"),
+                                   drops=drops)
     return top, routed_channel
 
 
@@ -251,7 +254,7 @@ def channel_rows(devices, ports, dropped):
     nets = {n for d in devices.values() for n in (d.drain, d.gate, d.source)} | set(ports) | set(dropped)
     upper = sorted((n for n in nets if re.fullmatch(r"Z\d+", n)), key=lambda n: -int(n[1:]))
     first = ["VDD", ("N", "P"), "VDD.1", "VIN", "BA", "BT", "SAMPLE", "CLEAR"] + ["B" + z[1:] for z in upper]
-    first += ["RST_B", "SAMPLE_B", "HOLD"] + upper + ["SET_ONE", "SET_ZERO"]
+    first += ["RST_B", "EQUALIZE_B", "SAMPLE_B", "HOLD"] + upper + ["SET_ONE", "SET_ZERO"]
     last = ["ONE", "ZERO", "STROBE", "VALID", "VSS"]
     placed = {n for entry in first + last for n in ([entry] if isinstance(entry, str) else entry)}
     inner = sorted(n for n in nets - placed if n not in ("VDD", "VSS"))

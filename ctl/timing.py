@@ -21,7 +21,7 @@ def read(text):
     """The cell's ports and its gates in netlist order, each as its nmos and its pmos devices.
 
     Devices are named after their instance and their own name, and a gate's inner nets after
-    its instance too, so Xhold_nor's STACK becomes hold_nor_STACK.
+    its instance too, so Xreset_nand's STACK becomes reset_nand_STACK.
     """
     ports, instances = netlist.read_instances(text, NAME)
     missing = [net for net in SUPPLIES if net not in ports]

@@ -1237,4 +1237,4 @@ At that commit, ``signoff sim signoff/ctl_adc5.toml power --schematic --corner t
 Overvoltage bench
 -----------------
 
-The overvoltage bench runs its six conversions as one trapezoidal transient of 1.2 us under the 0.1 ns cap of the conversions, from the node set of one operating point, one ngspice process for each point (page ctl_adc5, section Top-plate voltages). In its run of that section, beside the other benches of a whole signoff run, the six transients took 152.2 to 170.8 CPU-s and the six operating points 29.5 CPU-s in all, 16.6 CPU-minutes. At the factor of 1.29 for a new line it adds about 21 CPU-minutes to CI, about 3 minutes at 6.84 busy cores, and each run stays under the plan's 5 CPU-minutes.
+The overvoltage bench runs its six conversions as one trapezoidal transient of 1.2 us under the 0.1 ns cap of the conversions, from the node set of one operating point, one ngspice process for each point (page ctl_adc5, section Top-plate voltages). In ``signoff run signoff/ctl_adc5.toml`` at the commit "Reset P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it", beside the other benches of the run, the six transients took 172.3 to 188.6 CPU-s and the six operating points 31.0 CPU-s in all, 18.6 CPU-minutes. At the factor of 1.29 for a new line it adds about 24 CPU-minutes to CI, about 3.5 minutes at 6.84 busy cores, and each run stays under the plan's 5 CPU-minutes. The bench keeps that cap: a step of 0.05 ns moved its peaks at ff, -40 C, 3.6 V by 3 to 9 mV (page ctl_adc5, section Top-plate voltages), far less than they stand from 3.6 V at 2.7 V and past it at 3.6 V.

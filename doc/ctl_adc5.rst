@@ -10,7 +10,7 @@ The slices stand in one row, ctl_slice4 on the left and ctl_slice0 on the right,
 
 A Metal5 wire leaves each port's track and runs straight down from a slice, or up from ctl_timing, to its net's row, where a Via4 joins them. The landing on a track is the free place nearest the slice's axis, or nearest the slice-side wires of the same net for ctl_timing, clear of every Metal3, Metal4, Metal5, Via3 and Via4 shape of the cell. Where a track of ctl_timing is too short for a landing, a piece of Metal3 carries it up to 5 um further. Every wire that crosses a slice's P and N tracks either runs on the slice's axis or keeps its edge 2 um from their ends, so both top plates of a row see the same wiring, and the P and N nodes stay the mirror images that the slice draws. Only RST_B uses the axis.
 
-VDD and VSS run as two TopMetal1 straps 4 um wide over the bus channel, VDD on the slices' side. Each supply track of a cell is fed every 8 um or so where a landing is free, by a Metal5 wire as wide as a TopVia1 stack (0.62 um) up to its strap. The slices take 53 feeds from VDD and 44 from VSS, ctl_timing 41 and 38.
+VDD and VSS run as two TopMetal1 straps 4 um wide over the bus channel, VDD on the slices' side. Each supply track of a cell is fed every 8 um or so where a landing is free, by a Metal5 wire as wide as a TopVia1 stack (0.62 um) up to its strap. The slices take 53 feeds from VDD and 43 from VSS, ctl_timing 46 and 44.
 
 Ports
 -----
@@ -52,7 +52,7 @@ The subcircuit's ports are in the order VIN CLK D4 D3 D2 D1 D0 DONE VDD VSS.
 Layout
 ------
 
-ctl_adc5 passes drc, lvs and pex (``signoff run signoff/ctl_adc5.toml --only drc,lvs,pex`` at the commit "Keep the edge of a vertical, not its centre, clear of the P and N tracks, and drop the debug text from the landing error"). The areas are those that signoff prints with that run, and the arrays are the bounding boxes of each slice's two capacitor arrays in the same layout.
+ctl_adc5 passes drc, lvs and pex (``signoff run signoff/ctl_adc5.toml`` at the commit "Reset P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it"). The areas are those that signoff prints with that run, and the arrays are the bounding boxes of each slice's two capacitor arrays in the same layout.
 
 .. list-table::
    :header-rows: 1
@@ -62,42 +62,42 @@ ctl_adc5 passes drc, lvs and pex (``signoff run signoff/ctl_adc5.toml --only drc
      - area
      - of it arrays
    * - ctl_slice4
-     - 76.81 x 79.23 um
-     - 6,085.7 um2
+     - 76.81 x 80.11 um
+     - 6,153.2 um2
      - 1,825.4 um2
    * - ctl_slice3
-     - 77.81 x 87.39 um
-     - 6,799.8 um2
+     - 77.81 x 88.27 um
+     - 6,868.3 um2
      - 2,385.8 um2
    * - ctl_slice2
-     - 78.81 x 91.91 um
-     - 7,243.4 um2
+     - 78.81 x 92.79 um
+     - 7,312.8 um2
      - 2,677.6 um2
    * - ctl_slice1
-     - 94.37 x 89.15 um
-     - 8,413.1 um2
+     - 94.37 x 90.03 um
+     - 8,496.1 um2
      - 2,878.8 um2
    * - ctl_slice0
-     - 88.09 x 93.67 um
-     - 8,251.4 um2
+     - 88.09 x 94.55 um
+     - 8,328.9 um2
      - 2,970.1 um2
    * - ctl_timing
-     - 326.34 x 20.17 um
-     - 6,582.3 um2
+     - 372.95 x 21.05 um
+     - 7,850.6 um2
      - none
    * - ctl_adc5
-     - 427.89 x 133.44 um
-     - 57,098 um2
-     - 12,737.6 um2, 22.3 %
+     - 427.89 x 134.32 um
+     - 57,474 um2
+     - 12,737.6 um2, 22.2 %
 
-The cells alone take 43,376 um2. The rest is the bus channel with the straps, 1 um of clearance to each side of it, the gaps between slices, the unequal heights of the slices, and the two corners beside ctl_timing, which is 101.6 um shorter than the row of slices. The stretch row area, at most 40,000 um2, is missed by 17,098 um2, and gates nothing. A second row for ctl_timing, or slices of equal height, would take most of the difference back.
+The cells alone take 45,010 um2. The rest is the bus channel with the straps, 1 um of clearance to each side of it, the gaps between slices, the unequal heights of the slices, and the two corners beside ctl_timing, which is 54.9 um shorter than the row of slices. The stretch row area, at most 40,000 um2, is missed by 17,474 um2, and gates nothing. A second row for ctl_timing, or slices of equal height, would take most of the difference back.
 
 Supply straps
 ~~~~~~~~~~~~~
 
 The supply current peaks as CLK rises and the track phase starts, when the CT and Cj drivers lift their bottom plates back to VDD and the top plates reset together. A whole-cycle run of the extracted converter at ff, -40 C, 3.6 V with VIN at 1.74 V peaked at 24.8 mA, 1.8 ns after CLK rose, and drew 46.2 pC in the 200 ns cycle. That run was a plain deck of the power bench's kind on the extraction of the commit "Space the converter's bus rows two pitches apart, which cuts the bus's share of the supply charge, and build the extracted ctl_timing in CI", and it is not kept.
 
-The kit's technology LEF (sg13g2_tech.lef in libs.ref/sg13g2_stdcell) gives average current densities of 15 mA/um for TopMetal1, 2 mA/um for Metal3 to Metal5, 1.4 mA for a TopVia1 and 0.4 mA for a Via3 or Via4. A 4 um strap carries 60 mA on average and one 0.62 um feed 1.24 mA, against an average supply current of at most 0.23 mA. The peak of 24.8 mA, shared among the 53 VDD feeds of the slices, is under 0.5 mA in each Via3 of a landing, for about 2 ns in each cycle. With 0.021 Ohm a square, a strap is 2.2 Ohm from end to end, and the peak drawn along it drops at most about 27 mV at the far end.
+The kit's technology LEF (sg13g2_tech.lef in libs.ref/sg13g2_stdcell) gives average current densities of 15 mA/um for TopMetal1, 2 mA/um for Metal3 to Metal5, 1.4 mA for a TopVia1 and 0.4 mA for a Via3 or Via4. A 4 um strap carries 60 mA on average and one 0.62 um feed 1.24 mA, against an average supply current of at most 0.27 mA. The peak of 24.8 mA, shared among the 53 VDD feeds of the slices, is under 0.5 mA in each Via3 of a landing, for about 2 ns in each cycle. With 0.021 Ohm a square, a strap is 2.2 Ohm from end to end, and the peak drawn along it drops at most about 27 mV at the far end.
 
 Extraction
 ----------
@@ -205,7 +205,7 @@ Top-plate voltages
 
 The overvoltage bench (benches/overvoltage.py) holds the converter to the rating of its devices. It converts six inputs at 5 MS/s and 50 % duty through 1 kOhm, 0, 32, 0, 32, 15.5 and 32 LSB, with 100 fF on D4 to D0 and DONE. Each input is held through its conversion and steps to the next 10 ns before CLK rises, so that the track phases start from full-scale rises and falls and from a rise from mid-scale. The six whole periods run as one transient under a 0.1 ns cap, from the node set of the operating point at 0 LSB. The bench takes the highest voltage of P and of N in every row, and of P less the comparator's tail, which is the gate-to-source voltage of the input device M2 that P drives. It takes each twice, over the track phases while CLK is high and over the conversion phases while CLK is low, which begin with the sampling edge. A run is refused unless DONE rose in every period and every code equals the model's. The project's rows plate_peak and gate_peak hold P and M2's gate to 3.6 V, the most that the supply range lets a device see, at every corner and both supplies.
 
-``signoff sim signoff/ctl_adc5.toml overvoltage -j 6`` on the converter of the commit "Read a SPICE number with a scale in one place, ctl/netlist.py, for the finger merge, the balance bench and the layout's sizes" gave, in V:
+``signoff run signoff/ctl_adc5.toml`` at the commit "Reset P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it" gave, in V:
 
 .. list-table::
    :header-rows: 1
@@ -218,49 +218,110 @@ The overvoltage bench (benches/overvoltage.py) holds the converter to the rating
      - N, track
      - N, conversion
    * - ss, 125 C, 2.7 V
-     - 3.7724
-     - 2.8010
-     - 3.7260
-     - 2.7683
-     - 2.7433
-     - 2.7276
+     - 2.7521
+     - 2.8008
+     - 2.8920
+     - 2.7704
+     - 2.7252
+     - 2.7271
    * - ss, 125 C, 3.6 V
-     - 4.9698
-     - 3.7489
-     - 4.9129
-     - 3.6941
-     - 3.6611
-     - 3.6348
+     - 3.6710
+     - 3.7473
+     - 3.8543
+     - 3.6959
+     - 3.6345
+     - 3.6353
    * - tt, 27 C, 2.7 V
-     - 3.7845
-     - 2.8088
-     - 3.7511
-     - 2.7680
-     - 2.7467
-     - 2.7291
+     - 2.7527
+     - 2.8081
+     - 2.8909
+     - 2.7702
+     - 2.7267
+     - 2.7285
    * - tt, 27 C, 3.6 V
-     - 4.9900
-     - 3.7649
-     - 4.9525
-     - 3.6956
-     - 3.6631
-     - 3.6359
+     - 3.6737
+     - 3.7637
+     - 3.8519
+     - 3.6968
+     - 3.6375
+     - 3.6363
    * - ff, -40 C, 2.7 V
-     - 3.7696
-     - 2.8190
-     - 3.7452
-     - 2.7673
-     - 2.7484
-     - 2.7292
+     - 2.7555
+     - 2.8189
+     - 2.8870
+     - 2.7681
+     - 2.7286
+     - 2.7291
    * - ff, -40 C, 3.6 V
-     - 4.9912
-     - 3.7860
-     - 4.9601
-     - 3.6943
-     - 3.6609
-     - 3.6360
+     - 3.6743
+     - 3.7833
+     - 3.8425
+     - 3.6963
+     - 3.6408
+     - 3.6369
 
-P passes 3.6 V at every point. Its highest peaks lie in rows 1 and 2, 2 to 6 ns after CLK rises into a track phase after a step from 0 to 32 LSB. There RST_B has reset P to VDD before its plates return, and the Cj plates and the CA plates then rise under P while MRP holds it, so that P is driven above VDD until MRP, conducting backwards, and its forward-biased drain bleed the charge off. Both rows stay in signoff/pending until the reset is mended.
+At 2.7 V both rows are met, P by 0.78 V and M2's gate by 0.71 V. At 3.6 V neither is, and both stay in signoff/pending with these figures. P is reset to VDD itself in every track phase, so at that supply any coupling that lifts it passes 3.6 V, and three do:
+
+- In the track phase P of rows 0 to 3 stays within 21 mV of VDD, the charge that MRP leaves on P when it opens at the sampling edge. P of row 4 reaches 74 mV above VDD, 1 to 2 ns after CLK rises into a track phase after a conversion of 0 LSB. P floats then at VDD and those 21 mV, and the CT plates and N return to VDD under CLEAR. N's rise of 1.3 V couples into P through the comparator that both drive, about 15 fF in effect, ten times the 1.4 fF of wiring between P and N.
+- In the conversion phase P of row 4 reaches up to 3.78 V, 3 to 9 ns after CLK falls on an input of 0 LSB. There P stays at VDD with its plates at VSS, and the comparator's strobe kicks it up.
+- M2's gate reaches up to 3.85 V over its tail in row 4 as CLK rises and the comparator resets, which pulls the tail about 0.2 V below VSS while P still rests at VDD.
+
+The last two arise in the comparator and not in the reset of P. N stays within 41 mV of VDD at 3.6 V, which no row bounds.
+
+The peaks are ngspice's MAX measure over the run's own time points, each on its voltage masked to zero outside its phase. The same deck at ff, -40 C, 3.6 V with the step capped at 0.05 ns in place of 0.1 ns, run by hand with its waveforms of row 4 written by wrdata and not kept, gave the same peaks from the masked measures and from the largest points of the written waveforms, 3.6786 V for P in the track phase, 3.7864 V in the conversion phase and 3.8516 V for M2's gate to its tail. Against the bench's 3.6743, 3.7833 and 3.8425 V, the finer step moves them by 3 to 9 mV.
+
+Against the converter before
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The present reset order is a circuit change, which the plan takes when a whole signoff run meets every row that the drawing before it met (Architecture, section Cheaper conversions). ``signoff run signoff/ctl_adc5.toml`` at the commit named above met every row of the specification and of the project's own but missing_codes, whose bench is not built, idd at 3.6 V, and plate_peak and gate_peak at 3.6 V, and caught both faults. The same command on a worktree of the commit "Read a SPICE number with a scale in one place, ctl/netlist.py, for the finger merge, the balance bench and the layout's sizes" with the overvoltage bench added, the converter before the change, met the same rows and missed plate_peak and gate_peak at all six points. Each cell of the table gives that run's figure and then the present one's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - t_conv
+     - DONE before CLK
+     - code before DONE
+     - D0 slack
+     - plates
+   * - ss, 125 C, 2.7 V
+     - 58.60 to 60.10 ns
+     - 39.32 to 37.76 ns
+     - 2.01 to 2.09 ns
+     - 1.90 to 1.94 ns
+     - 0.0041 to 0.0038 LSB
+   * - ss, 125 C, 3.6 V
+     - 43.75 to 44.67 ns
+     - 55.08 to 53.95 ns
+     - 1.40 to 1.54 ns
+     - 1.33 to 1.36 ns
+     - 0.0051 to 0.0048 LSB
+   * - tt, 27 C, 2.7 V
+     - 40.82 to 41.73 ns
+     - 57.85 to 56.77 ns
+     - 1.39 to 1.45 ns
+     - 1.33 to 1.36 ns
+     - 0.0040 to 0.0038 LSB
+   * - tt, 27 C, 3.6 V
+     - 30.13 to 31.57 ns
+     - 68.93 to 68.15 ns
+     - 1.02 to 1.00 ns
+     - 0.97 to 0.98 ns
+     - 0.0053 to 0.0049 LSB
+   * - ff, -40 C, 2.7 V
+     - 29.90 to 30.37 ns
+     - 69.23 to 68.51 ns
+     - 1.00 to 1.03 ns
+     - 0.98 to 1.00 ns
+     - 0.0041 to 0.0039 LSB
+   * - ff, -40 C, 3.6 V
+     - 22.17 to 22.73 ns
+     - 77.09 to 76.59 ns
+     - 0.71 to 0.76 ns
+     - 0.74 to 0.75 ns
+     - 0.0059 to 0.0054 LSB
+
+Every bracket of the linearity bench lay on the model's transition in both runs, so DNL and INL are bounded by 0.25 LSB at every point in both. The microvolt trip points moved by -2.46/64 to +1.32/64 LSB, most in row 2 at ff, -40 C, inside the 1/8 LSB past which the plan asks for an explanation (``python3 studies/compare_benches.py metastableK`` for K = 0 to 4 on the two runs' folders, which records them; its limit of 1/64 LSB holds equivalent forms and not circuit changes). The track error fell from 0.00023 to 0.00016 LSB, offset_sigma went from 0.120 and 0.123 LSB to 0.108 and 0.120 LSB at 2.7 and 3.6 V, and no balance row passed 0.024 LSB. The conversion takes up to 1.5 ns longer, and DONE comes at least 37.8 ns before CLK rises.
 
 Linearity
 ---------
@@ -406,7 +467,7 @@ tests/faults/ct_short_msb.patch takes one CT unit from the MSB row in ctl/weight
 Supply current
 --------------
 
-The power bench (page Hand calculations, section Supply current) integrates the supply current over 16 whole cycles of a ramp through the centres of the odd codes. The first column is ``signoff sim signoff/ctl_adc5.toml power -j 3`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point", whose layout the later cost work left as it was. The second is ``signoff run signoff/ctl_adc5.toml`` at the commit "Spread the arrays' bottom-plate tracks over each unit row, group the tracks of the slices' channels and the bus by the edge at which they switch, and release N with SAMPLE_B so that its CT plates return to VDD before it is reset".
+The power bench (page Hand calculations, section Supply current) integrates the supply current over 16 whole cycles of a ramp through the centres of the odd codes. The first column is ``signoff sim signoff/ctl_adc5.toml power -j 3`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point", whose layout the later cost work left as it was. The second is ``signoff run signoff/ctl_adc5.toml`` at the commit "Spread the arrays' bottom-plate tracks over each unit row, group the tracks of the slices' channels and the bus by the edge at which they switch, and release N with SAMPLE_B so that its CT plates return to VDD before it is reset". The third, the present converter, is ``signoff run signoff/ctl_adc5.toml`` at the commit "Reset P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it".
 
 .. list-table::
    :header-rows: 1
@@ -414,40 +475,49 @@ The power bench (page Hand calculations, section Supply current) integrates the 
    * - point
      - idd, first layout
      - idd, leaner layout
+     - idd, P reset with the CA plates
      - drawing A, not taken
      - drawing E, not taken
    * - ss, 125 C, 2.7 V
      - 157.1 uA
      - 146.9 uA
+     - 185.0 uA
      - 133.5 uA
      - 145.7 uA
    * - ss, 125 C, 3.6 V
      - 226.5 uA
      - 212.2 uA
+     - 265.7 uA
      - 190.9 uA
      - 211.0 uA
    * - tt, 27 C, 2.7 V
      - 156.3 uA
      - 146.2 uA
+     - 183.2 uA
      - 132.8 uA
      - 144.9 uA
    * - tt, 27 C, 3.6 V
      - 226.6 uA
      - 212.0 uA
+     - 263.9 uA
      - 190.4 uA
      - 210.3 uA
    * - ff, -40 C, 2.7 V
      - 158.6 uA
      - 148.2 uA
+     - 184.7 uA
      - 134.3 uA
      - 146.9 uA
    * - ff, -40 C, 3.6 V
      - 230.4 uA
      - 215.7 uA
+     - 267.0 uA
      - 193.1 uA
      - 213.7 uA
 
-The last two columns are two drawings of a leaner converter from ``signoff run signoff/ctl_adc5.toml`` on each, which the plan's comparison did not admit (section Leaner converter). The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 15.7 uA, and it stays in signoff/pending with these figures. The plan's design target of 180 uA is missed at 3.6 V by up to 35.7 uA and met at 2.7 V. The same run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows (section Linearity).
+The last two columns are two drawings of a leaner converter from ``signoff run signoff/ctl_adc5.toml`` on each, which the plan's comparison did not admit (section Leaner converter). The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 67.0 uA, and it stays in signoff/pending with the present converter's figures. The plan's design target of 180 uA is missed at every point. The second column's run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows (section Linearity).
+
+The present converter's reset of P (page Bit slices, section Circuit) draws the charge of CA from VDD in every cycle. Joining P to the CA plates and taking both to VDD draws CA P1 + C_BA VDD more than a reset that holds P while the plates rise, where P1 = VDD - CA VA/Ctot is P's level once its Cj plates have returned and C_BA the capacitance of the CA plates' net. On the schematic, with CA of 243.6 fF, Ctot of 269 to 504 fF and inputs that average VDD/2 over the power bench's ramp, CA P1 adds up to 845 fF times VDD over the five rows, 3.04 pC a cycle at 3.6 V, and the junctions on the five CA nets, about 17 fF each, another 0.31 pC. A schematic of the same change before ctl_timing took its last gates and the slices their Xclear_b, with EQUALIZE_B held high, drew 0.70 pC a cycle more than the previous converter, which puts the gates' share near that. The count is 4.05 pC a cycle, and the power bench on the schematic at tt, 27 C, 3.6 V rose from 23.39 pC to 27.98 pC, by 4.59 pC (two runs of benches/power.py on the schematics of the two commits, from a Python prompt, not kept). After extraction the rise is 10.3 pC at ff, -40 C, 3.6 V, because the CA plates' nets carry 85 fF of wiring in row 4 and 180 fF in row 0, which the reset now charges from VDD in every cycle.
 
 Charge by block
 ~~~~~~~~~~~~~~~
@@ -783,29 +853,29 @@ The bench balance reads the extracted converter, and gives for each row the diff
      - dC in the slice
      - shift in the slice
    * - 4
-     - 0.240 fF
-     - 0.0141 LSB
-     - 0.223 fF
-     - 0.0130 LSB
-   * - 3
-     - 0.285 fF
-     - 0.0170 LSB
-     - 0.309 fF
-     - 0.0185 LSB
-   * - 2
-     - 0.308 fF
-     - 0.0185 LSB
-     - 0.328 fF
-     - 0.0197 LSB
-   * - 1
-     - 0.338 fF
-     - 0.0204 LSB
-     - 0.330 fF
+     - 0.358 fF
+     - 0.0208 LSB
+     - 0.344 fF
      - 0.0199 LSB
+   * - 3
+     - 0.389 fF
+     - 0.0231 LSB
+     - 0.388 fF
+     - 0.0230 LSB
+   * - 2
+     - 0.393 fF
+     - 0.0235 LSB
+     - 0.395 fF
+     - 0.0236 LSB
+   * - 1
+     - 0.382 fF
+     - 0.0229 LSB
+     - 0.387 fF
+     - 0.0232 LSB
    * - 0
-     - 0.341 fF
-     - 0.0202 LSB
-     - 0.329 fF
-     - 0.0195 LSB
+     - 0.363 fF
+     - 0.0214 LSB
+     - 0.361 fF
+     - 0.0213 LSB
 
 The converter moves no row by more than 0.002 LSB from its slice, against the limit of 0.1 LSB in the rows converter_balance0 to converter_balance4.

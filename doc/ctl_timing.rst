@@ -6,7 +6,7 @@ ctl_timing makes every phase of the converter from CLK, fires the comparators of
 Design
 ------
 
-CLK high is the track phase, and its falling edge is the sampling instant. Two short delays make two late copies of the buffered clock, TRACK_1 and TRACK_2, and the phases come from TRACK and those copies.
+CLK high is the track phase, and its falling edge is the sampling instant. Five delay cells make five late copies of the buffered clock TRACK: TRACK_1, TRACK_2 and TRACK_5 through short delays, TRACK_3 and TRACK_4 through long ones. CONVERT is the inverse of TRACK. The phases come from TRACK and its copies, so that P is released first at the sampling edge and no plate of P rises while the reset holds it at the start of track (page Bit slices, section Circuit).
 
 .. list-table::
    :header-rows: 1
@@ -15,32 +15,38 @@ CLK high is the track phase, and its falling edge is the sampling instant. Two s
      - made as
      - at the sampling edge
      - at the start of track
-   * - RST_B
-     - inverse of TRACK
-     - rises first, releasing P
-     - falls first, resetting P to VDD
-   * - SAMPLE, SAMPLE_B
-     - AND of TRACK_1 and TRACK_2, and its inverse
-     - SAMPLE falls once TRACK_1 falls, after RST_B, and SAMPLE_B releases N
-     - SAMPLE rises once TRACK_2 rises, after HOLD has fallen, and SAMPLE_B resets N to VDD
-   * - HOLD
-     - NOR of TRACK_1 and TRACK_2
-     - rises once TRACK_2 falls, after the input switch has opened
-     - falls once TRACK_1 rises
    * - CLEAR
-     - inverse of HOLD, one gate later
-     - falls after HOLD rises
-     - rises after HOLD falls, clearing the bit latches
+     - OR of TRACK and TRACK_2
+     - falls once TRACK_2 falls, with HOLD rising, and takes the CT plates to VSS
+     - rises first, clearing the bit latches, so that the Cj plates return to VDD while P floats, and returns the CT plates to VDD while N floats
+   * - RST_B
+     - NAND of TRACK and TRACK_2, buffered
+     - rises first, releasing P
+     - falls once TRACK_2 rises, resetting P to VDD
+   * - HOLD
+     - inverse of TRACK_2
+     - rises once TRACK_2 falls, after the input switch has opened
+     - falls once TRACK_2 rises
+   * - EQUALIZE_B
+     - NOR of HOLD and TRACK_4, inverted by a small inverter
+     - stays high
+     - falls once HOLD has fallen, joining P to the CA plates for the reset, and rises once TRACK_4 rises. The small inverter slows its rise, so that the charge of the switch that it opens flows back through the reset device.
+   * - SAMPLE, SAMPLE_B
+     - AND of TRACK_1 and TRACK_5, and its inverse
+     - SAMPLE falls once TRACK_1 falls, after RST_B, and SAMPLE_B releases N
+     - SAMPLE rises once TRACK_5 rises, after P and the CA plates have reached VDD and EQUALIZE_B has risen, and SAMPLE_B resets N to VDD
    * - STROBE4
-     - AND of RST_B and HOLD delayed by a long delay cell
+     - AND of CONVERT and HOLD delayed by a long delay cell
      - rises once the CA and CT plates have settled at VSS
-     - falls with RST_B
+     - falls with CONVERT
    * - STROBEk, k from 3 down to 0
-     - AND of RST_B and VALID(k+1) delayed by the longest delay cell
+     - AND of CONVERT and VALID(k+1) delayed by the longest delay cell
      - rises once row k+1 has decided and every lower row has settled
-     - falls with RST_B
+     - falls with CONVERT
 
-The ripple delays stand in ctl_timing, as the plan's cell list has it. Each covers the bit latch, the bit driver and the settling of the Cj plates of every lower row after a row has decided, with about twice the time that the C4 plates of row 0 take. Delays of 2 um devices, as first drawn, left only 1.3 to 1.4 times that time at every corner (section Budget of the conversion). Every strobe is gated by RST_B, so all comparators reset together at the start of track, before CLEAR clears the bit latches.
+CLEAR falls only with TRACK_2 at the sampling edge, once P and N are released, because its edge couples into the CA plates and VIN, and a kick that reached the plates before P was released would move every transition.
+
+The ripple delays stand in ctl_timing, as the plan's cell list has it. Each covers the bit latch, the bit driver and the settling of the Cj plates of every lower row after a row has decided, with about twice the time that the C4 plates of row 0 take. Delays of 2 um devices, as first drawn, left only 1.3 to 1.4 times that time at every corner (section Budget of the conversion). Every strobe is gated by CONVERT, so all comparators reset together at the start of track. CLEAR clears the bit latches at the same time, and a latch's CLEAR input overrides its SET input, so a comparator still deciding cannot set it again.
 
 The register is five positive-edge master-slave flip-flops with clocked feedback, so it holds its code statically. It is clocked by an internal strobe CK, never by the DONE pin. CK rises after either rail of bit latch 0 has risen, through a NOR, an inverter, a short delay cell and the two clock buffers, so that D0 reaches the register ahead of CK by more than the register's setup time. The register takes D[4:0] from the ONE rails. DONE rises after CK through a long delay cell and two inverters, later than the register's slowest clock-to-output time at the rated load, so a user register clocked by DONE stores the new code. CK and DONE fall when CLEAR clears bit latch 0 at the start of track, and the register keeps its code until the next CK.
 
@@ -65,7 +71,7 @@ Ports
    * - ZERO0
      - input
      - ZERO rail of bit latch 0, which with ONE0 makes DONE
-   * - RST_B, SAMPLE, SAMPLE_B, HOLD, CLEAR
+   * - RST_B, EQUALIZE_B, SAMPLE, SAMPLE_B, HOLD, CLEAR
      - output
      - the phases of every slice, as the page Bit slices gives them
    * - STROBE4 to STROBE0
@@ -97,7 +103,7 @@ Circuit
      - used for
    * - ctl_inv
      - NMOS 1 um, PMOS 2 um
-     - clock input, DONE path
+     - clock input, phase gating, DONE path
    * - ctl_inv_x4
      - NMOS 4 um and PMOS 8 um, two fingers each
      - phase and strobe drivers, register clock, DONE
@@ -109,13 +115,13 @@ Circuit
      - phase gates, strobe gating, DONE
    * - ctl_delay_short
      - two inverters of NMOS 0.5 um and PMOS 1 um, 1 um long
-     - the two clock copies, the register's setup delay
+     - the clock copies TRACK_1, TRACK_2 and TRACK_5, the register's setup delay
    * - ctl_delay
      - two inverters of NMOS 0.5 um and PMOS 1 um, 2 um long
      - start delay, DONE delay
    * - ctl_delay_long
      - two inverters of NMOS 0.5 um and PMOS 1 um, 2.5 um long
-     - the four ripple delays
+     - the four ripple delays, the clock copies TRACK_3 and TRACK_4
    * - ctl_dff
      - 18 devices: two transmission gates, two clocked feedback loops and an output inverter of 2 um and 4 um
      - the register
@@ -123,7 +129,7 @@ Circuit
 Layout
 ------
 
-ctl/timing.py flattens the 41 gate instances into their 196 devices and lays them out as one strip, each gate's NMOS above its PMOS, from left to right in the netlist's order. The NMOS stand in one ptap ring and the PMOS in one N-well with an ntap ring, and the 99 signal nets are packed into six shared rows of the channel between VDD and VSS tracks that run the whole strip (molcap, section on channels). The strip is 326.34 um long and 20.17 um high, 6,582.3 um2, from ``signoff run signoff/ctl_adc5.toml --only drc,lvs,pex`` at the commit "Lengthen the ripple delays to about twice the settling of the Cj plates, and hold that margin in a row of its own", which passes drc, lvs and pex. It is long and low so that it can stand along the row of the five slices.
+ctl/timing.py flattens the 49 gate instances into their 222 devices and lays them out as one strip, each gate's NMOS above its PMOS, from left to right in the netlist's order. The NMOS stand in one ptap ring and the PMOS in one N-well with an ntap ring, and the 112 signal nets are packed into eight shared rows of the channel between VDD and VSS tracks that run the whole strip (molcap, section on channels). The strip is 372.95 um long and 21.05 um high, 7,850.6 um2, from ``signoff run signoff/ctl_adc5.toml`` at the commit "Reset the top plate P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it, and report the peaks of P, N and the comparator's gate in the overvoltage bench", which passes drc, lvs and pex. It is long and low so that it can stand along the row of the five slices.
 
 Verification
 ------------
@@ -148,6 +154,9 @@ The converter's schematic ctl_adc5 holds the five slices and ctl_timing. The com
    * - metastable4 to metastable0 (benches/metastable.py ROW)
      - a bisection on the transition of its row, into codes 16, 24, 20, 18 and 17 for rows 4 to 0
      - metastable_codes4 to metastable_codes0
+   * - overvoltage (benches/overvoltage.py)
+     - 0, 32, 0, 32, 15.5 and 32 LSB in one transient of six whole periods, which does not stop at DONE (page ctl_adc5, section Top-plate voltages)
+     - plate_peak, gate_peak
 
 t_conv runs from CLK falling through VDD/2 to the last bit of D[4:0] settling within 10 % of its rail. The register holds a state from the operating point, which may already equal some bits of the new code, so the code counts as settled no earlier than the register's strobe plus its clock-to-output time. The timing and linearity benches each find the register's setup time and clock-to-output time at the rated load by a bisection on the arrival of D4 (benches/register.sp) at their own corner and supply, on the ctl_timing of the converter's schematic, or on signoff's extraction of ctl_timing alone once the converter is extracted flat (page ctl_adc5, section Timing after extraction). d0_setup is the time by which D0 settles within 10 % of VDD before the strobe, less that setup time. plates_before_strobe is the largest distance of the plates of bit k + 1 in row k from their rail as STROBEk passes 10 % of VDD, in LSB at P. codes_right requires every conversion of the linearity bench to return one of the two codes of the transition that it brackets. The timing bench refuses a conversion whose code the model does not allow, so t_conv is never taken from a wrong code.
 

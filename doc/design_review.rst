@@ -167,3 +167,8 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
      - medium
      - The ports tables say when the code changes and that CLK stays low until DONE rises.
      - Pages ctl_adc5 and ctl_timing, section Ports.
+   * - W2
+     - P rose up to 1.4 V above VDD at each track start, its plates rising while the reset held it.
+     - high
+     - P is reset joined to the CA plates, after the Cj plates return.
+     - Overvoltage bench, rows plate_peak and gate_peak.

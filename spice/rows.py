@@ -9,7 +9,7 @@ from molcap.cap_array import assign  # noqa: E402
 
 BITS = 5
 UNIT = "cap_cmim w=2.2e-6 l=2.2e-6"
-CONTROLS = ["VIN", "RST_B", "SAMPLE", "SAMPLE_B", "HOLD", "STROBE", "CLEAR"]
+CONTROLS = ["VIN", "RST_B", "EQUALIZE_B", "SAMPLE", "SAMPLE_B", "HOLD", "STROBE", "CLEAR"]
 OUTPUTS = ["ONE", "ZERO", "VALID", "VDD", "VSS"]
 
 
@@ -48,10 +48,13 @@ def slice_netlist(row):
     lines = [f".subckt ctl_slice{row.bit} {' '.join(CONTROLS + zeros + OUTPUTS)}"]
     lines.append(f"Xrow P N {' '.join(bottoms)} VSS ctl_row{row.bit}")
     # N is released by SAMPLE_B, so that its CT plates return to VDD before it is reset (page ctl_adc5,
-    # section Supply current)
-    lines.append("Xreset P N RST_B SAMPLE_B VDD ctl_top_reset")
+    # section Supply current), and P is reset together with the CA plates (page Bit slices, section Circuit)
+    lines.append("Xreset P N BA BT RST_B SAMPLE_B EQUALIZE_B VDD ctl_top_reset")
     lines.append("Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD VSS ctl_sampler")
-    lines.append("Xdriver_T HOLD BT VDD VSS ctl_bit_driver")
+    # the CT plates return with CLEAR at the start of track, while HOLD still holds the CA plates, whose
+    # net they would kick up once released
+    lines.append("Xclear_b CLEAR CLEAR_B VDD VSS ctl_inv")
+    lines.append("Xdriver_T CLEAR_B BT VDD VSS ctl_bit_driver")
     lines += [f"Xdriver_{j} Z{j} B{j} VDD VSS ctl_bit_driver" for j in upper]
     lines.append("Xcomparator N P STROBE OUTP OUTN SET_ONE SET_ZERO VALID VDD VSS ctl_comparator")
     lines.append("Xlatch SET_ONE SET_ZERO CLEAR ONE ZERO VDD VSS ctl_bit_latch")

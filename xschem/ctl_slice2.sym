@@ -8,51 +8,54 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -120 -200 120 -200 {}
-L 4 120 -200 120 200 {}
-L 4 120 200 -120 200 {}
-L 4 -120 200 -120 -200 {}
-L 7 -140 -160 -120 -160 {}
-B 5 -142.5 -162.5 -137.5 -157.5 {name=VIN dir=in sim_pinnumber=1}
-T {VIN} -115 -167 0 0 0.2 0.2 {}
-L 7 -140 -120 -120 -120 {}
-B 5 -142.5 -122.5 -137.5 -117.5 {name=RST_B dir=in sim_pinnumber=2}
-T {RST_B} -115 -127 0 0 0.2 0.2 {}
-L 7 -140 -80 -120 -80 {}
-B 5 -142.5 -82.5 -137.5 -77.5 {name=SAMPLE dir=in sim_pinnumber=3}
-T {SAMPLE} -115 -87 0 0 0.2 0.2 {}
-L 7 -140 -40 -120 -40 {}
-B 5 -142.5 -42.5 -137.5 -37.5 {name=SAMPLE_B dir=in sim_pinnumber=4}
-T {SAMPLE_B} -115 -47 0 0 0.2 0.2 {}
-L 7 -140 0 -120 0 {}
-B 5 -142.5 -2.5 -137.5 2.5 {name=HOLD dir=in sim_pinnumber=5}
-T {HOLD} -115 -7 0 0 0.2 0.2 {}
-L 7 -140 40 -120 40 {}
-B 5 -142.5 37.5 -137.5 42.5 {name=STROBE dir=in sim_pinnumber=6}
-T {STROBE} -115 33 0 0 0.2 0.2 {}
-L 7 -140 80 -120 80 {}
-B 5 -142.5 77.5 -137.5 82.5 {name=CLEAR dir=in sim_pinnumber=7}
-T {CLEAR} -115 73 0 0 0.2 0.2 {}
-L 7 -140 120 -120 120 {}
-B 5 -142.5 117.5 -137.5 122.5 {name=Z4 dir=in sim_pinnumber=8}
-T {Z4} -115 113 0 0 0.2 0.2 {}
-L 7 -140 160 -120 160 {}
-B 5 -142.5 157.5 -137.5 162.5 {name=Z3 dir=in sim_pinnumber=9}
-T {Z3} -115 153 0 0 0.2 0.2 {}
-L 7 140 -160 120 -160 {}
-B 5 137.5 -162.5 142.5 -157.5 {name=ONE dir=out sim_pinnumber=10}
-T {ONE} 115 -167 0 1 0.2 0.2 {}
-L 7 140 -120 120 -120 {}
-B 5 137.5 -122.5 142.5 -117.5 {name=ZERO dir=out sim_pinnumber=11}
-T {ZERO} 115 -127 0 1 0.2 0.2 {}
-L 7 140 -80 120 -80 {}
-B 5 137.5 -82.5 142.5 -77.5 {name=VALID dir=out sim_pinnumber=12}
-T {VALID} 115 -87 0 1 0.2 0.2 {}
-L 7 0 -220 0 -200 {}
-B 5 -2.5 -222.5 2.5 -217.5 {name=VDD dir=inout sim_pinnumber=13}
-T {VDD} 5 -195 0 0 0.2 0.2 {}
-L 7 0 220 0 200 {}
-B 5 -2.5 217.5 2.5 222.5 {name=VSS dir=inout sim_pinnumber=14}
-T {VSS} 5 180 0 0 0.2 0.2 {}
+L 4 -120 -220 120 -220 {}
+L 4 120 -220 120 220 {}
+L 4 120 220 -120 220 {}
+L 4 -120 220 -120 -220 {}
+L 7 -140 -180 -120 -180 {}
+B 5 -142.5 -182.5 -137.5 -177.5 {name=VIN dir=in sim_pinnumber=1}
+T {VIN} -115 -187 0 0 0.2 0.2 {}
+L 7 -140 -140 -120 -140 {}
+B 5 -142.5 -142.5 -137.5 -137.5 {name=RST_B dir=in sim_pinnumber=2}
+T {RST_B} -115 -147 0 0 0.2 0.2 {}
+L 7 -140 -100 -120 -100 {}
+B 5 -142.5 -102.5 -137.5 -97.5 {name=EQUALIZE_B dir=in sim_pinnumber=3}
+T {EQUALIZE_B} -115 -107 0 0 0.2 0.2 {}
+L 7 -140 -60 -120 -60 {}
+B 5 -142.5 -62.5 -137.5 -57.5 {name=SAMPLE dir=in sim_pinnumber=4}
+T {SAMPLE} -115 -67 0 0 0.2 0.2 {}
+L 7 -140 -20 -120 -20 {}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=SAMPLE_B dir=in sim_pinnumber=5}
+T {SAMPLE_B} -115 -27 0 0 0.2 0.2 {}
+L 7 -140 20 -120 20 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=HOLD dir=in sim_pinnumber=6}
+T {HOLD} -115 13 0 0 0.2 0.2 {}
+L 7 -140 60 -120 60 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=STROBE dir=in sim_pinnumber=7}
+T {STROBE} -115 53 0 0 0.2 0.2 {}
+L 7 -140 100 -120 100 {}
+B 5 -142.5 97.5 -137.5 102.5 {name=CLEAR dir=in sim_pinnumber=8}
+T {CLEAR} -115 93 0 0 0.2 0.2 {}
+L 7 -140 140 -120 140 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=Z4 dir=in sim_pinnumber=9}
+T {Z4} -115 133 0 0 0.2 0.2 {}
+L 7 -140 180 -120 180 {}
+B 5 -142.5 177.5 -137.5 182.5 {name=Z3 dir=in sim_pinnumber=10}
+T {Z3} -115 173 0 0 0.2 0.2 {}
+L 7 140 -180 120 -180 {}
+B 5 137.5 -182.5 142.5 -177.5 {name=ONE dir=out sim_pinnumber=11}
+T {ONE} 115 -187 0 1 0.2 0.2 {}
+L 7 140 -140 120 -140 {}
+B 5 137.5 -142.5 142.5 -137.5 {name=ZERO dir=out sim_pinnumber=12}
+T {ZERO} 115 -147 0 1 0.2 0.2 {}
+L 7 140 -100 120 -100 {}
+B 5 137.5 -102.5 142.5 -97.5 {name=VALID dir=out sim_pinnumber=13}
+T {VALID} 115 -107 0 1 0.2 0.2 {}
+L 7 0 -240 0 -220 {}
+B 5 -2.5 -242.5 2.5 -237.5 {name=VDD dir=inout sim_pinnumber=14}
+T {VDD} 5 -215 0 0 0.2 0.2 {}
+L 7 0 240 0 220 {}
+B 5 -2.5 237.5 2.5 242.5 {name=VSS dir=inout sim_pinnumber=15}
+T {VSS} 5 200 0 0 0.2 0.2 {}
 T {@symname} 0 -20 0 0 0.3 0.3 {hcenter=true}
-T {@name} 125 -220 0 0 0.2 0.2 {}
+T {@name} 125 -240 0 0 0.2 0.2 {}

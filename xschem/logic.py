@@ -72,7 +72,7 @@ GATES = {
 BITS = 5
 VALIDS = [f"VALID{k}" for k in range(BITS - 1, 0, -1)]
 ONES = [f"ONE{k}" for k in range(BITS - 1, -1, -1)]
-PHASES = ["RST_B", "SAMPLE", "SAMPLE_B", "HOLD", "CLEAR"]
+PHASES = ["RST_B", "EQUALIZE_B", "SAMPLE", "SAMPLE_B", "HOLD", "CLEAR"]
 STROBES = [f"STROBE{k}" for k in range(BITS - 1, -1, -1)]
 CODE = [f"D{k}" for k in range(BITS - 1, -1, -1)]
 TIMING_INPUTS = ["CLK"] + VALIDS + ONES + ["ZERO0"]
@@ -82,26 +82,43 @@ TIMING_OUTPUTS = PHASES + STROBES + CODE + ["DONE"]
 def timing_instances():
     """(instance, cell, nets in the cell's port order without the supplies)."""
     found = [
-        # clock input and the convert phase, which also gates every strobe
+        # clock input
         ("Xclock_in", "ctl_inv", ["CLK", "CLK_B"]),
         ("Xtrack", "ctl_inv_x4", ["CLK_B", "TRACK"]),
-        ("Xreset", "ctl_inv_x4", ["TRACK", "RST_B"]),
 
-        # two delayed copies of the track phase for the input switch and the bottom plates
+        # delayed copies of the track phase: the CA plates are released at TRACK_2, once the latches have
+        # cleared, joined to P until TRACK_4, and taken to the input from TRACK_5
         ("Xtrack_1", "ctl_delay_short", ["TRACK", "TRACK_1"]),
         ("Xtrack_2", "ctl_delay_short", ["TRACK_1", "TRACK_2"]),
-        ("Xsample_nand", "ctl_nand2", ["TRACK_1", "TRACK_2", "SAMPLE_N"]),
-        ("Xsample", "ctl_inv_x4", ["SAMPLE_N", "SAMPLE"]),
-        ("Xsample_b", "ctl_inv_x4", ["SAMPLE", "SAMPLE_B"]),
-        ("Xhold_nor", "ctl_nor2", ["TRACK_1", "TRACK_2", "HOLD_N"]),
+        ("Xtrack_3", "ctl_delay_long", ["TRACK_2", "TRACK_3"]),
+        ("Xtrack_4", "ctl_delay_long", ["TRACK_3", "TRACK_4"]),
+        ("Xtrack_5", "ctl_delay_short", ["TRACK_4", "TRACK_5"]),
+
+        # the latches clear first at the start of track and last at the sampling edge
+        ("Xclear_n", "ctl_nor2", ["TRACK", "TRACK_2", "CLEAR_N"]),
+        ("Xclear", "ctl_inv_x8", ["CLEAR_N", "CLEAR"]),
+        ("Xhold_n", "ctl_inv", ["TRACK_2", "HOLD_N"]),
         ("Xhold_b", "ctl_inv_x4", ["HOLD_N", "HOLD_B"]),
         ("Xhold", "ctl_inv_x8", ["HOLD_B", "HOLD"]),
-        ("Xclear_n", "ctl_inv_x4", ["HOLD_B", "CLEAR_N"]),
-        ("Xclear", "ctl_inv_x8", ["CLEAR_N", "CLEAR"]),
 
-        # start of the MSB row once its bottom plates have settled
+        # P reset from TRACK_2 and joined to the CA plates once HOLD has fallen, until TRACK_4. The small
+        # inverter slows EQUALIZE_B's rise, so that the charge of the switch that it opens flows back
+        # through the reset device.
+        ("Xreset_nand", "ctl_nand2", ["TRACK", "TRACK_2", "RESET_N"]),
+        ("Xreset_n", "ctl_inv", ["RESET_N", "RESET"]),
+        ("Xreset", "ctl_inv_x4", ["RESET", "RST_B"]),
+        ("Xequalize", "ctl_nor2", ["HOLD", "TRACK_4", "EQUALIZE"]),
+        ("Xequalize_b", "ctl_inv", ["EQUALIZE", "EQUALIZE_B"]),
+
+        ("Xsample_nand", "ctl_nand2", ["TRACK_1", "TRACK_5", "SAMPLE_N"]),
+        ("Xsample", "ctl_inv_x4", ["SAMPLE_N", "SAMPLE"]),
+        ("Xsample_b", "ctl_inv_x4", ["SAMPLE", "SAMPLE_B"]),
+
+        # the convert phase, which gates every strobe, and the start of the MSB row once its bottom
+        # plates have settled
+        ("Xconvert", "ctl_inv_x4", ["TRACK", "CONVERT"]),
         ("Xstart_delay", "ctl_delay", ["HOLD", "HOLD_LATE"]),
-        ("Xstrobe4_nand", "ctl_nand2", ["HOLD_LATE", "RST_B", "STROBE4_N"]),
+        ("Xstrobe4_nand", "ctl_nand2", ["HOLD_LATE", "CONVERT", "STROBE4_N"]),
         ("Xstrobe4", "ctl_inv_x4", ["STROBE4_N", "STROBE4"]),
     ]
 
@@ -110,7 +127,7 @@ def timing_instances():
     for k in range(BITS - 2, -1, -1):
         found += [
             (f"Xvalid{k + 1}_delay", "ctl_delay_long", [f"VALID{k + 1}", f"VALID{k + 1}_LATE"]),
-            (f"Xstrobe{k}_nand", "ctl_nand2", [f"VALID{k + 1}_LATE", "RST_B", f"STROBE{k}_N"]),
+            (f"Xstrobe{k}_nand", "ctl_nand2", [f"VALID{k + 1}_LATE", "CONVERT", f"STROBE{k}_N"]),
             (f"Xstrobe{k}", "ctl_inv_x4", [f"STROBE{k}_N", f"STROBE{k}"]),
         ]
 
@@ -138,7 +155,7 @@ def adc_instances():
     for k in range(BITS - 1, -1, -1):
         zeros = [f"ZERO{j}" for j in range(BITS - 1, k, -1)]
         found.append((f"Xslice{k}", f"ctl_slice{k}",
-                      ["VIN", "RST_B", "SAMPLE", "SAMPLE_B", "HOLD", f"STROBE{k}", "CLEAR"] + zeros
+                      ["VIN", "RST_B", "EQUALIZE_B", "SAMPLE", "SAMPLE_B", "HOLD", f"STROBE{k}", "CLEAR"] + zeros
                       + [f"ONE{k}", f"ZERO{k}", f"VALID{k}"]))
     found.append(("Xtiming", "ctl_timing", TIMING_INPUTS + TIMING_OUTPUTS))
     return found
@@ -146,7 +163,7 @@ def adc_instances():
 
 def slice_ports(k):
     zeros = [f"Z{j}" for j in range(BITS - 1, k, -1)]
-    return ["VIN", "RST_B", "SAMPLE", "SAMPLE_B", "HOLD", "STROBE", "CLEAR"] + zeros, ["ONE", "ZERO", "VALID"]
+    return ["VIN", "RST_B", "EQUALIZE_B", "SAMPLE", "SAMPLE_B", "HOLD", "STROBE", "CLEAR"] + zeros, ["ONE", "ZERO", "VALID"]
 
 
 def pin_places(inputs, outputs):

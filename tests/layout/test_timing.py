@@ -40,7 +40,7 @@ def subcircuits(text):
 
 def test_every_port_pinned(built, text):
     ports = text.replace("\n+", "").split(".subckt ctl_timing ")[1].splitlines()[0].split()
-    assert len(ports) == 29
+    assert len(ports) == 30
     assert texts(built, "Metal3") == sorted(ports)
 
 
@@ -51,9 +51,9 @@ def test_every_device_drawn_once(built, text):
         for device in cells[words[-1]]:
             models[f"ctl_timing_{words[0][1:]}_{device[0][1:]}"] = device[5]
     drawn = [instance.cell.name for instance in built.each_inst()]
-    assert len(drawn) == len(models) == 196
+    assert len(drawn) == len(models) == 222
     assert sorted(drawn) == sorted(models)
-    assert Counter(models.values()) == Counter({"sg13_hv_nmos": 98, "sg13_hv_pmos": 98})
+    assert Counter(models.values()) == Counter({"sg13_hv_nmos": 111, "sg13_hv_pmos": 111})
 
 
 def test_pmos_in_the_well_and_nmos_out_of_it(built, text):
