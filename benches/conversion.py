@@ -465,6 +465,52 @@ def stepping(conversions):
     return f"gmin stepping: {sum(item.stepped for item in conversions)} of {len(conversions)} operating points"
 
 
+def period_measures(vdd, readings_ns):
+    """The measures of a run of whole periods: each rise of DONE, and D[4:0] at each conversion's reading time."""
+    half = f"{vdd / 2:.6g}"
+    lines = [f"meas tran done_rise{rise} WHEN v(done)={half} RISE={rise}" for rise in range(1, len(readings_ns) + 1)]
+    for conversion, ns in enumerate(readings_ns):
+        lines += [f"meas tran d{bit}_code{conversion} FIND v(d{bit}) AT={ns:.12g}n" for bit in range(BITS)]
+    return lines
+
+
+def check_done_periods(values, count, start_ns=0.0):
+    """Refuse a run unless DONE rose in each of its count whole periods from start_ns, from its first count rises."""
+    risen = set()
+    for rise in range(1, count + 1):
+        name = f"done_rise{rise}"
+        if name in values:
+            period = math.floor((values[name] * 1e9 - start_ns) / PERIOD_NS)
+            if 0 <= period < count:
+                risen.add(period)
+    missing = [period + 1 for period in range(count) if period not in risen]
+    if missing:
+        raise BenchError(f"DONE rose in {count - len(missing)} of the {count} periods, "
+                         f"not in period {', '.join(map(str, missing))}")
+
+
+def period_codes(values, inputs_lsb, vdd):
+    """(input in LSB, code read, model's code) of every conversion of a run of whole periods.
+
+    The code is None when a bit sits at neither rail.
+    """
+    found = []
+    for conversion, lsb in enumerate(inputs_lsb):
+        code = 0
+        for bit in range(BITS):
+            name = f"d{bit}_code{conversion}"
+            if name not in values:
+                raise BenchError(f"the run did not read D{bit} after conversion {conversion + 1}")
+            level = values[name] / vdd
+            if level > 1 - SETTLED:
+                code |= 1 << bit
+            elif level >= SETTLED:
+                code = None
+                break
+        found.append((lsb, code, model_code(lsb * vdd / 2 ** BITS, vdd)))
+    return found
+
+
 def read_values(text, label):
     values = {}
     for name, number in NUMBER.findall(text):

@@ -7,9 +7,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BITS, LOAD, NUMBER, PERIOD_NS, SETTLED, SOURCE_OHMS, STEP_NS, BenchError,  # noqa: E402
-                        clock, clock_rise_ns, cost, environment, is_hierarchical, model_code, ngspice, node,
-                        read_supply, start_point)
+from conversion import (BITS, LOAD, NUMBER, PERIOD_NS, SOURCE_OHMS, STEP_NS, BenchError,  # noqa: E402
+                        check_done_periods, clock, clock_rise_ns, cost, environment, is_hierarchical, ngspice, node,
+                        period_codes, period_measures, read_supply, start_point)
 
 # inputs in LSB of VDD/32: full-scale steps up and down, then a rise from the centre of code 15
 INPUTS = [0.0, 32.0, 0.0, 32.0, 15.5, 32.0]
@@ -72,7 +72,6 @@ def measures(vdd, hierarchical):
 
 def deck(header, netlist, vdd, node_set=None, max_step_ns=MAX_STEP_NS):
     end = window_ns()[1]
-    half = f"{vdd / 2:.6g}"
     lines = [
         f"* ctl_adc5 top plates over {len(INPUTS)} conversions of full-scale input steps",
         f'.include "{header}"',
@@ -90,10 +89,7 @@ def deck(header, netlist, vdd, node_set=None, max_step_ns=MAX_STEP_NS):
 
     lines += [".control", "set num_threads=1", f"tran {STEP_NS}n {end:.12g}n 0 {max_step_ns:.12g}n"]
     lines += measures(vdd, is_hierarchical(netlist))
-    lines += [f"meas tran done_rise{rise} WHEN v(done)={half} RISE={rise}" for rise in range(1, len(INPUTS) + 1)]
-    for conversion in range(len(INPUTS)):
-        lines += [f"meas tran d{bit}_code{conversion} FIND v(d{bit}) AT={reading_ns(conversion):.12g}n"
-                  for bit in range(BITS)]
+    lines += period_measures(vdd, [reading_ns(conversion) for conversion in range(len(INPUTS))])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -140,34 +136,12 @@ def conversion_of(ns):
 
 def check_periods(values):
     """Refuse a run unless DONE rose once in each period of the window."""
-    risen = set()
-    for rise in range(1, len(INPUTS) + 1):
-        name = f"done_rise{rise}"
-        if name in values:
-            risen.add(math.floor(values[name] * 1e9 / PERIOD_NS))
-    missing = [period + 1 for period in range(len(INPUTS)) if period not in risen]
-    if missing:
-        raise BenchError(f"DONE rose in {len(INPUTS) - len(missing)} of the {len(INPUTS)} periods, "
-                         f"not in period {', '.join(map(str, missing))}")
+    check_done_periods(values, len(INPUTS))
 
 
 def codes(values, vdd):
     """(input in LSB, code read, model's code) of every conversion, the code None when a bit sits at neither rail."""
-    found = []
-    for conversion, lsb in enumerate(INPUTS):
-        code = 0
-        for bit in range(BITS):
-            name = f"d{bit}_code{conversion}"
-            if name not in values:
-                raise BenchError(f"the run did not read D{bit} after conversion {conversion + 1}")
-            level = values[name] / vdd
-            if level > 1 - SETTLED:
-                code |= 1 << bit
-            elif level >= SETTLED:
-                code = None
-                break
-        found.append((lsb, code, model_code(lsb * vdd / 2 ** BITS, vdd)))
-    return found
+    return period_codes(values, INPUTS, vdd)
 
 
 def run(folder, header, netlist, vdd, node_set=None, max_step_ns=MAX_STEP_NS):

@@ -7,9 +7,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (BITS, CLOCK_FALL_NS, LOAD, NUMBER, PERIOD_NS, SETTLED, SOURCE_OHMS, STEP_NS,  # noqa: E402
-                        BenchError, clock, cost, environment, model_code, ngspice, read_supply, sampling_edge_ns,
-                        start_point)
+from conversion import (BITS, CLOCK_FALL_NS, LOAD, NUMBER, PERIOD_NS, SOURCE_OHMS, STEP_NS, BenchError,  # noqa: E402
+                        check_done_periods, clock, cost, environment, model_code, ngspice, period_codes,
+                        period_measures, read_supply, sampling_edge_ns, start_point)
 
 CONVERSIONS = 16
 WINDOW_NS = (CLOCK_FALL_NS, CLOCK_FALL_NS + CONVERSIONS * PERIOD_NS)
@@ -63,7 +63,6 @@ def reading_ns(conversion):
 
 def deck(header, netlist, vdd, max_step_ns=MAX_STEP_NS, node_set=None, measures=()):
     start, end = WINDOW_NS
-    half = f"{vdd / 2:.6g}"
     lines = [
         f"* ctl_adc5 supply current over {CONVERSIONS} conversions of a ramp",
         f'.include "{header}"',
@@ -83,10 +82,7 @@ def deck(header, netlist, vdd, max_step_ns=MAX_STEP_NS, node_set=None, measures=
     lines += [".control", "set num_threads=1", f"tran {STEP_NS}n {end:.12g}n 0 {max_step_ns:.12g}n",
               f"meas tran charge INTEG i(vdd) FROM={start:.12g}n TO={end:.12g}n"]
     lines += list(measures)
-    lines += [f"meas tran done_rise{rise} WHEN v(done)={half} RISE={rise}" for rise in range(1, CONVERSIONS + 1)]
-    for conversion in range(CONVERSIONS):
-        lines += [f"meas tran d{bit}_code{conversion} FIND v(d{bit}) AT={reading_ns(conversion):.12g}n"
-                  for bit in range(BITS)]
+    lines += period_measures(vdd, [reading_ns(conversion) for conversion in range(CONVERSIONS)])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -126,36 +122,12 @@ def current_ua(values):
 
 def check_periods(values):
     """Refuse a run unless DONE rose in each whole period of the window, from the times of its first 16 rises."""
-    risen = set()
-    for rise in range(1, CONVERSIONS + 1):
-        name = f"done_rise{rise}"
-        if name in values:
-            period = math.floor((values[name] * 1e9 - WINDOW_NS[0]) / PERIOD_NS)
-            if 0 <= period < CONVERSIONS:
-                risen.add(period)
-    missing = [period + 1 for period in range(CONVERSIONS) if period not in risen]
-    if missing:
-        raise BenchError(f"DONE rose in {CONVERSIONS - len(missing)} of the {CONVERSIONS} periods, "
-                         f"not in period {', '.join(map(str, missing))}")
+    check_done_periods(values, CONVERSIONS, WINDOW_NS[0])
 
 
 def codes(values, vdd):
     """(input in LSB, code read, model's code) of every conversion, the code None when a bit sits at neither rail."""
-    found = []
-    for conversion, (_, lsb) in enumerate(samples(vdd)):
-        code = 0
-        for bit in range(BITS):
-            name = f"d{bit}_code{conversion}"
-            if name not in values:
-                raise BenchError(f"the run did not read D{bit} after conversion {conversion + 1}")
-            level = values[name] / vdd
-            if level > 1 - SETTLED:
-                code |= 1 << bit
-            elif level >= SETTLED:
-                code = None
-                break
-        found.append((lsb, code, model_code(lsb * vdd / 2 ** BITS, vdd)))
-    return found
+    return period_codes(values, [lsb for _, lsb in samples(vdd)], vdd)
 
 
 def run(folder, header, netlist, vdd, max_step_ns=MAX_STEP_NS, node_set=None):

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import overvoltage  # noqa: E402
 from conversion import BenchError, clock_rise_ns  # noqa: E402
+from whole_periods import stub_ngspice  # noqa: E402
 
 VDD = 3.3
 # the tabulated run: in each row k, P peaks at 3.30 + 0.01 k V in track and 3.35 + 0.002 k V in conversion,
@@ -27,23 +28,6 @@ def printed(replace=None, drop=None):
         assert old in text
         text = text.replace(old, new)
     return text
-
-
-def stub_ngspice(tmp_path, monkeypatch, text, status=0):
-    """An ngspice on PATH that prints text and exits with status; a deck that writes node voltages gets one line."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    output = tmp_path / "printed.txt"
-    output.write_text(text)
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\ntarget=$(sed -n 's/^wrnodev //p' \"$2\")\n"
-                      "if [ -n \"$target\" ]; then echo '.ic v(vdd) = 3.3' > \"$target\"; exit 0; fi\n"
-                      f"cat '{output}'\nexit {status}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ctl_adc5 VIN\n.ends\n")
-    return netlist
 
 
 def simulated(tmp_path, monkeypatch, text, status=0):

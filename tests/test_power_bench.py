@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import power  # noqa: E402
 from conversion import BenchError  # noqa: E402
+from whole_periods import stub_ngspice  # noqa: E402
 
 VDD = 3.3
 PRINTED = ROOT / "tests" / "cases" / "power" / "printed.txt"
@@ -28,26 +29,6 @@ def printed(replace=None, drop=None):
         assert old in text
         text = text.replace(old, new)
     return text
-
-
-def stub_ngspice(tmp_path, monkeypatch, text, status=0):
-    """An ngspice on PATH that prints text and exits with status, in place of the simulator.
-
-    A deck that writes node voltages gets one line of them instead.
-    """
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    output = tmp_path / "printed.txt"
-    output.write_text(text)
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\ntarget=$(sed -n 's/^wrnodev //p' \"$2\")\n"
-                      "if [ -n \"$target\" ]; then echo '.ic v(vdd) = 3.3' > \"$target\"; exit 0; fi\n"
-                      f"cat '{output}'\nexit {status}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ctl_adc5 VIN\n.ends\n")
-    return netlist
 
 
 def simulated(tmp_path, monkeypatch, text, status=0):
