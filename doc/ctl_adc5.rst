@@ -515,7 +515,7 @@ The power bench (page Hand calculations, section Supply current) integrates the 
      - 193.1 uA
      - 213.7 uA
 
-The last two columns are two drawings of a leaner converter from ``signoff run signoff/ctl_adc5.toml`` on each, which the plan's comparison did not admit (section Leaner converter). The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 67.0 uA, and it stays in signoff/pending with the present converter's figures. The plan's design target of 180 uA is missed at every point. The second column's run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows (section Linearity).
+The last two columns are two drawings of a leaner converter from ``signoff run signoff/ctl_adc5.toml`` on each, which the plan's comparison did not admit (section Leaner converter). The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 67.0 uA, and it stays in signoff/pending with the present converter's figures. The row binds over the whole supply range, and the project's row idd_nominal holds the same limit at the nominal 3.3 V, which idd itself does not evaluate. ``signoff sim signoff/ctl_adc5.toml power --at vdd=3.3 -j 3`` on the present converter gave 236.0 uA at tt, 27 C, 237.8 uA at ss, 125 C and 238.5 uA at ff, -40 C, so idd_nominal stays in signoff/pending too. A straight line through the figures at 2.7 and 3.3 V reaches 200 uA near 2.9 V. The plan's design target of 180 uA is missed at every point. The second column's run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows (section Linearity).
 
 The present converter's reset of P (page Bit slices, section Circuit) draws the charge of CA from VDD in every cycle. Joining P to the CA plates and taking both to VDD draws CA P1 + C_BA VDD more than a reset that holds P while the plates rise, where P1 = VDD - CA VA/Ctot is P's level once its Cj plates have returned and C_BA the capacitance of the CA plates' net. On the schematic, with CA of 243.6 fF, Ctot of 269 to 504 fF and inputs that average VDD/2 over the power bench's ramp, CA P1 adds up to 845 fF times VDD over the five rows, 3.04 pC a cycle at 3.6 V, and the junctions on the five CA nets, about 17 fF each, another 0.31 pC. A schematic of the same change before ctl_timing took its last gates and the slices their Xclear_b, with EQUALIZE_B held high, drew 0.70 pC a cycle more than the previous converter, which puts the gates' share near that. The count is 4.05 pC a cycle, and the power bench on the schematic at tt, 27 C, 3.6 V rose from 23.39 pC to 27.98 pC, by 4.59 pC (two runs of benches/power.py on the schematics of the two commits, from a Python prompt, not kept). After extraction the rise is 10.3 pC at ff, -40 C, 3.6 V, because the CA plates' nets carry 85 fF of wiring in row 4 and 180 fF in row 0, which the reset now charges from VDD in every cycle.
 
