@@ -10,7 +10,7 @@ Vin VIN 0 {vdd * 15 / 32 + shift * vdd / 4096}
 
 * track at the operating point, then the sampling sequence
 Vreset RST_B 0 PULSE(0 {vdd} 1n 100p 100p 1u 2u)
-Vequalize EQUALIZE_B 0 {vdd}
+Vassist ASSIST_B 0 {vdd}
 Vsample SAMPLE 0 PULSE({vdd} 0 1.5n 100p 100p 1u 2u)
 Vsample_b SAMPLE_B 0 PULSE(0 {vdd} 1.5n 100p 100p 1u 2u)
 Vhold HOLD 0 PULSE(0 {vdd} 2n 100p 100p 1u 2u)
@@ -25,7 +25,7 @@ Vz3 Z3 0 0
 Vz2 Z2 0 0
 Vz1 Z1 0 0
 
-Xdut VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 Z2 Z1 ONE ZERO VALID VDD VSS ctl_slice0
+Xdut VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 Z2 Z1 ONE ZERO VALID VDD VSS ctl_slice0
 
 .option noinit
 

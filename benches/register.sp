@@ -9,7 +9,7 @@ Vss VSS 0 0
 Vclk CLK 0 PULSE({vdd} 0 1n 100p 100p 99.9n 200n)
 Vzero ZERO0 0 PULSE(0 {vdd} 10n 200p 200p 50n 100n)
 Vone ONE4 0 PULSE(0 {vdd} {10n + arrival * 10p} 200p 200p 50n 100n)
-Xdut CLK VSS VSS VSS VSS ONE4 VSS VSS VSS VSS ZERO0 RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD CLEAR
+Xdut CLK VSS VSS VSS VSS ONE4 VSS VSS VSS VSS ZERO0 RST_B ASSIST_B SAMPLE SAMPLE_B HOLD CLEAR
 + STROBE4 STROBE3 STROBE2 STROBE1 STROBE0 D4 D3 D2 D1 D0 DONE VDD VSS ctl_timing
 
 * rated load on every output of the code and on DONE
@@ -57,11 +57,11 @@ while runs < most_runs
   if level > 0.9
     let captured = 1
   else
-    if level < 0.1
-      let captured = 0
-    else
-      echo error: D4 ends at $&level of VDD with ONE4 at $&arrival
-      quit 1
+    let captured = 0
+    * an arrival so close to the strobe that D4 is still between its rails when the run ends counts
+    * as missed, which can only lengthen the setup time
+    if level >= 0.1
+      echo run $&runs arrival $&arrival undecided, D4 at $&level of VDD
     end
   end
   echo run $&runs arrival $&arrival captured $&captured

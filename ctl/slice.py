@@ -238,9 +238,9 @@ def draw(layout, text, name):
     supply = ["VDD", "VDD.1"] * (RING_TIES // 2)
     below += ties(p_region, p_outer, "top", supply, [t.x for t in below])
 
-    # EQUALIZE_B runs the whole width, so that its drop to the bus lands clear of the top-plate tracks
+    # ASSIST_B runs the whole width, so that its drop to the bus lands clear of the top-plate tracks
     # and leaves the axis to RST_B
-    routed_channel = channel.route(top, below, above, bottom, rows, 0.0, ports, full=("VSS", "VDD", "EQUALIZE_B"),
+    routed_channel = channel.route(top, below, above, bottom, rows, 0.0, ports, full=("VSS", "VDD", "ASSIST_B"),
                                    drops=drops)
     return top, routed_channel
 
@@ -254,7 +254,7 @@ def channel_rows(devices, ports, dropped):
     nets = {n for d in devices.values() for n in (d.drain, d.gate, d.source)} | set(ports) | set(dropped)
     upper = sorted((n for n in nets if re.fullmatch(r"Z\d+", n)), key=lambda n: -int(n[1:]))
     first = ["VDD", ("N", "P"), "VDD.1", "VIN", "BA", "BT", "SAMPLE", "CLEAR"] + ["B" + z[1:] for z in upper]
-    first += ["RST_B", "EQUALIZE_B", "SAMPLE_B", "HOLD"] + upper + ["SET_ONE", "SET_ZERO"]
+    first += ["RST_B", "ASSIST_B", "SAMPLE_B", "HOLD"] + upper + ["SET_ONE", "SET_ZERO"]
     last = ["ONE", "ZERO", "STROBE", "VALID", "VSS"]
     placed = {n for entry in first + last for n in ([entry] if isinstance(entry, str) else entry)}
     inner = sorted(n for n in nets - placed if n not in ("VDD", "VSS"))

@@ -52,7 +52,7 @@ The subcircuit's ports are in the order VIN CLK D4 D3 D2 D1 D0 DONE VDD VSS.
 Layout
 ------
 
-ctl_adc5 passes drc, lvs and pex (``signoff run signoff/ctl_adc5.toml`` at the commit "Reset P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it"). The areas are those that signoff prints with that run, and the arrays are the bounding boxes of each slice's two capacitor arrays in the same layout.
+ctl_adc5 passes drc, lvs and pex (``signoff run signoff/ctl_adc5.toml`` at the commit "Hold P at VDD while the input switch ramps the CA plates up from VSS, with the reset widened while they rise, so that the reset no longer draws their charge from VDD"). The areas are those that signoff prints with that run, and the arrays are the bounding boxes of each slice's two capacitor arrays in the same layout.
 
 .. list-table::
    :header-rows: 1
@@ -82,15 +82,15 @@ ctl_adc5 passes drc, lvs and pex (``signoff run signoff/ctl_adc5.toml`` at the c
      - 8,328.9 um2
      - 2,970.1 um2
    * - ctl_timing
-     - 372.95 x 21.05 um
-     - 7,850.6 um2
+     - 382.81 x 20.61 um
+     - 7,889.7 um2
      - none
    * - ctl_adc5
-     - 427.89 x 134.32 um
-     - 57,474 um2
+     - 427.89 x 133.88 um
+     - 57,286 um2
      - 12,737.6 um2, 22.2 %
 
-The cells alone take 45,010 um2. The rest is the bus channel with the straps, 1 um of clearance to each side of it, the gaps between slices, the unequal heights of the slices, and the two corners beside ctl_timing, which is 54.9 um shorter than the row of slices. The stretch row area, at most 40,000 um2, is missed by 17,474 um2, and gates nothing. A second row for ctl_timing, or slices of equal height, would take most of the difference back.
+The cells alone take 45,049 um2. The rest is the bus channel with the straps, 1 um of clearance to each side of it, the gaps between slices, the unequal heights of the slices, and the two corners beside ctl_timing, which is 45.1 um shorter than the row of slices. The stretch row area, at most 40,000 um2, is missed by 17,286 um2, and gates nothing. A second row for ctl_timing, or slices of equal height, would take most of the difference back.
 
 Supply straps
 ~~~~~~~~~~~~~
@@ -205,7 +205,7 @@ Top-plate voltages
 
 The overvoltage bench (benches/overvoltage.py) holds the converter to the rating of its devices. It converts six inputs at 5 MS/s and 50 % duty through 1 kOhm, 0, 32, 0, 32, 15.5 and 32 LSB, with 100 fF on D4 to D0 and DONE. Each input is held through its conversion and steps to the next 10 ns before CLK rises, so that the track phases start from full-scale rises and falls and from a rise from mid-scale. The six whole periods run as one transient under a 0.1 ns cap, from the node set of the operating point at 0 LSB. The bench takes the highest voltage of P and of N in every row, and of P less the comparator's tail, which is the gate-to-source voltage of the input device M2 that P drives. It takes each twice, over the track phases while CLK is high and over the conversion phases while CLK is low, which begin with the sampling edge. A run is refused unless DONE rose in every period and every code equals the model's. The project's rows plate_peak and gate_peak hold P and M2's gate to 3.6 V, the most that the supply range lets a device see, at every corner and both supplies.
 
-``signoff run signoff/ctl_adc5.toml`` at the commit "Reset P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it" gave, in V:
+``signoff run signoff/ctl_adc5.toml`` at the commit "Hold P at VDD while the input switch ramps the CA plates up from VSS, with the reset widened while they rise, so that the reset no longer draws their charge from VDD" gave, in V:
 
 .. list-table::
    :header-rows: 1
@@ -218,62 +218,62 @@ The overvoltage bench (benches/overvoltage.py) holds the converter to the rating
      - N, track
      - N, conversion
    * - ss, 125 C, 2.7 V
-     - 2.7521
-     - 2.8008
-     - 2.8920
-     - 2.7704
-     - 2.7252
-     - 2.7271
+     - 2.7518
+     - 2.8011
+     - 2.8931
+     - 2.7709
+     - 2.7203
+     - 2.7278
    * - ss, 125 C, 3.6 V
-     - 3.6710
-     - 3.7473
-     - 3.8543
-     - 3.6959
-     - 3.6345
-     - 3.6353
-   * - tt, 27 C, 2.7 V
-     - 2.7527
-     - 2.8081
-     - 2.8909
-     - 2.7702
-     - 2.7267
-     - 2.7285
-   * - tt, 27 C, 3.6 V
-     - 3.6737
-     - 3.7637
-     - 3.8519
-     - 3.6968
-     - 3.6375
-     - 3.6363
-   * - ff, -40 C, 2.7 V
-     - 2.7555
-     - 2.8189
-     - 2.8870
-     - 2.7681
-     - 2.7286
-     - 2.7291
-   * - ff, -40 C, 3.6 V
-     - 3.6743
-     - 3.7833
-     - 3.8425
+     - 3.6696
+     - 3.7482
+     - 3.8577
      - 3.6963
-     - 3.6408
-     - 3.6369
+     - 3.6275
+     - 3.6355
+   * - tt, 27 C, 2.7 V
+     - 2.7530
+     - 2.8083
+     - 2.8908
+     - 2.7704
+     - 2.7226
+     - 2.7282
+   * - tt, 27 C, 3.6 V
+     - 3.6757
+     - 3.7646
+     - 3.8499
+     - 3.6972
+     - 3.6317
+     - 3.6349
+   * - ff, -40 C, 2.7 V
+     - 2.7556
+     - 2.8191
+     - 2.8816
+     - 2.7693
+     - 2.7251
+     - 2.7294
+   * - ff, -40 C, 3.6 V
+     - 3.6781
+     - 3.7799
+     - 3.8429
+     - 3.6968
+     - 3.6354
+     - 3.6371
 
 At 2.7 V both rows are met, P by 0.78 V and M2's gate by 0.71 V. At 3.6 V neither is, and both stay in signoff/pending with these figures. P is reset to VDD itself in every track phase, so at that supply any coupling that lifts it passes 3.6 V, and three do:
 
-- In the track phase P of rows 0 to 3 stays within 21 mV of VDD, the charge that MRP leaves on P when it opens at the sampling edge. P of row 4 reaches 74 mV above VDD, 1 to 2 ns after CLK rises into a track phase after a conversion of 0 LSB. P floats then at VDD and those 21 mV, and the CT plates and N return to VDD under CLEAR. N's rise of 1.3 V couples into P through the comparator that both drive, about 15 fF in effect, ten times the 1.4 fF of wiring between P and N.
-- In the conversion phase P of row 4 reaches up to 3.78 V, 3 to 9 ns after CLK falls on an input of 0 LSB. There P stays at VDD with its plates at VSS, and the comparator's strobe kicks it up.
-- M2's gate reaches up to 3.85 V over its tail in row 4 as CLK rises and the comparator resets, which pulls the tail about 0.2 V below VSS while P still rests at VDD.
+- In the track phase P of rows 0 to 3 stays within 55 mV of VDD, the drop across the reset devices while the CA plates ramp up beneath P. P of row 4 reaches 78 mV above VDD, 1 to 2 ns after CLK rises into a track phase after a conversion of 0 LSB. P floats then near VDD, and the CT plates and N return to VDD under CLEAR. N's rise of 1.3 V couples into P through the comparator that both drive, about 15 fF in effect, ten times the 1.4 fF of wiring between P and N.
+- In the conversion phase P of row 4 reaches up to 3.78 V, 4 to 8 ns after CLK falls on an input of 0 LSB. There P stays at VDD with its plates at VSS, and the comparator's strobe kicks it up.
+- M2's gate reaches up to 3.86 V over its tail in row 4 as CLK rises and the comparator resets, which pulls the tail about 0.2 V below VSS while P still rests at VDD.
 
-The last two arise in the comparator and not in the reset of P. N stays within 41 mV of VDD at 3.6 V, which no row bounds.
+The last two arise in the comparator and not in the reset of P. N stays within 38 mV of VDD at 3.6 V, which no row bounds.
 
-The peaks are ngspice's MAX measure over the run's own time points, each on its voltage masked to zero outside its phase. The same deck at ff, -40 C, 3.6 V with the step capped at 0.05 ns in place of 0.1 ns, run by hand with its waveforms of row 4 written by wrdata and not kept, gave the same peaks from the masked measures and from the largest points of the written waveforms, 3.6786 V for P in the track phase, 3.7864 V in the conversion phase and 3.8516 V for M2's gate to its tail. Against the bench's 3.6743, 3.7833 and 3.8425 V, the finer step moves them by 3 to 9 mV.
+The peaks are ngspice's MAX measure over the run's own time points, each on its voltage masked to zero outside its phase. At the commit "Reset P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it", the bench's deck at ff, -40 C, 3.6 V with the step capped at 0.05 ns in place of 0.1 ns, run by hand with its waveforms of row 4 written by wrdata and not kept, gave the same peaks from the masked measures and from the largest points of the written waveforms, 3.6786 V for P in the track phase, 3.7864 V in the conversion phase and 3.8516 V for M2's gate to its tail. Against that commit's bench figures, 3.6743, 3.7833 and 3.8425 V, the finer step moved them by 3 to 9 mV.
 
 Against the converter before
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The present reset order is a circuit change, which the plan takes when a whole signoff run meets every row that the drawing before it met (Architecture, section Cheaper conversions). ``signoff run signoff/ctl_adc5.toml`` at the commit named above met every row of the specification and of the project's own but missing_codes, whose bench is not built, idd at 3.6 V, and plate_peak and gate_peak at 3.6 V, and caught both faults. The same command on a worktree of the commit "Read a SPICE number with a scale in one place, ctl/netlist.py, for the finger merge, the balance bench and the layout's sizes" with the overvoltage bench added, the converter before the change, met the same rows and missed plate_peak and gate_peak at all six points. Each cell of the table gives that run's figure and then the present one's:
+The present reset is a circuit change, which the plan takes when a whole signoff run meets every row that the drawing before it met (Architecture, section Cheaper conversions). ``signoff run signoff/ctl_adc5.toml`` at the commit named above met every row of the specification and of the project's own but missing_codes, whose bench is not built, idd at 3.6 V, idd_nominal, and plate_peak and gate_peak at 3.6 V, and caught both faults. The same command at the commit "Reset P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it", the converter before the change, met and missed the same rows, but for idd_nominal, which the project added after that run and which that converter missed with 236.0 to 238.5 uA. Each cell of the table gives that run's figure and then the present one's:
 
 .. list-table::
    :header-rows: 1
@@ -285,43 +285,45 @@ The present reset order is a circuit change, which the plan takes when a whole s
      - D0 slack
      - plates
    * - ss, 125 C, 2.7 V
-     - 58.60 to 60.10 ns
-     - 39.32 to 37.76 ns
-     - 2.01 to 2.09 ns
-     - 1.90 to 1.94 ns
-     - 0.0041 to 0.0038 LSB
+     - 60.10 to 59.73 ns
+     - 37.76 to 38.63 ns
+     - 2.09 to 2.05 ns
+     - 1.94 to 1.85 ns
+     - 0.0038 to 0.0035 LSB
    * - ss, 125 C, 3.6 V
-     - 43.75 to 44.67 ns
-     - 55.08 to 53.95 ns
-     - 1.40 to 1.54 ns
-     - 1.33 to 1.36 ns
-     - 0.0051 to 0.0048 LSB
+     - 44.67 to 44.01 ns
+     - 53.95 to 54.49 ns
+     - 1.54 to 1.51 ns
+     - 1.36 to 1.30 ns
+     - 0.0048 to 0.0043 LSB
    * - tt, 27 C, 2.7 V
-     - 40.82 to 41.73 ns
-     - 57.85 to 56.77 ns
-     - 1.39 to 1.45 ns
-     - 1.33 to 1.36 ns
-     - 0.0040 to 0.0038 LSB
+     - 41.73 to 41.64 ns
+     - 56.77 to 57.34 ns
+     - 1.45 to 1.37 ns
+     - 1.36 to 1.30 ns
+     - 0.0038 to 0.0034 LSB
    * - tt, 27 C, 3.6 V
-     - 30.13 to 31.57 ns
-     - 68.93 to 68.15 ns
-     - 1.02 to 1.00 ns
-     - 0.97 to 0.98 ns
-     - 0.0053 to 0.0049 LSB
+     - 31.57 to 30.46 ns
+     - 68.15 to 68.50 ns
+     - 1.00 to 1.04 ns
+     - 0.98 to 0.94 ns
+     - 0.0049 to 0.0041 LSB
    * - ff, -40 C, 2.7 V
-     - 29.90 to 30.37 ns
-     - 69.23 to 68.51 ns
-     - 1.00 to 1.03 ns
-     - 0.98 to 1.00 ns
-     - 0.0041 to 0.0039 LSB
+     - 30.37 to 30.12 ns
+     - 68.51 to 68.86 ns
+     - 1.03 to 1.01 ns
+     - 1.00 to 0.96 ns
+     - 0.0039 to 0.0033 LSB
    * - ff, -40 C, 3.6 V
-     - 22.17 to 22.73 ns
-     - 77.09 to 76.59 ns
-     - 0.71 to 0.76 ns
-     - 0.74 to 0.75 ns
-     - 0.0059 to 0.0054 LSB
+     - 22.73 to 22.35 ns
+     - 76.59 to 76.86 ns
+     - 0.76 to 0.75 ns
+     - 0.75 to 0.72 ns
+     - 0.0054 to 0.0051 LSB
 
-Every bracket of the linearity bench lay on the model's transition in both runs, so DNL and INL are bounded by 0.25 LSB at every point in both. The microvolt trip points moved by -2.46/64 to +1.32/64 LSB, most in row 2 at ff, -40 C, inside the 1/8 LSB past which the plan asks for an explanation (``python3 studies/compare_benches.py metastableK`` for K = 0 to 4 on the two runs' folders, which records them; its limit of 1/64 LSB holds equivalent forms and not circuit changes). The track error fell from 0.00023 to 0.00016 LSB, offset_sigma went from 0.120 and 0.123 LSB to 0.108 and 0.120 LSB at 2.7 and 3.6 V, and no balance row passed 0.024 LSB. The conversion takes up to 1.5 ns longer, and DONE comes at least 37.8 ns before CLK rises.
+Every bracket of the linearity bench lay on the model's transition in both runs, so DNL and INL are bounded by 0.25 LSB at every point in both. The microvolt trip points moved by -4.07/64 to +1.82/64 LSB, most in row 3 at ff, -40 C, inside the 1/8 LSB past which the plan asks for an explanation (``python3 studies/compare_benches.py metastableK`` for K = 0 to 4 on this run's folder and on that of ``signoff sim signoff/ctl_adc5.toml metastableK -j 2`` in a worktree of the commit "Hold the supply current at the nominal 3.3 V to 200 uA in the project's row idd_nominal, held open in signoff/pending", which draws the converter before the change; its limit of 1/64 LSB holds equivalent forms and not circuit changes). The track error rose from 0.00016 to 0.0038 LSB, a quarter of its row's 1/64 LSB, since the input switch now conducts fully only at the end of its gate ramps. offset_sigma went from 0.108 and 0.120 LSB to 0.106 and 0.108 LSB at 2.7 and 3.6 V, while the mean of the 40 samples rose from 0.057 and 0.064 LSB to 0.105 and 0.117 LSB. No balance row passed 0.020 LSB. The conversion is up to 1.1 ns shorter, and DONE comes at least 38.6 ns before CLK rises.
+
+Of the eighteen peaks of the overvoltage bench at 3.6 V, three are higher than before by more than 1 mV: P in the track phase by 2.0 mV at tt, 27 C (3.6737 to 3.6757 V) and by 3.8 mV at ff, -40 C (3.6743 to 3.6781 V), and M2's gate to its tail by 3.4 mV at ss, 125 C (3.8543 to 3.8577 V). Eight more are higher by 0.2 to 0.9 mV and seven are lower. The highest P over both phases fell from 3.7833 to 3.7799 V. These moves are of the size that a step of 0.05 ns in place of 0.1 ns made in the bench's own figures (section Top-plate voltages).
 
 Linearity
 ---------
@@ -467,7 +469,7 @@ tests/faults/ct_short_msb.patch takes one CT unit from the MSB row in ctl/weight
 Supply current
 --------------
 
-The power bench (page Hand calculations, section Supply current) integrates the supply current over 16 whole cycles of a ramp through the centres of the odd codes. The first column is ``signoff sim signoff/ctl_adc5.toml power -j 3`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point", whose layout the later cost work left as it was. The second is ``signoff run signoff/ctl_adc5.toml`` at the commit "Spread the arrays' bottom-plate tracks over each unit row, group the tracks of the slices' channels and the bus by the edge at which they switch, and release N with SAMPLE_B so that its CT plates return to VDD before it is reset". The third, the present converter, is ``signoff run signoff/ctl_adc5.toml`` at the commit "Reset P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it".
+The power bench (page Hand calculations, section Supply current) integrates the supply current over 16 whole cycles of a ramp through the centres of the odd codes. The first column is ``signoff sim signoff/ctl_adc5.toml power -j 3`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point", whose layout the later cost work left as it was. The second is ``signoff run signoff/ctl_adc5.toml`` at the commit "Spread the arrays' bottom-plate tracks over each unit row, group the tracks of the slices' channels and the bus by the edge at which they switch, and release N with SAMPLE_B so that its CT plates return to VDD before it is reset". The third, the present converter, is ``signoff run signoff/ctl_adc5.toml`` at the commit "Hold P at VDD while the input switch ramps the CA plates up from VSS, with the reset widened while they rise, so that the reset no longer draws their charge from VDD".
 
 .. list-table::
    :header-rows: 1
@@ -475,49 +477,81 @@ The power bench (page Hand calculations, section Supply current) integrates the 
    * - point
      - idd, first layout
      - idd, leaner layout
-     - idd, P reset with the CA plates
+     - idd, present converter
      - drawing A, not taken
      - drawing E, not taken
    * - ss, 125 C, 2.7 V
      - 157.1 uA
      - 146.9 uA
-     - 185.0 uA
+     - 161.8 uA
      - 133.5 uA
      - 145.7 uA
    * - ss, 125 C, 3.6 V
      - 226.5 uA
      - 212.2 uA
-     - 265.7 uA
+     - 234.2 uA
      - 190.9 uA
      - 211.0 uA
    * - tt, 27 C, 2.7 V
      - 156.3 uA
      - 146.2 uA
-     - 183.2 uA
+     - 161.1 uA
      - 132.8 uA
      - 144.9 uA
    * - tt, 27 C, 3.6 V
      - 226.6 uA
      - 212.0 uA
-     - 263.9 uA
+     - 233.1 uA
      - 190.4 uA
      - 210.3 uA
    * - ff, -40 C, 2.7 V
      - 158.6 uA
      - 148.2 uA
-     - 184.7 uA
+     - 163.4 uA
      - 134.3 uA
      - 146.9 uA
    * - ff, -40 C, 3.6 V
      - 230.4 uA
      - 215.7 uA
-     - 267.0 uA
+     - 236.8 uA
      - 193.1 uA
      - 213.7 uA
 
-The last two columns are two drawings of a leaner converter from ``signoff run signoff/ctl_adc5.toml`` on each, which the plan's comparison did not admit (section Leaner converter). The row idd, at most 200 uA, is met at 2.7 V and missed at 3.6 V by up to 67.0 uA, and it stays in signoff/pending with the present converter's figures. The row binds over the whole supply range, and the project's row idd_nominal holds the same limit at the nominal 3.3 V, which idd itself does not evaluate. ``signoff sim signoff/ctl_adc5.toml power --at vdd=3.3 -j 3`` on the present converter gave 236.0 uA at tt, 27 C, 237.8 uA at ss, 125 C and 238.5 uA at ff, -40 C, so idd_nominal stays in signoff/pending too. A straight line through the figures at 2.7 and 3.3 V reaches 200 uA near 2.9 V. The plan's design target of 180 uA is missed at every point. The second column's run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows (section Linearity).
+The last two columns are two drawings of a leaner converter from ``signoff run signoff/ctl_adc5.toml`` on each, which the plan's comparison did not admit (section Leaner converter). The row idd, at most 200 uA, binds over the whole supply range, and the project's row idd_nominal holds the same limit at the nominal 3.3 V, which idd itself does not evaluate. The same run and ``signoff sim signoff/ctl_adc5.toml power --at vdd=V -j 3`` for V = 3.1 and 3.2 V on the same tree gave the present converter's current at the supplies between:
 
-The present converter's reset of P (page Bit slices, section Circuit) draws the charge of CA from VDD in every cycle. Joining P to the CA plates and taking both to VDD draws CA P1 + C_BA VDD more than a reset that holds P while the plates rise, where P1 = VDD - CA VA/Ctot is P's level once its Cj plates have returned and C_BA the capacitance of the CA plates' net. On the schematic, with CA of 243.6 fF, Ctot of 269 to 504 fF and inputs that average VDD/2 over the power bench's ramp, CA P1 adds up to 845 fF times VDD over the five rows, 3.04 pC a cycle at 3.6 V, and the junctions on the five CA nets, about 17 fF each, another 0.31 pC. A schematic of the same change before ctl_timing took its last gates and the slices their Xclear_b, with EQUALIZE_B held high, drew 0.70 pC a cycle more than the previous converter, which puts the gates' share near that. The count is 4.05 pC a cycle, and the power bench on the schematic at tt, 27 C, 3.6 V rose from 23.39 pC to 27.98 pC, by 4.59 pC (two runs of benches/power.py on the schematics of the two commits, from a Python prompt, not kept). After extraction the rise is 10.3 pC at ff, -40 C, 3.6 V, because the CA plates' nets carry 85 fF of wiring in row 4 and 180 fF in row 0, which the reset now charges from VDD in every cycle.
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - ss, 125 C
+     - tt, 27 C
+     - ff, -40 C
+   * - 2.7 V
+     - 161.8 uA
+     - 161.1 uA
+     - 163.4 uA
+   * - 3.1 V
+     - 192.8 uA
+     - 191.8 uA
+     - 195.4 uA
+   * - 3.2 V
+     - 201.1 uA
+     - 200.0 uA
+     - 203.2 uA
+   * - 3.3 V
+     - 209.4 uA
+     - 208.1 uA
+     - 211.4 uA
+   * - 3.6 V
+     - 234.2 uA
+     - 233.1 uA
+     - 236.8 uA
+
+idd is met at 2.7 V and missed at 3.6 V by up to 36.8 uA, and idd_nominal is missed by up to 11.4 uA. The row is met at 3.1 V at every corner and missed at 3.2 V at every corner, at tt, 27 C by 0.012 uA, and straight lines between the two supplies reach 200 uA at 3.16 V at ff, -40 C, 3.19 V at ss, 125 C and 3.20 V at tt, 27 C. idd is therefore missed from about 3.16 V upward. Both rows stay in signoff/pending with these figures. The plan's design target of 180 uA is met at 2.7 V and missed at 3.3 V and 3.6 V.
+
+The reset of P holds P at VDD while the CA plates rise (page Bit slices, section Circuit), so it draws almost no net charge (page Hand calculations, section Capacitor rows). Its gate ASSIST_B swings once a cycle and carries 222 fF of wiring in the extraction and about 208 fF of gates and drains, those of MAP and MAN in the five slices and of its driver, which at 3.3 V is 1.42 pC a cycle, 7.1 uA. On the schematic the converter draws 110.65 uA at tt, 27 C, 3.3 V (page Hand calculations, section Supply current), so the extraction adds 97.5 uA there. MAP and MAN carry the charge that the rising CA plates lift off P. A schematic of the converter with the gate ramps and without them, run on the overvoltage bench's inputs at tt, 27 C, 3.6 V from a Python prompt and not kept, took P to 3.734 V in the track phase, above every figure of section Top-plate voltages for that phase.
+
+The second column's run met every other row that the converter's benches measure, with the timing figures close to those of section Timing after extraction: t_conv 58.47 ns at ss, 125 C, 2.7 V against 59.34 ns, the code 0.71 ns and D0 0.74 ns before their deadlines at ff, -40 C, 3.6 V against 0.72 and 0.74 ns, and the plates 0.0059 LSB from their rail at the strobe. The track error was 0.00023 LSB and the slice's offset sigma 0.120 and 0.123 LSB at 2.7 and 3.6 V, every microvolt conversion gave one of its transition's two codes, and no balance row moved past 0.019 LSB. The microvolt bench's trip points moved by up to 0.064 LSB, in row 4 at ff, -40 C, and by 0.028 LSB at most at the other corners, most of them downward, against its run on the first layout (``python3 benches/compare_benches.py metastable`` on the two runs' folders). Such moves stay far inside the 0.5 LSB of the linearity rows (section Linearity).
 
 Charge by block
 ~~~~~~~~~~~~~~~

@@ -1,12 +1,12 @@
 ctl_timing
 ==========
 
-ctl_timing makes every phase of the converter from CLK, fires the comparators of the five rows in turn, and holds the output code in a register that DONE announces. It is built of nine gate cells of sg13_hv_nmos and sg13_hv_pmos devices, which xschem/logic.py types out together with the cell's schematic.
+ctl_timing makes every phase of the converter from CLK, fires the comparators of the five rows in turn, and holds the output code in a register that DONE announces. It is built of twelve gate cells of sg13_hv_nmos and sg13_hv_pmos devices, which xschem/logic.py types out together with the cell's schematic.
 
 Design
 ------
 
-CLK high is the track phase, and its falling edge is the sampling instant. Five delay cells make five late copies of the buffered clock TRACK: TRACK_1, TRACK_2 and TRACK_5 through short delays, TRACK_3 and TRACK_4 through long ones. CONVERT is the inverse of TRACK. The phases come from TRACK and its copies, so that P is released first at the sampling edge and no plate of P rises while the reset holds it at the start of track (page Bit slices, section Circuit).
+CLK high is the track phase, and its falling edge is the sampling instant. Two short delay cells make two late copies of the buffered clock TRACK, TRACK_1 and TRACK_2. CONVERT is the inverse of TRACK. The phases come from TRACK and its copies, so that P is released first at the sampling edge and the CA plates rise slowly under the widened reset of P at the start of track (page Bit slices, section Circuit).
 
 .. list-table::
    :header-rows: 1
@@ -27,14 +27,18 @@ CLK high is the track phase, and its falling edge is the sampling instant. Five 
      - inverse of TRACK_2
      - rises once TRACK_2 falls, after the input switch has opened
      - falls once TRACK_2 rises
-   * - EQUALIZE_B
-     - NOR of HOLD and TRACK_4, inverted by a small inverter
-     - stays high
-     - falls once HOLD has fallen, joining P to the CA plates for the reset, and rises once TRACK_4 rises. The small inverter slows its rise, so that the charge of the switch that it opens flows back through the reset device.
    * - SAMPLE, SAMPLE_B
-     - AND of TRACK_1 and TRACK_5, and its inverse
+     - AND of TRACK_1 and TRACK_2, and its inverse, each through a driver whose edge at the start of track is slow
      - SAMPLE falls once TRACK_1 falls, after RST_B, and SAMPLE_B releases N
-     - SAMPLE rises once TRACK_5 rises, after P and the CA plates have reached VDD and EQUALIZE_B has risen, and SAMPLE_B resets N to VDD
+     - SAMPLE ramps up and SAMPLE_B ramps down from TRACK_2, so that the input switch turns on gradually, and SAMPLE_B resets N to VDD
+   * - ASSIST_B
+     - NAND of the reset window, TRACK and TRACK_2, and RAMP_OPEN, buffered
+     - stays high
+     - falls with RST_B, widening the resets of P and N, and rises once SAMPLE_B has ramped down
+   * - RAMP_DONE
+     - internal: inverse of SAMPLE_B through ctl_ramp_end, whose threshold lies near VSS
+     - falls as SAMPLE_B rises
+     - rises near the end of SAMPLE_B's ramp and then pulls SAMPLE_B to VSS through its driver. RAMP_OPEN, its inverse, completes its rise through the gate OPEN, so that both reach their rails in one step.
    * - STROBE4
      - AND of CONVERT and HOLD delayed by a long delay cell
      - rises once the CA and CT plates have settled at VSS
@@ -71,7 +75,7 @@ Ports
    * - ZERO0
      - input
      - ZERO rail of bit latch 0, which with ONE0 makes DONE
-   * - RST_B, EQUALIZE_B, SAMPLE, SAMPLE_B, HOLD, CLEAR
+   * - RST_B, ASSIST_B, SAMPLE, SAMPLE_B, HOLD, CLEAR
      - output
      - the phases of every slice, as the page Bit slices gives them
    * - STROBE4 to STROBE0
@@ -115,13 +119,22 @@ Circuit
      - phase gates, strobe gating, DONE
    * - ctl_delay_short
      - two inverters of NMOS 0.5 um and PMOS 1 um, 1 um long
-     - the clock copies TRACK_1, TRACK_2 and TRACK_5, the register's setup delay
+     - the clock copies TRACK_1 and TRACK_2, the register's setup delay
    * - ctl_delay
      - two inverters of NMOS 0.5 um and PMOS 1 um, 2 um long
      - start delay, DONE delay
    * - ctl_delay_long
      - two inverters of NMOS 0.5 um and PMOS 1 um, 2.5 um long
-     - the four ripple delays, the clock copies TRACK_3 and TRACK_4
+     - the four ripple delays
+   * - ctl_inv_slow_rise
+     - NMOS 4 um in two fingers, PMOS 0.5 um and 2 um long
+     - SAMPLE, whose rise is the ramp
+   * - ctl_ramp_fall
+     - PMOS 8 um in two fingers, NMOS 0.5 um and 4 um long, and a stack of two 2 um NMOS from the output with gates IN and FINISH
+     - SAMPLE_B, whose fall is the ramp and ends with FINISH
+   * - ctl_ramp_end
+     - NMOS 4 um in two fingers, PMOS 0.5 um and 8 um long, and a 1 um PMOS from the output with gate OPEN
+     - RAMP_DONE, the end of SAMPLE_B's ramp
    * - ctl_dff
      - 18 devices: two transmission gates, two clocked feedback loops and an output inverter of 2 um and 4 um
      - the register
@@ -129,7 +142,7 @@ Circuit
 Layout
 ------
 
-ctl/timing.py flattens the 49 gate instances into their 222 devices and lays them out as one strip, each gate's NMOS above its PMOS, from left to right in the netlist's order. The NMOS stand in one ptap ring and the PMOS in one N-well with an ntap ring, and the 112 signal nets are packed into eight shared rows of the channel between VDD and VSS tracks that run the whole strip (molcap, section on channels). The strip is 372.95 um long and 21.05 um high, 7,850.6 um2, from ``signoff run signoff/ctl_adc5.toml`` at the commit "Reset the top plate P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it, and report the peaks of P, N and the comparator's gate in the overvoltage bench", which passes drc, lvs and pex. It is long and low so that it can stand along the row of the five slices.
+ctl/timing.py flattens the 52 gate instances into their 225 devices and lays them out as one strip, each gate's NMOS above its PMOS, from left to right in the netlist's order. The NMOS stand in one ptap ring and the PMOS in one N-well with an ntap ring, and the 113 signal nets are packed into seven shared rows of the channel between VDD and VSS tracks that run the whole strip (molcap, section on channels). The strip is 382.81 um long and 20.61 um high, 7,889.7 um2, from ``signoff run signoff/ctl_adc5.toml`` at the commit "Hold P at VDD while the input switch ramps the CA plates up from VSS, with the reset widened while they rise, so that the reset no longer draws their charge from VDD", which passes drc, lvs and pex. It is long and low so that it can stand along the row of the five slices.
 
 Verification
 ------------
@@ -158,7 +171,7 @@ The converter's schematic ctl_adc5 holds the five slices and ctl_timing. The com
      - 0, 32, 0, 32, 15.5 and 32 LSB in one transient of six whole periods, which does not stop at DONE (page ctl_adc5, section Top-plate voltages)
      - plate_peak, gate_peak
 
-t_conv runs from CLK falling through VDD/2 to the last bit of D[4:0] settling within 10 % of its rail. The register holds a state from the operating point, which may already equal some bits of the new code, so the code counts as settled no earlier than the register's strobe plus its clock-to-output time. The timing and linearity benches each find the register's setup time and clock-to-output time at the rated load by a bisection on the arrival of D4 (benches/register.sp) at their own corner and supply, on the ctl_timing of the converter's schematic, or on signoff's extraction of ctl_timing alone once the converter is extracted flat (page ctl_adc5, section Timing after extraction). d0_setup is the time by which D0 settles within 10 % of VDD before the strobe, less that setup time. plates_before_strobe is the largest distance of the plates of bit k + 1 in row k from their rail as STROBEk passes 10 % of VDD, in LSB at P. codes_right requires every conversion of the linearity bench to return one of the two codes of the transition that it brackets. The timing bench refuses a conversion whose code the model does not allow, so t_conv is never taken from a wrong code.
+t_conv runs from CLK falling through VDD/2 to the last bit of D[4:0] settling within 10 % of its rail. The register holds a state from the operating point, which may already equal some bits of the new code, so the code counts as settled no earlier than the register's strobe plus its clock-to-output time. The timing and linearity benches each find the register's setup time and clock-to-output time at the rated load by a bisection on the arrival of D4 (benches/register.sp) at their own corner and supply, on the ctl_timing of the converter's schematic, or on signoff's extraction of ctl_timing alone once the converter is extracted flat (page ctl_adc5, section Timing after extraction). Each run of the bisection stops at 16 ns, 2.8 ns after the strobe at ss, 125 C, 2.7 V after extraction. D4 above 90 % of VDD then counts as captured, and an arrival so close to the strobe that D4 is still between 10 % and 90 % counts as missed, which can only lengthen the setup time. d0_setup is the time by which D0 settles within 10 % of VDD before the strobe, less that setup time. plates_before_strobe is the largest distance of the plates of bit k + 1 in row k from their rail as STROBEk passes 10 % of VDD, in LSB at P. codes_right requires every conversion of the linearity bench to return one of the two codes of the transition that it brackets. The timing bench refuses a conversion whose code the model does not allow, so t_conv is never taken from a wrong code.
 
 Inputs of the timing bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -170,5 +170,10 @@ The plan's review gave eight findings, R1 to R8, a second review of the plan gav
    * - W2
      - P rose up to 1.4 V above VDD at each track start, its plates rising while the reset held it.
      - high
-     - P is reset joined to the CA plates, after the Cj plates return.
+     - The Cj plates return first, and the CA plates then ramp up under a widened reset of P.
      - Overvoltage bench, rows plate_peak and gate_peak.
+   * - W3
+     - The reset joined P to the CA plates and drew their charge from VDD, so idd passed 200 uA above 2.85 V, unseen.
+     - high
+     - P is held while the CA plates ramp up.
+     - Row idd_nominal at 3.3 V.

@@ -342,12 +342,12 @@ Supply current
 
 The power bench gives idd_ua = 105.36 uA at tt, 27 C, 3.3 V on the schematic of ctl_adc5, from ``signoff sim signoff/ctl_adc5.toml power --schematic --corner tt --at vdd=3.3 -j 1`` at the commit "Add the power bench: the supply current of 16 conversions of a rising and falling ramp, integrated over 16 whole clock periods in one Gear transient from the operating point". Its 16 conversions sample the centres of the odd codes, each once, so bits 4 to 1 take each of their 16 values once and bit 0 is always 1. The estimate below counts the charge that each part of the converter draws from VDD in one cycle of 200 ns, averaged over these codes.
 
-tests/cases/power/split_supply.sp is a second simulation. It runs the bench's input, clock, loads and transient on a copy of the converter in which the top-plate resets, the sampling switches, the CT drivers, the Cj drivers, the comparators, the bit latches and ctl_timing each have their own supply, and it integrates each supply's current over the same window. Run with the kit's .spiceinit in the working folder, ``ngspice -b tests/cases/power/split_supply.sp`` in that folder gives the last column of the table below, 135 CPU-s, on the netlists of the same commit. The deck has since taken the top-plate reset of the commit "Spread the arrays' bottom-plate tracks over each unit row, group the tracks of the slices' channels and the bus by the edge at which they switch, and release N with SAMPLE_B so that its CT plates return to VDD before it is reset", which gives MRN its own gate, and the table stays that of the earlier commit. Run as above on the netlists of that later commit, the deck gives the CT drivers 13.37 uA against the table's 15.3 uA and the top-plate resets 0.17 uA against 0.30 uA, because the CT plates now return to VDD before N is reset, and the Cj drivers 13.24 uA against 13.2 uA. On the netlists of the commit "Reset P together with the CA plates at the start of track, so that no plate of P rises while the reset holds it", whose deck gives ctl_top_reset the CA and CT plates and each CT driver its inverter from CLEAR, the deck gives the top-plate resets 15.99 uA, the CT drivers with their inverters 18.54 uA, the Cj drivers 11.67 uA and the converter 123.76 uA (2 min 40 s). The count of the resets, CA P1 + C_BA VDD a cycle (section Capacitor rows), is 15.4 uA at 3.3 V. At ff, -40 C, 3.6 V, benches/charge.py shares the charge among the same blocks on the schematic and the extraction (page ctl_adc5, section Supply current).
+tests/cases/power/split_supply.sp is a second simulation. It runs the bench's input, clock, loads and transient on a copy of the converter in which the top-plate resets, the sampling switches, the CT drivers, the Cj drivers, the comparators, the bit latches and ctl_timing each have their own supply, and it integrates each supply's current over the same window. Run with the kit's .spiceinit in the working folder, ``ngspice -b tests/cases/power/split_supply.sp`` in that folder gave the last column of the table below, 135 CPU-s, on the netlists of the same commit. The deck has since followed the converter, and the table stays that of the earlier commit. On the netlists of the commit "Hold P at VDD while the input switch ramps the CA plates up from VSS, with the reset widened while they rise, so that the reset no longer draws their charge from VDD", whose deck gives ctl_top_reset the gate ASSIST_B and each CT driver its inverter from CLEAR, the deck gives the top-plate resets 0.39 uA, the sampling switches 0.00 uA, the CT drivers with their inverters 18.41 uA, the Cj drivers 11.76 uA, the comparators 14.17 uA, the bit latches 11.26 uA, ctl_timing 54.65 uA and the converter 110.65 uA (2 min 39 s). The top-plate resets draw almost no net charge, as section Capacitor rows counts. At ff, -40 C, 3.6 V, studies/charge.py shares the charge among the same blocks on the schematic and the extraction (page ctl_adc5, section Supply current).
 
 Capacitor rows
 ~~~~~~~~~~~~~~
 
-The top plates P and N float through the convert phase, so their charge at the end of each track phase depends on VA alone. Over a window that starts and ends in the same track state, the reset of N therefore draws no net charge: what it gives N as the CT plates fall, it returns as they rise again. The bench's input ends the window where it started for this reason. The reset of P joins P to the CA plates and takes both to VDD before the input switch takes the plates down to VA (page Bit slices, section Circuit), which discharges CA and charges it again from VDD in every cycle. It draws CA P1 + C_BA VDD a cycle, where P1 = VDD - CA VA/Ctot is P's level once the Cj plates have returned and C_BA the capacitance of the CA plates' net, 3.09 pC or 15.4 uA over the five rows at 3.3 V on the ramp, whose inputs average VDD/2 (page ctl_adc5, section Supply current). The rest of the rows' charge flows through the bottom-plate drivers.
+The top plates P and N float through the convert phase, so their charge at the end of each track phase depends on VA alone. Over a window that starts and ends in the same track state, the reset of N therefore draws no net charge: what it gives N as the CT plates fall, it returns as they rise again. The bench's input ends the window where it started for this reason. The reset of P holds P at VDD while the input switch takes the CA plates up from VSS to VA (page Bit slices, section Circuit). At the start of track it restores the charge CA VA that P lost as the CA plates fell at the sampling edge, and it returns the same charge to VDD as they rise again, so over such a window it too draws no net charge. Only its gate ASSIST_B, which widens it while the plates rise, draws C VDD a cycle (section Comparators and logic). The rest of the rows' charge flows through the bottom-plate drivers.
 
 The CT driver of row k lifts BT from VSS to VDD while the reset lifts N from VN to VDD, so it draws CT VN. VN = VDD (1 - CT / C_N) is the level of N at the end of the convert phase, where C_N is the units on N plus 64 fF of comparator input, the cgg of M1 in section Kickback. VN comes to 0.56 to 0.57 VDD in rows 0 to 2 and to 0.58 and 0.60 VDD in rows 3 and 4. The Cj driver of bit j in row k draws Cj VDD (1 - S / C_P) in a cycle with Dj = 0, where S is the sum of Ci over the bits i from k + 1 to j that are 0, and no net charge in a cycle with Dj = 1, whose plates stay at VDD. The unit is 7.61 fF, the kit's 1.5 fF/um2 on 2.2 um x 2.2 um and 40 aF/um on its edge. The drivers' drains add 4.6 fF to each plate net.
 

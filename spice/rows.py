@@ -9,7 +9,7 @@ from molcap.cap_array import assign  # noqa: E402
 
 BITS = 5
 UNIT = "cap_cmim w=2.2e-6 l=2.2e-6"
-CONTROLS = ["VIN", "RST_B", "EQUALIZE_B", "SAMPLE", "SAMPLE_B", "HOLD", "STROBE", "CLEAR"]
+CONTROLS = ["VIN", "RST_B", "ASSIST_B", "SAMPLE", "SAMPLE_B", "HOLD", "STROBE", "CLEAR"]
 OUTPUTS = ["ONE", "ZERO", "VALID", "VDD", "VSS"]
 
 
@@ -48,8 +48,9 @@ def slice_netlist(row):
     lines = [f".subckt ctl_slice{row.bit} {' '.join(CONTROLS + zeros + OUTPUTS)}"]
     lines.append(f"Xrow P N {' '.join(bottoms)} VSS ctl_row{row.bit}")
     # N is released by SAMPLE_B, so that its CT plates return to VDD before it is reset (page ctl_adc5,
-    # section Supply current), and P is reset together with the CA plates (page Bit slices, section Circuit)
-    lines.append("Xreset P N BA BT RST_B SAMPLE_B EQUALIZE_B VDD ctl_top_reset")
+    # section Supply current), and ASSIST_B widens both resets while the CA plates rise (page Bit slices,
+    # section Circuit)
+    lines.append("Xreset P N RST_B SAMPLE_B ASSIST_B VDD ctl_top_reset")
     lines.append("Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD VSS ctl_sampler")
     # the CT plates return with CLEAR at the start of track, while HOLD still holds the CA plates, whose
     # net they would kick up once released

@@ -169,7 +169,7 @@ def block_of(path):
     part = path[1]
     if part in ("xcomparator", "xlatch"):
         return "comparators"
-    if part in ("xreset", "xsampler", "xrow") or part.startswith("xdriver_"):
+    if part in ("xreset", "xsampler", "xrow", "xclear_b") or part.startswith("xdriver_"):
         return "arrays"
     raise BenchError(f"{'.'.join(path)} belongs to no block")
 

@@ -98,6 +98,10 @@ def test_nets_that_two_blocks_share_are_refused(tmp_path):
         charge.assign(leaves, known)
 
 
+def test_the_inverter_before_the_ct_driver_is_in_the_arrays():
+    assert charge.block_of(("xslice3", "xclear_b", "xmn")) == "arrays"
+
+
 def test_a_part_of_a_slice_in_no_block_is_refused(tmp_path):
     with pytest.raises(BenchError, match="xslice0.xmystery belongs to no block"):
         charge.block_of(("xslice0", "xmystery"))

@@ -40,11 +40,11 @@ def test_slice_wiring(row):
     text = (SPICE / f"ctl_slice{row.bit}.spice").read_text()
     ports, instances = read_instances(text, f"ctl_slice{row.bit}")
     zeros = [f"Z{j}" for j in sorted(row.cj, reverse=True)]
-    assert ports == ["VIN", "RST_B", "EQUALIZE_B", "SAMPLE", "SAMPLE_B", "HOLD", "STROBE", "CLEAR"] + zeros + ["ONE", "ZERO", "VALID", "VDD", "VSS"]
+    assert ports == ["VIN", "RST_B", "ASSIST_B", "SAMPLE", "SAMPLE_B", "HOLD", "STROBE", "CLEAR"] + zeros + ["ONE", "ZERO", "VALID", "VDD", "VSS"]
     drivers = [i for i in instances.values() if i.cell == "ctl_bit_driver"]
     assert sorted(tuple(d.nets[:2]) for d in drivers) == sorted([("CLEAR_B", "BT")] + [(z, "B" + z[1:]) for z in zeros])
     assert instances["Xclear_b"].cell == "ctl_inv" and instances["Xclear_b"].nets[:2] == ["CLEAR", "CLEAR_B"]
     reset = instances["Xreset"]
     assert reset.cell == "ctl_top_reset"
-    assert reset.nets == ["P", "N", "BA", "BT", "RST_B", "SAMPLE_B", "EQUALIZE_B", "VDD"]
+    assert reset.nets == ["P", "N", "RST_B", "SAMPLE_B", "ASSIST_B", "VDD"]
     assert instances["Xcomparator"].nets[:2] == ["N", "P"]

@@ -19,8 +19,8 @@ L 7 -140 -140 -120 -140 {}
 B 5 -142.5 -142.5 -137.5 -137.5 {name=RST_B dir=in sim_pinnumber=2}
 T {RST_B} -115 -147 0 0 0.2 0.2 {}
 L 7 -140 -100 -120 -100 {}
-B 5 -142.5 -102.5 -137.5 -97.5 {name=EQUALIZE_B dir=in sim_pinnumber=3}
-T {EQUALIZE_B} -115 -107 0 0 0.2 0.2 {}
+B 5 -142.5 -102.5 -137.5 -97.5 {name=ASSIST_B dir=in sim_pinnumber=3}
+T {ASSIST_B} -115 -107 0 0 0.2 0.2 {}
 L 7 -140 -60 -120 -60 {}
 B 5 -142.5 -62.5 -137.5 -57.5 {name=SAMPLE dir=in sim_pinnumber=4}
 T {SAMPLE} -115 -67 0 0 0.2 0.2 {}

@@ -19,8 +19,8 @@ L 7 -140 -120 -120 -120 {}
 B 5 -142.5 -122.5 -137.5 -117.5 {name=RST_B dir=in sim_pinnumber=2}
 T {RST_B} -115 -127 0 0 0.2 0.2 {}
 L 7 -140 -80 -120 -80 {}
-B 5 -142.5 -82.5 -137.5 -77.5 {name=EQUALIZE_B dir=in sim_pinnumber=3}
-T {EQUALIZE_B} -115 -87 0 0 0.2 0.2 {}
+B 5 -142.5 -82.5 -137.5 -77.5 {name=ASSIST_B dir=in sim_pinnumber=3}
+T {ASSIST_B} -115 -87 0 0 0.2 0.2 {}
 L 7 -140 -40 -120 -40 {}
 B 5 -142.5 -42.5 -137.5 -37.5 {name=SAMPLE dir=in sim_pinnumber=4}
 T {SAMPLE} -115 -47 0 0 0.2 0.2 {}

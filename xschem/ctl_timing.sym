@@ -49,8 +49,8 @@ L 7 140 -320 120 -320 {}
 B 5 137.5 -322.5 142.5 -317.5 {name=RST_B dir=out sim_pinnumber=12}
 T {RST_B} 115 -327 0 1 0.2 0.2 {}
 L 7 140 -280 120 -280 {}
-B 5 137.5 -282.5 142.5 -277.5 {name=EQUALIZE_B dir=out sim_pinnumber=13}
-T {EQUALIZE_B} 115 -287 0 1 0.2 0.2 {}
+B 5 137.5 -282.5 142.5 -277.5 {name=ASSIST_B dir=out sim_pinnumber=13}
+T {ASSIST_B} 115 -287 0 1 0.2 0.2 {}
 L 7 140 -240 120 -240 {}
 B 5 137.5 -242.5 142.5 -237.5 {name=SAMPLE dir=out sim_pinnumber=14}
 T {SAMPLE} 115 -247 0 1 0.2 0.2 {}

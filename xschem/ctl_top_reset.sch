@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {top-plate reset} 200 -180 0 0 0.4 0.4 {}
-T {P joined to the CA plates, and its dummy on N} 200 120 0 0 0.4 0.4 {}
+T {assisted reset while the CA plates rise} 200 120 0 0 0.4 0.4 {}
 T {ports} -320 -180 0 0 0.4 0.4 {}
 N 180 0 140 0 {}
 N 220 0 240 0 {}
@@ -28,12 +28,10 @@ N 460 270 460 240 {}
 N 460 330 460 360 {}
 C {opin.sym} -240 -80 0 0 {name=p1 lab=P}
 C {opin.sym} -240 -40 0 0 {name=p2 lab=N}
-C {iopin.sym} -200 0 0 0 {name=p3 lab=BA}
-C {iopin.sym} -200 40 0 0 {name=p4 lab=BT}
-C {ipin.sym} -200 80 0 0 {name=p5 lab=RST_B}
-C {ipin.sym} -200 120 0 0 {name=p6 lab=RST_N_B}
-C {ipin.sym} -200 160 0 0 {name=p7 lab=EQUALIZE_B}
-C {iopin.sym} -200 200 0 0 {name=p8 lab=VDD}
+C {ipin.sym} -200 0 0 0 {name=p3 lab=RST_B}
+C {ipin.sym} -200 40 0 0 {name=p4 lab=RST_N_B}
+C {ipin.sym} -200 80 0 0 {name=p5 lab=ASSIST_B}
+C {iopin.sym} -200 120 0 0 {name=p6 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MRP
 l=0.45u
 w=2u
@@ -50,18 +48,18 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=MEP
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=MAP
 l=0.45u
-w=2u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 300 0 1 {name=MEN
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 300 0 1 {name=MAN
 l=0.45u
-w=2u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -73,11 +71,11 @@ C {lab_pin.sym} 540 0 0 1 {name=l4 sig_type=std_logic lab=RST_N_B}
 C {lab_pin.sym} 440 0 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 60 0 0 {name=l6 sig_type=std_logic lab=N}
 C {lab_pin.sym} 160 -60 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 140 300 0 0 {name=l8 sig_type=std_logic lab=EQUALIZE_B}
+C {lab_pin.sym} 140 300 0 0 {name=l8 sig_type=std_logic lab=ASSIST_B}
 C {lab_pin.sym} 240 300 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 240 0 0 {name=l10 sig_type=std_logic lab=BA}
+C {lab_pin.sym} 220 240 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 360 0 0 {name=l11 sig_type=std_logic lab=P}
-C {lab_pin.sym} 540 300 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 300 0 1 {name=l12 sig_type=std_logic lab=ASSIST_B}
 C {lab_pin.sym} 440 300 0 0 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 240 0 0 {name=l14 sig_type=std_logic lab=BT}
+C {lab_pin.sym} 460 240 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 360 0 0 {name=l15 sig_type=std_logic lab=N}

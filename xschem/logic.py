@@ -42,6 +42,28 @@ GATES = {
         ("MPA", "p", "OUT", "A", "STACK", 4, 0.45, 1),
         ("MPB", "p", "STACK", "B", "VDD", 4, 0.45, 1),
     ]),
+    # The input switch turns on as its gates ramp, so that the CA plates rise slowly under the reset of P
+    # (page Bit slices, section Circuit). Each ramp comes from a long, narrow device that charges the
+    # gates and wiring of SAMPLE or SAMPLE_B, and each opposite edge, the sampling edge, stays fast.
+    "ctl_inv_slow_rise": (["IN"], ["OUT"], [
+        ("MN", "n", "OUT", "IN", "VSS", 4, 0.45, 2),
+        ("MP", "p", "OUT", "IN", "VDD", 0.5, 2, 1),
+    ]),
+    # FINISH pulls the output to VSS once the ramp has ended, so that the ramp ends in one fast step
+    # and no coupling lifts the output back through the threshold of the gate that detects it
+    "ctl_ramp_fall": (["IN", "FINISH"], ["OUT"], [
+        ("MN", "n", "OUT", "IN", "VSS", 0.5, 4, 1),
+        ("MNF", "n", "OUT", "FINISH", "STACK", 2, 0.45, 1),
+        ("MNI", "n", "STACK", "IN", "VSS", 2, 0.45, 1),
+        ("MP", "p", "OUT", "IN", "VDD", 8, 0.45, 2),
+    ]),
+    # rises only once its input is near VSS, through a long, narrow PMOS, and MPF then completes the rise
+    # as soon as the inverter after it has switched, so that no gate that it drives dwells at mid-rail
+    "ctl_ramp_end": (["IN", "OPEN"], ["OUT"], [
+        ("MN", "n", "OUT", "IN", "VSS", 4, 0.45, 2),
+        ("MP", "p", "OUT", "IN", "VDD", 0.5, 8, 1),
+        ("MPF", "p", "OUT", "OPEN", "VDD", 1, 0.45, 1),
+    ]),
     # long channels set the delay, and their gates load the stage before
     "ctl_delay": delay(2),
     "ctl_delay_long": delay(2.5),
@@ -72,7 +94,7 @@ GATES = {
 BITS = 5
 VALIDS = [f"VALID{k}" for k in range(BITS - 1, 0, -1)]
 ONES = [f"ONE{k}" for k in range(BITS - 1, -1, -1)]
-PHASES = ["RST_B", "EQUALIZE_B", "SAMPLE", "SAMPLE_B", "HOLD", "CLEAR"]
+PHASES = ["RST_B", "ASSIST_B", "SAMPLE", "SAMPLE_B", "HOLD", "CLEAR"]
 STROBES = [f"STROBE{k}" for k in range(BITS - 1, -1, -1)]
 CODE = [f"D{k}" for k in range(BITS - 1, -1, -1)]
 TIMING_INPUTS = ["CLK"] + VALIDS + ONES + ["ZERO0"]
@@ -87,32 +109,37 @@ def timing_instances():
         ("Xtrack", "ctl_inv_x4", ["CLK_B", "TRACK"]),
 
         # delayed copies of the track phase: the CA plates are released at TRACK_2, once the latches have
-        # cleared, joined to P until TRACK_4, and taken to the input from TRACK_5
+        # cleared
         ("Xtrack_1", "ctl_delay_short", ["TRACK", "TRACK_1"]),
         ("Xtrack_2", "ctl_delay_short", ["TRACK_1", "TRACK_2"]),
-        ("Xtrack_3", "ctl_delay_long", ["TRACK_2", "TRACK_3"]),
-        ("Xtrack_4", "ctl_delay_long", ["TRACK_3", "TRACK_4"]),
-        ("Xtrack_5", "ctl_delay_short", ["TRACK_4", "TRACK_5"]),
 
         # the latches clear first at the start of track and last at the sampling edge
-        ("Xclear_n", "ctl_nor2", ["TRACK", "TRACK_2", "CLEAR_N"]),
+        ("Xclear_nor", "ctl_nor2", ["TRACK", "TRACK_2", "CLEAR_NOR"]),
+        ("Xclear_early", "ctl_inv", ["CLEAR_NOR", "CLEAR_EARLY"]),
+        ("Xclear_n", "ctl_inv_x4", ["CLEAR_EARLY", "CLEAR_N"]),
         ("Xclear", "ctl_inv_x8", ["CLEAR_N", "CLEAR"]),
         ("Xhold_n", "ctl_inv", ["TRACK_2", "HOLD_N"]),
         ("Xhold_b", "ctl_inv_x4", ["HOLD_N", "HOLD_B"]),
         ("Xhold", "ctl_inv_x8", ["HOLD_B", "HOLD"]),
 
-        # P reset from TRACK_2 and joined to the CA plates once HOLD has fallen, until TRACK_4. The small
-        # inverter slows EQUALIZE_B's rise, so that the charge of the switch that it opens flows back
-        # through the reset device.
+        # P reset from TRACK_2
         ("Xreset_nand", "ctl_nand2", ["TRACK", "TRACK_2", "RESET_N"]),
         ("Xreset_n", "ctl_inv", ["RESET_N", "RESET"]),
         ("Xreset", "ctl_inv_x4", ["RESET", "RST_B"]),
-        ("Xequalize", "ctl_nor2", ["HOLD", "TRACK_4", "EQUALIZE"]),
-        ("Xequalize_b", "ctl_inv", ["EQUALIZE", "EQUALIZE_B"]),
 
-        ("Xsample_nand", "ctl_nand2", ["TRACK_1", "TRACK_5", "SAMPLE_N"]),
-        ("Xsample", "ctl_inv_x4", ["SAMPLE_N", "SAMPLE"]),
-        ("Xsample_b", "ctl_inv_x4", ["SAMPLE", "SAMPLE_B"]),
+        # input switch ramped on from TRACK_2
+        ("Xsample_nand", "ctl_nand2", ["TRACK_1", "TRACK_2", "SAMPLE_N"]),
+        ("Xsample", "ctl_inv_slow_rise", ["SAMPLE_N", "SAMPLE"]),
+        ("Xsample_early", "ctl_inv", ["SAMPLE_N", "SAMPLE_EARLY"]),
+        ("Xsample_b", "ctl_ramp_fall", ["SAMPLE_EARLY", "RAMP_DONE", "SAMPLE_B"]),
+
+        # wide resets from TRACK_2 until the ramp of SAMPLE_B has ended, by which time the CA plates have
+        # risen
+        ("Xramp_done", "ctl_ramp_end", ["SAMPLE_B", "RAMP_OPEN", "RAMP_DONE"]),
+        ("Xramp_open", "ctl_inv", ["RAMP_DONE", "RAMP_OPEN"]),
+        ("Xassist_nand", "ctl_nand2", ["RESET", "RAMP_OPEN", "ASSIST_N"]),
+        ("Xassist", "ctl_inv", ["ASSIST_N", "ASSIST"]),
+        ("Xassist_b", "ctl_inv_x4", ["ASSIST", "ASSIST_B"]),
 
         # the convert phase, which gates every strobe, and the start of the MSB row once its bottom
         # plates have settled
@@ -155,7 +182,7 @@ def adc_instances():
     for k in range(BITS - 1, -1, -1):
         zeros = [f"ZERO{j}" for j in range(BITS - 1, k, -1)]
         found.append((f"Xslice{k}", f"ctl_slice{k}",
-                      ["VIN", "RST_B", "EQUALIZE_B", "SAMPLE", "SAMPLE_B", "HOLD", f"STROBE{k}", "CLEAR"] + zeros
+                      ["VIN", "RST_B", "ASSIST_B", "SAMPLE", "SAMPLE_B", "HOLD", f"STROBE{k}", "CLEAR"] + zeros
                       + [f"ONE{k}", f"ZERO{k}", f"VALID{k}"]))
     found.append(("Xtiming", "ctl_timing", TIMING_INPUTS + TIMING_OUTPUTS))
     return found
@@ -163,7 +190,7 @@ def adc_instances():
 
 def slice_ports(k):
     zeros = [f"Z{j}" for j in range(BITS - 1, k, -1)]
-    return ["VIN", "RST_B", "EQUALIZE_B", "SAMPLE", "SAMPLE_B", "HOLD", "STROBE", "CLEAR"] + zeros, ["ONE", "ZERO", "VALID"]
+    return ["VIN", "RST_B", "ASSIST_B", "SAMPLE", "SAMPLE_B", "HOLD", "STROBE", "CLEAR"] + zeros, ["ONE", "ZERO", "VALID"]
 
 
 def pin_places(inputs, outputs):

@@ -51,9 +51,9 @@ def test_every_device_drawn_once(built, text):
         for device in cells[words[-1]]:
             models[f"ctl_timing_{words[0][1:]}_{device[0][1:]}"] = device[5]
     drawn = [instance.cell.name for instance in built.each_inst()]
-    assert len(drawn) == len(models) == 222
+    assert len(drawn) == len(models) == 225
     assert sorted(drawn) == sorted(models)
-    assert Counter(models.values()) == Counter({"sg13_hv_nmos": 111, "sg13_hv_pmos": 111})
+    assert Counter(models.values()) == Counter({"sg13_hv_nmos": 113, "sg13_hv_pmos": 112})
 
 
 def test_pmos_in_the_well_and_nmos_out_of_it(built, text):

@@ -3,9 +3,9 @@
 * top plates are released and not joined to the CA plates, the input switch is open, HOLD is high
 * and Z4 to Z1 stand at {z4} {z3} {z2} {z1}, and only when no phase has been out of order since the
 * operating point.
-.subckt ctl_slice0 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 Z2 Z1 ONE ZERO VALID VDD VSS
+.subckt ctl_slice0 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 Z2 Z1 ONE ZERO VALID VDD VSS
 Bhigh HIGH VSS V = v(VDD) / 2
-Bheld HELD VSS V = v(RST_B) > v(HIGH) && v(EQUALIZE_B) > v(HIGH) && v(SAMPLE) < v(HIGH) && v(SAMPLE_B) > v(HIGH) && v(HOLD) > v(HIGH) && v(CLEAR) < v(HIGH) ? 1 : 0
+Bheld HELD VSS V = v(RST_B) > v(HIGH) && v(ASSIST_B) > v(HIGH) && v(SAMPLE) < v(HIGH) && v(SAMPLE_B) > v(HIGH) && v(HOLD) > v(HIGH) && v(CLEAR) < v(HIGH) ? 1 : 0
 Bupper UPPER VSS V = (v(Z4) > v(HIGH)) == {z4} && (v(Z3) > v(HIGH)) == {z3} && (v(Z2) > v(HIGH)) == {z2} && (v(Z1) > v(HIGH)) == {z1} ? 1 : 0
 
 * Charge ORDER while the top plates are reset with the input switch open, while the input

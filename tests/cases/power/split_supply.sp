@@ -9,9 +9,9 @@
 .include ../../../build/netlist/ctl_slice1.spice
 .include ../../../build/netlist/ctl_slice0.spice
 
-.subckt part_slice4 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE CLEAR ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
+.subckt part_slice4 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
 Xrow P N BA BT VSS ctl_row4
-Xreset P N BA BT RST_B SAMPLE_B EQUALIZE_B VDD_RESET ctl_top_reset
+Xreset P N RST_B SAMPLE_B ASSIST_B VDD_RESET ctl_top_reset
 Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD_SAMPLER VSS ctl_sampler
 Xclear_b CLEAR CLEAR_B VDD_CT VSS ctl_inv
 Xdriver_T CLEAR_B BT VDD_CT VSS ctl_bit_driver
@@ -19,9 +19,9 @@ Xcomparator N P STROBE OUTP OUTN SET_ONE SET_ZERO VALID VDD_COMPARATOR VSS ctl_c
 Xlatch SET_ONE SET_ZERO CLEAR ONE ZERO VDD_LATCH VSS ctl_bit_latch
 .ends
 
-.subckt part_slice3 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
+.subckt part_slice3 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
 Xrow P N BA B4 BT VSS ctl_row3
-Xreset P N BA BT RST_B SAMPLE_B EQUALIZE_B VDD_RESET ctl_top_reset
+Xreset P N RST_B SAMPLE_B ASSIST_B VDD_RESET ctl_top_reset
 Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD_SAMPLER VSS ctl_sampler
 Xclear_b CLEAR CLEAR_B VDD_CT VSS ctl_inv
 Xdriver_T CLEAR_B BT VDD_CT VSS ctl_bit_driver
@@ -30,9 +30,9 @@ Xcomparator N P STROBE OUTP OUTN SET_ONE SET_ZERO VALID VDD_COMPARATOR VSS ctl_c
 Xlatch SET_ONE SET_ZERO CLEAR ONE ZERO VDD_LATCH VSS ctl_bit_latch
 .ends
 
-.subckt part_slice2 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
+.subckt part_slice2 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
 Xrow P N BA B4 B3 BT VSS ctl_row2
-Xreset P N BA BT RST_B SAMPLE_B EQUALIZE_B VDD_RESET ctl_top_reset
+Xreset P N RST_B SAMPLE_B ASSIST_B VDD_RESET ctl_top_reset
 Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD_SAMPLER VSS ctl_sampler
 Xclear_b CLEAR CLEAR_B VDD_CT VSS ctl_inv
 Xdriver_T CLEAR_B BT VDD_CT VSS ctl_bit_driver
@@ -42,9 +42,9 @@ Xcomparator N P STROBE OUTP OUTN SET_ONE SET_ZERO VALID VDD_COMPARATOR VSS ctl_c
 Xlatch SET_ONE SET_ZERO CLEAR ONE ZERO VDD_LATCH VSS ctl_bit_latch
 .ends
 
-.subckt part_slice1 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 Z2 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
+.subckt part_slice1 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 Z2 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
 Xrow P N BA B4 B3 B2 BT VSS ctl_row1
-Xreset P N BA BT RST_B SAMPLE_B EQUALIZE_B VDD_RESET ctl_top_reset
+Xreset P N RST_B SAMPLE_B ASSIST_B VDD_RESET ctl_top_reset
 Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD_SAMPLER VSS ctl_sampler
 Xclear_b CLEAR CLEAR_B VDD_CT VSS ctl_inv
 Xdriver_T CLEAR_B BT VDD_CT VSS ctl_bit_driver
@@ -55,9 +55,9 @@ Xcomparator N P STROBE OUTP OUTN SET_ONE SET_ZERO VALID VDD_COMPARATOR VSS ctl_c
 Xlatch SET_ONE SET_ZERO CLEAR ONE ZERO VDD_LATCH VSS ctl_bit_latch
 .ends
 
-.subckt part_slice0 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 Z2 Z1 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
+.subckt part_slice0 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE CLEAR Z4 Z3 Z2 Z1 ONE ZERO VALID VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS
 Xrow P N BA B4 B3 B2 B1 BT VSS ctl_row0
-Xreset P N BA BT RST_B SAMPLE_B EQUALIZE_B VDD_RESET ctl_top_reset
+Xreset P N RST_B SAMPLE_B ASSIST_B VDD_RESET ctl_top_reset
 Xsampler VIN BA SAMPLE SAMPLE_B HOLD VDD_SAMPLER VSS ctl_sampler
 Xclear_b CLEAR CLEAR_B VDD_CT VSS ctl_inv
 Xdriver_T CLEAR_B BT VDD_CT VSS ctl_bit_driver
@@ -70,12 +70,12 @@ Xlatch SET_ONE SET_ZERO CLEAR ONE ZERO VDD_LATCH VSS ctl_bit_latch
 .ends
 
 .subckt part_adc5 VIN CLK D4 D3 D2 D1 D0 DONE VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VDD_TIMING VSS
-Xslice4 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE4 CLEAR ONE4 ZERO4 VALID4 VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS part_slice4
-Xslice3 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE3 CLEAR ZERO4 ONE3 ZERO3 VALID3 VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS part_slice3
-Xslice2 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE2 CLEAR ZERO4 ZERO3 ONE2 ZERO2 VALID2 VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS part_slice2
-Xslice1 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE1 CLEAR ZERO4 ZERO3 ZERO2 ONE1 ZERO1 VALID1 VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS part_slice1
-Xslice0 VIN RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD STROBE0 CLEAR ZERO4 ZERO3 ZERO2 ZERO1 ONE0 ZERO0 VALID0 VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS part_slice0
-Xtiming CLK VALID4 VALID3 VALID2 VALID1 ONE4 ONE3 ONE2 ONE1 ONE0 ZERO0 RST_B EQUALIZE_B SAMPLE SAMPLE_B HOLD CLEAR STROBE4 STROBE3 STROBE2 STROBE1 STROBE0 D4 D3 D2 D1 D0 DONE VDD_TIMING VSS ctl_timing
+Xslice4 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE4 CLEAR ONE4 ZERO4 VALID4 VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS part_slice4
+Xslice3 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE3 CLEAR ZERO4 ONE3 ZERO3 VALID3 VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS part_slice3
+Xslice2 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE2 CLEAR ZERO4 ZERO3 ONE2 ZERO2 VALID2 VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS part_slice2
+Xslice1 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE1 CLEAR ZERO4 ZERO3 ZERO2 ONE1 ZERO1 VALID1 VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS part_slice1
+Xslice0 VIN RST_B ASSIST_B SAMPLE SAMPLE_B HOLD STROBE0 CLEAR ZERO4 ZERO3 ZERO2 ZERO1 ONE0 ZERO0 VALID0 VDD_RESET VDD_SAMPLER VDD_CT VDD_CJ VDD_COMPARATOR VDD_LATCH VSS part_slice0
+Xtiming CLK VALID4 VALID3 VALID2 VALID1 ONE4 ONE3 ONE2 ONE1 ONE0 ZERO0 RST_B ASSIST_B SAMPLE SAMPLE_B HOLD CLEAR STROBE4 STROBE3 STROBE2 STROBE1 STROBE0 D4 D3 D2 D1 D0 DONE VDD_TIMING VSS ctl_timing
 .ends
 
 .param vdd=3.3
