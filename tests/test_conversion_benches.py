@@ -611,6 +611,62 @@ def test_a_register_start_on_a_missing_node_is_refused(tmp_path, monkeypatch):
         conversion.register_timing(tmp_path, tmp_path / "header.spice", flat(tmp_path))
 
 
+# ONE4 crosses VDD/2 at 10.1 ns + arrival x 10 ps and the stand-in's strobe at 10.1 ns, so the last arrival that
+# captures, edge - 1, gives a setup time of (1 - edge) x 10 ps
+STAND_IN = ROOT / "tests" / "cases" / "register" / "stand_in_timing.spice"
+STAND_IN_SETUP_NS = 0.51
+
+
+def setup_search(tmp_path, monkeypatch, edge=-50, window=0, high=1.0, low=0.0):
+    """The register's setup search, run by ngspice on the stand-in for ctl_timing."""
+    extracted(tmp_path, monkeypatch, STAND_IN.read_text())
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd=2.7 edge={edge} window={window} high={high} low={low}\n")
+    return conversion.register_timing(tmp_path, header, flat(tmp_path))
+
+
+def undecided(tmp_path):
+    text = (tmp_path / "register.log").read_text()
+    return [int(line.split()[3]) for line in text.splitlines() if line.startswith("run ") and "undecided" in line]
+
+
+def test_setup_found_at_a_clean_edge(tmp_path, monkeypatch):
+    setup, _ = setup_search(tmp_path, monkeypatch)
+    assert setup == pytest.approx(STAND_IN_SETUP_NS, abs=1e-3)
+    assert not undecided(tmp_path)
+
+
+def test_an_arrival_left_between_the_rails_counts_as_missed(tmp_path, monkeypatch):
+    setup, _ = setup_search(tmp_path, monkeypatch, window=3)
+    assert setup == pytest.approx(STAND_IN_SETUP_NS, abs=1e-3)
+    found = undecided(tmp_path)
+    assert found and all(-50 <= arrival < -47 for arrival in found)
+
+
+def test_a_capture_just_above_ninety_percent_counts(tmp_path, monkeypatch):
+    setup, _ = setup_search(tmp_path, monkeypatch, high=0.91)
+    assert setup == pytest.approx(STAND_IN_SETUP_NS, abs=1e-3)
+
+
+def test_a_capture_just_below_ninety_percent_fails(tmp_path, monkeypatch):
+    with pytest.raises(BenchError, match="exited with 1"):
+        setup_search(tmp_path, monkeypatch, high=0.89)
+    assert "error: D4 missed ONE4 arriving 2 ns before ZERO0" in (tmp_path / "register.log").read_text()
+
+
+def test_an_early_end_left_between_the_rails_fails(tmp_path, monkeypatch):
+    with pytest.raises(BenchError, match="exited with 1"):
+        setup_search(tmp_path, monkeypatch, edge=-200, window=5)
+    assert undecided(tmp_path) == [-200]
+    assert "error: D4 missed ONE4 arriving 2 ns before ZERO0" in (tmp_path / "register.log").read_text()
+
+
+def test_a_register_that_takes_the_late_end_fails(tmp_path, monkeypatch):
+    with pytest.raises(BenchError, match="exited with 1"):
+        setup_search(tmp_path, monkeypatch, edge=400)
+    assert "error: D4 took ONE4 arriving 3 ns after ZERO0" in (tmp_path / "register.log").read_text()
+
+
 def test_the_converter_benches_probe_the_flat_names_of_the_extraction():
     assert conversion.node(conversion.STROBE, False) == "xdut.xtiming_ck"
     assert conversion.node(conversion.D0_INPUT, False) == "xdut.one0"
